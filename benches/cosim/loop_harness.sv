@@ -1,0 +1,96 @@
+`timescale 1ps/1ps
+
+module loop_harness (
+    input  logic [26:0] in_vec,
+    output logic [24:0] out_vec,
+    output logic [11:0] status_vec
+);
+
+    localparam logic [2:0] BAND = 3'd4;
+    localparam logic [2:0] FINE = 3'd5;
+    localparam logic [2:0] GAIN = 3'd6;
+    localparam logic [2:0] BW = 3'd2;
+    localparam logic [2:0] LOCK_COUNT = 3'd3;
+    localparam logic [2:0] NDIV = 3'd1;
+    localparam logic [2:0] CTRL = 3'd0;
+    localparam logic [2:0] STATUS = 3'd7;
+
+    logic        ref_clk;
+    logic        div_clk;
+    logic        tdc_sign;
+    logic [23:0] tdc_q;
+    logic        rst_n;
+    logic [2:0]  reg_addr = STATUS;
+    logic [7:0]  reg_wdata = 8'd0;
+    logic        reg_we = 1'b0;
+    logic [7:0]  reg_rdata;
+    logic [5:0]  band;
+    logic [14:0] fine_therm;
+    logic [3:0]  fine_bin;
+    logic [4:0]  div_n;
+    logic        div_start;
+    logic        lock;
+    logic        lost_lock;
+    logic [3:0]  state;
+    logic [3:0]  step = 4'd0;
+    logic [7:0]  values [0:6];
+    logic [2:0]  addresses [0:6];
+
+    assign {ref_clk, div_clk, tdc_sign, tdc_q} = in_vec;
+    // ivlng carries at most 32 bits a port, so the outputs are split in two
+    assign out_vec = {band, fine_therm, fine_bin};
+    assign status_vec = {div_n, div_start, lock, lost_lock, state};
+
+    euclase_logic dut (.*);
+
+    function automatic logic [7:0] setting(input string name);
+        int value;
+        if (!$value$plusargs({name, "=%d"}, value))
+            $fatal(1, "loop_harness: plusarg +%s= missing", name);
+        return value[7:0];
+    endfunction
+
+    // a falling edge on rst_n resets the logic before the first reference edge
+    initial begin
+        rst_n = 1'b1;
+        #1 rst_n = 1'b0;
+    end
+
+    initial begin
+        addresses[0] = BAND;
+        addresses[1] = FINE;
+        addresses[2] = GAIN;
+        addresses[3] = BW;
+        addresses[4] = LOCK_COUNT;
+        addresses[5] = NDIV;
+        addresses[6] = CTRL;
+        values[0] = setting("band");
+        values[1] = setting("fine");
+        values[2] = setting("gain");
+        values[3] = setting("bw");
+        values[4] = setting("lock_count");
+        values[5] = setting("ndiv");
+        values[6] = setting("ctrl");
+    end
+
+    // reset for two reference cycles, two more for the synchroniser, then one write a cycle
+    always @(posedge ref_clk)
+        if (step < 4'd2) begin
+            rst_n <= 1'b0;
+            step <= step + 4'd1;
+        end else if (step < 4'd4) begin
+            rst_n <= 1'b1;
+            step <= step + 4'd1;
+        end else if (step < 4'd11) begin
+            reg_we <= 1'b1;
+            reg_addr <= addresses[step - 4'd4];
+            reg_wdata <= values[step - 4'd4];
+            step <= step + 4'd1;
+        end else begin
+            reg_we <= 1'b0;
+            reg_addr <= STATUS;
+        end
+
+    assign state = (step == 4'd11 && !reg_we) ? reg_rdata[7:4] : 4'd0;
+
+endmodule

@@ -1,0 +1,371 @@
+package provide loop 1.0
+package require spice
+package require measure
+
+namespace eval loop {
+    variable reference_period 20e-9
+    variable ratio 16
+    variable target_hz 800e6
+    variable initial_error 200e-12
+    variable run_cycles 40
+    variable first_edge 5e-9
+
+    # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
+    variable natural_edge 14
+
+    # nominal detector steps, used where the detector is behavioural
+    variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
+}
+
+proc loop::bits {value width} {
+    set result {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend result [expr {($value >> $bit) & 1}]
+    }
+    return $result
+}
+
+proc loop::bus {prefix first last} {
+    set names {}
+    if {$first > $last} {
+        for {set index $first} {$index >= $last} {incr index -1} {
+            lappend names $prefix$index
+        }
+    } else {
+        for {set index $first} {$index <= $last} {incr index} {
+            lappend names $prefix$index
+        }
+    }
+    return [join $names " "]
+}
+
+# ring controls held by sources behind 1 kohm
+proc loop::code_sources {band fine vdd} {
+    set lines {}
+    foreach bit [bits $band 6] index {0 1 2 3 4 5} {
+        lappend lines "vband$index band${index}_s 0 [expr {$bit * $vdd}]" "rband$index band${index}_s band$index 1k"
+    }
+    set units [expr {$fine >> 4}]
+    for {set index 0} {$index < 15} {incr index} {
+        set level [expr {$index < $units ? $vdd : 0}]
+        lappend lines "vft$index ft${index}_s 0 $level" "rft$index ft${index}_s ft$index 1k"
+    }
+    foreach bit [bits [expr {$fine & 15}] 4] index {0 1 2 3} {
+        lappend lines "vfb$index fb${index}_s 0 [expr {$bit * $vdd}]" "rfb$index fb${index}_s fb$index 1k"
+    }
+    return [join $lines "\n"]
+}
+
+proc loop::phase_loads {vdd} {
+    set lines [list "vload vload 0 $vdd"]
+    for {set phase 0} {$phase < 6} {incr phase} {
+        for {set load 0} {$load < 4} {incr load} {
+            lappend lines "xload${phase}_$load phase$phase 0 0 vload vload load${phase}_$load sky130_fd_sc_hd__inv_2"
+        }
+        lappend lines "cwload$phase phase$phase 0 200f"
+    }
+    return [join $lines "\n"]
+}
+
+# the ring and everything on its nodes, with the codes held
+proc loop::ring_deck {corner includes band fine stop} {
+    set vdd [dict get $corner vdd]
+    set deck "ring fit band $band fine $fine\n"
+    foreach path $includes {
+        append deck ".include $path\n"
+    }
+    append deck "vdda vdda 0 $vdd\n"
+    append deck [code_sources $band $fine $vdd] "\n"
+    append deck "xring s1p s1n s2p s2n s3p s3n [bus band 0 5] [bus ft 0 14] [bus fb 0 3] vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 ring\n"
+    append deck "xbias vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 var_bias\n"
+    set pairs {{s1p s1n} {s2p s2n} {s3p s3n} {s1n s1p} {s2n s2p} {s3n s3p}}
+    foreach pair $pairs phase {0 1 2 3 4 5} {
+        append deck "xphase$phase $pair phase$phase vdda 0 phase_buffer\n"
+    }
+    append deck "xdivbuf s1p s1n div_in vdda 0 div_buffer\n"
+    append deck "cdivin div_in 0 15f\n"
+    append deck "xdummy2 s2p s2n vdda 0 div_buffer_dummy\n"
+    append deck "xdummy3 s3p s3n vdda 0 div_buffer_dummy\n"
+    append deck [phase_loads $vdd] "\n"
+    append deck ".ic v(s1p)=[expr {$vdd - 0.2}] v(s1n)=[expr {$vdd - 0.6}]\n"
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "option method=trap\n"
+    append deck "save v(phase0)\n"
+    append deck "tran 2p $stop 0 10p uic\n"
+    append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+proc loop::ring_frequency {corner includes band fine} {
+    set dir [dict get $corner run_dir]
+    set name ring_b${band}_f$fine
+    spice::write_file $dir/$name.cir [ring_deck $corner $includes $band $fine 30e-9]
+    spice::run $dir/$name.cir $dir/$name.log
+    lassign [measure::read_columns $dir/$name.data 2] times values
+    return [measure::frequency $times $values [expr {[dict get $corner vdd] / 2.0}] 12e-9 30e-9]
+}
+
+# band holding the target near mid code, then the local fine gain
+proc loop::fit_ring {corner includes} {
+    variable target_hz
+    set low 0
+    set high 63
+    set frequencies [dict create]
+    while {$low < $high} {
+        set band [expr {($low + $high + 1) / 2}]
+        set frequency [ring_frequency $corner $includes $band 128]
+        dict set frequencies $band $frequency
+        if {$frequency >= $target_hz} {
+            set low $band
+        } else {
+            set high [expr {$band - 1}]
+        }
+    }
+    set band $low
+
+    for {set walk 0} {$walk < 3} {incr walk} {
+        set f_low [ring_frequency $corner $includes $band 96]
+        set f_high [ring_frequency $corner $includes $band 160]
+        set slope [expr {($f_high - $f_low) / 64.0}]
+        if {$slope <= 0} {
+            error "fine code does not raise the frequency in band $band ($f_low to $f_high Hz)"
+        }
+        set fine [expr {round(96 + ($target_hz - $f_low) / $slope)}]
+        if {$fine < 40 && $band < 63} {
+            incr band
+        } elseif {$fine > 215 && $band > 0} {
+            incr band -1
+        } else {
+            break
+        }
+    }
+    if {$fine < 0 || $fine > 255} {
+        error "no fine code reaches [expr {$target_hz / 1e6}] MHz in band $band"
+    }
+    return [dict create band $band fine $fine lsb_hz $slope lsb_relative [expr {$slope / $target_hz}]]
+}
+
+proc loop::gain_register {lsb_relative step} {
+    variable reference_period
+    set k [expr {$lsb_relative * $reference_period / $step}]
+    set gain [expr {round(8.0 / $k)}]
+    if {$gain < 1 || $gain > 255} {
+        error "loop gain normalisation out of range: K = $k codes per cycle per LSB"
+    }
+    return [list $k $gain]
+}
+
+proc loop::compile_logic {root dir top extra} {
+    set sources [lsort [glob -directory $root/rtl *.sv]]
+    lappend sources $root/benches/cosim/loop_harness.sv {*}$extra
+    if {[catch {exec iverilog -g2012 -o $dir/$top -s $top {*}$sources >& $dir/iverilog.log}]} {
+        error "iverilog failed on the logic: [spice::read_file $dir/iverilog.log]"
+    }
+    return $dir/$top
+}
+
+proc loop::reference_sources {vdd} {
+    variable first_edge
+    variable reference_period
+    variable natural_edge
+
+    # edges up to the first comparison after the divider restart, the rest placed by the run
+    set points [list 0 0]
+    set last $natural_edge
+    for {set edge 0} {$edge <= $last} {incr edge} {
+        set middle [expr {$first_edge + $edge * $reference_period}]
+        lappend points [expr {$middle - 150e-12}] 0 [expr {$middle + 150e-12}] $vdd
+        set fall [expr {$middle + $reference_period / 2}]
+        lappend points [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0
+    }
+    set lines [list "vearly ref_a 0 pwl([join $points " "])"]
+    lappend lines "vlate ref_src ref_a pulse(0 $vdd 1 300p 300p [expr {$reference_period / 2 - 300e-12}] $reference_period)"
+    lappend lines "rsource ref_src ref_in 50" "cpad ref_in 0 500f"
+    return [join $lines "\n"]
+}
+
+# the logic in one d_cosim instance; the first node of a bracket is the vector's MSB
+proc loop::logic_bridges {logic vdd} {
+    set inputs [dict get $logic inputs]
+    set outputs [dict get $logic outputs]
+    set digital_in {}
+    foreach name $inputs {
+        lappend digital_in d_$name
+    }
+    set digital_out {}
+    foreach name $outputs {
+        lappend digital_out d_$name
+    }
+    set arguments [list "\"[dict get $logic vvp]\""]
+    foreach {name value} [dict get $logic plusargs] {
+        lappend arguments "\"+$name=$value\""
+    }
+    return [join [list \
+        "alogic_in \[$inputs\] \[$digital_in\] logic_adc" \
+        "alogic \[$digital_in\] \[$digital_out\] logic_core" \
+        "alogic_out \[$digital_out\] \[$outputs\] logic_dac" \
+        ".model logic_adc adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p" \
+        ".model logic_core d_cosim simulation=\"ivlng\" sim_args=\[[join $arguments " "]\] delay=1p" \
+        ".model logic_dac dac_bridge out_low=0 out_high=$vdd t_rise=50p t_fall=50p"] "\n"]
+}
+
+proc loop::logic_ports {} {
+    return [dict create \
+        inputs "ref_clk div_clk tdc_sign [bus q 23 0]" \
+        outputs "[bus band 5 0] [bus ft 14 0] [bus fb 3 0] [bus n 4 0] div_start lock lost_lock [bus state 3 0]"]
+}
+
+proc loop::top_instance {} {
+    return "xpll ref_in [bus phase 0 5] ref_clk div_clk [bus band 0 5] [bus ft 0 14] [bus fb 0 3] [bus n 0 4] div_start [bus q 0 23] tdc_sign vdda vddd 0 euclase_pll"
+}
+
+# the top's body at deck level, so that a harness can reach its inner nets
+proc loop::top_flat {root} {
+    set text [spice::read_file $root/analog/euclase_pll.sp]
+    if {![regexp {(?s)\.subckt euclase_pll[^\n]*(?:\n\+[^\n]*)*\n(.*)\.ends euclase_pll} $text -> body]} {
+        error "no euclase_pll subcircuit in $root/analog/euclase_pll.sp"
+    }
+    return "vground vss 0 0\n$body"
+}
+
+proc loop::closed_deck {corner includes top ring_prefix logic} {
+    variable first_edge
+    variable reference_period
+    variable natural_edge
+    variable run_cycles
+    variable initial_error
+
+    set vdd [dict get $corner vdd]
+    set dir [dict get $corner run_dir]
+    set compare_edge $natural_edge
+    set compare_time [expr {$first_edge + $compare_edge * $reference_period}]
+    set stop_time [expr {$compare_time + 3e-9}]
+    set end_time [expr {$first_edge + ($compare_edge + 1 + $run_cycles) * $reference_period + 2e-9}]
+
+    set deck "euclase closed loop\n"
+    foreach path $includes {
+        append deck ".include $path\n"
+    }
+    append deck "vdda vdda 0 $vdd\nvddd vddd 0 $vdd\n"
+    append deck [reference_sources $vdd] "\n"
+    append deck $top "\n"
+    append deck [phase_loads $vdd] "\n"
+    append deck [logic_bridges $logic $vdd] "\n"
+    append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
+
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "option method=trap\n"
+    append deck "save v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start) [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
+    append deck "stop when time = $stop_time\n"
+    append deck "tran 2p $end_time 0 [dict get $corner max_step] uic\n"
+
+    # shift the later reference edges so that the first comparison in track sees the set error
+    set count [expr {$compare_edge + 1}]
+    append deck "meas tran tref when v(ref_clk)=[expr {$vdd / 2}] rise=$count\n"
+    append deck "meas tran tdiv when v(div_clk)=[expr {$vdd / 2}] rise=1 from=[expr {$compare_time - 5e-9}]\n"
+    append deck "meas tran tstart when v(div_start)=[expr {$vdd / 2}] fall=1\n"
+    append deck "let shift = tdiv - tref - $initial_error\n"
+    append deck "let delay = [expr {$compare_time + $reference_period - 150e-12}] + shift\n"
+    append deck "set delay = \"\$&delay\"\n"
+    append deck "alter @vlate\[pulse\] = \[ 0 $vdd \$delay 300p 300p [expr {$reference_period / 2 - 300e-12}] $reference_period \]\n"
+    append deck "resume\n"
+    append deck "wrdata $dir/loop_clocks.data v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start)\n"
+    append deck "wrdata $dir/loop_codes.data [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3]\n"
+    append deck "wrdata $dir/loop_supply.data i(vdda) i(vddd)\n"
+    append deck "rusage totaltime\n"
+    append deck ".endc\n.end\n"
+    return [list $deck $compare_time $end_time]
+}
+
+proc loop::vectors {prefix first last} {
+    set names {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lappend names "v($prefix$index)"
+    }
+    return [join $names " "]
+}
+
+proc loop::high_throughout {times values level from to} {
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to && $value < $level} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc loop::evaluate {corner compare_time end_time step} {
+    variable reference_period
+    variable target_hz
+    set dir [dict get $corner run_dir]
+    set vdd [dict get $corner vdd]
+    set middle [expr {$vdd / 2.0}]
+
+    lassign [measure::read_columns $dir/loop_clocks.data 7] times ref div phase lock lost start
+    set ref_edges [measure::crossings $times $ref $middle rise]
+    set div_edges [measure::crossings $times $div $middle rise]
+    set phase_edges [measure::crossings $times $phase $middle rise]
+
+    set tracked {}
+    foreach edge $ref_edges {
+        if {$edge > $compare_time + $reference_period / 2 && $edge < $end_time} {
+            lappend tracked $edge
+        }
+    }
+    set errors [measure::phase_errors $tracked $div_edges]
+
+    set last_ten [expr {$end_time - 10 * $reference_period}]
+    set last_twenty [expr {$end_time - 20 * $reference_period}]
+    set lock_held [high_throughout $times $lock [expr {0.8 * $vdd}] $last_ten $end_time]
+    set worst_error 0.0
+    foreach edge $tracked error $errors {
+        if {$edge >= $last_ten && abs($error) > $worst_error} {
+            set worst_error [expr {abs($error)}]
+        }
+    }
+    set frequency [measure::frequency $times $phase $middle $last_ten $end_time]
+    set period_error [expr {abs(1.0 / $frequency - 1.0 / $target_hz) * $target_hz}]
+    set locked [expr {$lock_held && $worst_error <= 1.5 * $step && $period_error <= 1e-3}]
+
+    set lock_cycle -1
+    foreach edge [measure::crossings $times $lock $middle rise] {
+        if {$edge > $compare_time} {
+            set lock_cycle [expr {($edge - $compare_time) / $reference_period}]
+            break
+        }
+    }
+    set period_pp [measure::period_pp $phase_edges $last_twenty $end_time]
+
+    lassign [measure::read_columns $dir/loop_supply.data 3] supply_times analog digital
+    set power [expr {[measure::average_power $supply_times $analog $vdd $last_twenty $end_time]
+        + [measure::average_power $supply_times $digital $vdd $last_twenty $end_time]}]
+
+    set lines {}
+    foreach edge $tracked error $errors {
+        lappend lines [format "%.4f %.2f" [expr {($edge - $compare_time) / $reference_period}] [expr {$error * 1e12}]]
+    }
+    spice::write_file $dir/phase_error.txt "[join $lines \n]\n"
+
+    return [dict create locked $locked lock_held $lock_held worst_error $worst_error \
+        period_error $period_error period_pp $period_pp power $power errors $errors \
+        lock_cycle $lock_cycle frequency $frequency]
+}
+
+# the restart must fall where the reference edges were placed around it
+proc loop::check_restart {corner log} {
+    variable first_edge
+    variable reference_period
+    variable natural_edge
+    variable initial_error
+    set expected [expr {$first_edge + ($natural_edge - 1) * $reference_period}]
+    set fall [spice::measured $log tstart]
+    if {abs($fall - $expected) > 2e-9} {
+        error "div_start fell at $fall s, expected near $expected s"
+    }
+    set natural [expr {[spice::measured $log tdiv] - [spice::measured $log tref]}]
+    if {abs($natural) > 3e-9} {
+        error "first divided edge after the restart is [expr {$natural * 1e9}] ns from its reference edge"
+    }
+    return $natural
+}

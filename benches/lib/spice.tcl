@@ -1,0 +1,84 @@
+package provide spice 1.0
+
+namespace eval spice {}
+
+proc spice::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc spice::corner {} {
+    set corner [dict create]
+    foreach name {HEADER NETLIST DIR CORNER VDD TEMP} {
+        dict set corner [string tolower $name] [setting SIGNOFF_$name]
+    }
+    return $corner
+}
+
+proc spice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc spice::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice exits 0 after many errors in a .control block, so the log is read too
+proc spice::run {deck log} {
+    set started [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {![file exists $log]} {
+        error "ngspice left no log for $deck"
+    }
+    set text [read_file $log]
+    foreach pattern {
+        {[Ee]rror}
+        {[Ff]atal}
+        {[Tt]imestep too small}
+        {singular matrix}
+        {failed}
+        {[Cc]ould not find}
+        {[Uu]nknown subckt}
+        {is not defined}
+        {FATAL}
+    } {
+        if {[regexp -line -- "^.*$pattern.*$" $text line]} {
+            error "ngspice run $deck failed: $line (see $log)"
+        }
+    }
+    if {$failed && ![regexp {Simulation executed} $text]} {
+        error "ngspice run $deck failed: $message (see $log)"
+    }
+    return $seconds
+}
+
+# a .meas or print line "name = value" from the log; a measure that failed is an error
+proc spice::measured {log name} {
+    set text [read_file $log]
+    if {![regexp -line -- "^$name\\s+=\\s+(\\S+)" $text -> value]
+            || ![string is double -strict $value]} {
+        error "measure $name missing or failed in $log"
+    }
+    return $value
+}
+
+proc spice::figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+# kit standard cells, for loads and detector flip-flops
+proc spice::cell_library {} {
+    set path [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file isfile $path]} {
+        error "no standard-cell netlist at $path"
+    }
+    return $path
+}

@@ -1,0 +1,139 @@
+package provide tdc_decode 1.0
+
+namespace eval tdc_decode {}
+
+proc tdc_decode::check_lists {where args} {
+    set length [llength [lindex $args 0]]
+    if {$length == 0} {
+        error "$where: no samples"
+    }
+    foreach list $args {
+        if {[llength $list] != $length} {
+            error "$where: lists of [llength $list] and $length samples"
+        }
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "$where: \"$value\" is not a number"
+            }
+        }
+    }
+    return $length
+}
+
+# voltages to one bit each; a level inside the middle band is a failed sample
+proc tdc_decode::bits {volts vdd} {
+    check_lists bits $volts
+    set result {}
+    foreach volt $volts {
+        if {$volt > 0.8 * $vdd} {
+            lappend result 1
+        } elseif {$volt < 0.2 * $vdd} {
+            lappend result 0
+        } else {
+            error "bits: level $volt V is neither low nor high at vdd $vdd V"
+        }
+    }
+    return $result
+}
+
+proc tdc_decode::code {bits width} {
+    if {[llength $bits] != $width} {
+        error "code: [llength $bits] bits, expected $width"
+    }
+    set ones 0
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            error "code: bit \"$bit\" is not 0 or 1"
+        }
+        incr ones $bit
+    }
+    return $ones
+}
+
+# least-squares line of code against |error| over the unsaturated samples;
+# returns {step offset}, step in the unit of the errors, offset in codes
+proc tdc_decode::fit_step {errors codes saturation} {
+    check_lists fit_step $errors $codes
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach error $errors code $codes {
+        if {$code <= 0 || $code >= $saturation} {
+            continue
+        }
+        set x [expr {abs(double($error))}]
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $code}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $code}]
+    }
+    if {$n < 3} {
+        error "fit_step: $n unsaturated samples, need at least 3"
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        error "fit_step: unsaturated samples all at one error"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
+    if {$slope <= 0} {
+        error "fit_step: code does not rise with error"
+    }
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    return [list [expr {1.0 / $slope}] $offset]
+}
+
+# per side, the largest |error| up to which every sample has
+# |code - |error| / step| <= 1; a zero error counts on both sides
+proc tdc_decode::side_range {errors codes step side} {
+    check_lists side_range $errors $codes
+    if {$step <= 0} {
+        error "side_range: step $step is not positive"
+    }
+    set samples {}
+    foreach error $errors code $codes {
+        if {($side > 0 && $error >= 0) || ($side < 0 && $error <= 0)} {
+            lappend samples [list [expr {abs(double($error))}] $code]
+        }
+    }
+    if {[llength $samples] == 0} {
+        error "side_range: no samples on side $side"
+    }
+    set range {}
+    foreach sample [lsort -real -index 0 $samples] {
+        lassign $sample magnitude code
+        if {abs($code - $magnitude / $step) > 1.0} {
+            break
+        }
+        set range $magnitude
+    }
+    if {$range eq {}} {
+        return 0.0
+    }
+    return $range
+}
+
+proc tdc_decode::linear_range {errors codes step} {
+    return [expr {min([side_range $errors $codes $step 1], [side_range $errors $codes $step -1])}]
+}
+
+# signs are 1 for a reference edge first (positive error); errors under the
+# dead band are not judged
+proc tdc_decode::sign_errors {errors signs deadband} {
+    check_lists sign_errors $errors $signs
+    set wrong 0
+    foreach error $errors sign $signs {
+        if {$sign ni {0 1}} {
+            error "sign_errors: sign \"$sign\" is not 0 or 1"
+        }
+        if {abs($error) < $deadband} {
+            continue
+        }
+        if {($error > 0) != $sign} {
+            incr wrong
+        }
+    }
+    return $wrong
+}

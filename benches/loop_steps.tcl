@@ -1,0 +1,88 @@
+source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib loop.tcl]
+
+# each step puts more blocks on transistors; the rest stay behavioural
+set steps {
+    behavioural {}
+    detector {ref_buffer pfd tdc}
+    divider {ref_buffer pfd tdc phase_buffer div_buffer divider}
+    ring {ref_buffer pfd tdc div_buffer divider ring var_bias phase_buffer}
+}
+set blocks {ref_buffer pfd tdc div_buffer divider ring var_bias phase_buffer}
+
+if {[llength $argv] != 1 || ![dict exists $steps [lindex $argv 0]]} {
+    puts stderr "usage: tclsh benches/loop_steps.tcl [join [dict keys $steps] |]"
+    exit 2
+}
+set step_name [lindex $argv 0]
+set transistors [dict get $steps $step_name]
+
+set root [pwd]
+set dir [file normalize build/loop_steps/$step_name]
+file mkdir $dir
+set corner [dict create corner tt vdd 1.8 temp 27 run_dir $dir max_step 6.25p]
+
+spice::write_file $dir/header.spice ".lib [spice::setting PDK_ROOT]/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"
+
+# behavioural stand-ins share the blocks' ports
+set cells ""
+foreach block $blocks {
+    if {$block in $transistors} {
+        append cells [spice::read_file $root/analog/$block.sp] "\n"
+    } else {
+        append cells [string map [list @BEHAV@ $dir] [spice::read_file $root/benches/behav/$block.sp]] "\n"
+    }
+}
+set step [dict get $loop::nominal_step tt]
+
+if {"ring" ni $transistors} {
+    append cells ".param ring_f800=800e6 ring_band800=20 ring_fine800=128 ring_lsb=1.875e-4 ring_band_ratio=1.025\n"
+}
+spice::write_file $dir/cells.spice $cells
+set includes [list $dir/header.spice $dir/cells.spice [spice::cell_library]]
+
+if {"ring" in $transistors} {
+    set ring [loop::fit_ring $corner $includes]
+} else {
+    set ring [dict create band 20 fine 128 lsb_hz 150e3 lsb_relative 1.875e-4]
+}
+lassign [loop::gain_register [dict get $ring lsb_relative] $step] k gain
+
+set logic [dict create \
+    inputs "ref_clk div_in div_clk tdc_sign [loop::bus q 23 0]" \
+    outputs "[dict get [loop::logic_ports] outputs] div_clk_model tdc_sign_model [loop::bus q_model 23 0]"]
+set behavioural_divider [expr {"divider" ni $transistors}]
+set behavioural_detector [expr {"tdc" ni $transistors}]
+dict set logic vvp [loop::compile_logic $root $dir steps_harness [list \
+    $root/benches/cosim/steps_harness.sv $root/benches/behav/divider_behav.v $root/benches/behav/detector_behav.v]]
+dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv 16 ctrl 157 \
+    behavioural_divider $behavioural_divider behavioural_detector $behavioural_detector step_ps [expr {round($step * 1e12)}]]
+
+# harness outputs stand in for the behavioural blocks through their own bridges
+set top [loop::top_flat $root]
+if {$behavioural_divider} {
+    set top [string map {" div_clk vddd vss divider" " div_clk_unused vddd vss divider"} $top]
+    append top "\nrdivclk div_clk_model div_clk 1"
+}
+if {$behavioural_detector} {
+    set top [string map {" tdc_sign vddd vss tdc" " tdc_sign_unused vddd vss tdc"} $top]
+    append top "\nrsign tdc_sign_model tdc_sign 1"
+    for {set tap 0} {$tap < 24} {incr tap} {
+        append top "\nrq$tap q_model$tap q$tap 1"
+    }
+}
+lassign [loop::closed_deck $corner [concat $includes] $top "" $logic] deck compare_time end_time
+spice::write_file $dir/loop.cir $deck
+set seconds [spice::run $dir/loop.cir $dir/loop.log]
+set natural_error [loop::check_restart $corner $dir/loop.log]
+set result [loop::evaluate $corner $compare_time $end_time $step]
+
+puts "step $step_name, transistors: [expr {[llength $transistors] ? $transistors : {none}}]"
+spice::figure locked [dict get $result locked] %d
+spice::figure lock_cycle [dict get $result lock_cycle]
+spice::figure final_error_ps [expr {[dict get $result worst_error] * 1e12}]
+spice::figure period_pp_ps [expr {[dict get $result period_pp] * 1e12}]
+spice::figure gain_register $gain %d
+spice::figure restart_error_ps [expr {$natural_error * 1e12}]
+spice::figure closed_loop_seconds $seconds %.0f

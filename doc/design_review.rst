@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below was shown with a failing case, and the plan was changed to fix it. The last column names the test or run that covers the finding and says whether it exists now. Rows whose covering test is not built yet also stand in signoff/pending.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A loop gain of 0.19 per cycle with the integral path at g²/4 and two cycles of delay gives 2.79 MHz and 1.57 dB, above the bandwidth limit in every band.
+     - serious
+     - g = 0.128 with ρK = g²/6 (1.51 MHz, 1.0 dB; 1.03 to 2.09 MHz over ±30% in K), set by the bw register.
+     - Bandwidth and peaking rows of the model bench (pending), PI filter test in tests/rtl (exists).
+   * - DR2
+     - A TDC code of sign × taps leaves a dead band one step wide, and the fine-code rounding then wanders 86 ps peak to peak at ss.
+     - serious
+     - Mid-rise code e = sign × (taps + ½), decoded in the logic.
+     - Decoder cases in tests/rtl (exist), jitter row of the model bench (pending).
+   * - DR3
+     - A lock detector needing 32 cycles within ±2 codes cannot assert within a 40-cycle transistor run.
+     - serious
+     - lock_count register (reset value 16), presets for band, fine and gain, and skip bits, so that the loop bench starts in track.
+     - loop bench, lock_typical and lock_corners (exists); its CPU time is recorded in the README.
+   * - DR4
+     - Acquisition left too early, band walks started needlessly, and track could wait for lock forever.
+     - serious
+     - Fine preset from the last search count, acquisition gains twice tracking, 16 cycles within ±4 codes to leave acquire, walks only after 16 cycles at a rail with the TDC saturated, calibration failure after 256 track cycles.
+     - Acquire gains and exit built; band walks and the track time-out come with the band search (pending), lock-time rows of the model bench (pending).
+   * - DR5
+     - A normalisation step at a locked code of 230 clips at 255 and reads K 35 to 69% low.
+     - serious
+     - Recentre before normalise, D at most 63, and each half held until the TDC has moved 12 codes.
+     - Normalisation is not built (pending); bandwidth rows in every band of the model bench (pending).
+   * - DR6
+     - A 1050 MHz top band at tt falls below 800 MHz at ss after any extraction loss above 9%.
+     - serious
+     - Top band 1.3 GHz and bottom 280 MHz at tt in schematic with wire estimates; divider and its buffer to 1.1 times the top band.
+     - vco bench band table and band_high (exists, schematic); the extracted check waits for the ring layout (pending); div bench divider_ratios (exists).
+   * - DR7
+     - A fine range sized at 800 MHz leaves 17% overlap in the bottom band at tt, because node capacitance grows across the bank.
+     - serious
+     - Fine range of 1.6 band steps in the lowest band that holds 400 MHz at ss, and overlap judged over the pairs that hold 400 to 800 MHz.
+     - vco bench band_overlap and fine_step (exists).
+   * - DR8
+     - A search window of 32 cycles resolves 3.1% against a 2% band step, so the search can end 4.5% fast.
+     - minor
+     - 64 reference cycles a bit, and the last count presets the fine code.
+     - Band search not built (pending).
+   * - DR9
+     - A stopped reference leaves lock high; a railed fine code keeps lock; a small phase jump forces a full restart.
+     - serious
+     - Reference watchdog in the div_clk domain, loss of lock on a railed fine code, saturation back to acquire without a new search.
+     - Railed code and saturation built in the lock detector; the watchdog and the logic bench cases are pending.
+   * - DR10
+     - At lock the sense-amplifier flops settle 0.1 to 0.3 ns after the reference edge, so a rising-edge capture can mix codes.
+     - minor
+     - TDC captured on the falling edge of ref_clk.
+     - loop bench on transistors (exists); the flow's timing is pending.
+   * - DR11
+     - A detector behind adc_bridge places edges only to the time step, 400 ps at 50 steps a cycle.
+     - serious
+     - Phase-domain model whose oscillator outputs the phase error as a voltage sampled at reference edges.
+     - Model not built (pending), model_agreement (pending).
+   * - DR12
+     - One fine LSB (0.13 to 0.22 fF) is below the smallest varactor and must match the unit within 1/15.
+     - minor
+     - Binary bits use the unit device over 1/16 to 8/16 of its control swing.
+     - vco bench fine_monotonic and fine_step (exists at every corner).
+   * - DR13
+     - 640 separate transients of the oscillator take about 16 minutes a corner.
+     - minor
+     - Codes swept as a staircase inside one transient.
+     - vco bench run time, recorded in the README (exists).
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan. Each was checked against the design as built, by the shortest run that shows it where one exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The band is chosen at one temperature and then held. A ring locked near a fine rail drifts by several percent as the die warms from 27 to 125 °C, more than the fine headroom, so the loop loses lock.
+     - serious
+     - Open.
+     - signoff/pending (temperature hold run).
+   * - SR2
+     - At ss and 400 MHz adjacent bands are about 159 fine codes apart while the recentre window 64 to 191 spans 127, so some targets have no acceptable band, and a ±63 normalisation step then clips.
+     - serious
+     - Not built yet. The recentre window must exceed the largest band pitch with margin, and D is limited to the headroom left.
+     - signoff/pending (recentre and normalisation).
+   * - SR3
+     - In lock the noise keeps nearly every sample in the two codes beside zero, so the small-signal TDC gain is about 1.7 times the 12-code gain that normalisation measures, and the true bandwidth exceeds 2.2 MHz at ss.
+     - serious
+     - Not built yet. Bandwidth is to be measured in the model with the budgeted noise injected and phase modulation below one step.
+     - signoff/pending (model bench).
+   * - SR4
+     - A new N written while running never starts a band search, so the loop walks the band three times and sets cal_fail near 740 MHz.
+     - serious
+     - An accepted change of ndiv clears lock, restarts the divider and runs the sequence again from settle.
+     - Logic bench cases (pending).

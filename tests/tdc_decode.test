@@ -1,0 +1,102 @@
+package require tcltest
+namespace import tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. benches lib tdc_decode.tcl]
+
+proc sweep {} {
+    set errors {}
+    for {set e -1000} {$e <= 1000} {incr e 10} {
+        lappend errors $e
+    }
+    return $errors
+}
+
+proc ideal_codes {errors step} {
+    lmap e $errors {expr {min(24, int(floor(abs($e) / double($step))))}}
+}
+
+proc ideal_signs {errors} {
+    lmap e $errors {expr {$e > 0}}
+}
+
+test fit-known {a 25 ps code sequence fits 25 ps} -body {
+    set errors [sweep]
+    lassign [tdc_decode::fit_step $errors [ideal_codes $errors 25] 24] step offset
+    expr {abs($step - 25.0) < 0.5 && $offset < 0 && $offset > -1}
+} -result 1
+
+test range-known {a 25 ps sequence holds to 25 codes} -body {
+    set errors [sweep]
+    tdc_decode::linear_range $errors [ideal_codes $errors 25] 25.0
+} -result 620.0
+
+test range-smaller-side {the smaller side sets the range} -body {
+    set errors [sweep]
+    set codes [lmap e $errors {expr {$e < 0 ? min(12, int(abs($e) / 25)) : min(24, int($e / 25))}}]
+    tdc_decode::linear_range $errors $codes 25.0
+} -result 320.0
+
+test step-doubled-fit {a doubled step is fitted as such} -body {
+    set errors [sweep]
+    lassign [tdc_decode::fit_step $errors [ideal_codes $errors 50] 24] step
+    expr {abs($step - 50.0) < 1.0}
+} -result 1
+
+test step-doubled-range {a doubled step fails the range at the nominal step} -body {
+    set errors [sweep]
+    expr {[tdc_decode::linear_range $errors [ideal_codes $errors 50] 25.0] < 60}
+} -result 1
+
+test sign-right {right signs give no errors} -body {
+    set errors [sweep]
+    tdc_decode::sign_errors $errors [ideal_signs $errors] 2
+} -result 0
+
+test sign-swapped {swapped signs are all caught outside the dead band} -body {
+    set errors [concat [sweep] {-1 1 -2 2}]
+    set signs [lmap s [ideal_signs $errors] {expr {!$s}}]
+    tdc_decode::sign_errors $errors $signs 2
+} -result 202
+
+test sign-one-wrong {one wrong sign is counted} -body {
+    set errors {-30 -2 2 30}
+    tdc_decode::sign_errors $errors {0 0 1 0} 2
+} -result 1
+
+test code-count {code counts ones} -body {
+    tdc_decode::code [concat [lrepeat 7 1] [lrepeat 17 0]] 24
+} -result 7
+
+test code-short {a short word fails} -body {
+    tdc_decode::code {1 1 0} 24
+} -returnCodes error -match glob -result {code: 3 bits*}
+
+test bits-middle {a level in the middle band fails} -body {
+    tdc_decode::bits {0.0 1.8 0.9} 1.8
+} -returnCodes error -match glob -result {bits: level 0.9*}
+
+test ragged-fit {ragged lists fail the fit} -body {
+    tdc_decode::fit_step {10 20 30 40} {1 2 3} 24
+} -returnCodes error -match glob -result {fit_step: lists*}
+
+test ragged-sign {ragged lists fail the sign count} -body {
+    tdc_decode::sign_errors {10 20 30} {1 1} 2
+} -returnCodes error -match glob -result {sign_errors: lists*}
+
+test empty-range {empty input fails the range} -body {
+    tdc_decode::linear_range {} {} 25.0
+} -returnCodes error -match glob -result {side_range: no samples}
+
+test empty-fit {empty input fails the fit} -body {
+    tdc_decode::fit_step {} {} 24
+} -returnCodes error -match glob -result {fit_step: no samples}
+
+test saturated-fit {a saturated sequence cannot be fitted} -body {
+    tdc_decode::fit_step {100 200 300} {24 24 24} 24
+} -returnCodes error -match glob -result {fit_step: 0 unsaturated*}
+
+test one-side-range {samples on one side only fail the range} -body {
+    tdc_decode::linear_range {10 20 30} {0 0 1} 25.0
+} -returnCodes error -match glob -result {side_range: no samples on side -1}
+
+cleanupTests
