@@ -1,5 +1,3 @@
-* divider clock buffer
-
 .subckt div_buffer inp inn out vdda vss
 
 * inputs swapped because the driver has two inversions

@@ -1,5 +1,3 @@
-* three-stage differential ring with band bank and fine varactor array
-
 .subckt delay_stage inp inn outp outn b0 b1 b2 b3 b4 b5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vdda vss
 
 * differential pair and tail

@@ -159,8 +159,9 @@ proc clock_source {vdd frequency edge} {
     return $text
 }
 
+# the dynamic flip-flop outputs float at the operating point; 1 Tohm on every node lets it converge at ff
 proc control_block {save stop data} {
-    set text ".option method=trap\n"
+    set text ".option method=trap rshunt=1e12\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "save $save\n"
     append text "tran 10p $stop 0 20p\n"
@@ -187,7 +188,7 @@ proc edges_inside {edges from to} {
     return $result
 }
 
-set cpu 0.0
+set run_seconds 0.0
 puts "# corner [dict get $corner corner], schematic with wire estimates"
 
 # ring frequency at the top band, to size the staircase
@@ -196,7 +197,7 @@ if {$from_ring} {
     append deck [ring_source $vdd]
     append deck [control_block "v(clk)" 18n @DATA@]
     lassign [run_deck ring $deck 2] seconds columns
-    set cpu [expr {$cpu + $seconds}]
+    set run_seconds [expr {$run_seconds + $seconds}]
     lassign $columns times clock
     set clock_frequency [measure::frequency $times $clock [expr {$vdd / 2}] 8e-9 18e-9]
     set first_start $ring_settle
@@ -225,7 +226,7 @@ if {$from_ring} {
 }
 append deck [control_block "v(clk) v(out) v(start)" $stop @DATA@]
 lassign [run_deck staircase $deck 4] seconds columns
-set cpu [expr {$cpu + $seconds}]
+set run_seconds [expr {$run_seconds + $seconds}]
 lassign $columns times clock out start
 
 set level [expr {$vdd / 2}]
@@ -313,7 +314,7 @@ append deck [control_sources $power_segments $vdd $control_edge]
 append deck [clock_source $vdd $power_frequency $clock_edge]
 append deck [control_block "v(out) i(vdivider)" [lindex $power_segments 0 3] @DATA@]
 lassign [run_deck power $deck 3] seconds columns
-set cpu [expr {$cpu + $seconds}]
+set run_seconds [expr {$run_seconds + $seconds}]
 lassign $columns times out current
 set power_rises [measure::crossings $times $out $level rise]
 if {[llength $power_rises] < 3} {
@@ -331,4 +332,4 @@ spice::figure restart_leaks $leaks %d
 spice::figure div_clk_to_out_ps [expr {$delay * 1e12}] %.1f
 spice::figure div_out_pulse_ns [expr {$width * 1e9}] %.3f
 spice::figure div_power_mw [expr {$power * 1e3}] %.3f
-spice::figure div_sim_s $cpu %.1f
+spice::figure div_sim_s $run_seconds %.1f

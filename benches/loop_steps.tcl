@@ -6,10 +6,10 @@ source [file join [file dirname [info script]] lib loop.tcl]
 set steps {
     behavioural {}
     detector {ref_buffer pfd tdc}
-    divider {ref_buffer pfd tdc phase_buffer div_buffer divider}
-    ring {ref_buffer pfd tdc div_buffer divider ring var_bias phase_buffer}
+    divider {ref_buffer pfd tdc buffer_amplifier phase_buffer div_buffer divider}
+    ring {ref_buffer pfd tdc buffer_amplifier phase_buffer div_buffer divider ring var_bias}
 }
-set blocks {ref_buffer pfd tdc div_buffer divider ring var_bias phase_buffer}
+set blocks {ref_buffer pfd tdc buffer_amplifier phase_buffer div_buffer divider ring var_bias}
 
 if {[llength $argv] != 1 || ![dict exists $steps [lindex $argv 0]]} {
     puts stderr "usage: tclsh benches/loop_steps.tcl [join [dict keys $steps] |]"
@@ -30,8 +30,8 @@ set cells ""
 foreach block $blocks {
     if {$block in $transistors} {
         append cells [spice::read_file $root/analog/$block.sp] "\n"
-    } else {
-        append cells [string map [list @BEHAV@ $dir] [spice::read_file $root/benches/behav/$block.sp]] "\n"
+    } elseif {[file exists $root/benches/behav/$block.sp]} {
+        append cells [spice::read_file $root/benches/behav/$block.sp] "\n"
     }
 }
 set step [dict get $loop::nominal_step tt]

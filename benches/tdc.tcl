@@ -184,6 +184,7 @@ set codes {}
 set signs {}
 set settle 0.0
 set line_settle 0.0
+set cycle_settles {}
 set cycle 0
 if {[catch {
     foreach e $applied stop_edge $stop_edges {
@@ -201,11 +202,13 @@ if {[catch {
         lappend codes [tdc_decode::code [lrange $bits 0 end-1] $taps]
         lappend signs [lindex $bits end]
 
+        set last 0.0
         set index 0
         foreach list $transitions {
             foreach t $list {
                 if {$t > $stop_edge && $t < $capture} {
                     set settle [expr {max($settle, $t - $stop_edge)}]
+                    set last [expr {max($last, $t - $stop_edge)}]
                     if {$index < $taps} {
                         set line_settle [expr {max($line_settle, $t - $stop_edge)}]
                     }
@@ -213,7 +216,15 @@ if {[catch {
             }
             incr index
         }
+        if {$last > 0} {
+            lappend cycle_settles $last
+        }
     }
+    if {[llength $cycle_settles] == 0} {
+        error "no output changed over the sweep"
+    }
+    set cycle_settles [lsort -real $cycle_settles]
+    set settle_median [lindex $cycle_settles [expr {[llength $cycle_settles] / 2}]]
 
     lassign [tdc_decode::fit_step $errors $codes $taps] step offset
     set range_positive [tdc_decode::side_range $errors $codes $step 1]
@@ -244,6 +255,7 @@ puts "sign_deadband_ps = $deadband_ps"
 puts "step_ps = [format %.2f $step]"
 puts "offset_codes = [format %.2f $offset]"
 puts "settle_ps = [format %.1f [expr {$settle * 1e12}]]"
+puts "settle_median_ps = [format %.1f [expr {$settle_median * 1e12}]]"
 puts "line_settle_ps = [format %.1f [expr {$line_settle * 1e12}]]"
 puts "tdc_power_mw = [format %.4f [expr {$core_power * 1e3}]]"
 puts "ref_buffer_power_mw = [format %.4f [expr {$buffer_power * 1e3 / 2}]]"

@@ -40,6 +40,7 @@ module euclase_logic (
     logic              acquire;
     logic              tracking;
     logic              loss;
+    logic              ndiv_changed;
 
     reset_synchroniser reset_sync (
         .clock(ref_clk),
@@ -76,13 +77,15 @@ module euclase_logic (
         .band(band),
         .fine_preset(fine_preset),
         .gain(gain),
-        .fine_write(fine_write)
+        .fine_write(fine_write),
+        .ndiv_changed(ndiv_changed)
     );
 
     sequencer control (
         .clock(ref_clk),
         .reset_n(reset_n),
         .enable(ctrl[0]),
+        .restart(ndiv_changed),
         .skip_settle(ctrl[2]),
         .skip_search(ctrl[3]),
         .skip_norm(ctrl[4]),

@@ -19,7 +19,8 @@ module register_block (
     output logic [5:0] band,
     output logic [7:0] fine_preset,
     output logic [7:0] gain,
-    output logic       fine_write
+    output logic       fine_write,
+    output logic       ndiv_changed
 );
 
     localparam logic [2:0] CTRL = 3'd0;
@@ -34,6 +35,10 @@ module register_block (
     logic ndiv_error;
 
     assign fine_write = reg_we && (reg_addr == FINE);
+
+    // a new accepted N restarts the sequence, so the loop never walks to a far target
+    assign ndiv_changed = reg_we && (reg_addr == NDIV) && reg_wdata >= 8'd8 && reg_wdata <= 8'd16
+                          && reg_wdata[4:0] != ndiv;
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin

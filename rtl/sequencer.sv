@@ -4,6 +4,7 @@ module sequencer (
     input  logic              clock,
     input  logic              reset_n,
     input  logic              enable,
+    input  logic              restart,
     input  logic              skip_settle,
     input  logic              skip_search,
     input  logic              skip_norm,
@@ -35,7 +36,7 @@ module sequencer (
     logic [3:0] acquire_count;
     logic [1:0] blank_count;
 
-    assign start = enable && !enable_previous;
+    assign start = enable && (!enable_previous || restart);
     assign supported = skip_search && skip_norm;
 
     // |e| <= 8 half steps

@@ -91,7 +91,7 @@ proc loop::ring_deck {corner includes band fine stop} {
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap\n"
     append deck "save v(phase0)\n"
-    append deck "tran 2p $stop 0 10p uic\n"
+    append deck "tran 2p $stop 0 10p\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
     append deck ".endc\n.end\n"
     return $deck
@@ -258,7 +258,7 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck "option method=trap\n"
     append deck "save v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start) [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
-    append deck "tran 2p $end_time 0 [dict get $corner max_step] uic\n"
+    append deck "tran 2p $end_time 0 [dict get $corner max_step]\n"
 
     # shift the later reference edges so that the first comparison in track sees the set error
     set count [expr {$compare_edge + 1}]

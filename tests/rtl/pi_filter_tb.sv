@@ -275,6 +275,36 @@ module pi_filter_tb;
         run_cycles("open loop", 10, 100);
         check("no lock in open loop", lock, 0);
 
+        // a new N while locked restarts the divider and the sequence; an equal or refused N does not
+        write_register(LOCK_COUNT, 8'd4);
+        start_track(128);
+        set_error(1'b1, 0);
+        repeat (6) tick();
+        check("locked before new N", lock, 1);
+        write_register(NDIV, 8'd12);
+        check("new N taken", div_n, 12);
+        pulses = div_start;
+        tick();
+        pulses += div_start;
+        check("new N clears lock", lock, 0);
+        repeat (2) begin
+            tick();
+            pulses += div_start;
+        end
+        check("new N restarts the divider once", pulses, 1);
+        repeat (8) tick();
+        check("locked again after new N", lock, 1);
+        write_register(NDIV, 8'd12);
+        write_register(NDIV, 8'd20);
+        pulses = 0;
+        repeat (3) begin
+            tick();
+            pulses += div_start;
+        end
+        check("equal or refused N keeps the divider", pulses, 0);
+        check("equal or refused N keeps lock", lock, 1);
+        write_register(NDIV, 8'd16);
+
         check("outputs never unknown", unknown_cycles, 0);
 
         $display("%0d passed, %0d failed", passed, failed);
