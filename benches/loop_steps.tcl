@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib tdc_decode.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
 # each step puts more blocks on transistors; the rest stay behavioural
@@ -21,8 +22,11 @@ set transistors [dict get $steps $step_name]
 set root [pwd]
 set dir [file normalize build/loop_steps/$step_name]
 file mkdir $dir
-set corner [dict create corner tt vdd 1.8 temp 27 run_dir $dir max_step 6.25p]
+set corner [dict create corner tt vdd 1.8 temp 27 run_dir $dir max_step 6.25p ring_prefix ""]
 
+# the kit's netlists need ngspice's hspice-compatible parsing, read from the home .spiceinit
+spice::write_file $dir/.spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
+set env(HOME) $dir
 spice::write_file $dir/header.spice ".lib [spice::setting PDK_ROOT]/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"
 
 # behavioural stand-ins share the blocks' ports
@@ -42,22 +46,8 @@ if {"ring" ni $transistors} {
 spice::write_file $dir/cells.spice $cells
 set includes [list $dir/header.spice $dir/cells.spice [spice::cell_library]]
 
-if {"ring" in $transistors} {
-    set ring [loop::fit_ring $corner $includes]
-} else {
-    set ring [dict create band 20 fine 128 lsb_hz 150e3 lsb_relative 1.875e-4]
-}
-lassign [loop::gain_register [dict get $ring lsb_relative] $step] k gain
-
-set logic [dict create \
-    inputs "ref_clk div_in div_clk tdc_sign [loop::bus q 23 0]" \
-    outputs "[dict get [loop::logic_ports] outputs] div_clk_model tdc_sign_model [loop::bus q_model 23 0]"]
 set behavioural_divider [expr {"divider" ni $transistors}]
 set behavioural_detector [expr {"tdc" ni $transistors}]
-dict set logic vvp [loop::compile_logic $root $dir steps_harness [list \
-    $root/benches/cosim/steps_harness.sv $root/benches/behav/divider_behav.v $root/benches/behav/detector_behav.v]]
-dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv 16 ctrl 157 \
-    behavioural_divider $behavioural_divider behavioural_detector $behavioural_detector step_ps [expr {round($step * 1e12)}]]
 
 # harness outputs stand in for the behavioural blocks through their own bridges
 set top [loop::top_flat $root]
@@ -72,7 +62,27 @@ if {$behavioural_detector} {
         append top "\nrq$tap q_model$tap q$tap 1"
     }
 }
-lassign [loop::closed_deck $corner [concat $includes] $top "" $logic] deck compare_time end_time
+dict set corner top $top
+
+if {"ring" in $transistors} {
+    set ring [loop::fit_ring $corner $includes]
+} else {
+    set ring [dict create band 20 fine 128 lsb_hz 150e3 lsb_relative 1.875e-4]
+}
+if {!$behavioural_detector} {
+    set step [loop::tdc_step $corner $includes]
+}
+lassign [loop::gain_register [dict get $ring lsb_relative] $step] k gain
+
+set logic [dict create \
+    inputs "ref_clk div_in div_clk tdc_sign [loop::bus q 23 0]" \
+    outputs "[dict get [loop::logic_ports] outputs] div_clk_model tdc_sign_model [loop::bus q_model 23 0]"]
+dict set logic vvp [loop::compile_logic $root $dir steps_harness [list \
+    $root/benches/cosim/steps_harness.sv $root/benches/behav/divider_behav.v $root/benches/behav/detector_behav.v]]
+dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv 16 ctrl 157 \
+    behavioural_divider $behavioural_divider behavioural_detector $behavioural_detector step_ps [expr {round($step * 1e12)}]]
+
+lassign [loop::closed_deck $corner $includes $top "" $logic] deck compare_time end_time
 spice::write_file $dir/loop.cir $deck
 set seconds [spice::run $dir/loop.cir $dir/loop.log]
 set natural_error [loop::check_restart $corner $dir/loop.log]
@@ -84,5 +94,6 @@ spice::figure lock_cycle [dict get $result lock_cycle]
 spice::figure final_error_ps [expr {[dict get $result worst_error] * 1e12}]
 spice::figure period_pp_ps [expr {[dict get $result period_pp] * 1e12}]
 spice::figure gain_register $gain %d
+spice::figure tdc_step_ps [expr {$step * 1e12}]
 spice::figure restart_error_ps [expr {$natural_error * 1e12}]
 spice::figure closed_loop_seconds $seconds %.0f

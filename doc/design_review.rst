@@ -113,5 +113,5 @@ These cases were found by reading the plan. Each was checked against the design 
    * - SR4
      - A new N written while running never starts a band search, so the loop walks the band three times and sets cal_fail near 740 MHz.
      - serious
-     - An accepted change of ndiv clears lock, restarts the divider and runs the sequence again from settle.
-     - Logic bench cases (pending).
+     - An accepted change of ndiv clears lock, restarts the divider and runs the sequence again from its start (settle, unless skipped). An equal or refused value changes nothing.
+     - Case in tests/rtl/pi_filter_tb.sv (exists); the 16 to 8 and 8 to 16 cases around the model in the logic bench (pending).

@@ -8,9 +8,9 @@ bfine fine 0 v = (16*(v(ft0) + v(ft1) + v(ft2) + v(ft3) + v(ft4) + v(ft5) + v(ft
 + + v(ft8) + v(ft9) + v(ft10) + v(ft11) + v(ft12) + v(ft13) + v(ft14))
 + + v(fb0) + 2*v(fb1) + 4*v(fb2) + 8*v(fb3)) / {vdd}
 
-* phase integrator, 1 V per radian
+* phase integrator, 1 V per radian; it starts at zero, since the operating point would charge it without bound
 bfreq freq 0 v = {ring_f800} * pow({ring_band_ratio}, {ring_band800} - v(band)) * (1 + {ring_lsb} * (v(fine) - {ring_fine800}))
-bphase 0 theta i = 6.283185307 * v(freq) * 1e-9
+bphase 0 theta i = 6.283185307 * v(freq) * 1e-9 * (time > 0)
 ctheta theta 0 1n
 rtheta theta 0 1e15
 

@@ -1,6 +1,7 @@
 package provide loop 1.0
 package require spice
 package require measure
+package require tdc_decode
 
 namespace eval loop {
     variable reference_period 20e-9
@@ -67,43 +68,38 @@ proc loop::phase_loads {vdd} {
     return [join $lines "\n"]
 }
 
-# the ring and everything on its nodes, with the codes held
-proc loop::ring_deck {corner includes band fine stop} {
+# the whole analog top with the codes held and the reference quiet, so the ring sees its real loads
+proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     set vdd [dict get $corner vdd]
     set deck "ring fit band $band fine $fine\n"
     foreach path $includes {
         append deck ".include $path\n"
     }
-    append deck "vdda vdda 0 $vdd\n"
+    append deck "vdda vdda 0 $vdd\nvddd vddd 0 $vdd\n"
     append deck [code_sources $band $fine $vdd] "\n"
-    append deck "xring s1p s1n s2p s2n s3p s3n [bus band 0 5] [bus ft 0 14] [bus fb 0 3] vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 ring\n"
-    append deck "xbias vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 var_bias\n"
-    set pairs {{s1p s1n} {s2p s2n} {s3p s3n} {s1n s1p} {s2n s2p} {s3n s3p}}
-    foreach pair $pairs phase {0 1 2 3 4 5} {
-        append deck "xphase$phase $pair phase$phase vdda 0 phase_buffer\n"
+    foreach bit [bits 16 5] index {0 1 2 3 4} {
+        append deck "vn$index n$index 0 [expr {$bit * $vdd}]\n"
     }
-    append deck "xdivbuf s1p s1n div_in vdda 0 div_buffer\n"
-    append deck "cdivin div_in 0 15f\n"
-    append deck "xdummy2 s2p s2n vdda 0 div_buffer_dummy\n"
-    append deck "xdummy3 s3p s3n vdda 0 div_buffer_dummy\n"
+    append deck "vstart div_start 0 0\nvref ref_src 0 0\nrsource ref_src ref_in 50\ncpad ref_in 0 500f\n"
+    append deck $top "\n"
     append deck [phase_loads $vdd] "\n"
-    append deck ".ic v(s1p)=[expr {$vdd - 0.2}] v(s1n)=[expr {$vdd - 0.6}]\n"
+    append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap\n"
     append deck "save v(phase0)\n"
-    append deck "tran 2p $stop 0 10p\n"
+    append deck "tran 2p $stop 0 [dict get $corner max_step]\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
     append deck ".endc\n.end\n"
     return $deck
 }
 
-proc loop::ring_frequency {corner includes band fine} {
+proc loop::ring_frequency {corner includes band fine {from 12e-9} {to 30e-9}} {
     set dir [dict get $corner run_dir]
     set name ring_b${band}_f$fine
-    spice::write_file $dir/$name.cir [ring_deck $corner $includes $band $fine 30e-9]
+    spice::write_file $dir/$name.cir [ring_deck $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $band $fine $to]
     spice::run $dir/$name.cir $dir/$name.log
     lassign [measure::read_columns $dir/$name.data 2] times values
-    return [measure::frequency $times $values [expr {[dict get $corner vdd] / 2.0}] 12e-9 30e-9]
+    return [measure::frequency $times $values [expr {[dict get $corner vdd] / 2.0}] $from $to]
 }
 
 # band holding the target near mid code, then the local fine gain
@@ -142,6 +138,17 @@ proc loop::fit_ring {corner includes} {
     }
     if {$fine < 0 || $fine > 255} {
         error "no fine code reaches [expr {$target_hz / 1e6}] MHz in band $band"
+    }
+
+    # the varactors bend, so the secant estimate is corrected at the code itself, after the
+    # ring has settled: in its first 30 ns it runs about 0.02% slow
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set frequency [ring_frequency $corner $includes $band $fine 60e-9 100e-9]
+        set correction [expr {round(($target_hz - $frequency) / $slope)}]
+        if {$correction == 0} {
+            break
+        }
+        set fine [expr {min(255, max(0, $fine + $correction))}]
     }
     return [dict create band $band fine $fine lsb_hz $slope lsb_relative [expr {$slope / $target_hz}]]
 }
@@ -368,4 +375,63 @@ proc loop::check_restart {corner log} {
         error "first divided edge after the restart is [expr {$natural * 1e9}] ns from its reference edge"
     }
     return $natural
+}
+
+# detector step from a short staircase of known errors through the real reference path
+proc loop::tdc_step {corner includes} {
+    variable reference_period
+    variable first_edge
+    set vdd [dict get $corner vdd]
+    set dir [dict get $corner run_dir]
+    set errors {100e-12 60e-12 120e-12 180e-12 240e-12 300e-12 -120e-12 -240e-12}
+
+    set ref_points {0 0}
+    set div_points {0 0}
+    set cycle 0
+    foreach error $errors {
+        set edge [expr {$first_edge + $cycle * $reference_period}]
+        foreach {name start} [list ref_points $edge div_points [expr {$edge + $error}]] {
+            set fall [expr {$start + $reference_period / 2}]
+            lappend $name [expr {$start - 150e-12}] 0 [expr {$start + 150e-12}] $vdd \
+                [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0
+        }
+        incr cycle
+    }
+    set stop [expr {$first_edge + $cycle * $reference_period}]
+
+    set deck "detector step\n"
+    foreach path $includes {
+        append deck ".include $path\n"
+    }
+    append deck "vddd vddd 0 $vdd\n"
+    append deck "vref ref_src 0 pwl($ref_points)\nvdiv div_src 0 pwl($div_points)\n"
+    append deck "rref ref_src ref_pad 50\nrdiv div_src div_pad 50\ncref ref_pad 0 500f\ncdiv div_pad 0 500f\n"
+    append deck "xref ref_pad ref_clk vddd 0 ref_buffer\nxdivdrive div_pad div_clk vddd 0 ref_buffer\n"
+    append deck "cwref ref_clk 0 30f\ncwdiv div_clk 0 30f\n"
+    append deck "xpfd ref_clk div_clk start stop sign vddd 0 pfd\n"
+    append deck "xtdc start stop sign [bus q 0 23] tdc_sign vddd 0 tdc\n"
+    append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "option method=trap trtol=1\n"
+    append deck "tran 1p $stop 0 100p\n"
+    append deck "wrdata $dir/tdc_step.data [vectors q 0 23] v(tdc_sign)\n"
+    append deck ".endc\n.end\n"
+    spice::write_file $dir/tdc_step.cir $deck
+    spice::run $dir/tdc_step.cir $dir/tdc_step.log
+
+    set columns [measure::read_columns $dir/tdc_step.data 26]
+    set times [lindex $columns 0]
+    set codes {}
+    set used {}
+    for {set cycle 1} {$cycle < [llength $errors]} {incr cycle} {
+        set capture [expr {$first_edge + ($cycle + 0.5) * $reference_period}]
+        set index [lsearch -sorted -real -bisect $times $capture]
+        set levels {}
+        foreach column [lrange $columns 1 24] {
+            lappend levels [lindex $column $index]
+        }
+        lappend codes [tdc_decode::code [tdc_decode::bits $levels $vdd] 24]
+        lappend used [lindex $errors $cycle]
+    }
+    lassign [tdc_decode::fit_step $used $codes 24] step offset
+    return $step
 }

@@ -41,14 +41,14 @@ proc spice::run {deck log} {
     set text [read_file $log]
     foreach pattern {
         {[Ee]rror}
-        {[Ff]atal}
+        {FATAL}
         {[Tt]imestep too small}
         {singular matrix}
-        {failed}
+        {aborted}
+        {meas.* failed}
         {[Cc]ould not find}
         {[Uu]nknown subckt}
         {is not defined}
-        {FATAL}
     } {
         if {[regexp -line -- "^.*$pattern.*$" $text line]} {
             error "ngspice run $deck failed: $line (see $log)"

@@ -1,0 +1,76 @@
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+source [file join [file dirname [info script]] .. benches lib spice.tcl]
+source [file join [file dirname [info script]] .. benches lib tdc_decode.tcl]
+source [file join [file dirname [info script]] .. benches lib loop.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out $root/doc/plots
+set work $root/build/plots
+file mkdir $out $work
+
+proc require {path} {
+    if {![file isfile $path]} {
+        error "plots: no $path; run the bench first (make vco, make loop)"
+    }
+    return $path
+}
+
+proc gnuplot {script} {
+    global work
+    spice::write_file $work/plot.gp $script
+    exec gnuplot $work/plot.gp 2>@ stderr
+}
+
+# band table, from the oscillator bench at tt
+set table [require $root/build/signoff/euclase.sim.vco/spec/vco/tt/vco_band_table.txt]
+gnuplot "set terminal pngcairo size 720,420 font ',10'
+set output '$out/band_table_tt.png'
+set title 'Band table at tt, fine code 0 and 255 (schematic, vco bench)'
+set xlabel 'band code'
+set ylabel 'frequency (MHz)'
+set grid
+set key top right
+set arrow from graph 0, first 400 to graph 1, first 400 nohead dt 2
+set arrow from graph 0, first 800 to graph 1, first 800 nohead dt 2
+plot '$table' using 1:2 with linespoints pt 7 ps 0.5 title 'fine 0', \\
+     '' using 1:3 with linespoints pt 7 ps 0.5 title 'fine 255'
+"
+
+# lock transient of the transistor loop at tt
+set run $root/build/signoff/euclase.sim.loop/spec/loop/tt
+set errors [require $run/phase_error.txt]
+set columns [measure::read_columns [require $run/loop_codes.data] 24]
+set times [lindex $columns 0]
+set columns [lrange $columns 1 end]
+set lines {}
+set stride [expr {max(1, [llength $times] / 4000)}]
+for {set index 0} {$index < [llength $times]} {incr index $stride} {
+    set code 0
+    for {set unit 0} {$unit < 15} {incr unit} {
+        if {[lindex $columns $unit $index] > 0.9} {
+            incr code 16
+        }
+    }
+    foreach bit {0 1 2 3} weight {1 2 4 8} {
+        if {[lindex $columns [expr {15 + $bit}] $index] > 0.9} {
+            incr code $weight
+        }
+    }
+    lappend lines "[lindex $times $index] $code"
+}
+spice::write_file $work/fine_code.txt "[join $lines \n]\n"
+set first_edge [expr {$loop::first_edge + $loop::natural_edge * $loop::reference_period}]
+gnuplot "set terminal pngcairo size 720,520 font ',10'
+set output '$out/lock_transient_tt.png'
+set multiplot layout 2,1 title 'Closed loop on transistors at tt, 800 MHz, 200 ps start (schematic, loop bench)'
+set grid
+set xrange \[0:41\]
+set ylabel 'phase error (ps)'
+unset xlabel
+plot '$errors' using 1:2 with linespoints pt 7 ps 0.5 notitle
+set ylabel 'fine code'
+set xlabel 'reference cycles from the first comparison in track'
+plot '$work/fine_code.txt' using ((\$1 - $first_edge) / $loop::reference_period):2 with steps notitle
+unset multiplot
+"
+puts "plots written to $out"
