@@ -27,6 +27,7 @@ $(BUILD)/rtl/synth.log: $(RTL)
 unit: rtl
 	tclsh tests/measure.test
 	tclsh tests/tdc_decode.test
+	tclsh tests/loop.test
 	tests/rtl/run.sh $(BUILD)/rtl
 
 signoff:

@@ -38,16 +38,53 @@ cwq q vss 1f $ wire estimate
 
 .subckt tdc start stop sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 sign_out vddd vss
 
+* comparator delay copy
+* the line starts only when a copy of a tap comparator, clocked through a
+* quarter-scale copy of the clock spine, has decided. The comparators' decision
+* delay grows faster than the line step at the slow corner, and the copy moves
+* the launch with it.
+xmstartloadp vddd start vddd vddd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ with the copy below, start sees the clock input inverter
+xmstartloadn vss start vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ with the copy below, start sees the clock input inverter
+xmcopyclkp1 copy_clk_b start vddd vddd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ quarter of the clock input inverter
+xmcopyclkn1 copy_clk_b start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the clock input inverter
+xmcopyclkp2 copy_clk copy_clk_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the clock driver
+xmcopyclkn2 copy_clk copy_clk_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of the clock driver
+xmcopyloadn vss copy_clk vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ quarter of the spine gate load, less the copy below
+xmcopyloadp vddd copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ quarter of the spine gate load, less the copy below
+cwcopyclk copy_clk vss 7.5f $ wire estimate, quarter of the clock spine
+xmcopytail copy_tail copy_clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as a tap comparator
+xmcopyinp copy_xp vddd copy_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a tap comparator input, so the copy follows the comparators across corners without overshooting, input held high
+xmcopyinn copy_xn vss copy_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a tap comparator input, so the copy follows the comparators across corners without overshooting, input held low
+xmcopylatp copy_op copy_on copy_xp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a tap comparator
+xmcopylatn copy_on copy_op copy_xn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a tap comparator
+xmcopylpp copy_op copy_on vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as a tap comparator
+xmcopylpn copy_on copy_op vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as a tap comparator
+xmcopyprep copy_op copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
+xmcopypren copy_on copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
+xmcopyprexp copy_xp copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
+xmcopyprexn copy_xn copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
+cwcopyop copy_op vss 0.5f $ wire estimate
+cwcopyon copy_on vss 0.5f $ wire estimate
+xmcopyonloadp vddd copy_on vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holding latch gate load
+xmcopyonloadn vss copy_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holding latch gate load
+xmcopyoutp1 copy_out_1 copy_op vddd vddd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ light load on the latch node
+xmcopyoutn1 copy_out_1 copy_op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load on the latch node
+xmcopyoutp2 copy_out_2 copy_out_1 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the detector's start buffer
+xmcopyoutn2 copy_out_2 copy_out_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ copy of the detector's start buffer
+xmcopyoutp3 start_late copy_out_2 vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same edge into the launch as before the copy
+xmcopyoutn3 start_late copy_out_2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same edge into the launch as before the copy
+cwstartlate start_late vss 3f $ wire estimate
+
 * launch
 * two lines run in antiphase so that every comparator sees one input near each
 * rail; launch_b takes one more inversion, so its first two inverters are
 * lighter and match the one loaded inverter ahead of launch
-xmlaunchp1 start_b start vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ copy of the clock input inverter
-xmlaunchn1 start_b start vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the clock input inverter
+xmlaunchp1 start_b start_late vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ copy of the clock input inverter
+xmlaunchn1 start_b start_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the clock input inverter
 xmlaunchp2 launch start_b vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ copy of the clock driver
 xmlaunchn2 launch start_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ copy of the clock driver
-xmsplitp1 split_1 start vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ fast, light load
-xmsplitn1 split_1 start vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast, light load
+xmsplitp1 split_1 start_late vddd vddd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ fast, light load
+xmsplitn1 split_1 start_late vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast, light load
 xmsplitp2 split_2 split_1 vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ fast, light load
 xmsplitn2 split_2 split_1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fast, light load
 xmsplitp3 launch_b split_2 vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ copy of the clock driver
@@ -115,9 +152,27 @@ xstageb21 b21 b22 vddd vss tdc_stage
 xstageb22 b22 b23 vddd vss tdc_stage
 xstageb23 b23 b24 vddd vss tdc_stage
 
+* sampling skew
+* twelve line stages balance the fixed part of the comparator copy; the
+* weaker last one sets where the first code boundary falls
+xskew0 stop skew_1 vddd vss tdc_stage
+xskew1 skew_1 skew_2 vddd vss tdc_stage
+xskew2 skew_2 skew_3 vddd vss tdc_stage
+xskew3 skew_3 skew_4 vddd vss tdc_stage
+xskew4 skew_4 skew_5 vddd vss tdc_stage
+xskew5 skew_5 skew_6 vddd vss tdc_stage
+xskew6 skew_6 skew_7 vddd vss tdc_stage
+xskew7 skew_7 skew_8 vddd vss tdc_stage
+xskew8 skew_8 skew_9 vddd vss tdc_stage
+xskew9 skew_9 skew_10 vddd vss tdc_stage
+xskew10 skew_10 skew_11 vddd vss tdc_stage
+xmskewp stop_late skew_11 vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weaker than a line stage, trims the skew
+xmskewn stop_late skew_11 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ weaker than a line stage, trims the skew
+cwskew stop_late vss 1f $ wire estimate
+
 * sampling clock
-xmclkp1 stop_b stop vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ input inverter
-xmclkn1 stop_b stop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter
+xmclkp1 stop_b stop_late vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ input inverter
+xmclkn1 stop_b stop_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter
 xmclkp2 clk stop_b vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ drives 24 comparators
 xmclkn2 clk stop_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ drives 24 comparators
 cwclk clk vss 30f $ wire estimate, clock spine along the line

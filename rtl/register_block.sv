@@ -1,6 +1,8 @@
 `timescale 1ps/1ps
 
-module register_block (
+module register_block
+    import euclase_registers::*;
+(
     input  logic       clock,
     input  logic       reset_n,
     input  logic [2:0] reg_addr,
@@ -22,15 +24,6 @@ module register_block (
     output logic       fine_write,
     output logic       ndiv_changed
 );
-
-    localparam logic [2:0] CTRL = 3'd0;
-    localparam logic [2:0] NDIV = 3'd1;
-    localparam logic [2:0] BW = 3'd2;
-    localparam logic [2:0] LOCK_COUNT = 3'd3;
-    localparam logic [2:0] BAND = 3'd4;
-    localparam logic [2:0] FINE = 3'd5;
-    localparam logic [2:0] GAIN = 3'd6;
-    localparam logic [2:0] STATUS = 3'd7;
 
     logic ndiv_error;
 

@@ -85,7 +85,7 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     append deck [phase_loads $vdd] "\n"
     append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap\n"
+    append deck "option method=trap rshunt=1e12\n"
     append deck "save v(phase0)\n"
     append deck "tran 2p $stop 0 [dict get $corner max_step]\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
@@ -262,7 +262,7 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
 
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap\n"
+    append deck "option method=trap rshunt=1e12\n"
     append deck "save v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start) [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
     append deck "tran 2p $end_time 0 [dict get $corner max_step]\n"
@@ -294,10 +294,17 @@ proc loop::vectors {prefix first last} {
 }
 
 proc loop::high_throughout {times values level from to} {
+    set samples 0
     foreach time $times value $values {
-        if {$time >= $from && $time <= $to && $value < $level} {
-            return 0
+        if {$time >= $from && $time <= $to} {
+            incr samples
+            if {$value < $level} {
+                return 0
+            }
         }
+    }
+    if {$samples == 0} {
+        error "high_throughout: no sample in \[$from, $to\]"
     }
     return 1
 }
@@ -411,7 +418,7 @@ proc loop::tdc_step {corner includes} {
     append deck "xpfd ref_clk div_clk start stop sign vddd 0 pfd\n"
     append deck "xtdc start stop sign [bus q 0 23] tdc_sign vddd 0 tdc\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap trtol=1\n"
+    append deck "option method=trap trtol=1 rshunt=1e12\n"
     append deck "tran 1p $stop 0 100p\n"
     append deck "wrdata $dir/tdc_step.data [vectors q 0 23] v(tdc_sign)\n"
     append deck ".endc\n.end\n"

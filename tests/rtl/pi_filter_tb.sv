@@ -2,16 +2,9 @@
 
 module pi_filter_tb;
 
-    localparam int PERIOD = 20000;
+    import euclase_registers::*;
 
-    localparam logic [2:0] CTRL = 3'd0;
-    localparam logic [2:0] NDIV = 3'd1;
-    localparam logic [2:0] BW = 3'd2;
-    localparam logic [2:0] LOCK_COUNT = 3'd3;
-    localparam logic [2:0] BAND = 3'd4;
-    localparam logic [2:0] FINE = 3'd5;
-    localparam logic [2:0] GAIN = 3'd6;
-    localparam logic [2:0] STATUS = 3'd7;
+    localparam int PERIOD = 20000;
 
     // enable, skip_settle, skip_search, skip_norm, skip_acquire
     localparam logic [7:0] START_TRACK = 8'h9d;

@@ -29,12 +29,10 @@ Schematic with wire estimates, benches/tdc.tcl, one transient of 111 reference c
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| step_ps | 27.3 | 35.5 | 21.6 |
-| range_ps | 650 | 60 | 500 |
+| step_ps | 27.17 | 35.77 | 21.25 |
+| range_ps | 650 | 850 | 500 |
 | sign_errors (109 samples) | 0 | 0 | 0 |
-| settle_ps, worst | 1115 | 1548 | 828 |
-| settle_median_ps | 728 | 969 | 459 |
-| tdc_power_mw, detector and converter | 0.362 | 0.337 | 0.391 |
-| ref_buffer_power_mw, each | 0.0084 | 0.0077 | 0.0092 |
+| settle_ps, worst | 1389 | 1852 | 1092 |
+| tdc_power_mw, detector and converter | 0.409 | 0.381 | 0.442 |
 
-The first comparator decisions arrive about 0.3 ns after stop at the converter input. The worst settling comes from the comparator whose tap crossed at the stop edge, which in a noiseless simulation resolves slowly and can still move when the comparators precharge. Either value of that bit is within one code. At the slow corner the codes run high by almost one code, and the range fails at 70 ps by 0.03 code. The comparator decision delay grows faster than the line step at that corner.
+The line is launched by a copy of a tap comparator, so the launch follows the comparators' decision delay at every corner, and twelve line stages in the stop path balance the fixed part of that copy. The first comparator decisions arrive about 0.6 ns after stop at the converter input. The worst settling comes from the comparator whose tap crossed at the stop edge, which in a noiseless simulation resolves slowly and can still move when the comparators precharge. Either value of that bit is within one code. The codes sit half a step to one step above |error| / step, least margin at the fast corner, and the code at zero error is still one at every corner.
