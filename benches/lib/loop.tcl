@@ -87,7 +87,7 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap rshunt=1e12\n"
     append deck "save v(phase0)\n"
-    append deck "tran 2p $stop 0 [dict get $corner max_step]\n"
+    append deck "tran 2p $stop 0 [dict get $corner max_step] uic\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
     append deck ".endc\n.end\n"
     return $deck
@@ -265,7 +265,9 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck "option method=trap rshunt=1e12\n"
     append deck "save v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start) [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
-    append deck "tran 2p $end_time 0 [dict get $corner max_step]\n"
+    # the operating point fails at ss and falls back to a pseudo-transient that runs for many
+    # minutes, so every run starts from initial conditions and settles well before track
+    append deck "tran 2p $end_time 0 [dict get $corner max_step] uic\n"
 
     # shift the later reference edges so that the first comparison in track sees the set error
     set count [expr {$compare_edge + 1}]
@@ -419,7 +421,7 @@ proc loop::tdc_step {corner includes} {
     append deck "xtdc start stop sign [bus q 0 23] tdc_sign vddd 0 tdc\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap trtol=1 rshunt=1e12\n"
-    append deck "tran 1p $stop 0 100p\n"
+    append deck "tran 1p $stop 0 100p uic\n"
     append deck "wrdata $dir/tdc_step.data [vectors q 0 23] v(tdc_sign)\n"
     append deck ".endc\n.end\n"
     spice::write_file $dir/tdc_step.cir $deck
