@@ -15,6 +15,19 @@ proc require {path} {
     return $path
 }
 
+# the newer of a whole sign-off run and a single bench run
+proc latest {bench corner file} {
+    global root
+    set best {}
+    foreach run [list euclase euclase.sim.$bench] {
+        set path $root/build/signoff/$run/spec/$bench/$corner/$file
+        if {[file isfile $path] && ($best eq {} || [file mtime $path] > [file mtime $best])} {
+            set best $path
+        }
+    }
+    return [require [expr {$best eq {} ? "$root/build/signoff/euclase.sim.$bench/spec/$bench/$corner/$file" : $best}]]
+}
+
 proc gnuplot {script} {
     global work
     spice::write_file $work/plot.gp $script
@@ -22,7 +35,7 @@ proc gnuplot {script} {
 }
 
 # band table, from the oscillator bench at tt
-set table [require $root/build/signoff/euclase.sim.vco/spec/vco/tt/vco_band_table.txt]
+set table [latest vco tt vco_band_table.txt]
 gnuplot "set terminal pngcairo size 720,420 font ',10'
 set output '$out/band_table_tt.png'
 set title 'Band table at tt, fine code 0 and 255 (schematic, vco bench)'
@@ -37,9 +50,8 @@ plot '$table' using 1:2 with linespoints pt 7 ps 0.5 title 'fine 0', \\
 "
 
 # lock transient of the transistor loop at tt
-set run $root/build/signoff/euclase.sim.loop/spec/loop/tt
-set errors [require $run/phase_error.txt]
-set columns [measure::read_columns [require $run/loop_codes.data] 24]
+set errors [latest loop tt phase_error.txt]
+set columns [measure::read_columns [latest loop tt loop_codes.data] 24]
 set times [lindex $columns 0]
 set columns [lrange $columns 1 end]
 set lines {}

@@ -19,24 +19,29 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 °C) unless a corner is named. Each comes from the schematic with junction areas and estimated wire loads; nothing is extracted yet, and the loop model does not exist yet. A row that is not met stands in signoff/pending.
+Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of this revision, at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| closed loop on transistors locks (lock_typical) | @LOCKED@ | 1 | loop bench at tt, schematic |
-| lock asserted after the 200 ps start | @LOCK_CYCLE@ reference cycles | | loop bench at tt, schematic |
-| period deviation, last 20 of 40 cycles | @PERIOD_PP@ ps (noiseless run, not random jitter) | 30 ps | loop bench at tt, schematic |
-| supply power at 800 MHz, phases loaded | @POWER@ mW (logic not included) | 32 mW | loop bench at tt, schematic |
-| loop bench CPU time | @LOOP_MINUTES@ min | | loop bench at tt |
-| band table bottom and top | 305.7 to 1425 MHz (plan 280 to 1300) | below 400, above 800 | vco bench at tt, schematic |
-| least band overlap, 400 to 800 MHz | -101 % (gaps) | 25 % | vco bench at tt, schematic |
-| largest fine step | 340.6 kHz | 500 kHz | vco bench at tt, schematic |
-| fine code monotonic | no (400 MHz band) | yes | vco bench at tt, schematic |
-| TDC step and range | 27.3 ps, ±650 ps | range 280 ps | tdc bench at tt, schematic |
-| TDC wrong signs over ±1 ns | 0 | 0 | tdc bench at tt, schematic |
-| divider miscounts, N = 8 to 16 at 1431 MHz from the ring | 0 | 0 | div bench at tt, schematic |
+| figure | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| closed loop on transistors locks | yes | yes | yes | 1 | loop |
+| lock asserted, cycles after the 200 ps start | 26.0 | 25.0 | 26.0 | | loop |
+| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.83 ps | 0.91 ps | 0.51 ps | 30 ps | loop |
+| supply power at 800 MHz, phases loaded, logic not included | 21.4 mW | 17.4 mW | 26.0 mW | 32 mW at tt | loop |
+| lowest and highest band | 304.3 to 1514 MHz | 233.0 to 1190 MHz | 397.2 to 1901 MHz | below 400, above 800 MHz | vco |
+| least overlap of adjacent bands, 400 to 800 MHz | 37.7 % | 24.9 % | 7.1 % | 25 % | vco |
+| largest fine step | 317.7 kHz | 769.6 kHz | 306.8 kHz | 500 kHz | vco |
+| fine code monotonic | no | yes | no | yes | vco |
+| TDC step and linear range | 27.2 ps, ±650 ps | 35.8 ps, ±850 ps | 21.2 ps, ±500 ps | range 280 ps | tdc |
+| TDC wrong signs over ±1 ns | 0 | 0 | 0 | 0 | tdc |
+| divider miscounts, N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
+
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.51 GHz. The loop bench ran for 21.5 minutes at tt, 20.6 at ss and 23.7 at ff. These are wall times of one-thread ngspice runs on an 8-core machine with the other benches of the run beside them, and the closed-loop transient took 892, 822 and 1042 s of them, the ring and detector fits the rest. That is under the 30 minutes a corner beyond which the specification's two-run form would apply, so the loop runs whole on transistors at every corner. With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25; the last step, with the ring as well, is the loop bench itself.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the logic bench and the flow are not built yet, and stand in signoff/pending.
+
+![band table](doc/plots/band_table_tt.png)
+
+![lock transient](doc/plots/lock_transient_tt.png)
 
 ## Use
 
