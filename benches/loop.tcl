@@ -18,7 +18,7 @@ lassign [loop::gain_register [dict get $ring lsb_relative] $step] k gain
 
 set logic [loop::logic_ports]
 dict set logic vvp [loop::compile_logic $root $dir loop_harness {}]
-dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv 16 ctrl 157]
+dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv $loop::ratio ctrl 157]
 lassign [loop::closed_deck $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $logic] deck compare_time end_time
 spice::write_file $dir/loop.cir $deck
 set seconds [spice::run $dir/loop.cir $dir/loop.log]

@@ -79,7 +79,7 @@ set logic [dict create \
     outputs "[dict get [loop::logic_ports] outputs] div_clk_model tdc_sign_model [loop::bus q_model 23 0]"]
 dict set logic vvp [loop::compile_logic $root $dir steps_harness [list \
     $root/benches/cosim/steps_harness.sv $root/benches/behav/divider_behav.v $root/benches/behav/detector_behav.v]]
-dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv 16 ctrl 157 \
+dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv $loop::ratio ctrl 157 \
     behavioural_divider $behavioural_divider behavioural_detector $behavioural_detector step_ps [expr {round($step * 1e12)}]]
 
 lassign [loop::closed_deck $corner $includes $top "" $logic] deck compare_time end_time

@@ -77,7 +77,7 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     }
     append deck "vdda vdda 0 $vdd\nvddd vddd 0 $vdd\n"
     append deck [code_sources $band $fine $vdd] "\n"
-    foreach bit [bits 16 5] index {0 1 2 3 4} {
+    foreach bit [bits $loop::ratio 5] index {0 1 2 3 4} {
         append deck "vn$index n$index 0 [expr {$bit * $vdd}]\n"
     }
     append deck "vstart div_start 0 0\nvref ref_src 0 0\nrsource ref_src ref_in 50\ncpad ref_in 0 500f\n"

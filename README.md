@@ -19,7 +19,7 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of this revision, at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of this revision (the `make test` run on a clean clone), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 | TDC wrong signs over ±1 ns | 0 | 0 | 0 | 0 | tdc |
 | divider miscounts, N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.51 GHz. The loop bench ran for 21.5 minutes at tt, 20.6 at ss and 23.7 at ff. These are wall times of one-thread ngspice runs on an 8-core machine with the other benches of the run beside them, and the closed-loop transient took 892, 822 and 1042 s of them, the ring and detector fits the rest. That is under the 30 minutes a corner beyond which the specification's two-run form would apply, so the loop runs whole on transistors at every corner. With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25; the last step, with the ring as well, is the loop bench itself.
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.51 GHz. The loop bench took 14.0 minutes at tt, 12.8 at ss and 14.8 at ff in the `make test` run of this revision on a clean clone, of which the closed-loop transient took 539, 508 and 651 s and the ring and detector fits the rest. These are wall times of one-thread ngspice runs on an 8-core machine with the other benches of the run beside them, and the whole `make test` took 18 minutes. The loop bench is well under the 30 minutes a corner beyond which the specification's two-run form would apply, so the loop runs whole on transistors at every corner. With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the logic bench and the flow are not built yet, and stand in signoff/pending.
 
@@ -52,7 +52,7 @@ On a fresh machine, from the repository root:
 | `make loop` | the main job: the closed loop on transistors at tt (fits the ring and detector, then 40 reference cycles from a 200 ps phase error) |
 | `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
 
-Both install the Debian packages they use. `make vco`, `make tdc` and `make div` run one block bench at tt, `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs.
+Both install the Debian packages they use. `make vco`, `make tdc` and `make div` run one block bench at tt, `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
 
 ## Tools
 
