@@ -98,7 +98,7 @@ These cases were found by reading the plan. Each was checked against the design 
    * - SR1
      - The band is chosen at one temperature and then held. A ring locked near a fine rail drifts by several percent as the die warms from 27 to 125 °C, more than the fine headroom, so the loop loses lock.
      - serious
-     - Open, and shown: at tt the ring in the top, held at band 22 and fine code 44 (800.05 MHz at 27 °C), runs at 753.0 MHz at 125 °C and 831.8 MHz at -40 °C, while the whole fine range of that band spans 793.8 to 831.8 MHz at 27 °C and reaches only 777.5 MHz at 125 °C. The fine array cannot absorb the drift, so the design needs a ring whose frequency is compensated in temperature, or a band step taken in track without losing lock.
+     - Open, and shown: at tt the ring in the top, held at band 23 and fine code 126 (799.95 MHz at 27 °C), runs at 748.6 MHz at 125 °C and 834.2 MHz at -40 °C. The whole fine range of that band spans 774.2 to 828.1 MHz at 27 °C, 727.9 to 771.3 MHz at 125 °C and 806.3 to 864.5 MHz at -40 °C, so 800 MHz is out of reach at both ends (runs of the top with the codes held, 60 to 100 ns after start). The design needs a ring whose frequency is compensated in temperature, or a band step taken in track without losing lock.
      - signoff/pending (temperature_hold).
    * - SR2
      - At ss and 400 MHz adjacent bands are about 159 fine codes apart while the recentre window 64 to 191 spans 127, so some targets have no acceptable band, and a ±63 normalisation step then clips.
