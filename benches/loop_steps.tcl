@@ -79,21 +79,8 @@ set logic [dict create \
     outputs "[dict get [loop::logic_ports] outputs] div_clk_model tdc_sign_model [loop::bus q_model 23 0]"]
 dict set logic vvp [loop::compile_logic $root $dir steps_harness [list \
     $root/benches/cosim/steps_harness.sv $root/benches/behav/divider_behav.v $root/benches/behav/detector_behav.v]]
-dict set logic plusargs [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv $loop::ratio ctrl 157 \
-    behavioural_divider $behavioural_divider behavioural_detector $behavioural_detector step_ps [expr {round($step * 1e12)}]]
-
-lassign [loop::closed_deck $corner $includes $top "" $logic] deck compare_time end_time
-spice::write_file $dir/loop.cir $deck
-set seconds [spice::run $dir/loop.cir $dir/loop.log]
-set natural_error [loop::check_restart $corner $dir/loop.log]
-set result [loop::evaluate $corner $compare_time $end_time $step]
+dict set logic plusargs [concat [loop::presets $ring $gain] [list behavioural_divider $behavioural_divider \
+    behavioural_detector $behavioural_detector step_ps [expr {round($step * 1e12)}]]]
 
 puts "step $step_name, transistors: [expr {[llength $transistors] ? $transistors : {none}}]"
-spice::figure locked [dict get $result locked] %d
-spice::figure lock_cycle [dict get $result lock_cycle]
-spice::figure final_error_ps [expr {[dict get $result worst_error] * 1e12}]
-spice::figure period_pp_ps [expr {[dict get $result period_pp] * 1e12}]
-spice::figure gain_register $gain %d
-spice::figure tdc_step_ps [expr {$step * 1e12}]
-spice::figure restart_error_ps [expr {$natural_error * 1e12}]
-spice::figure closed_loop_seconds $seconds %.0f
+loop::run_closed $corner $includes $top "" $logic $step $gain

@@ -140,8 +140,8 @@ proc loop::fit_ring {corner includes} {
         error "no fine code reaches [expr {$target_hz / 1e6}] MHz in band $band"
     }
 
-    # the varactors bend, so the secant estimate is corrected at the code itself, after the
-    # ring has settled: in its first 30 ns it runs about 0.02% slow
+    # the varactors bend, so the secant estimate is corrected at the code itself, measured
+    # once the ring's bias has settled, which takes tens of nanoseconds after the start
     for {set pass 0} {$pass < 2} {incr pass} {
         set frequency [ring_frequency $corner $includes $band $fine 60e-9 100e-9]
         set correction [expr {round(($target_hz - $frequency) / $slope)}]
@@ -172,6 +172,14 @@ proc loop::compile_logic {root dir top extra} {
     return $dir/$top
 }
 
+# one reference-rate pulse rising at start, with 300 ps edges
+proc loop::pulse_points {start vdd} {
+    variable reference_period
+    set fall [expr {$start + $reference_period / 2}]
+    return [list [expr {$start - 150e-12}] 0 [expr {$start + 150e-12}] $vdd \
+        [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0]
+}
+
 proc loop::reference_sources {vdd} {
     variable first_edge
     variable reference_period
@@ -179,12 +187,8 @@ proc loop::reference_sources {vdd} {
 
     # edges up to the first comparison after the divider restart, the rest placed by the run
     set points [list 0 0]
-    set last $natural_edge
-    for {set edge 0} {$edge <= $last} {incr edge} {
-        set middle [expr {$first_edge + $edge * $reference_period}]
-        lappend points [expr {$middle - 150e-12}] 0 [expr {$middle + 150e-12}] $vdd
-        set fall [expr {$middle + $reference_period / 2}]
-        lappend points [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0
+    for {set edge 0} {$edge <= $natural_edge} {incr edge} {
+        lappend points {*}[pulse_points [expr {$first_edge + $edge * $reference_period}] $vdd]
     }
     set lines [list "vearly ref_a 0 pwl([join $points " "])"]
     lappend lines "vlate ref_src ref_a pulse(0 $vdd 1 300p 300p [expr {$reference_period / 2 - 300e-12}] $reference_period)"
@@ -399,11 +403,8 @@ proc loop::tdc_step {corner includes} {
     set cycle 0
     foreach error $errors {
         set edge [expr {$first_edge + $cycle * $reference_period}]
-        foreach {name start} [list ref_points $edge div_points [expr {$edge + $error}]] {
-            set fall [expr {$start + $reference_period / 2}]
-            lappend $name [expr {$start - 150e-12}] 0 [expr {$start + 150e-12}] $vdd \
-                [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0
-        }
+        lappend ref_points {*}[pulse_points $edge $vdd]
+        lappend div_points {*}[pulse_points [expr {$edge + $error}] $vdd]
         incr cycle
     }
     set stop [expr {$first_edge + $cycle * $reference_period}]
@@ -422,12 +423,12 @@ proc loop::tdc_step {corner includes} {
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap trtol=1 rshunt=1e12\n"
     append deck "tran 1p $stop 0 100p uic\n"
-    append deck "wrdata $dir/tdc_step.data [vectors q 0 23] v(tdc_sign)\n"
+    append deck "wrdata $dir/tdc_step.data [vectors q 0 23]\n"
     append deck ".endc\n.end\n"
     spice::write_file $dir/tdc_step.cir $deck
     spice::run $dir/tdc_step.cir $dir/tdc_step.log
 
-    set columns [measure::read_columns $dir/tdc_step.data 26]
+    set columns [measure::read_columns $dir/tdc_step.data 25]
     set times [lindex $columns 0]
     set codes {}
     set used {}
@@ -443,4 +444,29 @@ proc loop::tdc_step {corner includes} {
     }
     lassign [tdc_decode::fit_step $used $codes 24] step offset
     return $step
+}
+
+proc loop::presets {ring gain} {
+    variable ratio
+    return [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv $ratio ctrl 157]
+}
+
+# writes and runs the closed loop, then prints the figures both loop scripts share
+proc loop::run_closed {corner includes top ring_prefix logic step gain} {
+    set dir [dict get $corner run_dir]
+    lassign [closed_deck $corner $includes $top $ring_prefix $logic] deck compare_time end_time
+    spice::write_file $dir/loop.cir $deck
+    set seconds [spice::run $dir/loop.cir $dir/loop.log]
+    set natural_error [check_restart $corner $dir/loop.log]
+    set result [evaluate $corner $compare_time $end_time $step]
+
+    spice::figure locked [dict get $result locked] %d
+    spice::figure lock_cycle [dict get $result lock_cycle]
+    spice::figure final_error_ps [expr {[dict get $result worst_error] * 1e12}]
+    spice::figure period_pp_ps [expr {[dict get $result period_pp] * 1e12}]
+    spice::figure gain_register $gain %d
+    spice::figure tdc_step_ps [expr {$step * 1e12}]
+    spice::figure restart_error_ps [expr {$natural_error * 1e12}]
+    spice::figure closed_loop_seconds $seconds %.0f
+    return $result
 }
