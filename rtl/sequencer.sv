@@ -1,6 +1,8 @@
 `timescale 1ps/1ps
 
-module sequencer (
+module sequencer
+    import euclase_registers::*;
+(
     input  logic              clock,
     input  logic              reset_n,
     input  logic              enable,
@@ -21,12 +23,6 @@ module sequencer (
     output logic              acquire,
     output logic              tracking
 );
-
-    // codes kept apart for the search, recentre and normalise states
-    localparam logic [3:0] IDLE = 4'd0;
-    localparam logic [3:0] SETTLE = 4'd1;
-    localparam logic [3:0] ACQUIRE = 4'd3;
-    localparam logic [3:0] TRACK = 4'd6;
 
     logic       enable_previous;
     logic       supported;

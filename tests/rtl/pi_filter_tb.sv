@@ -11,11 +11,6 @@ module pi_filter_tb;
     // enable, skip_search, skip_norm
     localparam logic [7:0] START_SETTLE = 8'h19;
 
-    localparam logic [3:0] IDLE = 4'd0;
-    localparam logic [3:0] SETTLE = 4'd1;
-    localparam logic [3:0] ACQUIRE = 4'd3;
-    localparam logic [3:0] TRACK = 4'd6;
-
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
     logic        rst_n = 1'b0;
