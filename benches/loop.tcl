@@ -11,6 +11,7 @@ dict set corner max_step 6.25p
 set includes [list [dict get $corner header] [dict get $corner netlist] [spice::cell_library] $root/analog/euclase_pll.sp]
 dict set corner top [loop::top_instance]
 dict set corner ring_prefix xpll.
+dict set corner fit_top [loop::fit_top $root]
 
 set ring [loop::fit_ring $corner $includes]
 set step [loop::tdc_step $corner $includes]

@@ -9,14 +9,12 @@ file mkdir $dir
 # staircase timing
 # a band change moves the common mode, and the first code of a sweep waits for it
 # windows scale with a period estimate from the typical band table, so a slow
-# corner still sees at least four periods in each window
+# corner still sees at least three periods in each window
 set edge 200e-12
 set band_settle 5e-9
 set sweep_settle 20e-9
-set fine_settle 1.5e-9
-set window_min 6e-9
-set window_periods 5.0
-set fine_window_periods 7.0
+set window_min 4e-9
+set window_periods 4.0
 
 proc period_estimate {band} {
     return [expr {1.0 / (280e6 * pow(4.64, (63 - $band) / 63.0))}]
@@ -135,12 +133,12 @@ proc run_staircase {corner segments edge name} {
 }
 
 # frequency, common mode and single-ended swing of s1p in each measured window
-proc evaluate {run segments} {
+proc evaluate {run segments {estimator measure::frequency}} {
     lassign $run seconds times positive difference current
     set results {}
     foreach segment $segments {
         lassign $segment band fine start from to
-        set frequency [measure::frequency $times $difference 0.0 $from $to]
+        set frequency [$estimator $times $difference 0.0 $from $to]
         set low Inf
         set high -Inf
         foreach time $times value $positive {
@@ -154,19 +152,40 @@ proc evaluate {run segments} {
     return $results
 }
 
-# every band at both fine ends
+# every band at fine 0 going down in frequency, then at fine 255 coming back
+# a full-scale fine change, or a band change that flips four bits or more, kicks the
+# varactor rails, which recover over some 10 ns, so those steps get a sweep's settling time
+proc band_step_settle {from to} {
+    global band_settle sweep_settle
+    set flipped [expr {$from ^ $to}]
+    set count 0
+    while {$flipped} {
+        incr count [expr {$flipped & 1}]
+        set flipped [expr {$flipped >> 1}]
+    }
+    return [expr {$count >= 4 ? $sweep_settle : $band_settle}]
+}
+
 set segments {}
 for {set band 0} {$band < 64} {incr band} {
     set window [expr {max($window_min, $window_periods * [period_estimate $band])}]
-    add_segment segments $band 0 [expr {$band ? $band_settle : $sweep_settle}] $window
-    add_segment segments $band 255 $fine_settle $window
+    add_segment segments $band 0 [expr {$band ? [band_step_settle [expr {$band - 1}] $band] : $sweep_settle}] $window
+}
+for {set band 63} {$band >= 0} {incr band -1} {
+    set window [expr {max($window_min, $window_periods * [period_estimate $band])}]
+    add_segment segments $band 255 [expr {$band < 63 ? [band_step_settle [expr {$band + 1}] $band] : $sweep_settle}] $window
 }
 set run [run_staircase $corner $segments $edge bands]
 set cpu [lindex $run 0]
+set measured [dict create]
+foreach result [evaluate $run $segments] {
+    lassign $result band fine frequency cm swing
+    dict set measured $band $fine [list $frequency $cm $swing]
+}
 set table {}
-foreach {low high} [evaluate $run $segments] {
-    lassign $low band fine f_low cm_low swing_low
-    lassign $high band fine f_high cm_high swing_high
+for {set band 0} {$band < 64} {incr band} {
+    lassign [dict get $measured $band 0] f_low cm_low swing_low
+    lassign [dict get $measured $band 255] f_high cm_high swing_high
     lappend table [list $band $f_low $f_high $cm_low $swing_low $cm_high $swing_high]
 }
 
@@ -202,6 +221,11 @@ if {$band800 eq {} || $band400 eq {}} {
 # fine sweep: every binary transition at the bottom and top thermometer counts, and every
 # thermometer carry; binary and thermometer units sit on separate control lines, so this
 # set holds every step of the array whose size can differ from its neighbours
+# each code waits three time constants of the varactor rails, which a carry kicks hardest,
+# and is read over whole pairs of periods, since the ring's period alternates slightly
+set fine_settle 8e-9
+set fine_window_min 6e-9
+set fine_window_periods 4.0
 set codes {}
 for {set code 0} {$code <= 16} {incr code} { lappend codes $code }
 for {set group 2} {$group <= 14} {incr group} { lappend codes [expr {16 * $group - 1}] [expr {16 * $group}] }
@@ -209,7 +233,7 @@ for {set code 239} {$code <= 255} {incr code} { lappend codes $code }
 
 set fine_segments {}
 foreach band [list $band800 $band400] {
-    set window [expr {max($window_min, $fine_window_periods * [period_estimate $band])}]
+    set window [expr {max($fine_window_min, $fine_window_periods * [period_estimate $band])}]
     set first 1
     foreach code $codes {
         add_segment fine_segments $band $code [expr {$first ? $sweep_settle : $fine_settle}] $window
@@ -218,7 +242,7 @@ foreach band [list $band800 $band400] {
 }
 set fine_run [run_staircase $corner $fine_segments $edge fine]
 set cpu [expr {$cpu + [lindex $fine_run 0]}]
-set fine_results [evaluate $fine_run $fine_segments]
+set fine_results [evaluate $fine_run $fine_segments measure::frequency_even]
 
 set step_max 0.0
 set monotonic 1

@@ -138,5 +138,21 @@ test missing-run {a run folder without data fails} -body {
 } -returnCodes error -match glob -result {read_columns: no file*}
 
 file delete -force $scratch
+# fit top
+test fit_top-1 {the ring, buffers and divider stay, the reference path and detector go} -body {
+    set top [loop::fit_top [file join $here ..]]
+    list [regexp -line {^xring } $top] [regexp -line {^xdiv } $top] [regexp -line {^xphase5 } $top] \
+        [regexp -line {^xtdc } $top] [regexp -line {^xpfd } $top] [regexp -line {^xref } $top] \
+        [regexp -line {^\+ tdc_sign} $top] [regexp -line {^\+ vf0 vf1} $top]
+} -result {1 1 1 0 0 0 0 1}
+
+test fit_top-2 {a top without the ring fails} -setup {
+    file mkdir [file join $scratch analog]
+    spice::write_file [file join $scratch analog euclase_pll.sp] \
+        ".subckt euclase_pll a vss\nxtdc a vss tdc\n.ends euclase_pll\n"
+} -body {
+    loop::fit_top $scratch
+} -returnCodes error -match glob -result {*no xring*}
+
 ::tcltest::cleanupTests
 exit [expr {$::tcltest::numTests(Failed) > 0}]

@@ -133,6 +133,52 @@ test frequency-3 {too few crossings fail} -body {
     measure::frequency $sine_times $sine_values 0.0 1e-9 6e-9
 } -returnCodes error -match glob -result {*2 rising crossings*need at least 3}
 
+# frequency_even
+# rising edges 2.4 ns and 2.6 ns apart in turn, falling edges placed unevenly
+proc alternating {count} {
+    set times {0.0}
+    set values {0.0}
+    set rise 1e-9
+    for {set k 0} {$k < $count} {incr k} {
+        set fall [expr {$rise + ($k % 3 + 1) * 0.4e-9}]
+        lappend times [expr {$rise - 1e-12}] [expr {$rise + 1e-12}] [expr {$fall - 1e-12}] [expr {$fall + 1e-12}]
+        lappend values -1.0 1.0 1.0 -1.0
+        set rise [expr {$rise + ($k % 2 ? 2.6e-9 : 2.4e-9)}]
+    }
+    return [list $times $values]
+}
+lassign [alternating 12] alternating_times alternating_values
+
+test frequency_even-1 {alternating periods give their mean} -body {
+    measure::frequency_even $alternating_times $alternating_values 0.0 0.5e-9 30e-9
+} -match within -result {400e6 +- 1e3}
+
+test frequency_even-2 {an odd count of periods drops the first} -body {
+    measure::frequency_even $alternating_times $alternating_values 0.0 0.5e-9 8.5e-9
+} -match within -result {400e6 +- 1e3}
+
+test frequency_even-3 {the plain estimate over the same odd count is off} -body {
+    expr {abs([measure::frequency $alternating_times $alternating_values 0.0 0.5e-9 8.5e-9] - 400e6) > 5e6}
+} -result 1
+
+test frequency_even-4 {the inverted signal is read on its own rising edges} -body {
+    measure::frequency_even $alternating_times [lmap value $alternating_values {expr {-$value}}] 0.0 0.5e-9 30e-9
+} -match within -result {393.7008e6 +- 1e3}
+
+test frequency_even-7 {the earliest period is the one dropped} -body {
+    set times {0 0.5 1.5 3.5 4.5 5.5 6.5 7.5 8.5 9}
+    set values {0 0 1 0 1 0 1 0 1 1}
+    measure::frequency_even $times $values 0.5 0 9
+} -match within -result {0.5 +- 1e-9}
+
+test frequency_even-5 {two rising crossings fail} -body {
+    measure::frequency_even $alternating_times $alternating_values 0.0 0.5e-9 4e-9
+} -returnCodes error -match glob -result {*2 rising crossings*need at least 3}
+
+test frequency_even-6 {an empty window fails} -body {
+    measure::frequency_even $alternating_times $alternating_values 0.0 5e-9 5e-9
+} -returnCodes error -match glob -result {*is empty}
+
 # period_pp
 test period_pp-1 {longest period first} -body {
     measure::period_pp {0 1.5 2.5 3.5 4.5} 0 10

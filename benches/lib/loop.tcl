@@ -85,7 +85,7 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     append deck [phase_loads $vdd] "\n"
     append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap rshunt=1e12\n"
+    append deck "option method=trap rshunt=1e12 klu\n"
     append deck "save v(phase0)\n"
     append deck "tran 2p $stop 0 [dict get $corner max_step] uic\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
@@ -96,7 +96,13 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
 proc loop::ring_frequency {corner includes band fine {from 12e-9} {to 30e-9}} {
     set dir [dict get $corner run_dir]
     set name ring_b${band}_f$fine
-    spice::write_file $dir/$name.cir [ring_deck $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $band $fine $to]
+    set top [dict get $corner top]
+    set prefix [dict get $corner ring_prefix]
+    if {[dict exists $corner fit_top]} {
+        set top [dict get $corner fit_top]
+        set prefix ""
+    }
+    spice::write_file $dir/$name.cir [ring_deck $corner $includes $top $prefix $band $fine $to]
     spice::run $dir/$name.cir $dir/$name.log
     lassign [measure::read_columns $dir/$name.data 2] times values
     return [measure::frequency $times $values [expr {[dict get $corner vdd] / 2.0}] $from $to]
@@ -240,6 +246,32 @@ proc loop::top_flat {root} {
     return "vground vss 0 0\n$body"
 }
 
+# the top without its reference path and detector, which carry no load of the ring's,
+# so that the ring fits run in a fifth of the time of the whole top
+proc loop::fit_top {root} {
+    set kept {}
+    set dropping 0
+    foreach line [split [top_flat $root] "\n"] {
+        set name [string tolower [lindex $line 0]]
+        if {[string match +* $name]} {
+            if {!$dropping} {
+                lappend kept $line
+            }
+            continue
+        }
+        set dropping [expr {$name in {xref xpfd xtdc cw_refclk cw_start cw_stop}}]
+        if {!$dropping} {
+            lappend kept $line
+        }
+    }
+    foreach instance {xring xdiv xphase0} {
+        if {![regexp -line "^$instance " [join $kept "\n"]]} {
+            error "fit_top: no $instance in the top"
+        }
+    }
+    return [join $kept "\n"]
+}
+
 proc loop::closed_deck {corner includes top ring_prefix logic} {
     variable first_edge
     variable reference_period
@@ -266,7 +298,7 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
 
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap rshunt=1e12\n"
+    append deck "option method=trap rshunt=1e12 klu\n"
     append deck "save v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start) [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
     # the operating point fails at ss and falls back to a pseudo-transient that runs for many

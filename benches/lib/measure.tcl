@@ -96,6 +96,27 @@ proc measure::frequency {times values level from to} {
     return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
+# whole pairs of periods ending at the last rising crossing, so a period-to-period
+# alternation cancels and the earliest, least settled period is the one left out
+proc measure::frequency_even {times values level from to} {
+    if {$from >= $to} {
+        error "frequency_even: window \[$from, $to\] is empty"
+    }
+    set inside {}
+    foreach edge [crossings $times $values $level rise] {
+        if {$edge >= $from && $edge <= $to} {
+            lappend inside $edge
+        }
+    }
+    if {[llength $inside] < 3} {
+        error "frequency_even: [llength $inside] rising crossings of $level in \[$from, $to\], need at least 3"
+    }
+    if {[llength $inside] % 2 == 0} {
+        set inside [lrange $inside 1 end]
+    }
+    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
 proc measure::period_pp {edges from to} {
     set inside {}
     foreach edge $edges {

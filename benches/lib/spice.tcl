@@ -49,6 +49,8 @@ proc spice::run {deck log} {
         {[Cc]ould not find}
         {[Uu]nknown subckt}
         {is not defined}
+        {[Uu]nable to open}
+        {mismatched XSPICE/co-simulator}
     } {
         if {[regexp -line -- "^.*$pattern.*$" $text line]} {
             error "ngspice run $deck failed: $line (see $log)"
