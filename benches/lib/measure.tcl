@@ -80,9 +80,10 @@ proc measure::periods {edges} {
     return $result
 }
 
-proc measure::frequency {times values level from to} {
+# rising crossings inside the window, at least three of them
+proc measure::rising_inside {caller times values level from to} {
     if {$from >= $to} {
-        error "frequency: window \[$from, $to\] is empty"
+        error "$caller: window \[$from, $to\] is empty"
     }
     set inside {}
     foreach edge [crossings $times $values $level rise] {
@@ -91,26 +92,20 @@ proc measure::frequency {times values level from to} {
         }
     }
     if {[llength $inside] < 3} {
-        error "frequency: [llength $inside] rising crossings of $level in \[$from, $to\], need at least 3"
+        error "$caller: [llength $inside] rising crossings of $level in \[$from, $to\], need at least 3"
     }
+    return $inside
+}
+
+proc measure::frequency {times values level from to} {
+    set inside [rising_inside frequency $times $values $level $from $to]
     return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
 # whole pairs of periods ending at the last rising crossing, so a period-to-period
 # alternation cancels and the earliest, least settled period is the one left out
 proc measure::frequency_even {times values level from to} {
-    if {$from >= $to} {
-        error "frequency_even: window \[$from, $to\] is empty"
-    }
-    set inside {}
-    foreach edge [crossings $times $values $level rise] {
-        if {$edge >= $from && $edge <= $to} {
-            lappend inside $edge
-        }
-    }
-    if {[llength $inside] < 3} {
-        error "frequency_even: [llength $inside] rising crossings of $level in \[$from, $to\], need at least 3"
-    }
+    set inside [rising_inside frequency_even $times $values $level $from $to]
     if {[llength $inside] % 2 == 0} {
         set inside [lrange $inside 1 end]
     }
