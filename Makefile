@@ -1,5 +1,8 @@
 SHELL := /bin/bash
 CONFIG := signoff/euclase.toml
+# the loop runs take longest and come last in the rows' order, so the sign-off run
+# gets four slots more than the machine has cores, which starts them at once
+JOBS := $(shell echo $$(( $$(nproc) + 4 )))
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
@@ -31,14 +34,14 @@ unit: rtl
 	tests/rtl/run.sh $(BUILD)/rtl
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
 test: deps build unit
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	signoff run -j $(JOBS) $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 loop: deps build
 	signoff sim $(CONFIG) loop --corner tt
