@@ -52,7 +52,7 @@ loop-steps: deps build
 vco tdc div: deps
 	signoff sim $(CONFIG) $@ --corner tt
 
-plots:
+plots: deps
 	tclsh tools/plots.tcl
 
 clean:

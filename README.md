@@ -19,7 +19,7 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of this revision (the `make test` run on a clean clone), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit bea801c (the `make test` run on a clean clone), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -27,15 +27,15 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 | lock asserted, cycles after the 200 ps start | 26.0 | 25.0 | 26.0 | | loop |
 | period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.83 ps | 0.91 ps | 0.51 ps | 30 ps | loop |
 | supply power at 800 MHz, phases loaded, logic not included | 21.4 mW | 17.4 mW | 26.0 mW | 32 mW at tt | loop |
-| lowest and highest band | 304.3 to 1514 MHz | 233.0 to 1190 MHz | 397.2 to 1901 MHz | below 400, above 800 MHz | vco |
-| least overlap of adjacent bands, 400 to 800 MHz | 37.7 % | 24.9 % | 7.1 % | 25 % | vco |
-| largest fine step | 317.7 kHz | 769.6 kHz | 306.8 kHz | 500 kHz | vco |
+| lowest and highest band | 304.2 to 1524 MHz | 232.8 to 1202 MHz | 397.1 to 1912 MHz | below 400, above 800 MHz | vco |
+| least overlap of adjacent bands, 400 to 800 MHz | 42.1 % | 37.6 % | 11.1 % | 25 % | vco |
+| largest fine step | 288.3 kHz | 489.9 kHz | 316.2 kHz | 500 kHz | vco |
 | fine code monotonic | no | yes | no | yes | vco |
 | TDC step and linear range | 27.2 ps, ±650 ps | 35.8 ps, ±850 ps | 21.2 ps, ±500 ps | range 280 ps | tdc |
 | TDC wrong signs over ±1 ns | 0 | 0 | 0 | 0 | tdc |
 | divider miscounts, N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.51 GHz. The loop bench took 14.0 minutes at tt, 12.8 at ss and 14.8 at ff in the `make test` run of this revision on a clean clone, of which the closed-loop transient took 539, 508 and 651 s and the ring and detector fits the rest. These are wall times of one-thread ngspice runs on an 8-core machine with the other benches of the run beside them, and the whole `make test` took 18 minutes. The loop bench is well under the 30 minutes a corner beyond which the specification's two-run form would apply, so the loop runs whole on transistors at every corner. With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). In the `make test` run of commit bea801c on a clean clone (the circuits and benches of this revision, before the block benches were given a lower priority than the loop runs), on an eight-core machine with the twelve bench runs sharing it, the whole run took 103 minutes. The vco bench took 40, 32 and 49 minutes at tt, ss and ff, the tdc bench about 23 and the div bench about 12. The loop bench took 91, 85 and 103 minutes, of which the closed-loop transient took 4135, 3882 and 4976 s and the ring and detector fits the rest. The loop bench is therefore well over the 30 minutes a corner beyond which the specification's two-run form applies. That form is planned in doc/notes/loop-run-time.md and stands in signoff/pending, and until it is built a whole sign-off run needs more than CI's two hours on a two-core machine. With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the logic bench and the flow are not built yet, and stand in signoff/pending.
 
