@@ -52,7 +52,8 @@ loop-steps: deps build
 vco tdc div: deps
 	signoff sim $(CONFIG) $@ --corner tt
 
-plots: deps
+plots:
+	tools/deps.sh gnuplot-nox
 	tclsh tools/plots.tcl
 
 clean:

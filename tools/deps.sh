@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-# debian packages the benches and tests use
-packages=(make tcl8.6 tcllib gnuplot-nox)
+# debian packages the benches and tests use, and any a target adds
+packages=(make tcl8.6 tcllib "$@")
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")

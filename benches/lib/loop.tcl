@@ -247,7 +247,7 @@ proc loop::top_flat {root} {
 }
 
 # the top without its reference path and detector, which carry no load of the ring's,
-# so that the ring fits run in a fifth of the time of the whole top
+# so that the ring fits run about four times faster than on the whole top
 proc loop::fit_top {root} {
     set kept {}
     set dropping 0
