@@ -1,8 +1,6 @@
 SHELL := /bin/bash
 CONFIG := signoff/euclase.toml
-# the loop runs take longest and come last in the rows' order, so the sign-off run
-# gets four slots more than the machine has cores, which starts them at once
-JOBS := $(shell echo $$(( $$(nproc) + 4 )))
+JOBS := $(shell nproc)
 BUILD := build
 RTL := $(sort $(wildcard rtl/*.sv))
 
@@ -28,9 +26,7 @@ $(BUILD)/rtl/synth.log: $(RTL)
 	TMPDIR=/tmp yosys -q -l $@ -p "read_slang $(RTL) --top euclase_logic; synth -top euclase_logic; check -assert; stat"
 
 unit: rtl
-	tclsh tests/measure.test
-	tclsh tests/tdc_decode.test
-	tclsh tests/loop.test
+	for test in tests/*.test; do tclsh $$test || exit 1; done
 	tests/rtl/run.sh $(BUILD)/rtl
 
 signoff:

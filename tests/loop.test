@@ -43,14 +43,16 @@ proc value_at {points time} {
 proc write_run {dir errors phase_hz lock_time {lock_drop {}}} {
     set vdd 1.8
     set period $loop::reference_period
-    set compare [expr {$loop::first_edge + $loop::natural_edge * $period}]
+    set compare [loop::edge_time $loop::natural_edge]
     set count [expr {$loop::natural_edge + 1 + $loop::run_cycles + 1}]
-    set ref [square $loop::first_edge $period $count $vdd]
+    set ref {}
     set div {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set width [expr {$cycle < $loop::early_edges ? $loop::early_period : $period}]
         set index [expr {$cycle - $loop::natural_edge - 1}]
         set error [expr {$index >= 0 && $index < [llength $errors] ? [lindex $errors $index] : 0.0}]
-        lappend div {*}[square [expr {$loop::first_edge + $cycle * $period + $error}] $period 1 $vdd]
+        lappend ref {*}[square [loop::edge_time $cycle] $width 1 $vdd]
+        lappend div {*}[square [expr {[loop::edge_time $cycle] + $error}] $width 1 $vdd]
     }
     set phase [square 1e-9 [expr {1.0 / $phase_hz}] [expr {int(($count + 1) * $period * $phase_hz)}] $vdd]
 
@@ -85,7 +87,7 @@ proc evaluate {errors phase_hz lock_time {lock_drop {}}} {
 }
 
 set settled [concat {200e-12 150e-12 100e-12 50e-12} [lrepeat 37 5e-12]]
-set early_lock [expr {$loop::first_edge + ($loop::natural_edge + 20) * $loop::reference_period}]
+set early_lock [loop::edge_time [expr {$loop::natural_edge + 20}]]
 
 test locked-clean {settled error, lock held, right frequency} -body {
     evaluate $settled 800e6 $early_lock
@@ -119,6 +121,25 @@ test frequency-off {a period 0.2 percent long is no lock} -body {
 test high-throughout-empty {no sample in the window fails} -body {
     loop::high_throughout {0 1e-9} {1.8 1.8} 0.9 5e-9 6e-9
 } -returnCodes error -match glob -result {high_throughout: no sample*}
+
+test edge-time {early edges at their own spacing, then the reference period} -setup {
+    set saved $loop::early_period
+    set loop::early_period 5e-9
+} -body {
+    list [format %.1f [expr {[loop::edge_time 0] * 1e9}]] [format %.1f [expr {[loop::edge_time 11] * 1e9}]] \
+        [format %.1f [expr {[loop::edge_time 14] * 1e9}]]
+} -cleanup {
+    set loop::early_period $saved
+} -result {5.0 60.0 120.0}
+
+test edge-time-uniform {at the reference spacing every edge is 20 ns on} -setup {
+    set saved $loop::early_period
+    set loop::early_period 20e-9
+} -body {
+    format %.1f [expr {[loop::edge_time 14] * 1e9}]
+} -cleanup {
+    set loop::early_period $saved
+} -result 285.0
 
 test gain-register {K = 0.15 codes a cycle a fine LSB gives G = 8 / K in Q5.3} -body {
     loop::gain_register 1.875e-4 25e-12

@@ -100,3 +100,4 @@ test one-side-range {samples on one side only fail the range} -body {
 } -returnCodes error -match glob -result {side_range: no samples on side -1}
 
 cleanupTests
+exit [expr {$::tcltest::numTests(Failed) > 0}]

@@ -71,7 +71,7 @@ for {set index 0} {$index < [llength $times]} {incr index $stride} {
     lappend lines "[lindex $times $index] $code"
 }
 spice::write_file $work/fine_code.txt "[join $lines \n]\n"
-set first_edge [expr {$loop::first_edge + $loop::natural_edge * $loop::reference_period}]
+set first_edge [loop::edge_time $loop::natural_edge]
 gnuplot "set terminal pngcairo size 720,520 font ',10'
 set output '$out/lock_transient_tt.png'
 set multiplot layout 2,1 title 'Closed loop on transistors at tt, 800 MHz, 200 ps start (schematic, loop bench)'

@@ -11,11 +11,42 @@ namespace eval loop {
     variable run_cycles 40
     variable first_edge 5e-9
 
+    # largest time step of the loop decks; LOOP_MAX_STEP sets it for the reference run
+    variable max_step 6.25p
+
     # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
     variable natural_edge 14
 
+    # spacing of the edges before ctrl is written, which only reset the logic and write its
+    # registers; 5 ns held the lock cycle and period deviation at tt (doc/notes/loop-early-edges.md)
+    # but is not yet run at ss and ff, where the ring has less time to settle before track
+    variable early_edges 11
+    variable early_period 20e-9
+
     # nominal detector steps, used where the detector is behavioural
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
+}
+
+proc loop::max_step {} {
+    variable max_step
+    if {![info exists ::env(LOOP_MAX_STEP)] || $::env(LOOP_MAX_STEP) eq ""} {
+        return $max_step
+    }
+    if {![regexp {^[0-9]+(\.[0-9]+)?p$} $::env(LOOP_MAX_STEP)]} {
+        error "LOOP_MAX_STEP must be a step in picoseconds such as 6.25p, not '$::env(LOOP_MAX_STEP)'"
+    }
+    return $::env(LOOP_MAX_STEP)
+}
+
+proc loop::edge_time {edge} {
+    variable first_edge
+    variable reference_period
+    variable early_edges
+    variable early_period
+    if {$edge <= $early_edges} {
+        return [expr {$first_edge + $edge * $early_period}]
+    }
+    return [expr {$first_edge + $early_edges * $early_period + ($edge - $early_edges) * $reference_period}]
 }
 
 proc loop::bits {value width} {
@@ -178,23 +209,28 @@ proc loop::compile_logic {root dir top extra} {
     return $dir/$top
 }
 
-# one reference-rate pulse rising at start, with 300 ps edges
-proc loop::pulse_points {start vdd} {
+# one pulse rising at start, high for half the period, with 300 ps edges
+proc loop::pulse_points {start vdd {period {}}} {
     variable reference_period
-    set fall [expr {$start + $reference_period / 2}]
+    if {$period eq {}} {
+        set period $reference_period
+    }
+    set fall [expr {$start + $period / 2}]
     return [list [expr {$start - 150e-12}] 0 [expr {$start + 150e-12}] $vdd \
         [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0]
 }
 
 proc loop::reference_sources {vdd} {
-    variable first_edge
     variable reference_period
     variable natural_edge
+    variable early_edges
+    variable early_period
 
     # edges up to the first comparison after the divider restart, the rest placed by the run
     set points [list 0 0]
     for {set edge 0} {$edge <= $natural_edge} {incr edge} {
-        lappend points {*}[pulse_points [expr {$first_edge + $edge * $reference_period}] $vdd]
+        set width [expr {$edge < $early_edges ? $early_period : $reference_period}]
+        lappend points {*}[pulse_points [edge_time $edge] $vdd $width]
     }
     set lines [list "vearly ref_a 0 pwl([join $points " "])"]
     lappend lines "vlate ref_src ref_a pulse(0 $vdd 1 300p 300p [expr {$reference_period / 2 - 300e-12}] $reference_period)"
@@ -282,9 +318,9 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     set vdd [dict get $corner vdd]
     set dir [dict get $corner run_dir]
     set compare_edge $natural_edge
-    set compare_time [expr {$first_edge + $compare_edge * $reference_period}]
+    set compare_time [edge_time $compare_edge]
     set stop_time [expr {$compare_time + 3e-9}]
-    set end_time [expr {$first_edge + ($compare_edge + 1 + $run_cycles) * $reference_period + 2e-9}]
+    set end_time [expr {[edge_time [expr {$compare_edge + 1 + $run_cycles}]] + 2e-9}]
 
     set deck "euclase closed loop\n"
     foreach path $includes {
@@ -303,7 +339,8 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck "stop when time = $stop_time\n"
     # the operating point fails at ss and falls back to a pseudo-transient that runs for many
     # minutes, so every run starts from initial conditions and settles well before track
-    append deck "tran 2p $end_time 0 [dict get $corner max_step] uic\n"
+    # a nanosecond past the last window, so that no window ends on the last sample's rounding
+    append deck "tran 2p [expr {$end_time + 1e-9}] 0 [dict get $corner max_step] uic\n"
 
     # shift the later reference edges so that the first comparison in track sees the set error
     set count [expr {$compare_edge + 1}]
@@ -410,7 +447,7 @@ proc loop::check_restart {corner log} {
     variable reference_period
     variable natural_edge
     variable initial_error
-    set expected [expr {$first_edge + ($natural_edge - 1) * $reference_period}]
+    set expected [edge_time [expr {$natural_edge - 1}]]
     set fall [spice::measured $log tstart]
     if {abs($fall - $expected) > 2e-9} {
         error "div_start fell at $fall s, expected near $expected s"
