@@ -11,9 +11,6 @@ namespace eval loop {
     variable run_cycles 40
     variable first_edge 5e-9
 
-    # largest time step of the loop decks; LOOP_MAX_STEP sets it for the reference run
-    variable max_step 6.25p
-
     # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
     variable natural_edge 14
 
@@ -25,17 +22,6 @@ namespace eval loop {
 
     # nominal detector steps, used where the detector is behavioural
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
-}
-
-proc loop::max_step {} {
-    variable max_step
-    if {![info exists ::env(LOOP_MAX_STEP)] || $::env(LOOP_MAX_STEP) eq ""} {
-        return $max_step
-    }
-    if {![regexp {^[0-9]+(\.[0-9]+)?p$} $::env(LOOP_MAX_STEP)]} {
-        error "LOOP_MAX_STEP must be a step in picoseconds such as 6.25p, not '$::env(LOOP_MAX_STEP)'"
-    }
-    return $::env(LOOP_MAX_STEP)
 }
 
 proc loop::edge_time {edge} {

@@ -35,7 +35,7 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 | TDC wrong signs over ±1 ns | 0 | 0 | 0 | 0 | tdc |
 | divider miscounts, N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). In the `make test` run of commit bea801c on a clean clone (the circuits and benches of this revision, before the block benches were given a lower priority than the loop runs), on an eight-core machine with the twelve bench runs sharing it, the whole run took 103 minutes. The vco bench took 40, 32 and 49 minutes at tt, ss and ff, the tdc bench about 23 and the div bench about 12. The loop bench took 91, 85 and 103 minutes, of which the closed-loop transient took 4135, 3882 and 4976 s and the ring and detector fits the rest. The loop bench is therefore well over the 30 minutes a corner beyond which the specification's two-run form applies. That form is planned in doc/notes/loop-run-time.md and stands in signoff/pending, and until it is built a whole sign-off run needs more than CI's two hours on a two-core machine. With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). In the `make test` run of commit bea801c on a clean clone (the circuits and benches of this revision, run then with twelve job slots, where sign-off now runs one job a core and starts the loop runs first), on an eight-core machine with the twelve bench runs sharing it, the whole run took 103 minutes. The vco bench took 40, 32 and 49 minutes at tt, ss and ff, the tdc bench about 23 and the div bench about 12. The loop bench took 91, 85 and 103 minutes, of which the closed-loop transient took 4135, 3882 and 4976 s and the ring and detector fits the rest. The loop bench is therefore well over the 30 minutes a corner beyond which the specification's two-run form applies. That form is planned in doc/notes/loop-run-time.md and stands in signoff/pending, and until it is built a whole sign-off run needs more than CI's two hours on a two-core machine. The benches sum to about 465 CPU minutes against a budget of 120, so the README has no CPU table within budget yet (pending ci_bench_budget). With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the logic bench and the flow are not built yet, and stand in signoff/pending.
 
