@@ -2,9 +2,10 @@ SHELL := /bin/bash
 CONFIG := signoff/euclase.toml
 JOBS := $(shell nproc)
 BUILD := build
+CORNER := tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps build rtl synth unit signoff test loop loop-steps vco tdc div plots pending clean
+.PHONY: all deps build rtl synth unit signoff test loop loop-steps vco vco-table tdc tdc-full div plots pending clean
 
 all: build
 
@@ -47,6 +48,12 @@ loop-steps: deps build
 
 vco tdc div: deps
 	signoff sim $(CONFIG) $@ --corner tt
+
+vco-table: deps
+	status=0; for corner in tt ss ff; do VCO_TABLE=full signoff sim $(CONFIG) vco --corner $$corner || status=1; done; exit $$status
+
+tdc-full: deps
+	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner $(CORNER)
 
 plots:
 	tools/deps.sh gnuplot-nox

@@ -161,7 +161,7 @@ proc clock_source {vdd frequency edge} {
 
 # the dynamic flip-flop outputs float at the operating point; 1 Tohm on every node lets it converge at ff
 proc control_block {save stop data} {
-    set text ".option method=trap rshunt=1e12\n"
+    set text ".option method=trap rshunt=1e12 klu\n"
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "save $save\n"
     append text "tran 10p $stop 0 20p\n"
@@ -333,3 +333,4 @@ spice::figure div_clk_to_out_ps [expr {$delay * 1e12}] %.1f
 spice::figure div_out_pulse_ns [expr {$width * 1e9}] %.3f
 spice::figure div_power_mw [expr {$power * 1e3}] %.3f
 spice::figure div_sim_s $run_seconds %.1f
+spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

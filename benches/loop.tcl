@@ -8,6 +8,7 @@ set corner [spice::corner]
 set dir [dict get $corner dir]
 dict set corner run_dir $dir
 dict set corner max_step 6.25p
+dict set corner fit_step 25p
 set includes [list [dict get $corner header] [dict get $corner netlist] [spice::cell_library] $root/analog/euclase_pll.sp]
 dict set corner top [loop::top_instance]
 dict set corner ring_prefix xpll.
@@ -25,3 +26,4 @@ spice::figure power_mw [expr {[dict get $result power] * 1e3}]
 spice::figure band [dict get $ring band] %d
 spice::figure fine_preset [dict get $ring fine] %d
 spice::figure lsb_khz [expr {[dict get $ring lsb_hz] / 1e3}]
+spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib measure.tcl]
 source [file join $here lib tdc_decode.tcl]
+source [file join $here lib spice.tcl]
 
 proc fail {message} {
     puts stderr "tdc: $message"
@@ -35,20 +36,51 @@ set deadband_ps 2.0
 set capture_delay 10e-9
 
 # error staircase, ps
+# sign-off reads 50 ps apart out to 900 ps, with fine errors near zero for the sign;
+# TDC_SWEEP=full reads 10 ps apart over +-400 ps. The fine errors all fall in the wide
+# first code, so the sign-off step is fitted on the 50 ps grid alone.
+if {![info exists env(TDC_SWEEP)] || $env(TDC_SWEEP) eq ""} {
+    set sweep signoff
+} else {
+    set sweep $env(TDC_SWEEP)
+}
 set errors {}
-for {set e -1000} {$e < -400} {incr e 50} {
-    lappend errors $e
-}
-for {set e -400} {$e <= 400} {incr e 10} {
-    lappend errors $e
-    if {$e == 0} {
-        lappend errors 2 5
-    } elseif {$e == -10} {
-        lappend errors -5 -2
+set fine {}
+switch -- $sweep {
+    full {
+        for {set e -1000} {$e < -400} {incr e 50} {
+            lappend errors $e
+        }
+        for {set e -400} {$e <= 400} {incr e 10} {
+            lappend errors $e
+            if {$e == 0} {
+                lappend errors 2 5
+            } elseif {$e == -10} {
+                lappend errors -5 -2
+            }
+        }
+        for {set e 450} {$e <= 1000} {incr e 50} {
+            lappend errors $e
+        }
     }
-}
-for {set e 450} {$e <= 1000} {incr e 50} {
-    lappend errors $e
+    signoff {
+        set magnitudes {1000}
+        for {set e 900} {$e >= 50} {incr e -50} {
+            lappend magnitudes $e
+        }
+        set fine {20 10 5 2}
+        lappend magnitudes {*}$fine
+        foreach e $magnitudes {
+            lappend errors -$e
+        }
+        lappend errors 0
+        foreach e [lreverse $magnitudes] {
+            lappend errors $e
+        }
+    }
+    default {
+        fail "TDC_SWEEP is \"$sweep\", expected full or nothing"
+    }
 }
 set applied [concat [lrepeat $warmup 100] $errors]
 
@@ -73,6 +105,8 @@ set qs {}
 for {set k 0} {$k < $taps} {incr k} {
     lappend qs q$k
 }
+
+set vectors [concat v(stop) [lmap q $qs {string cat v($q)}] v(sign_out) i(vcore) i(vbuffer)]
 
 set deck [file join $dir tdc.cir]
 set data [file join $dir tdc.dat]
@@ -112,14 +146,15 @@ xtdc start stop sign $qs sign_out vcore 0 tdc
 
 .control
 set num_threads=1
-option method=trap
-* trtol 1 keeps edge intervals within 2 ps of a run at a 2 ps step, at a tenth
-* of its cost
-option trtol=1
-tran 1p $stop_time 0 100p
+option method=trap klu bypass=1
+* at tt, trtol 2 with a 500 ps maximum step decoded the codes of trtol 1 with
+* 100 ps but one bit at a code edge, and the default trtol moved codes by two
+option trtol=2
+save $vectors
+tran 1p $stop_time 0 500p
 set wr_singlescale
 set wr_vecnames
-wrdata $data v(stop) [join [lmap q $qs {string cat v($q)}]] v(sign_out) i(vcore) i(vbuffer)
+wrdata $data $vectors
 quit
 .endc
 .end"
@@ -167,7 +202,14 @@ proc value_at {times values at} {
 }
 
 # samples at the capture edge, and settling after each stop edge
-set stop_edges [measure::crossings $time $stop [expr {$vdd / 2}] rise]
+# stop can start near mid-rail from the operating point (ff) and rise before any
+# input edge, so crossings before the first reference edge are dropped
+set stop_edges {}
+foreach t [measure::crossings $time $stop [expr {$vdd / 2}] rise] {
+    if {$t > $first_edge} {
+        lappend stop_edges $t
+    }
+}
 if {[llength $stop_edges] != [llength $applied]} {
     fail "[llength $stop_edges] stop edges for [llength $applied] cycles"
 }
@@ -226,7 +268,15 @@ if {[catch {
     set cycle_settles [lsort -real $cycle_settles]
     set settle_median [lindex $cycle_settles [expr {[llength $cycle_settles] / 2}]]
 
-    lassign [tdc_decode::fit_step $errors $codes $taps] step offset
+    set fit_errors {}
+    set fit_codes {}
+    foreach e $errors code $codes {
+        if {abs($e) ni $fine} {
+            lappend fit_errors $e
+            lappend fit_codes $code
+        }
+    }
+    lassign [tdc_decode::fit_step $fit_errors $fit_codes $taps] step offset
     set range_positive [tdc_decode::side_range $errors $codes $step 1]
     set range_negative [tdc_decode::side_range $errors $codes $step -1]
     set wrong [tdc_decode::sign_errors $errors $signs $deadband_ps]
@@ -260,3 +310,4 @@ puts "line_settle_ps = [format %.1f [expr {$line_settle * 1e12}]]"
 puts "tdc_power_mw = [format %.4f [expr {$core_power * 1e3}]]"
 puts "ref_buffer_power_mw = [format %.4f [expr {$buffer_power * 1e3 / 2}]]"
 puts "sim_seconds = [format %.1f $cpu_s]"
+spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib vco_measure.tcl]
 
 set corner [spice::corner]
 set dir [dict get $corner dir]
@@ -84,7 +85,7 @@ proc control_sources {segments vdd edge} {
     return $text
 }
 
-proc bench_deck {corner segments edge name} {
+proc bench_deck {corner segments edge name max_step vectors options} {
     set vdd [dict get $corner vdd]
     set dir [dict get $corner dir]
     set stop [lindex $segments end 4]
@@ -113,21 +114,28 @@ proc bench_deck {corner segments edge name} {
 
     # start-up kick: the balanced operating point never leaves by itself in a noiseless run
     append deck ".ic v(s1p)=[expr {$vdd - 0.2}] v(s1n)=[expr {$vdd - 0.7}]\n"
-    append deck ".option method=trap reltol=5e-4\n"
+    # no device bypass: in a test sweep it read the 800 MHz band 2.7 MHz low with uneven steps
+    append deck ".option method=trap klu $options\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "save v(s1p) v(s1n) i(vring)\n"
-    append deck "tran 5p $stop 0 20p\n"
-    append deck "wrdata $dir/vco_$name.data v(s1p) v(s1n) i(vring)\n"
+    append deck "save [join $vectors { }]\n"
+    append deck "tran 5p $stop 0 $max_step\n"
+    append deck "wrdata $dir/vco_$name.data [join $vectors { }]\n"
     append deck ".endc\n.end\n"
     return $deck
 }
 
-proc run_staircase {corner segments edge name} {
+# the supply current is saved only where the ring power is read
+proc run_staircase {corner segments edge name max_step {current 0} {options {}}} {
     set dir [dict get $corner dir]
+    set vectors {v(s1p) v(s1n)}
+    if {$current} {
+        lappend vectors i(vring)
+    }
     file delete -force $dir/vco_$name.data
-    spice::write_file $dir/vco_$name.cir [bench_deck $corner $segments $edge $name]
+    spice::write_file $dir/vco_$name.cir [bench_deck $corner $segments $edge $name $max_step $vectors $options]
     set seconds [spice::run $dir/vco_$name.cir $dir/vco_$name.log]
-    lassign [measure::read_columns $dir/vco_$name.data 4] times positive negative current
+    set columns [measure::read_columns $dir/vco_$name.data [expr {[llength $vectors] + 1}]]
+    lassign $columns times positive negative current
     set difference [lmap p $positive n $negative {expr {$p - $n}}]
     return [list $seconds $times $positive $difference $current]
 }
@@ -152,7 +160,6 @@ proc evaluate {run segments {estimator measure::frequency}} {
     return $results
 }
 
-# every band at fine 0 going down in frequency, then at fine 255 coming back
 # a full-scale fine change, or a band change that flips four bits or more, kicks the
 # varactor rails, which recover over some 10 ns, so those steps get a sweep's settling time
 proc band_step_settle {from to} {
@@ -166,53 +173,142 @@ proc band_step_settle {from to} {
     return [expr {$count >= 4 ? $sweep_settle : $band_settle}]
 }
 
-set segments {}
-for {set band 0} {$band < 64} {incr band} {
-    set window [expr {max($window_min, $window_periods * [period_estimate $band])}]
-    add_segment segments $band 0 [expr {$band ? [band_step_settle [expr {$band - 1}] $band] : $sweep_settle}] $window
+proc band_window {band} {
+    global window_min window_periods
+    return [expr {max($window_min, $window_periods * [period_estimate $band])}]
 }
-for {set band 63} {$band >= 0} {incr band -1} {
-    set window [expr {max($window_min, $window_periods * [period_estimate $band])}]
-    add_segment segments $band 255 [expr {$band < 63 ? [band_step_settle [expr {$band + 1}] $band] : $sweep_settle}] $window
+
+# the listed bands at fine 0 in the order given, then at fine 255 coming back
+proc band_segments {bands} {
+    global sweep_settle
+    set segments {}
+    set previous {}
+    foreach band $bands {
+        set settle [expr {$previous eq {} ? $sweep_settle : [band_step_settle $previous $band]}]
+        add_segment segments $band 0 $settle [band_window $band]
+        set previous $band
+    }
+    set previous {}
+    foreach band [lreverse $bands] {
+        set settle [expr {$previous eq {} ? $sweep_settle : [band_step_settle $previous $band]}]
+        add_segment segments $band 255 $settle [band_window $band]
+        set previous $band
+    }
+    return $segments
 }
-set run [run_staircase $corner $segments $edge bands]
-set cpu [lindex $run 0]
-set measured [dict create]
-foreach result [evaluate $run $segments] {
-    lassign $result band fine frequency cm swing
-    dict set measured $band $fine [list $frequency $cm $swing]
+
+# band table rows are {f_low f_high cm_low swing_low cm_high swing_high}, by band
+proc read_bands {table_var segments name max_step} {
+    upvar $table_var table
+    global corner edge
+    set run [run_staircase $corner $segments $edge $name $max_step]
+    foreach result [evaluate $run $segments] {
+        lassign $result band fine frequency cm swing
+        dict set readings $band $fine [list $frequency $cm $swing]
+    }
+    dict for {band fines} $readings {
+        set row [lrepeat 6 {}]
+        if {[dict exists $table $band]} {
+            set row [dict get $table $band]
+        }
+        dict for {fine reading} $fines {
+            lassign $reading frequency cm swing
+            set offset [expr {$fine ? 1 : 0}]
+            lset row $offset $frequency
+            lset row [expr {2 + 2 * $offset}] $cm
+            lset row [expr {3 + 2 * $offset}] $swing
+        }
+        dict set table $band $row
+    }
+    return [lindex $run 0]
 }
-set table {}
-for {set band 0} {$band < 64} {incr band} {
-    lassign [dict get $measured $band 0] f_low cm_low swing_low
-    lassign [dict get $measured $band 255] f_high cm_high swing_high
-    lappend table [list $band $f_low $f_high $cm_low $swing_low $cm_high $swing_high]
+
+# the whole table at both fine ends is read only on request (make vco-table); sign-off
+# reads the extreme bands and the bands around those that hold 400 and 800 MHz
+set full_table [expr {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) eq "full"}]
+if {[info exists env(VCO_TABLE)] && !$full_table} {
+    error "VCO_TABLE is \"$env(VCO_TABLE)\", expected full or unset"
+}
+# the extremes run at the step of the original bench, the other runs at 50 steps in a
+# period of the fastest band they read
+set band_max_step 20e-12
+set steps_per_period 50
+set table [dict create]
+set wall 0.0
+if {$full_table} {
+    set all {}
+    for {set band 0} {$band < 64} {incr band} { lappend all $band }
+    set wall [read_bands table [band_segments $all] bands $band_max_step]
+} else {
+    # extremes first, then a range predicted from them
+    set segments {}
+    add_segment segments 0 255 $sweep_settle [band_window 0]
+    add_segment segments 63 0 $sweep_settle [band_window 63]
+    set wall [read_bands table $segments ends $band_max_step]
+    set f_top [lindex [dict get $table 0] 1]
+    set f_bottom [lindex [dict get $table 63] 0]
+
+    # fine-0 frequency log-linear in the band, from the extremes less a typical fine range
+    # of 7 %; a band holds 400 MHz down to a fine-0 frequency 5 % below it
+    set slope [expr {(log($f_top / $f_bottom) - log(1.07)) / 63.0}]
+    set predicted800 [expr {63 - log(800e6 / $f_bottom) / $slope}]
+    set predicted400 [expr {63 - log(400e6 / 1.05 / $f_bottom) / $slope}]
+    set first [expr {max(0, int(floor($predicted800)) - 3)}]
+    set last [expr {min(63, int(ceil($predicted400)) + 3)}]
+
+    # runs of ten bands, so that the slower ones take longer steps
+    set chunk 0
+    for {set start $first} {$start <= $last} {incr start 10} {
+        set range {}
+        for {set band $start} {$band <= min($last, $start + 9)} {incr band} { lappend range $band }
+        set max_step [expr {1.0 / ($steps_per_period * $f_top * exp(-$slope * $start))}]
+        set wall [expr {$wall + [read_bands table [band_segments $range] bands[incr chunk] $max_step]}]
+    }
+
+    # the table rises by up to a band step at some band carries, so two bands on each
+    # side must miss the frequency before the bands beyond them are left unread
+    set extension 0
+    while 1 {
+        lassign [vco_measure::bands_chosen $table $first $last] band800 band400
+        set more {}
+        if {$first > 0 && ($band800 eq {} || $band800 - $first < 2)} {
+            for {set band [expr {max(0, $first - 4)}]} {$band < $first} {incr band} { lappend more $band }
+            set first [expr {max(0, $first - 4)}]
+        }
+        if {$last < 63 && ($band400 eq {} || $last - $band400 < 2)} {
+            for {set band [expr {$last + 1}]} {$band <= min(63, $last + 4)} {incr band} { lappend more $band }
+            set last [expr {min(63, $last + 4)}]
+        }
+        if {![llength $more]} {
+            break
+        }
+        incr extension
+        set more_max_step [expr {1.0 / ($steps_per_period * $f_top * exp(-$slope * [lindex $more 0]))}]
+        set wall [expr {$wall + [read_bands table [band_segments $more] bands_more$extension $more_max_step]}]
+    }
 }
 
 set channel [open $dir/vco_band_table.txt w]
 puts $channel "# corner [dict get $corner corner], schematic with wire estimates"
 puts $channel "# band fmin_mhz fmax_mhz cm_v swing_v (fine 0) cm_v swing_v (fine 255)"
-foreach row $table {
-    lassign $row band f_low f_high cm_low swing_low cm_high swing_high
-    puts $channel [format "%2d %9.2f %9.2f %6.3f %6.3f %6.3f %6.3f" $band [expr {$f_low / 1e6}] [expr {$f_high / 1e6}] \
-        $cm_low $swing_low $cm_high $swing_high]
+foreach band [lsort -integer [dict keys $table]] {
+    set row [dict get $table $band]
+    set cells [list [format %2d $band]]
+    foreach value $row scale {1e-6 1e-6 1 1 1 1} width {9.2f 9.2f 6.3f 6.3f 6.3f 6.3f} {
+        lappend cells [expr {$value eq {} ? [format %[string range $width 0 0]s -] : [format %$width [expr {$value * $scale}]]}]
+    }
+    puts $channel [join $cells { }]
 }
 close $channel
 
-# chosen bands: the fastest band that holds 800 MHz and the slowest that holds 400 MHz
-set band800 {}
-set band400 {}
-foreach row $table {
-    lassign $row band f_low f_high
-    if {$f_high < $f_low} {
+foreach band [dict keys $table] {
+    lassign [dict get $table $band] f_low f_high
+    if {$f_low ne {} && $f_high ne {} && $f_high < $f_low} {
         error "band $band: fine code raises frequency the wrong way ($f_low to $f_high)"
     }
-    if {$band800 eq {} && $f_low <= 800e6 && $f_high >= 800e6} {
-        set band800 $band
-    }
-    if {$f_low <= 400e6 && $f_high >= 400e6} {
-        set band400 $band
-    }
+}
+if {$full_table} {
+    lassign [vco_measure::bands_chosen $table 0 63] band800 band400
 }
 if {$band800 eq {} || $band400 eq {}} {
     error "no band holds [expr {$band800 eq {} ? 800 : 400}] MHz"
@@ -221,9 +317,7 @@ if {$band800 eq {} || $band400 eq {}} {
 # fine sweep: every binary transition at the bottom and top thermometer counts, and every
 # thermometer carry; binary and thermometer units sit on separate control lines, so this
 # set holds every step of the array whose size can differ from its neighbours
-# each code waits three time constants of the varactor rails, which a carry kicks hardest,
-# and is read over whole pairs of periods, since the ring's period alternates slightly
-set fine_settle 8e-9
+# each code is read over whole pairs of periods, since the ring's period alternates slightly
 set fine_window_min 6e-9
 set fine_window_periods 4.0
 set codes {}
@@ -231,40 +325,60 @@ for {set code 0} {$code <= 16} {incr code} { lappend codes $code }
 for {set group 2} {$group <= 14} {incr group} { lappend codes [expr {16 * $group - 1}] [expr {16 * $group}] }
 for {set code 239} {$code <= 255} {incr code} { lappend codes $code }
 
-set fine_segments {}
-foreach band [list $band800 $band400] {
+# each code waits three time constants of the varactor rails, which a carry kicks hardest;
+# waits scaled down with the lsb switched read carries up to 60 kHz off at tt
+set fine_settle 8e-9
+
+proc fine_segments {band codes} {
+    global fine_window_min fine_window_periods sweep_settle fine_settle
     set window [expr {max($fine_window_min, $fine_window_periods * [period_estimate $band])}]
-    set first 1
+    set segments {}
+    set previous {}
     foreach code $codes {
-        add_segment fine_segments $band $code [expr {$first ? $sweep_settle : $fine_settle}] $window
-        set first 0
+        set settle [expr {$previous eq {} ? $sweep_settle : $fine_settle}]
+        add_segment segments $band $code $settle $window
+        set previous $code
+    }
+    return $segments
+}
+
+# steps of 200 kHz need the tighter tolerance: at the default one a test sweep of the
+# 800 MHz band read its binary steps up to 18 kHz off, against 10 kHz of margin at ss
+set fine_options reltol=5e-4
+set fine_results {}
+set fine_segments {}
+foreach band [list $band800 $band400] name {fine800 fine400} current {1 0} {
+    set segments [fine_segments $band $codes]
+    set max_step [expr {1.0 / ($steps_per_period * [lindex [dict get $table $band] 1])}]
+    set run [run_staircase $corner $segments $edge $name $max_step $current $fine_options]
+    set wall [expr {$wall + [lindex $run 0]}]
+    set results [evaluate $run $segments measure::frequency_even]
+    lappend fine_results {*}$results
+    lappend fine_segments {*}$segments
+
+    # ring power, common mode and swing in the window nearest 800 MHz
+    if {$current} {
+        set run800 $run
+        set results800 $results
+        set segments800 $segments
     }
 }
-set fine_run [run_staircase $corner $fine_segments $edge fine]
-set cpu [expr {$cpu + [lindex $fine_run 0]}]
-set fine_results [evaluate $fine_run $fine_segments measure::frequency_even]
 
-set step_max 0.0
-set monotonic 1
+set channel [open $dir/vco_fine_codes.txt w]
+puts $channel "# corner [dict get $corner corner], schematic with wire estimates"
+puts $channel "# band code f_mhz"
+foreach result $fine_results {
+    lassign $result band code frequency
+    puts $channel [format "%2d %3d %.6f" $band $code [expr {$frequency / 1e6}]]
+}
+close $channel
+
 set sweeps [dict create]
 foreach result $fine_results {
     lassign $result band code frequency
     dict lappend sweeps $band [list $code $frequency]
 }
-dict for {band points} $sweeps {
-    foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
-        lassign $earlier code_a f_a
-        lassign $later code_b f_b
-        if {$code_b != $code_a + 1} {
-            continue
-        }
-        set step [expr {$f_b - $f_a}]
-        if {$step <= 0} {
-            set monotonic 0
-        }
-        set step_max [expr {max($step_max, abs($step))}]
-    }
-}
+lassign [vco_measure::fine_steps $sweeps] step_max monotonic
 
 # the fine code for 800 MHz, interpolated between measured codes, and the local gain
 set fine800 {}
@@ -282,11 +396,10 @@ if {$fine800 eq {}} {
     error "band $band800 sweep does not reach 800 MHz"
 }
 
-# ring power, common mode and swing in the window nearest 800 MHz
-foreach result $fine_results segment $fine_segments {
+foreach result $results800 {
     lassign $result band code frequency cm swing from to
-    if {$band == $band800 && $code == $code_near} {
-        lassign $fine_run seconds times positive difference current
+    if {$code == $code_near} {
+        lassign $run800 seconds times positive difference current
         set power [measure::average_power $times $current $vdd $from $to]
         set cm800 $cm
         set swing800 $swing
@@ -295,17 +408,18 @@ foreach result $fine_results segment $fine_segments {
 
 # overlap over the adjacent pairs from band800 to band400
 set held {}
-foreach row $table {
-    lassign $row band f_low f_high
-    if {$band >= $band800 && $band <= $band400} {
-        lappend held [list $f_low $f_high]
-    }
+for {set band $band800} {$band <= $band400} {incr band} {
+    lappend held [lrange [dict get $table $band] 0 1]
 }
 lassign [measure::overlap_worst $held] overlap worst
 
 set f_all {}
-foreach row $table {
-    lappend f_all [lindex $row 1] [lindex $row 2]
+dict for {band row} $table {
+    foreach value [lrange $row 0 1] {
+        if {$value ne {}} {
+            lappend f_all $value
+        }
+    }
 }
 set f_all [lsort -real $f_all]
 
@@ -326,14 +440,19 @@ dict for {band points} $sweeps {
     set range [expr {[lindex $points end 1] - [lindex $points 0 1]}]
     spice::figure [format band%02d_fine_range_pct $band] [expr {100 * $range / [lindex $points 0 1]}]
 }
-foreach row $table {
-    lassign $row band f_low f_high cm_low swing_low cm_high swing_high
-    spice::figure [format band_%02d_lo_mhz $band] [expr {$f_low / 1e6}] %.2f
-    spice::figure [format band_%02d_hi_mhz $band] [expr {$f_high / 1e6}] %.2f
+foreach band [lsort -integer [dict keys $table]] {
+    lassign [dict get $table $band] f_low f_high
+    if {$f_low ne {}} {
+        spice::figure [format band_%02d_lo_mhz $band] [expr {$f_low / 1e6}] %.2f
+    }
+    if {$f_high ne {}} {
+        spice::figure [format band_%02d_hi_mhz $band] [expr {$f_high / 1e6}] %.2f
+    }
 }
-foreach band {0 63} {
-    lassign [lindex $table $band] band f_low f_high cm_low swing_low cm_high swing_high
-    spice::figure [format cm_band%02d_v $band] $cm_low %.3f
-    spice::figure [format swing_band%02d_v $band] $swing_low %.3f
+foreach band {0 63} fine {255 0} {
+    lassign [dict get $table $band] f_low f_high cm_low swing_low cm_high swing_high
+    spice::figure [format cm_band%02d_v $band] [expr {$fine ? $cm_high : $cm_low}] %.3f
+    spice::figure [format swing_band%02d_v $band] [expr {$fine ? $swing_high : $swing_low}] %.3f
 }
-spice::figure simulation_seconds $cpu %.0f
+spice::figure wall_seconds $wall %.0f
+spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

@@ -81,6 +81,126 @@ Findings on the first plan
      - Codes swept as a staircase inside one transient.
      - vco bench run time, recorded in the README (exists).
 
+Findings on the first loop
+--------------------------
+
+The first loop that locked on transistors was reviewed, and the changed plan was reviewed again (rows CP). Each row was shown with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FL1
+     - An off band capacitor's bottom plate is held at vdda only through 8 to 12 kΩ, so at 400 MHz only 6 to 61% of bits 0 to 3 switch at tt, and the slow-end overlap falls to 11% at ff.
+     - serious
+     - Keeper resistor in series with each pull-up, R·C near 3.5 ns, and the bits refitted.
+     - band_overlap at every corner. Not built yet: a first cut lifted the slowest band at ff above 400 MHz and was not kept (signoff/pending band_keepers, band_overlap).
+   * - FL2
+     - A band held from 27 °C drifts by about 405 LSB over -40 to 125 °C, more than any fine range.
+     - serious
+     - Band hop in track by the measured pitch with 32 codes of hysteresis, and taps that may follow an nfet threshold.
+     - Not built yet (signoff/pending temperature_hold, sequencer). The drift itself is shown by the runs under SR1.
+   * - FL3
+     - The ratio of the four binary varactors to a thermometer unit moves from 0.93 at ss to 1.14 at ff, so no single size is monotonic and under 500 kHz at every corner.
+     - serious
+     - Four-finger units, bits 3 and 2 as whole fingers over the full swing, bits 1 and 0 on fractional swing.
+     - fine_monotonic and fine_step at every corner. Not built yet (signoff/pending fine_array_fingers, fine_monotonic).
+   * - FL4
+     - Per-buffer bias and small amplifiers give 3.29° worst phase error over 30 tt samples before any ring mismatch.
+     - margin
+     - One shared bias and about four times the amplifier area.
+     - phases bench. Not built yet (signoff/pending phase_spacing).
+   * - FL5
+     - The line reads one tap for every error below 1.2 steps at ff, so e = sign × (taps + ½) decodes +2 ps as +32 ps and doubles the limit cycle.
+     - serious
+     - Decode e = sign × (taps − ½), with taps = 0 read as 1.
+     - Not built yet; the logic still decodes taps + ½ (signoff/pending tdc_decode_minus_half).
+   * - FL6
+     - The sign flop samples 51 ps before the detector's reset clears its input at ff, so every positive error could read negative.
+     - margin
+     - Sign flop clocked by the stop edge, its margin printed and failing under 150 ps.
+     - tdc bench. Not built yet (signoff/pending tdc_sign_flop).
+   * - FL7
+     - The tdc bench sweeps to ±1 ns, captures at a fixed time and passes a doubled step.
+     - measurement
+     - Both signs interleaved to ±(T − 1 ns), capture at the simulated fall of ref_clk, range judged by the decoded error within one step.
+     - Not built yet (signoff/pending tdc_bench_sweep).
+   * - FL8
+     - The div bench changes N 1 ns after div_start and only upward, and does not judge latency − N.
+     - measurement
+     - N and div_start changed on one reference edge in both directions, latency − N judged.
+     - Not built yet (signoff/pending div_bench_restart).
+   * - FL9
+     - With div_clk stopped in track the TDC word holds and lock stays high while the fine code walks.
+     - serious
+     - div_clk toggle synchronised into ref_clk, lock cleared after three reference cycles without a divided edge, and the lock output gated by the reference watchdog.
+     - Stopped-clock cases of the logic bench. Not built yet (signoff/pending loss_of_lock_watchdog, logic_self_checking_bench).
+   * - FL10
+     - The integrator reloads from FINE in every state but acquire and track, and counting the normalisation one cycle off halves or doubles K.
+     - serious
+     - Per-state hold, load and run controls, ±D added after the integrator, counted from the first affected sample.
+     - Normalisation cases of the logic bench. Not built yet (signoff/pending normalisation).
+   * - FL11
+     - 9 of 27 single-line mutants of the logic pass all 301 unit checks.
+     - test quality
+     - Cases at each boundary and every bw, and the mutants kept as patches applied to a copy.
+     - Not built yet (signoff/pending logic_mutants).
+   * - FL12
+     - The benches needed about 465 CPU minutes where CI has 120 minutes and a machine may have two cores.
+     - serious
+     - KLU in the loop, vco and div decks, ring fits at a 25 ps step with bypass, early reference edges 5 ns apart, the vco and tdc benches cut to fewer readings, jobs equal to cores and loop rows first.
+     - CPU table in the README from the CI run. Partly built: the cuts above are in, but the loop and vco benches are still over their shares, so the budget is not met (signoff/pending ci_bench_budget).
+   * - FL13
+     - Ten cycles in lock can't carry the period deviation over the last 20 of 40 cycles.
+     - serious
+     - One 40-cycle transistor run a corner, made cheap.
+     - loop bench, period_deviation at every corner (exists). The 40-cycle run is kept at every corner.
+   * - FL14
+     - tests/tdc_decode.test exited 0 with a failed case.
+     - serious
+     - Exit non-zero on any failure.
+     - Unit tests (exists). The planted failing case applied to a copy is not built yet (signoff/pending planted_test_cases).
+   * - FL15
+     - The period-deviation and power windows, the vco band choice, fine step and monotonic check, the divider's miscount count, the tdc range and the log check have no known-answer tests.
+     - test quality
+     - Procedures in benches/lib with known-answer tests.
+     - The period-deviation and power windows are tested in tests/measure.test and tests/loop.test. The rest is not built yet (signoff/pending measurement_tests).
+   * - FL16
+     - Notes gave the fit deck as four times faster than the whole top and the tdc bench as two minutes at tt, which the runs contradict.
+     - minor
+     - Measured figures that name their run.
+     - doc/notes (loop-run-time.md now names its runs).
+   * - CP1
+     - The first band hop used an unmeasured pitch, up to 26 codes off at ff, which saturates the TDC for 270 cycles.
+     - serious
+     - A pitch state after normalisation steps the band each way and takes P = P0 + slope/K.
+     - Not built yet (signoff/pending sequencer, loop_model).
+   * - CP2
+     - Normalisation read K at 0.81 to 0.91 of its value while the frequency still drifted.
+     - serious
+     - K from the mean of the two halves' slopes, the held integrator corrected after each pair.
+     - Not built yet (signoff/pending normalisation).
+   * - CP3
+     - A whole-code preset 0.3 LSB high locked only at cycle 78 at ff.
+     - serious
+     - Preset entry into track with a fraction byte from the fit.
+     - Not built yet; the loop bench still starts from a whole fine code (signoff/pending fraction_preset).
+   * - CP4
+     - The planned CI items summed to 210 CPU minutes, 105 minutes on two cores with perfect packing.
+     - serious
+     - Loop 25 minutes a corner, model 5, vco 8, tdc 4, div 2, phases 0.4 a sample.
+     - CPU table in the README from the CI run. Not met yet (signoff/pending ci_bench_budget).
+   * - CP5
+     - Recentre and walks stepped the band while the integrator held, so acquire restarted a whole band step off.
+     - margin
+     - Every band step moves the integrator by the pitch.
+     - Not built yet (signoff/pending sequencer).
+
 Cases from the second review
 ----------------------------
 

@@ -141,6 +141,16 @@ test edge-time-uniform {at the reference spacing every edge is 20 ns on} -setup 
     set loop::early_period $saved
 } -result 285.0
 
+test logic-path-lowercase {the logic's path reaches the deck as written} -body {
+    set logic [dict create inputs "ref_clk div_clk" outputs "lock" vvp /tmp/run/loop_harness plusargs {band 23}]
+    regexp {sim_args=\["/tmp/run/loop_harness" "\+band=23"\]} [loop::logic_bridges $logic 1.8]
+} -result 1
+
+test logic-path-capitals {a path with capitals, which ngspice would lowercase, fails} -body {
+    set logic [dict create inputs "ref_clk" outputs "lock" vvp /tmp/Run/loop_harness plusargs {}]
+    loop::logic_bridges $logic 1.8
+} -returnCodes error -match glob -result {*capitals*}
+
 test gain-register {K = 0.15 codes a cycle a fine LSB gives G = 8 / K in Q5.3} -body {
     loop::gain_register 1.875e-4 25e-12
 } -match glob -result {0.15* 53}

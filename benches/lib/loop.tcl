@@ -14,11 +14,9 @@ namespace eval loop {
     # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
     variable natural_edge 14
 
-    # spacing of the edges before ctrl is written, which only reset the logic and write its
-    # registers; 5 ns held the lock cycle and period deviation at tt (doc/notes/loop-early-edges.md)
-    # but is not yet run at ss and ff, where the ring has less time to settle before track
+    # the edges before ctrl is written only reset the logic and write its registers
     variable early_edges 11
-    variable early_period 20e-9
+    variable early_period 5e-9
 
     # nominal detector steps, used where the detector is behavioural
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
@@ -102,9 +100,9 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     append deck [phase_loads $vdd] "\n"
     append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap rshunt=1e12 klu\n"
+    append deck "option method=trap rshunt=1e12 klu bypass=1\n"
     append deck "save v(phase0)\n"
-    append deck "tran 2p $stop 0 [dict get $corner max_step] uic\n"
+    append deck "tran 2p $stop 0 [dict get $corner fit_step] uic\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
     append deck ".endc\n.end\n"
     return $deck
@@ -236,6 +234,10 @@ proc loop::logic_bridges {logic vdd} {
     foreach name $outputs {
         lappend digital_out d_$name
     }
+    # ngspice lowercases the deck, quoted strings too, so d_cosim would load no logic at all
+    if {[dict get $logic vvp] ne [string tolower [dict get $logic vvp]]} {
+        error "the logic's path [dict get $logic vvp] has capitals, which ngspice lowercases; run from a lowercase path"
+    }
     set arguments [list "\"[dict get $logic vvp]\""]
     foreach {name value} [dict get $logic plusargs] {
         lappend arguments "\"+$name=$value\""
@@ -269,7 +271,7 @@ proc loop::top_flat {root} {
 }
 
 # the top without its reference path and detector, which carry no load of the ring's,
-# so that the ring fits run about four times faster than on the whole top
+# so that the ring fits run about 2.9 times faster than on the whole top at the same step
 proc loop::fit_top {root} {
     set kept {}
     set dropping 0
@@ -476,7 +478,7 @@ proc loop::tdc_step {corner includes} {
     append deck "xpfd ref_clk div_clk start stop sign vddd 0 pfd\n"
     append deck "xtdc start stop sign [bus q 0 23] tdc_sign vddd 0 tdc\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap trtol=1 rshunt=1e12\n"
+    append deck "option method=trap trtol=1 rshunt=1e12 klu\n"
     append deck "tran 1p $stop 0 100p uic\n"
     append deck "wrdata $dir/tdc_step.data [vectors q 0 23]\n"
     append deck ".endc\n.end\n"

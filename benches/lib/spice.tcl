@@ -84,3 +84,27 @@ proc spice::cell_library {} {
     }
     return $path
 }
+
+# user and system time of every finished child (ngspice, iverilog), from the kernel's own
+# account of this process, so that a run shared with other jobs still reports its cost
+proc spice::child_cpu_seconds {{stat {}} {ticks {}}} {
+    if {$stat eq {}} {
+        set stat [read_file /proc/self/stat]
+    }
+    if {$ticks eq {}} {
+        set ticks [exec getconf CLK_TCK]
+    }
+    set close [string last ")" $stat]
+    if {$close < 0} {
+        error "child_cpu_seconds: no command field in \"$stat\""
+    }
+    set fields [string trim [string range $stat [expr {$close + 1}] end]]
+    # fields after the command start at the state, the third field of the record
+    set children_user [lindex $fields 13]
+    set children_system [lindex $fields 14]
+    if {![string is integer -strict $children_user] || ![string is integer -strict $children_system]
+            || ![string is integer -strict $ticks] || $ticks <= 0} {
+        error "child_cpu_seconds: unreadable times in \"$stat\""
+    }
+    return [expr {double($children_user + $children_system) / $ticks}]
+}
