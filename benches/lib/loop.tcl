@@ -14,9 +14,10 @@ namespace eval loop {
     # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
     variable natural_edge 14
 
-    # the edges before ctrl is written only reset the logic and write its registers
+    # the edges before ctrl is written only reset the logic and write its registers, but
+    # 5 ns apart they leave the ring too little time to settle at ss (doc/notes/loop-early-edges.md)
     variable early_edges 11
-    variable early_period 5e-9
+    variable early_period 20e-9
 
     # nominal detector steps, used where the detector is behavioural
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
@@ -100,7 +101,7 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     append deck [phase_loads $vdd] "\n"
     append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap rshunt=1e12 klu bypass=1\n"
+    append deck "option method=trap rshunt=1e12 klu\n"
     append deck "save v(phase0)\n"
     append deck "tran 2p $stop 0 [dict get $corner fit_step] uic\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
