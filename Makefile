@@ -5,7 +5,7 @@ BUILD := build
 CORNER := tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps build rtl synth unit signoff test loop loop-steps vco vco-table tdc tdc-full div plots pending clean
+.PHONY: all deps build rtl synth unit planted signoff test loop loop-steps vco vco-table tdc tdc-full div plots pending clean
 
 all: build
 
@@ -29,6 +29,10 @@ $(BUILD)/rtl/synth.log: $(RTL)
 unit: rtl
 	for test in tests/*.test; do tclsh $$test || exit 1; done
 	tests/rtl/run.sh $(BUILD)/rtl
+	tools/planted.sh
+
+planted:
+	tools/planted.sh
 
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)

@@ -164,7 +164,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - tests/tdc_decode.test exited 0 with a failed case.
      - serious
      - Exit non-zero on any failure.
-     - Unit tests (exists). The planted failing case applied to a copy is not built yet (signoff/pending planted_test_cases).
+     - Unit tests, and a planted failing case that `make unit` applies to a copy through tools/planted.sh (both exist). That run showed that the first fix still exited 0, and that tests/loop.test did too (doc/notes/test-exit-status.md).
    * - FL15
      - The period-deviation and power windows, the vco band choice, fine step and monotonic check, the divider's miscount count, the tdc range and the log check have no known-answer tests.
      - test quality

@@ -185,5 +185,6 @@ test fit_top-2 {a top without the ring fails} -setup {
     loop::fit_top $scratch
 } -returnCodes error -match glob -result {*no xring*}
 
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit $failed

@@ -41,5 +41,6 @@ test cpu-7 {a child that spins for about half a second is counted} -body {
     expr {$spent > 0.3 && $spent < 1.5}
 } -result 1
 
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit $failed

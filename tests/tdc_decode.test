@@ -99,5 +99,6 @@ test one-side-range {samples on one side only fail the range} -body {
     tdc_decode::linear_range {10 20 30} {0 0 1} 25.0
 } -returnCodes error -match glob -result {side_range: no samples on side -1}
 
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
-exit [expr {$::tcltest::numTests(Failed) > 0}]
+exit $failed

@@ -52,7 +52,7 @@ On a fresh machine, from the repository root:
 | `make loop` | the main job: the closed loop on transistors at tt (fits the ring and detector, then 40 reference cycles from a 200 ps phase error) |
 | `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
 
-Both install the Debian packages they use. `make vco`, `make tdc` and `make div` run one block bench at tt, `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
+Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, and `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c (the oscillator rows of the results table), and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
 
 ## Tools
 

@@ -7,3 +7,5 @@ The first eleven reference edges only reset the logic and write its registers, s
 A largest step of 25 ps, set by hand in a copy of the bench, did not lock at tt. Its worst error over the last ten cycles was 92.9 ps against the 40.8 ps that ±1.5 TDC steps allow, and its period deviation was 1.30 ps against 0.83 ps. The closed-loop transient took 90 minutes of wall time, about as long as the 6.25 ps run, because the ring and detector edges, not the step limit, set the step in the closed deck. The ring fits did run about twice as fast (12 minutes against 25 for the twelve fits and the detector step). A 12.5 ps run was stopped before its end. The loop decks therefore keep 6.25 ps, and the loop bench's time is cut by neither change yet.
 
 The same runs showed that the evaluation windows ended exactly on the last written sample, whose time is rounded, so a window could end just past the data. The transient now runs 1 ns past the last window.
+
+The 5 ns spacing was then run at ss in whole loop runs on the circuits of commit 770cd94 (2026-12-22, ring fits at 25 ps with bypass), and the loop did not lock. At a 6.25 ps step without bypass the worst error over the last ten cycles was 440.7 ps, and with a 12.5 ps step and bypass 63.1 ps, against 49.1 ps allowed. The spacing therefore stays at 20 ns, which held lock at every corner in the sign-off run of commit bea801c.

@@ -13,4 +13,4 @@ A 100 ns piece of the closed-loop deck at tt (circuits of commit 770cd94, run al
 
 A 12.5 ps step with bypass, tried as the loop bench's setting in a whole run at ss, did not lock. Its worst error over the last ten cycles was 63.1 ps against the 49.1 ps that ±1.5 steps of 32.7 ps allow, and its period deviation was 3.45 ps against 0.91 ps in the 6.25 ps run of commit bea801c. The closed-loop transient took 1,999 s there with eleven runs sharing the machine. The same setting at tt and ff was stopped before its end. The loop bench therefore keeps a 6.25 ps step without bypass, and is itself the reference run.
 
-The ring fits on the top without the detector run at a 25 ps step with bypass. They only place the preset codes, which the loop then corrects, and the twelve fits and the detector step took about 3.5 minutes a corner.
+The ring fits on the top without the detector run at a 25 ps step, which is 50 steps a cycle at 800 MHz. They only place the preset codes, which the loop then corrects. With bypass as well, the twelve fits and the detector step took about 3.5 minutes a corner, but bypass moved the ring's frequency by about 0.3 % in the oscillator bench's trials, which is more than ten fine codes, so the fits run without it.
