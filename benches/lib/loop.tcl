@@ -479,7 +479,7 @@ proc loop::tdc_step {corner includes} {
     append deck "xpfd ref_clk div_clk start stop sign vddd 0 pfd\n"
     append deck "xtdc start stop sign [bus q 0 23] tdc_sign vddd 0 tdc\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "option method=trap trtol=1 rshunt=1e12 klu\n"
+    append deck "option method=trap trtol=1 rshunt=1e12\n"
     append deck "tran 1p $stop 0 100p uic\n"
     append deck "wrdata $dir/tdc_step.data [vectors q 0 23]\n"
     append deck ".endc\n.end\n"

@@ -35,7 +35,19 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 | TDC wrong signs over ±1 ns | 0 | 0 | 0 | 0 | tdc |
 | divider miscounts, N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). In the `make test` run of commit bea801c on a clean clone (the circuits and benches of this revision, run then with twelve job slots, where sign-off now runs one job a core and starts the loop runs first), on an eight-core machine with the twelve bench runs sharing it, the whole run took 103 minutes. The vco bench took 40, 32 and 49 minutes at tt, ss and ff, the tdc bench about 23 and the div bench about 12. The loop bench took 91, 85 and 103 minutes, of which the closed-loop transient took 4135, 3882 and 4976 s and the ring and detector fits the rest. The loop bench is therefore well over the 30 minutes a corner beyond which the specification's two-run form applies. That form is planned in doc/notes/loop-run-time.md and stands in signoff/pending, and until it is built a whole sign-off run needs more than CI's two hours on a two-core machine. The benches sum to about 465 CPU minutes against a budget of 120, so the README has no CPU table within budget yet (pending ci_bench_budget). With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md).
+
+CPU minutes of each block bench (user and system time of its simulator runs, printed as cpu_seconds) in the `make test` run of commit 86fb82c on a clean clone, on an eight-core machine at one job a core. Their figures are in doc/notes/vco-bench-cut.md and doc/notes/tdc-bench-cut.md. They differ from the results table, which comes from the run of commit bea801c, by at most 0.8 points of overlap, 17 kHz of fine step and 0.2 ps of TDC step.
+
+| bench | tt | ss | ff | sum |
+|---|---|---|---|---|
+| vco | 16.4 | 11.9 | 19.9 | 48.2 |
+| tdc | 2.8 | 2.7 | 2.5 | 8.0 |
+| div | 4.5 | 4.2 | 6.2 | 14.9 |
+
+In that run the loop bench fitted the ring at a 25 ps step and did not lock at tt or ss, after 76.5 and 72.1 CPU minutes, so the fits are back at 6.25 ps (doc/notes/loop-step.md). The loop figures of the results table come from the run of commit bea801c, where the loop bench took 91, 85 and 103 minutes of wall time at tt, ss and ff with its closed-loop transient at 4135, 3882 and 4976 s. The loop bench is well over the 30 minutes a corner beyond which the specification's two-run form applies, and the benches sum to far more than the budget of 120 CPU minutes, so both stand in signoff/pending (loop_two_run_form, ci_bench_budget) and a whole sign-off run needs an eight-core machine.
+
+With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the logic bench and the flow are not built yet, and stand in signoff/pending.
 
