@@ -14,8 +14,8 @@ namespace eval loop {
     # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
     variable natural_edge 14
 
-    # the edges before ctrl is written only reset the logic and write its registers, but
-    # 5 ns apart they leave the ring too little time to settle at ss (doc/notes/loop-early-edges.md)
+    # the edges before ctrl is written only reset the logic and write its registers; 20 ns is
+    # the spacing that held lock at every corner (doc/notes/loop-early-edges.md)
     variable early_edges 11
     variable early_period 20e-9
 

@@ -8,4 +8,4 @@ A largest step of 25 ps, set by hand in a copy of the bench, did not lock at tt.
 
 The same runs showed that the evaluation windows ended exactly on the last written sample, whose time is rounded, so a window could end just past the data. The transient now runs 1 ns past the last window.
 
-The 5 ns spacing was then run at ss in whole loop runs on the circuits of commit 770cd94 (2026-12-22, ring fits at 25 ps with bypass), and the loop did not lock. At a 6.25 ps step without bypass the worst error over the last ten cycles was 440.7 ps, and with a 12.5 ps step and bypass 63.1 ps, against 49.1 ps allowed. The spacing therefore stays at 20 ns, which held lock at every corner in the sign-off run of commit bea801c.
+The 5 ns spacing was then run at ss in whole loop runs on the circuits of commit 770cd94 (2026-12-22, ring fits at 25 ps with bypass), and the loop did not lock. At a 6.25 ps step without bypass the worst error over the last ten cycles was 440.7 ps, and with a 12.5 ps step and bypass 63.1 ps, against 49.1 ps allowed. Those runs also fitted the ring at 25 ps, and fits at 25 ps later left the loop unlocked at tt and ss with 20 ns spacing too (doc/notes/loop-step.md), so the failure can't be laid on the spacing alone. The spacing stays at 20 ns, which held lock at every corner in the sign-off run of commit bea801c.
