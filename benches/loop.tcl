@@ -8,7 +8,6 @@ set corner [spice::corner]
 set dir [dict get $corner dir]
 dict set corner run_dir $dir
 dict set corner max_step 6.25p
-dict set corner fit_step 6.25p
 set includes [list [dict get $corner header] [dict get $corner netlist] [spice::cell_library] $root/analog/euclase_pll.sp]
 dict set corner top [loop::top_instance]
 dict set corner ring_prefix xpll.

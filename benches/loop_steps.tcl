@@ -22,7 +22,7 @@ set transistors [dict get $steps $step_name]
 set root [pwd]
 set dir [file normalize build/loop_steps/$step_name]
 file mkdir $dir
-set corner [dict create corner tt vdd 1.8 temp 27 run_dir $dir max_step 6.25p fit_step 6.25p ring_prefix ""]
+set corner [dict create corner tt vdd 1.8 temp 27 run_dir $dir max_step 6.25p ring_prefix ""]
 
 # the kit's netlists need ngspice's hspice-compatible parsing, read from the home .spiceinit
 spice::write_file $dir/.spiceinit "set ngbehavior=hsa\nset num_threads=1\n"

@@ -103,7 +103,7 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap rshunt=1e12 klu\n"
     append deck "save v(phase0)\n"
-    append deck "tran 2p $stop 0 [dict get $corner fit_step] uic\n"
+    append deck "tran 2p $stop 0 [dict get $corner max_step] uic\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
     append deck ".endc\n.end\n"
     return $deck
