@@ -10,14 +10,33 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-# a square wave as corner points, edges of 20 ps
-proc square {first period count vdd} {
+# corner points of pulses rising at the given times, edges of 20 ps
+proc pulses {rises width vdd} {
     set points {}
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set rise [expr {$first + $cycle * $period}]
-        set fall [expr {$rise + $period / 2}]
+    foreach rise $rises {
+        set fall [expr {$rise + $width}]
         lappend points [expr {$rise - 10e-12}] 0 [expr {$rise + 10e-12}] $vdd \
             [expr {$fall - 10e-12}] $vdd [expr {$fall + 10e-12}] 0
+    }
+    return $points
+}
+
+proc square {first period count vdd} {
+    set rises {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend rises [expr {$first + $cycle * $period}]
+    }
+    return [pulses $rises [expr {$period / 2}] $vdd]
+}
+
+# lock as a level that rises and falls in turn at the given times
+proc level {edges vdd} {
+    set points [list 0 0]
+    set high 0
+    foreach edge $edges {
+        lappend points [expr {$edge - 10e-12}] [expr {$high * $vdd}]
+        set high [expr {!$high}]
+        lappend points [expr {$edge + 10e-12}] [expr {$high * $vdd}]
     }
     return $points
 }
@@ -38,89 +57,314 @@ proc value_at {points time} {
     return $previous_value
 }
 
-# writes the files of a closed-loop run: divided edges at the given errors, phase0 at phase_hz,
-# lock rising at lock_time, 5 mA from vdda and 1 mA from vddd
-proc write_run {dir errors phase_hz lock_time {lock_drop {}}} {
+proc point_times {points} {
+    set times {}
+    foreach {time value} $points {
+        lappend times $time
+    }
+    return $times
+}
+
+# phase0 rising edges at phase_hz from 1 ns, each pair in moves shifting the first rise at
+# or after its time
+proc phase_rises {phase_hz count moves} {
+    set rises {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend rises [expr {1e-9 + $cycle / double($phase_hz)}]
+    }
+    foreach {time shift} $moves {
+        set index [lsearch -sorted -real -bisect $rises $time]
+        if {[lindex $rises $index] < $time} {
+            incr index
+        }
+        lset rises $index [expr {[lindex $rises $index] + $shift}]
+    }
+    return $rises
+}
+
+set compare_time [loop::edge_time $loop::natural_edge]
+set end_time [expr {$compare_time + ($loop::run_cycles + 1) * $loop::reference_period + 2e-9}]
+set settled [concat {200e-12 150e-12 100e-12 50e-12} [lrepeat 37 5e-12]]
+set early_lock [loop::edge_time [expr {$loop::natural_edge + 20}]]
+set defaults [dict create errors $settled phase_hz 800e6 moves {} lock [list $early_lock] \
+    analog {0 -5e-3} digital {0 -1e-3}]
+
+# writes the files of a closed-loop run: divided edges at the given errors, phase0 with
+# its moved edges, lock toggling at its times and the supply currents as {time current ...}
+proc write_run {dir run} {
+    set run [dict merge $::defaults $run]
     set vdd 1.8
     set period $loop::reference_period
-    set compare [loop::edge_time $loop::natural_edge]
     set count [expr {$loop::natural_edge + 1 + $loop::run_cycles + 1}]
+    set errors [dict get $run errors]
     set ref {}
     set div {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set width [expr {$cycle < $loop::early_edges ? $loop::early_period : $period}]
+        set width [expr {($cycle < $loop::early_edges ? $loop::early_period : $period) / 2}]
         set index [expr {$cycle - $loop::natural_edge - 1}]
         set error [expr {$index >= 0 && $index < [llength $errors] ? [lindex $errors $index] : 0.0}]
-        lappend ref {*}[square [loop::edge_time $cycle] $width 1 $vdd]
-        lappend div {*}[square [expr {[loop::edge_time $cycle] + $error}] $width 1 $vdd]
+        lappend ref {*}[pulses [list [loop::edge_time $cycle]] $width $vdd]
+        lappend div {*}[pulses [list [expr {[loop::edge_time $cycle] + $error}]] $width $vdd]
     }
-    set phase [square 1e-9 [expr {1.0 / $phase_hz}] [expr {int(($count + 1) * $period * $phase_hz)}] $vdd]
+    set phase_hz [dict get $run phase_hz]
+    set rises [phase_rises $phase_hz [expr {int(($count + 1) * $period * $phase_hz)}] [dict get $run moves]]
+    set phase [pulses $rises [expr {0.5 / $phase_hz}] $vdd]
+    set lock [level [dict get $run lock] $vdd]
 
-    set times {}
-    foreach {time value} [concat $ref $div $phase] {
-        lappend times $time
-    }
-    set times [lsort -real -unique $times]
+    set times [lsort -real -unique [point_times [concat $ref $div $phase $lock]]]
     set channel [open $dir/loop_clocks.data w]
     puts $channel " time v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start)"
     foreach time $times {
-        set lock [expr {$time >= $lock_time && ($lock_drop eq {} || $time < $lock_drop || $time > $lock_drop + 1e-9) ? $vdd : 0}]
-        puts $channel [format " %.12e %.6f %.6f %.6f %.3f 0 0" $time [value_at $ref $time] [value_at $div $time] [value_at $phase $time] $lock]
+        puts $channel [format " %.12e %.6f %.6f %.6f %.6f 0 0" $time [value_at $ref $time] \
+            [value_at $div $time] [value_at $phase $time] [value_at $lock $time]]
     }
     close $channel
+
+    set analog [dict get $run analog]
+    set digital [dict get $run digital]
     set channel [open $dir/loop_supply.data w]
     puts $channel " time i(vdda) i(vddd)"
-    foreach time [list 0 [lindex $times end]] {
-        puts $channel " $time -5e-3 -1e-3"
+    foreach time [lsort -real -unique [concat [point_times $analog] [point_times $digital] [lindex $times end]]] {
+        puts $channel [format " %.12e %.9e %.9e" $time [value_at $analog $time] [value_at $digital $time]]
     }
     close $channel
-    return [list $compare [expr {$compare + ($loop::run_cycles + 1) * $period + 2e-9}]]
 }
 
-proc evaluate {errors phase_hz lock_time {lock_drop {}}} {
-    global scratch
+# the figures of a made-up run, as the bench prints them
+proc evaluate {run} {
+    global scratch compare_time end_time
+    file delete -force $scratch/run
     file mkdir $scratch/run
-    lassign [write_run $scratch/run $errors $phase_hz $lock_time $lock_drop] compare end
-    set result [loop::evaluate [dict create vdd 1.8 run_dir $scratch/run] $compare $end 25e-12]
-    return [list [dict get $result locked] [format %.1f [expr {[dict get $result worst_error] * 1e12}]] \
-        [format %.2f [expr {[dict get $result power] * 1e3}]]]
+    write_run $scratch/run $run
+    set result [loop::evaluate [dict create vdd 1.8 run_dir $scratch/run] $compare_time $end_time 25e-12]
+    return [dict create \
+        locked [dict get $result locked] \
+        error_ps [format %.1f [expr {[dict get $result worst_error] * 1e12}]] \
+        power_mw [format %.2f [expr {[dict get $result power] * 1e3}]] \
+        period_pp_ps [format %.1f [expr {[dict get $result period_pp] * 1e12}]] \
+        lock_cycle [format %.2f [dict get $result lock_cycle]]]
 }
 
-set settled [concat {200e-12 150e-12 100e-12 50e-12} [lrepeat 37 5e-12]]
-set early_lock [loop::edge_time [expr {$loop::natural_edge + 20}]]
+proc figures {run args} {
+    set result [evaluate $run]
+    return [lmap key $args {dict get $result $key}]
+}
 
+# whole runs
 test locked-clean {settled error, lock held, right frequency} -body {
-    evaluate $settled 800e6 $early_lock
-} -result {1 5.0 10.80}
+    figures {} locked error_ps power_mw period_pp_ps lock_cycle
+} -result {1 5.0 10.80 0.0 20.00}
 
 test late-error {an error of 40 ps late in the last ten cycles fails the 37.5 ps window} -body {
-    evaluate [lreplace $settled 35 35 40e-12] 800e6 $early_lock
-} -result {0 40.0 10.80}
+    figures [dict create errors [lreplace $settled 35 35 40e-12]] locked error_ps
+} -result {0 40.0}
 
 test early-error {the same error early counts the same} -body {
-    evaluate [lreplace $settled 35 35 -40e-12] 800e6 $early_lock
-} -result {0 40.0 10.80}
+    figures [dict create errors [lreplace $settled 35 35 -40e-12]] locked error_ps
+} -result {0 40.0}
 
 test worst-first-or-last {the worst error is found first or last in the window} -body {
-    list [lindex [evaluate [lreplace $settled 31 31 30e-12] 800e6 $early_lock] 1] \
-        [lindex [evaluate [lreplace $settled 40 40 30e-12] 800e6 $early_lock] 1]
+    list [figures [dict create errors [lreplace $settled 31 31 30e-12]] error_ps] \
+        [figures [dict create errors [lreplace $settled 40 40 30e-12]] error_ps]
 } -result {30.0 30.0}
 
+test error-before-window {an error just before the last ten cycles is not counted} -body {
+    figures [dict create errors [lreplace $settled 30 30 60e-12]] locked error_ps
+} -result {1 5.0}
+
 test lock-late {lock rising inside the last ten cycles is no lock} -body {
-    lindex [evaluate $settled 800e6 [expr {$early_lock + 16 * $loop::reference_period}]] 0
+    figures [dict create lock [list [expr {$early_lock + 16 * $loop::reference_period}]]] locked
 } -result 0
 
 test lock-dropped {lock dropping for a nanosecond in the last ten cycles is no lock} -body {
-    lindex [evaluate $settled 800e6 $early_lock [expr {$early_lock + 15 * $loop::reference_period}]] 0
+    set drop [expr {$early_lock + 15 * $loop::reference_period}]
+    figures [dict create lock [list $early_lock $drop [expr {$drop + 1e-9}]]] locked
 } -result 0
 
-test frequency-off {a period 0.2 percent long is no lock} -body {
-    lindex [evaluate $settled [expr {800e6 / 1.002}] $early_lock] 0
+test frequency-off {a period 0.2 percent long or short is no lock} -body {
+    list [figures [dict create phase_hz [expr {800e6 / 1.002}]] locked] \
+        [figures [dict create phase_hz [expr {800e6 * 1.002}]] locked]
+} -result {0 0}
+
+# a 20 ps move in the first twenty cycles, a 4 ps move 15 cycles from the end and none in the last ten
+set moved [list [expr {$compare_time + 10 * $loop::reference_period}] 20e-12 \
+    [expr {$end_time - 15 * $loop::reference_period}] 4e-12]
+
+test period-window {the deviation is read over the last twenty cycles only} -body {
+    figures [dict create moves $moved] period_pp_ps locked
+} -result {8.0 1}
+
+test period-order {an edge moved early reads the same as one moved late} -body {
+    figures [dict create moves [lreplace $moved end end -4e-12]] period_pp_ps
+} -result 8.0
+
+# supplies at 10 and 3 mA in the first twenty cycles, 6 and 1 mA up to the last ten, then 4 and 1 mA
+proc steps {levels} {
+    global end_time
+    set points [list 0 [lindex $levels 0]]
+    foreach cycles {20 10} level [lrange $levels 1 end] {
+        set boundary [expr {$end_time - $cycles * $loop::reference_period}]
+        lappend points [expr {$boundary - 0.5e-12}] [lindex $points end] [expr {$boundary + 0.5e-12}] $level
+    }
+    return $points
+}
+
+test power-window {power is the mean over the last twenty cycles of both supplies} -body {
+    figures [dict create analog [steps {-10e-3 -6e-3 -4e-3}] digital [steps {-3e-3 -1e-3 -1e-3}]] power_mw
+} -result 10.80
+
+test power-supplies {each supply counts once} -body {
+    list [figures [dict create analog {0 0} digital {0 -2e-3}] power_mw] \
+        [figures [dict create analog {0 -2e-3} digital {0 0}] power_mw]
+} -result {3.60 3.60}
+
+test lock-cycle {lock cycle counts from the first comparison, after a glitch before it} -body {
+    set rise [expr {$compare_time + 15.5 * $loop::reference_period}]
+    figures [dict create lock [list 100e-9 110e-9 $rise]] lock_cycle
+} -result 15.50
+
+test lock-cycle-none {no rise of lock after the first comparison reads -1} -body {
+    figures [dict create lock {100e-9 110e-9}] lock_cycle locked
+} -result {-1.00 0}
+
+test missing-supply {a run without its supply data fails} -body {
+    write_run $scratch/run {}
+    file delete $scratch/run/loop_supply.data
+    loop::evaluate [dict create vdd 1.8 run_dir $scratch/run] $compare_time $end_time 25e-12
+} -returnCodes error -match glob -result {read_columns: no file*loop_supply.data}
+
+test garbled-clocks {a text field in the clocks fails} -body {
+    write_run $scratch/run {}
+    set text [spice::read_file $scratch/run/loop_clocks.data]
+    set lines [split $text \n]
+    lset lines 100 [regsub {\S+$} [lindex $lines 100] garbled]
+    spice::write_file $scratch/run/loop_clocks.data [join $lines \n]
+    loop::evaluate [dict create vdd 1.8 run_dir $scratch/run] $compare_time $end_time 25e-12
+} -returnCodes error -match glob -result {*line 101: "garbled" is not a finite number}
+
+# windows and figures, procedure by procedure
+test last-cycles {ten and twenty cycles before the end} -body {
+    lmap cycles {10 20} {
+        lmap time [loop::last_cycles 1000e-9 $cycles] {format %.1f [expr {$time * 1e9}]}
+    }
+} -result {{800.0 1000.0} {600.0 1000.0}}
+
+test tracked-edges {tracking starts half a period after the comparison and stops before the end} -body {
+    loop::tracked_edges {285e-9 294e-9 296e-9 325e-9 345e-9 346e-9} 285e-9 345e-9
+} -result {296e-9 325e-9}
+
+test tracked-edges-none {no tracked edge fails} -body {
+    loop::tracked_edges {285e-9 290e-9} 285e-9 345e-9
+} -returnCodes error -match glob -result {tracked_edges: no reference edge*}
+
+test tracked-edges-garbled {a text edge fails} -body {
+    loop::tracked_edges {285e-9 garbled 325e-9} 285e-9 345e-9
+} -returnCodes error -match glob -result {*"garbled" is not a finite number}
+
+# lock rising at rise, sampled every nanosecond up to 1 us
+proc lock_samples {rise high} {
+    set times {}
+    set values {}
+    for {set ns 0} {$ns <= 1000} {incr ns} {
+        lappend times [expr {$ns * 1e-9}]
+        lappend values [expr {$ns * 1e-9 >= $rise ? $high : 0.0}]
+    }
+    return [list $times $values]
+}
+
+test lock-held {lock from before the last ten cycles at 1.5 V is held, 1.4 V is not} -body {
+    lmap high {1.5 1.4} {
+        loop::lock_held {*}[lock_samples 795e-9 $high] 1.8 1000e-9
+    }
+} -result {1 0}
+
+test lock-held-late {lock rising 5 ns into the last ten cycles is not held} -body {
+    loop::lock_held {*}[lock_samples 805e-9 1.8] 1.8 1000e-9
 } -result 0
 
-test high-throughout-empty {no sample in the window fails} -body {
-    loop::high_throughout {0 1e-9} {1.8 1.8} 0.9 5e-9 6e-9
-} -returnCodes error -match glob -result {high_throughout: no sample*}
+test lock-held-dip {one low sample inside the window is not held} -body {
+    lassign [lock_samples 700e-9 1.8] times values
+    loop::lock_held $times [lreplace $values 900 900 0.0] 1.8 1000e-9
+} -result 0
+
+test lock-held-garbled {unequal lengths, a text sample or an empty window fail} -body {
+    lassign [lock_samples 700e-9 1.8] times values
+    list [catch {loop::lock_held $times [lrange $values 1 end] 1.8 1000e-9} first] $first \
+        [catch {loop::lock_held $times [lreplace $values 10 10 high] 1.8 1000e-9} second] $second \
+        [catch {loop::lock_held {0 1e-9} {1.8 1.8} 1.8 1000e-9} third] $third
+} -match glob -result {1 {*1001 times against 1000 values} 1 {*not a pair of numbers} 1 {*no sample*}}
+
+set window_edges [lmap cycle {-1 0 1 2 3 4 5 6 7 8 9} {expr {805e-9 + $cycle * 20e-9}}]
+
+test worst-error {the largest magnitude after the window start, in either order} -body {
+    list [loop::worst_error $window_edges {90e-12 20e-12 0 0 0 0 0 0 0 0 -35e-12} 1000e-9] \
+        [loop::worst_error $window_edges {90e-12 -35e-12 0 0 0 0 0 0 0 0 20e-12} 1000e-9] \
+        [loop::worst_error $window_edges {0 35e-12 0 0 0 0 0 0 0 0 -20e-12} 1000e-9] \
+        [loop::worst_error $window_edges {0 -20e-12 0 0 0 0 0 0 0 0 35e-12} 1000e-9]
+} -result {3.5e-11 3.5e-11 3.5e-11 3.5e-11}
+
+test worst-error-garbled {unequal lengths, a text error or no edge in the window fail} -body {
+    list [catch {loop::worst_error $window_edges {0 0} 1000e-9} first] $first \
+        [catch {loop::worst_error {805e-9 825e-9} {0 late} 1000e-9} second] $second \
+        [catch {loop::worst_error {705e-9 725e-9} {0 0} 1000e-9} third] $third
+} -match glob -result {1 {*11 edges against 2 errors} 1 {*"late" is not a finite number} 1 {*no edge after*}}
+
+test settled-frequency {frequency over the last ten cycles and the period's error} -body {
+    set rises [concat [phase_rises 700e6 560 {}] [lmap rise [phase_rises 800e6 200 {}] {expr {$rise + 800e-9}}]]
+    set points [pulses $rises 0.6e-9 1.8]
+    set values [lmap {time value} $points {set value}]
+    lassign [loop::settled_frequency [point_times $points] $values 1.8 1000e-9] frequency error
+    list [format %.4f [expr {$frequency / 1e6}]] [expr {$error < 1e-9}]
+} -result {800.0000 1}
+
+test settled-frequency-sign {a period long or short by 0.2 percent reads 2e-3} -body {
+    lmap hz [list [expr {800e6 / 1.002}] [expr {800e6 * 1.002}]] {
+        set points [pulses [phase_rises $hz 1200 {}] 0.6e-9 1.8]
+        format %.2e [lindex [loop::settled_frequency [point_times $points] [lmap {time value} $points {set value}] 1.8 1000e-9] 1]
+    }
+} -result {2.00e-03 2.00e-03}
+
+test is-locked {lock held, error within 1.5 steps and period within 0.1 percent} -body {
+    list [loop::is_locked 1 37e-12 0.9e-3 25e-12] [loop::is_locked 0 37e-12 0.9e-3 25e-12] \
+        [loop::is_locked 1 38e-12 0.9e-3 25e-12] [loop::is_locked 1 37e-12 1.1e-3 25e-12]
+} -result {1 0 0 0}
+
+test lock-cycle-first {the first rise after the comparison counts, in cycles} -body {
+    set times {0 100e-9 101e-9 400e-9 401e-9 500e-9 501e-9 600e-9 601e-9 700e-9 701e-9}
+    set values {0 0 1.8 1.8 0 0 1.8 1.8 0 0 1.8}
+    format %.3f [loop::lock_cycle $times $values 1.8 285e-9]
+} -result 10.775
+
+test lock-cycle-garbled {unequal lengths fail} -body {
+    loop::lock_cycle {0 1e-9 2e-9} {0 1.8} 1.8 0
+} -returnCodes error -match glob -result {*3 times against 2 values}
+
+set phase_edges [phase_rises 800e6 799 {}]
+
+test period-deviation {one edge 4 ps late in the last twenty cycles reads 8 ps, early or late} -body {
+    lmap shift {4e-12 -4e-12} {
+        format %.2f [expr {[loop::period_deviation [phase_rises 800e6 799 [list 700e-9 $shift]] 1000e-9] * 1e12}]
+    }
+} -result {8.00 8.00}
+
+test period-deviation-window {moves before the window or in the first twenty of forty cycles are not read} -body {
+    set edges [phase_rises 800e6 799 {250e-9 20e-12 590e-9 10e-12}]
+    format %.2f [expr {[loop::period_deviation $edges 1000e-9] * 1e12}]
+} -result 0.00
+
+test period-deviation-garbled {a text edge fails} -body {
+    loop::period_deviation [lreplace $phase_edges 5 5 garbled] 1000e-9
+} -returnCodes error -match glob -result {*"garbled" is not a finite number}
+
+test supply-power {the two supplies' mean power over the last twenty cycles} -body {
+    set times {0 599.999e-9 600.001e-9 1000e-9}
+    format %.3f [expr {1e3 * [loop::supply_power $times {-9e-3 -9e-3 -2e-3 -2e-3} {-1e-3 -1e-3 -3e-3 -3e-3} 1.8 1000e-9]}]
+} -result 9.000
+
+test supply-power-garbled {unequal lengths or a text current fail} -body {
+    list [catch {loop::supply_power {0 1e-6} {0} {0 0} 1.8 1000e-9} first] $first \
+        [catch {loop::supply_power {0 1e-6} {0 0} {0 x} 1.8 1000e-9} second] $second
+} -match glob -result {1 {*2 times against 1 currents} 1 {*"x" is not a finite number}}
 
 test edge-time {early edges at their own spacing, then the reference period} -setup {
     set saved $loop::early_period
@@ -168,7 +412,6 @@ test missing-run {a run folder without data fails} -body {
     loop::evaluate [dict create vdd 1.8 run_dir $scratch/empty] 0 1e-6 25e-12
 } -returnCodes error -match glob -result {read_columns: no file*}
 
-file delete -force $scratch
 # fit top
 test fit_top-1 {the ring, buffers and divider stay, the reference path and detector go} -body {
     set top [loop::fit_top [file join $here ..]]
@@ -185,6 +428,7 @@ test fit_top-2 {a top without the ring fails} -setup {
     loop::fit_top $scratch
 } -returnCodes error -match glob -result {*no xring*}
 
+file delete -force $scratch
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

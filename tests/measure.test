@@ -109,6 +109,11 @@ test crossings-5 {unequal lengths fail} -body {
     measure::crossings {0 1 2} {0 1} 0.5 rise
 } -returnCodes error -match glob -result {*3 times against 2 values}
 
+test crossings-6 {a text value or time fails, even away from any crossing} -body {
+    list [catch {measure::crossings {0 1 2 3} {0 0 garbled 2} 1.5 rise} first] $first \
+        [catch {measure::crossings {0 1 x 3} {0 0 0 2} 1.5 rise} second] $second
+} -match glob -result {1 {*value at 2: "garbled" is not a finite number} 1 {*time: "x" is not a finite number}}
+
 # periods
 test periods-1 {differences of successive edges} {
     measure::periods {0 1 3 6}
@@ -200,6 +205,10 @@ test period_pp-5 {one period fails} -body {
     measure::period_pp {0 1 2 3} 1.5 3
 } -returnCodes error -match glob -result {*1 periods*need at least 2}
 
+test period_pp-6 {a text edge fails, even outside the window} -body {
+    measure::period_pp {0 1 2 3 4 garbled} 0 4
+} -returnCodes error -match glob -result {period_pp: edge: "garbled" is not a finite number}
+
 # phase_errors
 set reference {}
 for {set k 0} {$k < 10} {incr k} {
@@ -279,6 +288,14 @@ test average_power-5 {window outside the data fails} -body {
 test average_power-6 {empty window fails} -body {
     measure::average_power {0 1 2} {0 -1e-3 -2e-3} 1.8 1 1
 } -returnCodes error -match glob -result {*window*is empty}
+
+test average_power-7 {a text current fails, even outside the window} -body {
+    measure::average_power {0 1 2 3} {0 -1e-3 -1e-3 garbled} 1.8 0 2
+} -returnCodes error -match glob -result {*current at 3: "garbled" is not a finite number}
+
+test average_power-8 {unequal lengths fail} -body {
+    measure::average_power {0 1 2} {0 -1e-3} 1.8 0 1
+} -returnCodes error -match glob -result {*3 times against 2 currents}
 
 # ngspice output
 test ngspice-1 {reader matches ngspice wrdata} -body {

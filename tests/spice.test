@@ -31,15 +31,148 @@ test cpu-6 {a bad tick fails} -body {
     spice::child_cpu_seconds $record 0
 } -returnCodes error -match glob -result {*unreadable*}
 
-test cpu-7 {a child that spins for about half a second is counted} -body {
+# the child spins on its own CPU count, so a loaded machine can't shorten it
+test cpu-7 {a child that spins for half a second of CPU is counted} -body {
     set before [spice::child_cpu_seconds]
     exec [info nameofexecutable] << {
-        set end [expr {[clock milliseconds] + 500}]
-        while {[clock milliseconds] < $end} {}
+        set ticks [exec getconf CLK_TCK]
+        proc own_cpu {ticks} {
+            set handle [open /proc/self/stat]
+            set record [read $handle]
+            close $handle
+            set fields [split [string range $record [expr {[string last ")" $record] + 2}] end]]
+            return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($ticks)}]
+        }
+        while {[own_cpu $ticks] < 0.5} {}
     }
     set spent [expr {[spice::child_cpu_seconds] - $before}]
     expr {$spent > 0.3 && $spent < 1.5}
 } -result 1
+
+# log check
+set cases [file join $here cases]
+proc case_log {name} {
+    return [spice::read_file [file join $::cases spice_$name.log]]
+}
+set good [case_log good]
+
+test log-1 {a finished run with a stop and resume is clean} -body {
+    spice::log_failure $good
+} -result {}
+
+test log-2 {an aborted run fails on its first abort line} -body {
+    spice::log_failure [case_log aborted]
+} -match glob -result {doAnalyses: TRAN:  Timestep too small;*}
+
+test log-3 {a run cut short fails} -body {
+    spice::log_failure [case_log truncated]
+} -result {no closing note, the log is cut short}
+
+test log-4 {an empty log fails} -body {
+    spice::log_failure [case_log empty]
+} -result {empty log}
+
+test log-5 {a failed measure fails} -body {
+    spice::log_failure [case_log measure]
+} -match glob -result {Error: measure  tdiv*}
+
+test log-6 {each failure line fails the clean log on its own} -body {
+    set missed {}
+    foreach line {
+        { tran simulation(s) aborted}
+        {doAnalyses: iteration limit reached}
+        {Warning: Timestep too small at 4e-07}
+        {singular matrix:  check node xpll.vctrl}
+        { meas tran tdiv when v(div_clk)=0.9 rise=1 failed!}
+        {Could not find include file sky130.lib}
+        {Unknown subckt: xpll}
+        {vdda is not defined}
+        {Unable to open /tmp/run/loop_harness}
+        {FATAL: vvp exited}
+        {mismatched XSPICE/co-simulator ports}
+    } {
+        set text [string map [list "tran simulation interrupted\n" "tran simulation interrupted\n$line\n"] $good]
+        if {[spice::log_failure $text] ne $line} {
+            lappend missed $line
+        }
+    }
+    set missed
+} -result {}
+
+test log-7 {the closing note of a run that quits is clean} -body {
+    spice::log_failure [string map {"Note: Simulation executed from .control section" "ngspice-45 done"} $good]
+} -result {}
+
+test log-8 {a pause line with more after it fails} -body {
+    spice::log_failure [string map {"pause requested" "pause requested, then TRAN: no convergence"} $good]
+} -match glob -result {doAnalyses: pause requested, then*}
+
+# measures read from the log
+test measured-1 {a measure is read from its line} -body {
+    spice::measured [file join $cases spice_good.log] tdiv
+} -result 2.845721e-07
+
+test measured-2 {a failed measure is an error} -body {
+    spice::measured [file join $cases spice_measure.log] tdiv
+} -returnCodes error -match glob -result {measure tdiv missing or failed*}
+
+test measured-3 {a measure that is not there is an error, even under a longer name} -body {
+    spice::measured [file join $cases spice_good.log] tre
+} -returnCodes error -match glob -result {measure tre missing or failed*}
+
+test measured-4 {nan and inf are errors} -setup {
+    set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spice-test-[pid]]
+    file mkdir $scratch
+} -body {
+    set results {}
+    foreach field {nan inf -inf} {
+        spice::write_file $scratch/nan.log "tref                =  $field\n"
+        lappend results [catch {spice::measured $scratch/nan.log tref}]
+    }
+    set results
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1 1}
+
+# run, with a stand-in for ngspice that prints its deck as the log and exits with $FAKE_STATUS
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spice-run-[pid]]
+file mkdir $scratch/bin
+spice::write_file $scratch/bin/ngspice "#!/bin/sh\ncat \"\$2\"\nexit \${FAKE_STATUS:-0}\n"
+file attributes $scratch/bin/ngspice -permissions 0755
+set saved_path $env(PATH)
+set env(PATH) $scratch/bin:$env(PATH)
+
+proc fake_run {name status} {
+    set ::env(FAKE_STATUS) $status
+    return [spice::run [file join $::cases spice_$name.log] $::scratch/run.log]
+}
+
+test run-1 {a clean run returns its seconds} -body {
+    string is double -strict [fake_run good 0]
+} -result 1
+
+test run-2 {an aborted run fails whatever its exit status} -body {
+    list [catch {fake_run aborted 0} message] [string match {*Timestep too small*} $message] \
+        [catch {fake_run aborted 1}]
+} -result {1 1 1}
+
+test run-3 {a run cut short fails} -body {
+    fake_run truncated 0
+} -returnCodes error -match glob -result {*cut short*}
+
+test run-4 {an empty log fails} -body {
+    fake_run empty 0
+} -returnCodes error -match glob -result {*empty log*}
+
+test run-5 {a non-zero exit without the control block's note fails} -body {
+    spice::write_file $scratch/quit.log [string map {"Note: Simulation executed from .control section" "ngspice-45 done"} $good]
+    set env(FAKE_STATUS) 3
+    spice::run $scratch/quit.log $scratch/run.log
+} -returnCodes error -match glob -result {*child process exited abnormally*}
+
+set env(PATH) $saved_path
+unset env(FAKE_STATUS)
+file delete -force $scratch
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests

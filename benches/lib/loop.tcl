@@ -358,8 +358,14 @@ proc loop::vectors {prefix first last} {
 }
 
 proc loop::high_throughout {times values level from to} {
+    if {[llength $times] != [llength $values]} {
+        error "high_throughout: [llength $times] times against [llength $values] values"
+    }
     set samples 0
     foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "high_throughout: sample \"$time $value\" is not a pair of numbers"
+        }
         if {$time >= $from && $time <= $to} {
             incr samples
             if {$value < $level} {
@@ -373,9 +379,92 @@ proc loop::high_throughout {times values level from to} {
     return 1
 }
 
+# the last given number of reference periods up to end_time
+proc loop::last_cycles {end_time cycles} {
+    variable reference_period
+    return [list [expr {$end_time - $cycles * $reference_period}] $end_time]
+}
+
+# reference edges from the first comparison in track to the end of the run
+proc loop::tracked_edges {ref_edges compare_time end_time} {
+    variable reference_period
+    set tracked {}
+    foreach edge $ref_edges {
+        measure::number $edge "tracked_edges: edge"
+        if {$edge > $compare_time + $reference_period / 2 && $edge < $end_time} {
+            lappend tracked $edge
+        }
+    }
+    if {[llength $tracked] == 0} {
+        error "tracked_edges: no reference edge between $compare_time and $end_time"
+    }
+    return $tracked
+}
+
+proc loop::lock_held {times lock vdd end_time} {
+    lassign [last_cycles $end_time 10] from to
+    return [high_throughout $times $lock [expr {0.8 * $vdd}] $from $to]
+}
+
+proc loop::worst_error {edges errors end_time} {
+    if {[llength $edges] != [llength $errors]} {
+        error "worst_error: [llength $edges] edges against [llength $errors] errors"
+    }
+    lassign [last_cycles $end_time 10] from
+    set counted 0
+    set worst 0.0
+    foreach edge $edges error $errors {
+        set edge [measure::number $edge "worst_error: edge"]
+        set error [measure::number $error "worst_error: error"]
+        if {$edge >= $from} {
+            incr counted
+            if {abs($error) > $worst} {
+                set worst [expr {abs($error)}]
+            }
+        }
+    }
+    if {$counted == 0} {
+        error "worst_error: no edge after $from"
+    }
+    return $worst
+}
+
+# phase0 frequency over the last ten cycles and its period's relative error
+proc loop::settled_frequency {times phase vdd end_time} {
+    variable target_hz
+    lassign [last_cycles $end_time 10] from to
+    set frequency [measure::frequency $times $phase [expr {$vdd / 2.0}] $from $to]
+    return [list $frequency [expr {abs(1.0 / $frequency - 1.0 / $target_hz) * $target_hz}]]
+}
+
+proc loop::is_locked {lock_held worst_error period_error step} {
+    return [expr {$lock_held && $worst_error <= 1.5 * $step && $period_error <= 1e-3}]
+}
+
+# cycles from the first comparison in track to the first rise of lock after it, -1 if none
+proc loop::lock_cycle {times lock vdd compare_time} {
+    variable reference_period
+    foreach edge [measure::crossings $times $lock [expr {$vdd / 2.0}] rise] {
+        if {$edge > $compare_time} {
+            return [expr {($edge - $compare_time) / $reference_period}]
+        }
+    }
+    return -1
+}
+
+proc loop::period_deviation {phase_edges end_time} {
+    lassign [last_cycles $end_time 20] from to
+    return [measure::period_pp $phase_edges $from $to]
+}
+
+proc loop::supply_power {times analog digital vdd end_time} {
+    lassign [last_cycles $end_time 20] from to
+    return [expr {[measure::average_power $times $analog $vdd $from $to]
+        + [measure::average_power $times $digital $vdd $from $to]}]
+}
+
 proc loop::evaluate {corner compare_time end_time step} {
     variable reference_period
-    variable target_hz
     set dir [dict get $corner run_dir]
     set vdd [dict get $corner vdd]
     set middle [expr {$vdd / 2.0}]
@@ -385,39 +474,18 @@ proc loop::evaluate {corner compare_time end_time step} {
     set div_edges [measure::crossings $times $div $middle rise]
     set phase_edges [measure::crossings $times $phase $middle rise]
 
-    set tracked {}
-    foreach edge $ref_edges {
-        if {$edge > $compare_time + $reference_period / 2 && $edge < $end_time} {
-            lappend tracked $edge
-        }
-    }
+    set tracked [tracked_edges $ref_edges $compare_time $end_time]
     set errors [measure::phase_errors $tracked $div_edges]
 
-    set last_ten [expr {$end_time - 10 * $reference_period}]
-    set last_twenty [expr {$end_time - 20 * $reference_period}]
-    set lock_held [high_throughout $times $lock [expr {0.8 * $vdd}] $last_ten $end_time]
-    set worst_error 0.0
-    foreach edge $tracked error $errors {
-        if {$edge >= $last_ten && abs($error) > $worst_error} {
-            set worst_error [expr {abs($error)}]
-        }
-    }
-    set frequency [measure::frequency $times $phase $middle $last_ten $end_time]
-    set period_error [expr {abs(1.0 / $frequency - 1.0 / $target_hz) * $target_hz}]
-    set locked [expr {$lock_held && $worst_error <= 1.5 * $step && $period_error <= 1e-3}]
-
-    set lock_cycle -1
-    foreach edge [measure::crossings $times $lock $middle rise] {
-        if {$edge > $compare_time} {
-            set lock_cycle [expr {($edge - $compare_time) / $reference_period}]
-            break
-        }
-    }
-    set period_pp [measure::period_pp $phase_edges $last_twenty $end_time]
+    set held [lock_held $times $lock $vdd $end_time]
+    set worst [worst_error $tracked $errors $end_time]
+    lassign [settled_frequency $times $phase $vdd $end_time] frequency period_error
+    set locked [is_locked $held $worst $period_error $step]
+    set cycle [lock_cycle $times $lock $vdd $compare_time]
+    set period_pp [period_deviation $phase_edges $end_time]
 
     lassign [measure::read_columns $dir/loop_supply.data 3] supply_times analog digital
-    set power [expr {[measure::average_power $supply_times $analog $vdd $last_twenty $end_time]
-        + [measure::average_power $supply_times $digital $vdd $last_twenty $end_time]}]
+    set power [supply_power $supply_times $analog $digital $vdd $end_time]
 
     set lines {}
     foreach edge $tracked error $errors {
@@ -425,9 +493,9 @@ proc loop::evaluate {corner compare_time end_time step} {
     }
     spice::write_file $dir/phase_error.txt "[join $lines \n]\n"
 
-    return [dict create locked $locked lock_held $lock_held worst_error $worst_error \
+    return [dict create locked $locked lock_held $held worst_error $worst \
         period_error $period_error period_pp $period_pp power $power errors $errors \
-        lock_cycle $lock_cycle frequency $frequency]
+        lock_cycle $cycle frequency $frequency]
 }
 
 # the restart must fall where the reference edges were placed around it

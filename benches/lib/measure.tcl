@@ -56,6 +56,8 @@ proc measure::crossings {times values level edge} {
     set result {}
     set previous_time {}
     foreach time $times value $values {
+        number $time "crossings: time"
+        number $value "crossings: value at $time"
         set above [expr {$value >= $level}]
         if {$previous_time ne {} && $above != $previous_above
                 && ($edge eq "rise") == $above} {
@@ -115,6 +117,7 @@ proc measure::frequency_even {times values level from to} {
 proc measure::period_pp {edges from to} {
     set inside {}
     foreach edge $edges {
+        number $edge "period_pp: edge"
         if {$edge >= $from && $edge <= $to} {
             lappend inside $edge
         }
@@ -213,6 +216,10 @@ proc measure::average_power {times currents volts from to} {
         error "average_power: window \[$from, $to\] is empty"
     }
     set volts [number $volts "average_power: volts"]
+    foreach time $times current $currents {
+        number $time "average_power: time"
+        number $current "average_power: current at $time"
+    }
 
     set previous_time $from
     set previous_current [sample_at $times $currents $from]

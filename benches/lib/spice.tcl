@@ -30,15 +30,11 @@ proc spice::read_file {path} {
     return $text
 }
 
-# ngspice exits 0 after many errors in a .control block, so the log is read too
-proc spice::run {deck log} {
-    set started [clock milliseconds]
-    set failed [catch {exec ngspice -b $deck >& $log} message]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {![file exists $log]} {
-        error "ngspice left no log for $deck"
+# the first sign of a failed run in an ngspice log, or an empty string for a clean one
+proc spice::log_failure {text} {
+    if {[string trim $text] eq ""} {
+        return "empty log"
     }
-    set text [read_file $log]
     foreach pattern {
         {[Ee]rror}
         {FATAL}
@@ -53,8 +49,37 @@ proc spice::run {deck log} {
         {mismatched XSPICE/co-simulator}
     } {
         if {[regexp -line -- "^.*$pattern.*$" $text line]} {
-            error "ngspice run $deck failed: $line (see $log)"
+            return $line
         }
+    }
+
+    # a stop and resume in the control block leaves "doAnalyses: pause requested", which is
+    # the only analysis message a clean run prints
+    foreach line [regexp -all -inline -line -- {^.*doAnalyses.*$} $text] {
+        if {![regexp {doAnalyses: pause requested\s*$} $line]} {
+            return $line
+        }
+    }
+
+    # a run killed part way leaves no closing note
+    if {![regexp -line -- {^(Note: Simulation executed from \.control section|ngspice-\S+ done)\s*$} $text]} {
+        return "no closing note, the log is cut short"
+    }
+    return ""
+}
+
+# ngspice exits 0 after many errors in a .control block, so the log is read too
+proc spice::run {deck log} {
+    set started [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {![file exists $log]} {
+        error "ngspice left no log for $deck"
+    }
+    set text [read_file $log]
+    set problem [log_failure $text]
+    if {$problem ne ""} {
+        error "ngspice run $deck failed: $problem (see $log)"
     }
     if {$failed && ![regexp {Simulation executed} $text]} {
         error "ngspice run $deck failed: $message (see $log)"
@@ -66,7 +91,8 @@ proc spice::run {deck log} {
 proc spice::measured {log name} {
     set text [read_file $log]
     if {![regexp -line -- "^$name\\s+=\\s+(\\S+)" $text -> value]
-            || ![string is double -strict $value]} {
+            || ![string is double -strict $value] || [catch {expr {double($value)}} number]
+            || !($number < Inf && $number > -Inf)} {
         error "measure $name missing or failed in $log"
     }
     return $value
