@@ -45,6 +45,8 @@ cwq q vss 1f $ wire estimate
 * the launch with it.
 xmstartloadp vddd start vddd vddd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ with the copy below, start sees the clock input inverter
 xmstartloadn vss start vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ with the copy below, start sees the clock input inverter
+xmstartsignloadp vddd start vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the sign clock inverter on stop
+xmstartsignloadn vss start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches the sign clock inverter on stop
 xmcopyclkp1 copy_clk_b start vddd vddd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ quarter of the clock input inverter
 xmcopyclkn1 copy_clk_b start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the clock input inverter
 xmcopyclkp2 copy_clk copy_clk_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the clock driver
@@ -205,11 +207,16 @@ xsense22 b22 a22 clk q22 vddd vss tdc_sense
 xsense23 a23 b23 clk q23 vddd vss tdc_sense
 
 * sign sample
-* the flop clocks after the line sample, once the detector's arbiter has settled
+* the flop is clocked by stop itself, ahead of the skew line and the comparators,
+* so it takes sign long before the detector's reset clears the arbiter
 xmsignp sign_b sign vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input inverter
 xmsignn sign_b sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter
-xsigndelay clk vss vss vddd vddd clk_sign sky130_fd_sc_hd__clkdlybuf4s25_1
-xsignflop clk_sign sign_b vss vss vddd vddd sign_held_b sky130_fd_sc_hd__dfxtp_1
+xmsignclockp1 sign_clock_b stop vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light load on stop
+xmsignclockn1 sign_clock_b stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on stop
+xmsignclockp2 sign_clock sign_clock_b vddd vddd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the flop clock
+xmsignclockn2 sign_clock sign_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the flop clock
+cwsignclock sign_clock vss 1f $ wire estimate
+xsignflop sign_clock sign_b vss vss vddd vddd sign_held_b sky130_fd_sc_hd__dfxtp_1
 xmsignoutp sign_out sign_held_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output drive to the logic
 xmsignoutn sign_out sign_held_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output drive to the logic
 cwsignout sign_out vss 1f $ wire estimate

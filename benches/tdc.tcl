@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib measure.tcl]
 source [file join $here lib tdc_decode.tcl]
+source [file join $here lib tdc_measure.tcl]
 source [file join $here lib spice.tcl]
 
 proc fail {message} {
@@ -32,89 +33,92 @@ set warmup 2
 set taps 24
 # a sign is not judged below this error, where the arbiter may go either way
 set deadband_ps 2.0
-# the logic captures the outputs on the falling edge of ref_clk
-set capture_delay 10e-9
+# the far errors leave 1 ns to the next reference edge
+set far_ps [expr {round(($period - 1e-9) * 1e12)}]
 
-# error staircase, ps
-# sign-off reads 50 ps apart out to 900 ps, with fine errors near zero for the sign;
-# TDC_SWEEP=full reads 10 ps apart over +-400 ps. The fine errors all fall in the wide
-# first code, so the sign-off step is fitted on the 50 ps grid alone.
+# error sweep, ps
+# each magnitude is read as a pair, negative then positive, so the sign flips every
+# cycle, and small and large magnitudes alternate so that a stale word reads far off.
+# The two far errors leave 1 ns to the next pair, so each stands behind a zero.
 if {![info exists env(TDC_SWEEP)] || $env(TDC_SWEEP) eq ""} {
     set sweep signoff
 } else {
     set sweep $env(TDC_SWEEP)
 }
-set errors {}
-set fine {}
 switch -- $sweep {
-    full {
-        for {set e -1000} {$e < -400} {incr e 50} {
-            lappend errors $e
-        }
-        for {set e -400} {$e <= 400} {incr e 10} {
-            lappend errors $e
-            if {$e == 0} {
-                lappend errors 2 5
-            } elseif {$e == -10} {
-                lappend errors -5 -2
-            }
-        }
-        for {set e 450} {$e <= 1000} {incr e 50} {
-            lappend errors $e
-        }
-    }
     signoff {
-        set magnitudes {1000}
-        for {set e 900} {$e >= 50} {incr e -50} {
+        set magnitudes {2 5 10 20 35 60 120 200 280 360}
+        lappend magnitudes 450 490 520 550 580 610 640 670 700 740 800 860 920
+        lappend magnitudes 1500 4000 8000 12000 17000
+    }
+    full {
+        set magnitudes {2 5}
+        for {set e 10} {$e <= 1000} {incr e 10} {
             lappend magnitudes $e
         }
-        set fine {20 10 5 2}
-        lappend magnitudes {*}$fine
-        foreach e $magnitudes {
-            lappend errors -$e
-        }
-        lappend errors 0
-        foreach e [lreverse $magnitudes] {
-            lappend errors $e
-        }
+        lappend magnitudes 1500 4000 8000 8500 9000 12000 17000
     }
     default {
         fail "TDC_SWEEP is \"$sweep\", expected full or nothing"
     }
 }
+set magnitudes [lsort -integer $magnitudes]
+set errors [list 0 -$far_ps $far_ps 0]
+while {[llength $magnitudes] > 0} {
+    lappend errors -[lindex $magnitudes 0] [lindex $magnitudes 0]
+    set magnitudes [lrange $magnitudes 1 end]
+    if {[llength $magnitudes] > 0} {
+        lappend errors -[lindex $magnitudes end] [lindex $magnitudes end]
+        set magnitudes [lrange $magnitudes 0 end-1]
+    }
+}
 set applied [concat [lrepeat $warmup 100] $errors]
 
+# no pair may start within 1 ns of the later edge of the pair before it
+foreach e [lrange $applied 0 end-1] next [lrange $applied 1 end] {
+    set gap [expr {$period * 1e12 + min(0, $next) - max(0, $e)}]
+    if {$gap < 999.0} {
+        fail "errors $e then $next ps leave $gap ps between the pairs"
+    }
+}
+
 # reference and divided sources
-proc square {start} {
-    global period edge vdd
-    set high [expr {$start + $period / 2}]
+# a divided pulse is cut to half the time to the next divided edge, since far errors
+# bring two divided edges within 1 ns
+proc pulse {start width} {
+    global edge vdd
+    set high [expr {$start + $width}]
     return [format "%.6e 0 %.6e %s %.6e %s %.6e 0" $start [expr {$start + $edge}] $vdd $high $vdd [expr {$high + $edge}]]
 }
 set ref_points "0 0"
 set div_points "0 0"
-set cycle 0
-foreach e $applied {
+set count [llength $applied]
+for {set cycle 0} {$cycle < $count} {incr cycle} {
     set ref_time [expr {$first_edge + $cycle * $period}]
-    append ref_points " [square $ref_time]"
-    append div_points " [square [expr {$ref_time + $e * 1e-12}]]"
-    incr cycle
+    set div_time [expr {$ref_time + [lindex $applied $cycle] * 1e-12}]
+    set width [expr {$period / 2}]
+    if {$cycle + 1 < $count} {
+        set next [expr {$ref_time + $period + [lindex $applied $cycle+1] * 1e-12}]
+        set width [expr {min($width, ($next - $div_time) / 2)}]
+    }
+    append ref_points " [pulse $ref_time [expr {$period / 2}]]"
+    append div_points " [pulse $div_time $width]"
 }
-set stop_time [expr {$first_edge + $cycle * $period}]
+set stop_time [expr {$first_edge + $count * $period}]
 
 set qs {}
 for {set k 0} {$k < $taps} {incr k} {
     lappend qs q$k
 }
-
-set vectors [concat v(stop) [lmap q $qs {string cat v($q)}] v(sign_out) i(vcore) i(vbuffer)]
+set nodes [concat ref div start stop $qs sign_out xtdc.sign_clock xtdc.sign_b xpfd.reset_b xpfd.up xpfd.down]
+set vectors [concat [lmap node $nodes {string cat v($node)}] i(vcore) i(vbuffer)]
 
 set deck [file join $dir tdc.cir]
 set data [file join $dir tdc.dat]
 set log [file join $dir tdc.log]
 file delete -force $data
 
-set channel [open $deck w]
-puts $channel "* tdc bench
+spice::write_file $deck "* tdc bench
 .include $header
 .include $cells
 .include $netlist
@@ -157,29 +161,12 @@ set wr_vecnames
 wrdata $data $vectors
 quit
 .endc
-.end"
-close $channel
+.end
+"
 
-set started [clock milliseconds]
-if {[catch {exec ngspice -b $deck >& $log} message]} {
-    fail "ngspice failed ($message), see $log"
+if {[catch {spice::run $deck $log} sim_seconds]} {
+    fail $sim_seconds
 }
-set channel [open $log r]
-set text [read $channel]
-close $channel
-foreach pattern {{timestep too small} {singular matrix} {no such vector} {error:}} {
-    if {[string match -nocase "*$pattern*" $text]} {
-        fail "ngspice reported \"$pattern\", see $log"
-    }
-}
-set cpu_s [expr {([clock milliseconds] - $started) / 1000.0}]
-
-set columns [measure::read_columns $data [expr {$taps + 5}]]
-set time [lindex $columns 0]
-set stop [lindex $columns 1]
-set outputs [lrange $columns 2 [expr {$taps + 2}]]
-set core_current [lindex $columns end-1]
-set buffer_current [lindex $columns end]
 
 proc value_at {times values at} {
     set low 0
@@ -201,88 +188,150 @@ proc value_at {times values at} {
     return [expr {$t1 > $t0 ? $v0 + ([lindex $values $high] - $v0) * ($at - $t0) / ($t1 - $t0) : $v0}]
 }
 
-# samples at the capture edge, and settling after each stop edge
-# stop can start near mid-rail from the operating point (ff) and rise before any
-# input edge, so crossings before the first reference edge are dropped
-set stop_edges {}
-foreach t [measure::crossings $time $stop [expr {$vdd / 2}] rise] {
-    if {$t > $first_edge} {
-        lappend stop_edges $t
+# crossings after the start-up; stop can start near mid-rail from the operating
+# point (ff) and rise before any input edge
+proc edges {name edge {level 0.5}} {
+    global columns nodes time vdd first_edge
+    set values [lindex $columns [expr {[lsearch -exact $nodes $name] + 1}]]
+    set result {}
+    foreach t [measure::crossings $time $values [expr {$level * $vdd}] $edge] {
+        if {$t > $first_edge / 2} {
+            lappend result $t
+        }
     }
-}
-if {[llength $stop_edges] != [llength $applied]} {
-    fail "[llength $stop_edges] stop edges for [llength $applied] cycles"
-}
-set transitions {}
-foreach column $outputs {
-    lappend transitions [lsort -real [concat \
-        [measure::crossings $time $column [expr {0.1 * $vdd}] rise] \
-        [measure::crossings $time $column [expr {0.1 * $vdd}] fall] \
-        [measure::crossings $time $column [expr {0.9 * $vdd}] rise] \
-        [measure::crossings $time $column [expr {0.9 * $vdd}] fall]]]
+    return $result
 }
 
-set codes {}
-set signs {}
-set settle 0.0
-set line_settle 0.0
-set cycle_settles {}
-set cycle 0
 if {[catch {
-    foreach e $applied stop_edge $stop_edges {
-        set ref_time [expr {$first_edge + $cycle * $period}]
-        incr cycle
-        if {$cycle <= $warmup} {
+    set columns [measure::read_columns $data [expr {[llength $vectors] + 1}]]
+    set time [lindex $columns 0]
+    set core_current [lindex $columns end-1]
+    set buffer_current [lindex $columns end]
+
+    set ref_rises [edges ref rise]
+    set div_rises [edges div rise]
+    if {[llength $ref_rises] != $count || [llength $div_rises] != $count} {
+        error "[llength $ref_rises] reference and [llength $div_rises] divided edges for $count cycles"
+    }
+    set inputs [lsort -real [concat $ref_rises $div_rises]]
+    set ref_falls [edges ref fall]
+    set stop_rises [edges stop rise]
+    set start_rises [edges start rise]
+
+    set outputs [lmap node [concat $qs sign_out] {lindex $columns [expr {[lsearch -exact $nodes $node] + 1}]}]
+    set transitions {}
+    foreach node [concat $qs sign_out] {
+        foreach level {0.1 0.9} {
+            foreach direction {rise fall} {
+                lappend transitions {*}[edges $node $direction $level]
+            }
+        }
+    }
+    set transitions [lsort -real $transitions]
+
+    # one stop edge a cycle, paired by the cycle's own window
+    set stops {}
+    set captures {}
+    set true_errors {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set ref_time [lindex $ref_rises $cycle]
+        set div_time [lindex $div_rises $cycle]
+        set opens [expr {min($ref_time, $div_time)}]
+        set closes {}
+        if {$cycle + 1 < $count} {
+            set closes [expr {min([lindex $ref_rises $cycle+1], [lindex $div_rises $cycle+1])}]
+        }
+        lappend stops [tdc_measure::first_after $stop_rises $opens $closes]
+        set capture [tdc_measure::first_after $ref_falls $ref_time]
+        if {$capture eq {}} {
+            error "no fall of ref_clk after the reference edge at $ref_time"
+        }
+        lappend captures $capture
+        lappend true_errors [expr {($div_time - $ref_time) * 1e12}]
+    }
+    set flags [tdc_measure::stale $stops $captures $transitions]
+
+    # words at the capture edge
+    set codes {}
+    set signs {}
+    set intervals {}
+    set settle 0.0
+    foreach stop $stops capture $captures stale $flags {
+        if {$stale} {
+            lappend codes {}
+            lappend signs {}
+            lappend intervals {}
             continue
         }
-        set capture [expr {$ref_time + $capture_delay}]
-        if {$stop_edge < $ref_time || $stop_edge > $capture} {
-            error "stop edge at $stop_edge outside its cycle from $ref_time"
-        }
-        set levels [lmap column $outputs {value_at $time $column $capture}]
-        set bits [tdc_decode::bits $levels $vdd]
+        set bits [tdc_decode::bits [lmap column $outputs {value_at $time $column $capture}] $vdd]
         lappend codes [tdc_decode::code [lrange $bits 0 end-1] $taps]
         lappend signs [lindex $bits end]
-
-        set last 0.0
-        set index 0
-        foreach list $transitions {
-            foreach t $list {
-                if {$t > $stop_edge && $t < $capture} {
-                    set settle [expr {max($settle, $t - $stop_edge)}]
-                    set last [expr {max($last, $t - $stop_edge)}]
-                    if {$index < $taps} {
-                        set line_settle [expr {max($line_settle, $t - $stop_edge)}]
-                    }
-                }
-            }
-            incr index
+        set start [tdc_measure::last_before $start_rises $stop]
+        if {$start eq {}} {
+            error "no start edge ahead of the stop edge at $stop"
         }
-        if {$last > 0} {
-            lappend cycle_settles $last
+        lappend intervals [expr {($stop - $start) * 1e12}]
+        set last [tdc_measure::last_before $transitions $capture $stop]
+        if {$last ne {}} {
+            set settle [expr {max($settle, $last - $stop)}]
         }
     }
-    if {[llength $cycle_settles] == 0} {
-        error "no output changed over the sweep"
-    }
-    set cycle_settles [lsort -real $cycle_settles]
-    set settle_median [lindex $cycle_settles [expr {[llength $cycle_settles] / 2}]]
 
-    set fit_errors {}
+    # a cycle that lost an input edge pairs edges of other cycles, so it is left out
+    set ref_absorbed [tdc_measure::absorbed $ref_rises [edges xpfd.up rise]]
+    set div_absorbed [tdc_measure::absorbed $div_rises [edges xpfd.down rise]]
+    set absorbed [expr [join [concat $ref_absorbed $div_absorbed] +]]
+    set swept {}
+    for {set cycle $warmup} {$cycle < $count} {incr cycle} {
+        if {![lindex $ref_absorbed $cycle] && ![lindex $div_absorbed $cycle]} {
+            lappend swept $cycle
+        }
+    }
+
+    set fit_intervals {}
     set fit_codes {}
-    foreach e $errors code $codes {
-        if {abs($e) ni $fine} {
-            lappend fit_errors $e
-            lappend fit_codes $code
+    foreach cycle $swept {
+        if {![lindex $flags $cycle]} {
+            lappend fit_intervals [lindex $intervals $cycle]
+            lappend fit_codes [lindex $codes $cycle]
         }
     }
-    lassign [tdc_decode::fit_step $fit_errors $fit_codes $taps] step offset
-    set range_positive [tdc_decode::side_range $errors $codes $step 1]
-    set range_negative [tdc_decode::side_range $errors $codes $step -1]
-    set wrong [tdc_decode::sign_errors $errors $signs $deadband_ps]
+    lassign [tdc_measure::fit_step $fit_intervals $fit_codes $taps] step offset
 
-    set from [expr {$first_edge + $warmup * $period - 1e-9}]
-    set to [expr {$stop_time - 1e-9}]
+    # range over every kept cycle, signs over fresh words
+    set judged_errors {}
+    set decoded {}
+    set sign_applied {}
+    set sign_values {}
+    set sign_stops {}
+    set stale_count 0
+    foreach cycle $swept {
+        lappend judged_errors [lindex $true_errors $cycle]
+        if {[lindex $flags $cycle]} {
+            lappend decoded stale
+            incr stale_count
+            continue
+        }
+        lappend decoded [tdc_decode::decode [lindex $codes $cycle] [lindex $signs $cycle] $step]
+        lappend sign_applied [lindex $applied $cycle]
+        lappend sign_values [lindex $signs $cycle]
+        if {abs([lindex $applied $cycle]) >= $deadband_ps} {
+            lappend sign_stops [lindex $stops $cycle]
+        }
+    }
+    set range_positive [tdc_measure::side_range $judged_errors $decoded $step 1]
+    set range_negative [tdc_measure::side_range $judged_errors $decoded $step -1]
+    set wrong [tdc_decode::sign_errors $sign_applied $sign_values $deadband_ps]
+
+    # sign flop timing over every stop edge of the sweep, setup over judged signs
+    set all_stops [lsearch -all -inline -not -exact [lrange $stops $warmup end] {}]
+    set clocks [edges xtdc.sign_clock rise]
+    set changes [lsort -real [concat [edges xtdc.sign_b rise] [edges xtdc.sign_b fall]]]
+    set margin [tdc_measure::sign_margin $all_stops $clocks [edges xpfd.reset_b fall] $changes $inputs]
+    set setup [tdc_measure::sign_setup $sign_stops $clocks $changes $inputs]
+
+    set from [expr {[lindex $ref_rises $warmup] - 1e-9}]
+    set to [expr {[lindex $ref_rises end] + $period - 1e-9}]
     set core_power [measure::average_power $time $core_current $vdd $from $to]
     set buffer_power [measure::average_power $time $buffer_current $vdd $from $to]
 } message]} {
@@ -290,9 +339,14 @@ if {[catch {
 }
 
 set table [open [file join $dir tdc_codes.txt] w]
-puts $table "error_ps code sign"
-foreach e $errors code $codes sign $signs {
-    puts $table "$e $code $sign"
+puts $table "applied_ps true_ps interval_ps code sign stale absorbed"
+for {set cycle $warmup} {$cycle < $count} {incr cycle} {
+    set row [list [lindex $applied $cycle] [format %.2f [lindex $true_errors $cycle]]]
+    foreach value [list [lindex $intervals $cycle] [lindex $codes $cycle] [lindex $signs $cycle]] {
+        lappend row [expr {$value eq {} ? "-" : [format %.6g $value]}]
+    }
+    lappend row [lindex $flags $cycle] [expr {[lindex $ref_absorbed $cycle] + [lindex $div_absorbed $cycle]}]
+    puts $table [join $row " "]
 }
 close $table
 
@@ -300,14 +354,16 @@ puts "range_ps = [format %.1f [expr {min($range_positive, $range_negative)}]]"
 puts "range_positive_ps = [format %.1f $range_positive]"
 puts "range_negative_ps = [format %.1f $range_negative]"
 puts "sign_errors = $wrong"
-puts "sign_samples = [llength $errors]"
+puts "sign_samples = [llength $sign_applied]"
 puts "sign_deadband_ps = $deadband_ps"
+puts "sign_margin_ps = [format %.1f [expr {$margin * 1e12}]]"
+puts "sign_setup_ps = [format %.1f [expr {$setup * 1e12}]]"
+puts "stale_captures = $stale_count"
+puts "absorbed_edges = $absorbed"
 puts "step_ps = [format %.2f $step]"
 puts "offset_codes = [format %.2f $offset]"
 puts "settle_ps = [format %.1f [expr {$settle * 1e12}]]"
-puts "settle_median_ps = [format %.1f [expr {$settle_median * 1e12}]]"
-puts "line_settle_ps = [format %.1f [expr {$line_settle * 1e12}]]"
 puts "tdc_power_mw = [format %.4f [expr {$core_power * 1e3}]]"
 puts "ref_buffer_power_mw = [format %.4f [expr {$buffer_power * 1e3 / 2}]]"
-puts "sim_seconds = [format %.1f $cpu_s]"
+puts "sim_seconds = [format %.1f $sim_seconds]"
 spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

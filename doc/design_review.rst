@@ -124,12 +124,12 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The sign flop samples 51 ps before the detector's reset clears its input at ff, so every positive error could read negative.
      - margin
      - Sign flop clocked by the stop edge, its margin printed and failing under 150 ps.
-     - tdc bench. Not built yet (signoff/pending tdc_sign_flop).
+     - tdc bench, row tdc_sign_margin at every corner, and the fault tests/faults/tdc_sign_clock_delayed.patch, which puts the old delayed clock back (exist).
    * - FL7
      - The tdc bench sweeps to ±1 ns, captures at a fixed time and passes a doubled step.
      - measurement
      - Both signs interleaved to ±(T − 1 ns), capture at the simulated fall of ref_clk, range judged by the decoded error within one step.
-     - Not built yet (signoff/pending tdc_bench_sweep).
+     - tdc bench with tdc_range judged on the mid-rise decode, and tests/tdc_measure.test, in which a doubled step fails the range (exist). The sweep to ±19 ns showed that the detector is blind for 1.3 to 2.3 ns after a pair of edges (doc/notes/tdc-dead-time.md).
    * - FL8
      - The div bench changes N 1 ns after div_start and only upward, and does not judge latency − N.
      - measurement

@@ -25,26 +25,10 @@ test fit-known {a 25 ps code sequence fits 25 ps} -body {
     expr {abs($step - 25.0) < 0.5 && $offset < 0 && $offset > -1}
 } -result 1
 
-test range-known {a 25 ps sequence holds to 25 codes} -body {
-    set errors [sweep]
-    tdc_decode::linear_range $errors [ideal_codes $errors 25] 25.0
-} -result 620.0
-
-test range-smaller-side {the smaller side sets the range} -body {
-    set errors [sweep]
-    set codes [lmap e $errors {expr {$e < 0 ? min(12, int(abs($e) / 25)) : min(24, int($e / 25))}}]
-    tdc_decode::linear_range $errors $codes 25.0
-} -result 320.0
-
 test step-doubled-fit {a doubled step is fitted as such} -body {
     set errors [sweep]
     lassign [tdc_decode::fit_step $errors [ideal_codes $errors 50] 24] step
     expr {abs($step - 50.0) < 1.0}
-} -result 1
-
-test step-doubled-range {a doubled step fails the range at the nominal step} -body {
-    set errors [sweep]
-    expr {[tdc_decode::linear_range $errors [ideal_codes $errors 50] 25.0] < 60}
 } -result 1
 
 test sign-right {right signs give no errors} -body {
@@ -83,10 +67,6 @@ test ragged-sign {ragged lists fail the sign count} -body {
     tdc_decode::sign_errors {10 20 30} {1 1} 2
 } -returnCodes error -match glob -result {sign_errors: lists*}
 
-test empty-range {empty input fails the range} -body {
-    tdc_decode::linear_range {} {} 25.0
-} -returnCodes error -match glob -result {side_range: no samples}
-
 test empty-fit {empty input fails the fit} -body {
     tdc_decode::fit_step {} {} 24
 } -returnCodes error -match glob -result {fit_step: no samples}
@@ -95,9 +75,33 @@ test saturated-fit {a saturated sequence cannot be fitted} -body {
     tdc_decode::fit_step {100 200 300} {24 24 24} 24
 } -returnCodes error -match glob -result {fit_step: 0 unsaturated*}
 
-test one-side-range {samples on one side only fail the range} -body {
-    tdc_decode::linear_range {10 20 30} {0 0 1} 25.0
-} -returnCodes error -match glob -result {side_range: no samples on side -1}
+test decode-mid-rise {three taps with the reference first read 2.5 steps} -body {
+    tdc_decode::decode 3 1 25.0
+} -result 62.5
+
+test decode-negative {three taps with the divided edge first read -2.5 steps} -body {
+    tdc_decode::decode 3 0 25.0
+} -result -62.5
+
+test decode-zero-taps {no taps read as one} -body {
+    list [tdc_decode::decode 0 1 20.0] [tdc_decode::decode 1 0 20.0]
+} -result {10.0 -10.0}
+
+test decode-saturated {a full line reads 23.5 steps} -body {
+    tdc_decode::decode 24 1 40.0
+} -result 940.0
+
+test decode-sign {a sign other than 0 or 1 fails} -body {
+    tdc_decode::decode 3 -1 25.0
+} -returnCodes error -result {decode: sign "-1" is not 0 or 1}
+
+test decode-taps {a garbled tap count fails} -body {
+    tdc_decode::decode 2.5 1 25.0
+} -returnCodes error -result {decode: taps "2.5" is not a count}
+
+test decode-step {a zero step fails} -body {
+    tdc_decode::decode 3 1 0
+} -returnCodes error -result {decode: step "0" is not positive}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

@@ -85,40 +85,6 @@ proc tdc_decode::fit_step {errors codes saturation} {
     return [list [expr {1.0 / $slope}] $offset]
 }
 
-# per side, the largest |error| up to which every sample has
-# |code - |error| / step| <= 1; a zero error counts on both sides
-proc tdc_decode::side_range {errors codes step side} {
-    check_lists side_range $errors $codes
-    if {$step <= 0} {
-        error "side_range: step $step is not positive"
-    }
-    set samples {}
-    foreach error $errors code $codes {
-        if {($side > 0 && $error >= 0) || ($side < 0 && $error <= 0)} {
-            lappend samples [list [expr {abs(double($error))}] $code]
-        }
-    }
-    if {[llength $samples] == 0} {
-        error "side_range: no samples on side $side"
-    }
-    set range {}
-    foreach sample [lsort -real -index 0 $samples] {
-        lassign $sample magnitude code
-        if {abs($code - $magnitude / $step) > 1.0} {
-            break
-        }
-        set range $magnitude
-    }
-    if {$range eq {}} {
-        return 0.0
-    }
-    return $range
-}
-
-proc tdc_decode::linear_range {errors codes step} {
-    return [expr {min([side_range $errors $codes $step 1], [side_range $errors $codes $step -1])}]
-}
-
 # signs are 1 for a reference edge first (positive error); errors under the
 # dead band are not judged
 proc tdc_decode::sign_errors {errors signs deadband} {
@@ -136,4 +102,19 @@ proc tdc_decode::sign_errors {errors signs deadband} {
         }
     }
     return $wrong
+}
+
+# mid-rise decode, sign x (taps - 1/2) x step with taps 0 read as 1; sign 1 is a
+# reference edge first
+proc tdc_decode::decode {taps sign step} {
+    if {![string is integer -strict $taps] || $taps < 0} {
+        error "decode: taps \"$taps\" is not a count"
+    }
+    if {$sign ni {0 1}} {
+        error "decode: sign \"$sign\" is not 0 or 1"
+    }
+    if {![string is double -strict $step] || $step <= 0} {
+        error "decode: step \"$step\" is not positive"
+    }
+    return [expr {($sign ? 1 : -1) * (max($taps, 1) - 0.5) * $step}]
 }
