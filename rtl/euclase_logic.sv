@@ -22,6 +22,7 @@ module euclase_logic (
     logic              reset_n;
     logic              late;
     logic [4:0]        taps;
+    logic [5:0]        magnitude;
     logic              saturated;
     logic [7:0]        ctrl;
     logic [3:0]        bandwidth;
@@ -55,6 +56,7 @@ module euclase_logic (
         .tdc_q(tdc_q),
         .late(late),
         .taps(taps),
+        .magnitude(magnitude),
         .saturated(saturated)
     );
 
@@ -91,7 +93,7 @@ module euclase_logic (
         .skip_norm(ctrl[4]),
         .skip_acquire(ctrl[7]),
         .open_loop(ctrl[6]),
-        .taps(taps),
+        .magnitude(magnitude),
         .loss(loss),
         .state(state),
         .start(start),
@@ -119,7 +121,7 @@ module euclase_logic (
         .load(fine_write || preset),
         .load_value(fine_write ? reg_wdata : fine_preset),
         .late(late),
-        .taps(taps),
+        .magnitude(magnitude),
         .alpha(alpha),
         .rho(rho),
         .fine(fine),
@@ -132,7 +134,7 @@ module euclase_logic (
         .reset_n(reset_n),
         .restart(start),
         .tracking(tracking),
-        .taps(taps),
+        .magnitude(magnitude),
         .saturated(saturated),
         .fine(fine),
         .lock_count(lock_count),

@@ -5,7 +5,7 @@ module lock_detector (
     input  logic              reset_n,
     input  logic              restart,
     input  logic              tracking,
-    input  logic [4:0]        taps,
+    input  logic [5:0]        magnitude,
     input  logic              saturated,
     input  logic [7:0]        fine,
     input  logic [5:0]        lock_count,
@@ -21,8 +21,8 @@ module lock_detector (
     logic [1:0] saturated_count;
     logic [3:0] rail_count;
 
-    // |e| <= 3 half steps
-    assign in_window = (taps <= 5'd1);
+    // |e| <= 1.5 steps
+    assign in_window = (magnitude <= 6'd3);
     assign at_rail = (fine == 8'd0) || (fine == 8'd255);
 
     always_comb

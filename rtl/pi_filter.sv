@@ -8,7 +8,7 @@ module pi_filter (
     input  logic              load,
     input  logic [7:0]        load_value,
     input  logic              late,
-    input  logic [4:0]        taps,
+    input  logic [5:0]        magnitude,
     input  logic [13:0]       alpha,
     input  logic [16:0]       rho,
     output logic [7:0]        fine,
@@ -19,7 +19,6 @@ module pi_filter (
     localparam logic [25:0] INTEGRATOR_TOP = {8'd255, 18'd0};
 
     logic                negative;
-    logic [5:0]          magnitude;
     logic [14:0]         alpha_used;
     logic [18:0]         rho_used;
     logic [20:0]         proportional;
@@ -40,9 +39,8 @@ module pi_filter (
     logic [7:0]          fine_update;
     logic [15:0]         units_mask;
 
-    // mid-rise error in half steps, e = +-(2 taps + 1), positive when the divided edge is late
+    // positive when the divided edge is late
     assign negative = !late;
-    assign magnitude = {taps, 1'b1};
 
     // acquisition doubles the bandwidth at the same damping
     assign alpha_used = acquire ? {alpha, 1'b0} : {1'b0, alpha};

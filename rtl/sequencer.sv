@@ -12,7 +12,7 @@ module sequencer
     input  logic              skip_norm,
     input  logic              skip_acquire,
     input  logic              open_loop,
-    input  logic [4:0]        taps,
+    input  logic [5:0]        magnitude,
     input  logic              loss,
     output logic [3:0]        state,
     output logic              start,
@@ -35,8 +35,8 @@ module sequencer
     assign start = enable && (!enable_previous || restart);
     assign supported = skip_search && skip_norm;
 
-    // |e| <= 8 half steps
-    assign near = (taps <= 5'd3);
+    // |e| <= 4 steps
+    assign near = (magnitude <= 6'd8);
 
     assign closed = (state == ACQUIRE) || (state == TRACK);
     assign preset = !closed || open_loop;

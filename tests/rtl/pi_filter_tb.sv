@@ -173,18 +173,18 @@ module pi_filter_tb;
         check_state("idle after cal_fail", IDLE);
         check("no lock after cal_fail", lock, 0);
 
-        // step of e = +7: alpha 434/1024 and rho 593/65536 at gain 0x35, bw 8
+        // three taps, e = +5 half steps: alpha 434/1024 and rho 593/65536 at gain 0x35, bw 8
         write_register(LOCK_COUNT, 8'd4);
         set_error(1'b1, 3);
         start_track(128);
-        // 2^16 (128 + 4151 n / 2^16 + 3038 / 2^10) + 2^15, integer part 131 until n = 9
-        run_cycles("step +7", 8, 131);
+        // 128 + 2965 n / 2^16 + 2170 / 2^10 rounds to 130 until n = 9
+        run_cycles("step +5", 8, 130);
         tdc_q = 24'b1011;
-        run_cycles("step +7 with a bubble", 1, 132);
+        run_cycles("step +5 with a bubble", 1, 131);
 
-        // sign: e = -7 lowers the code
+        // sign: e = -5 lowers the code
         set_error(1'b0, 3);
-        run_cycles("step -7", 1, 126);
+        run_cycles("step -5", 1, 126);
         check("no lock outside the window", lock, 0);
 
         // lock after four cycles with |e| = 1
@@ -194,37 +194,37 @@ module pi_filter_tb;
         run_cycles("lock approach", 1, 129);
         check("lock after count", lock, 1);
 
-        // saturation: e = +49 four times loses lock and returns to acquire
+        // saturation: e = +47 four times loses lock and returns to acquire
         set_error(1'b1, 24);
-        run_cycles("saturated 1", 2, 150);
-        run_cycles("saturated 3", 1, 151);
+        run_cycles("saturated 1", 2, 149);
+        run_cycles("saturated 3", 1, 150);
         check("lock held while saturating", lock, 1);
-        run_cycles("saturated 4", 1, 151);
+        run_cycles("saturated 4", 1, 150);
         check("lock cleared on saturation", lock, 0);
         check("lost_lock on saturation", lost_lock, 1);
         check_state("acquire after saturation", ACQUIRE);
         // acquisition gains 868/1024 and 2372/65536
-        run_cycles("acquire gains", 1, 174);
+        run_cycles("acquire gains", 1, 172);
 
         // clamp at 255 and integrator held at the rail
         set_error(1'b1, 23);
-        start_track(250);
+        start_track(252);
         check("lost_lock cleared by start", lost_lock, 0);
         run_cycles("clamp 255", 14, 255);
         check("fine_bin at 255", fine_bin, 15);
         set_error(1'b0, 23);
-        // 255 - 27871 / 2^16 - 20398 / 2^10 = 235.16, a wound-up integrator gives 236
-        run_cycles("leaving 255", 1, 235);
-        check("fine_bin at 235", fine_bin, 11);
+        // 255 - 26685 / 2^16 - 19530 / 2^10 = 235.52, a wound-up integrator gives 238
+        run_cycles("leaving 255", 1, 236);
+        check("fine_bin at 236", fine_bin, 12);
 
         // clamp at 0
         set_error(1'b0, 23);
-        start_track(5);
+        start_track(3);
         run_cycles("clamp 0", 14, 0);
         set_error(1'b1, 23);
-        // 27871 / 2^16 + 20398 / 2^10 = 20.35, a wound-up integrator gives 19
-        run_cycles("leaving 0", 1, 20);
-        check("fine_bin at 20", fine_bin, 4);
+        // 26685 / 2^16 + 19530 / 2^10 = 19.48, a wound-up integrator gives 17
+        run_cycles("leaving 0", 1, 19);
+        check("fine_bin at 19", fine_bin, 3);
 
         // rail for sixteen cycles after lock
         set_error(1'b1, 0);
