@@ -46,7 +46,15 @@ module pi_filter_tb;
 
     euclase_logic dut (.*);
 
+    logic div_running = 1'b1;
+
     always #(PERIOD / 2) ref_clk = !ref_clk;
+
+    // divided clock at the reference rate, its edges 3 ns after the reference's
+    initial begin
+        #3000;
+        forever #(PERIOD / 2) div_clk = div_running ? !div_clk : div_clk;
+    end
 
     // $isunknown misreads some concatenations in Icarus, so the reduction is used
     assign outputs_unknown = (^{reg_rdata, band, fine_therm, fine_bin, div_n, div_start, lock, lost_lock}) === 1'bx;
@@ -254,7 +262,7 @@ module pi_filter_tb;
         check("ndiv 7 refused", div_n, 12);
         write_register(NDIV, 8'd16);
 
-        // calibration not built: enable alone fails and stays idle
+        // enable alone runs the whole sequence from settle
         write_register(CTRL, 8'h01);
         pulses = 0;
         for (int k = 0; k < 6; k++) begin
@@ -262,9 +270,42 @@ module pi_filter_tb;
             pulses += div_start;
         end
         check("div_start pulses on enable", pulses, 1);
-        check_status("cal_fail", 2, 1);
-        check_state("idle after cal_fail", IDLE);
-        check("no lock after cal_fail", lock, 0);
+        check_state("settle after enable", SETTLE);
+        repeat (15) tick();
+        check_state("search after 20 cycles", SEARCH);
+        check_status("no cal_fail while searching", 2, 0);
+        write_register(CTRL, 8'h00);
+        tick();
+        check_state("idle when disabled", IDLE);
+
+        // refused settings keep the old value and raise the error flag
+        write_register(BW, 8'd13);
+        check_register("bw 13 refused", BW, 8);
+        check_status("bw 13 flagged", 3, 1);
+        write_register(BW, 8'd12);
+        check_register("bw 12 taken", BW, 12);
+        check_status("flag cleared by bw 12", 3, 0);
+        write_register(BW, 8'd15);
+        check_register("bw 15 refused", BW, 12);
+        write_register(BW, 8'd8);
+        write_register(LOCK_COUNT, 8'd0);
+        check_register("lock_count 0 refused", LOCK_COUNT, 16);
+        check_status("lock_count 0 flagged", 3, 1);
+        write_register(LOCK_COUNT, 8'd1);
+        check_register("lock_count 1 taken", LOCK_COUNT, 1);
+        check_status("flag cleared by lock_count 1", 3, 0);
+
+        // idle follows the presets; a fraction of one half rounds up
+        write_register(BAND, 8'd23);
+        write_register(FINE, 8'd46);
+        write_register(FRACTION, 8'd128);
+        repeat (2) tick();
+        check("band follows its preset when idle", band, 23);
+        check_fine("fine follows its preset and fraction when idle", 47);
+        write_register(FINE, 8'd46);
+        repeat (2) tick();
+        check_fine("a fine write clears the fraction", 46);
+        write_register(BAND, 8'd32);
 
         // three taps, e = +5 half steps: alpha 434/1024 and rho 593/65536 at gain 0x35, bw 8
         write_register(LOCK_COUNT, 8'd4);
