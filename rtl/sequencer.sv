@@ -61,6 +61,7 @@ module sequencer
     } part_t;
 
     logic               enable_previous;
+    logic               realign;
     logic [1:0]         blank_count;
     logic               valid;
     logic signed [7:0]  error;
@@ -116,14 +117,22 @@ module sequencer
     logic [5:0]         step_first;
     logic signed [17:0] slope_total;
     logic signed [17:0] slope_span;
+    logic [17:0]        total_magnitude;
     logic [21:0]        correction_magnitude;
     logic signed [9:0]  correction;
     logic signed [25:0] pitch_shift;
     logic signed [11:0] pitch_measured;
     logic [7:0]         pitch_new;
+    logic [7:0]         move_down;
+    logic [7:0]         move_up;
+    logic [7:0]         moved_down;
+    logic [7:0]         moved_up;
     logic [7:0]         pitch_refined;
 
     assign start = enable && (!enable_previous || restart);
+
+    // the divider restarts when the search ends, so acquire starts near zero phase
+    assign realign = enable && !start && !open_loop && state == SEARCH && search_cycle == 7'd67 && search_bit == 3'd0;
     assign valid = (blank_count == 2'd0);
     assign error = late ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
     assign near = (magnitude <= 6'd8);
@@ -168,21 +177,27 @@ module sequencer
     // drift over one pair moves the held integrator by D (s+ + s-) / (s- - s+)
     assign slope_total = slope_plus + slope_minus;
     assign slope_span = slope_minus - slope_plus;
-    assign correction_magnitude = step * (slope_total[17] ? -slope_total : slope_total);
+    assign total_magnitude = slope_total[17] ? -slope_total : slope_total;
+    assign correction_magnitude = step * total_magnitude;
     assign correction = (quotient > 20'd200) ? (slope_total[17] ? -10'sd200 : 10'sd200)
                         : (slope_total[17] ? -$signed({2'b00, quotient[7:0]}) : $signed({2'b00, quotient[7:0]}));
 
     // a neighbour's pitch from its slope against the home slope: P0 +- (s - s0) G / 4096
     assign pitch_shift = (slope - slope_home) * $signed({1'b0, gain_used});
-    assign pitch_measured = (part == PART_UP) ? 12'sd144 - 12'(pitch_shift >>> 12)
-                                              : 12'sd144 + 12'(pitch_shift >>> 12);
+    assign pitch_measured = (part == PART_UP) ? $signed({4'd0, moved_down}) - 12'(pitch_shift >>> 12)
+                                              : $signed({4'd0, moved_up}) + 12'(pitch_shift >>> 12);
+
+    // each pitch step moves the integrator by P0 or as far as its rail allows
+    assign move_down = (integrator_code < 8'(PITCH_NOMINAL)) ? integrator_code : 8'(PITCH_NOMINAL);
+    assign move_up = (8'd255 - integrator_code < 8'(PITCH_NOMINAL)) ? 8'd255 - integrator_code : 8'(PITCH_NOMINAL);
     assign pitch_new = (pitch_measured < 12'sd32) ? 8'd32
                        : (pitch_measured > 12'sd223) ? 8'd223 : pitch_measured[7:0];
 
     assign pitch_refined = hop_down ? hop_from - integrator_code : integrator_code - hop_from;
 
-    // the last search count sets the fine code, one pitch lower if its band was not kept
-    assign keep = (count > 10'(SEARCH_WINDOW));
+    // a band is kept while it runs at least as fast as the target; the last count sets the fine
+    // code, one pitch lower if its band was not kept
+    assign keep = (count >= 10'(SEARCH_WINDOW));
     assign trial = band_found | (6'd1 << search_bit);
     assign search_fine = 16'sd128 - (($signed({6'd0, count}) - 16'sd64) * 16'(CODES_PER_COUNT))
                          - (keep ? 16'sd0 : 16'(PITCH_NOMINAL));
@@ -204,6 +219,8 @@ module sequencer
             band_home <= 6'd32;
             stepped_down <= 1'b0;
             stepped_up <= 1'b0;
+            moved_down <= 8'd0;
+            moved_up <= 8'd0;
             count_enable <= 1'b0;
             gain_used <= 8'h35;
             settle_count <= 5'd0;
@@ -237,7 +254,7 @@ module sequencer
             hop_from <= 8'd0;
         end else begin
             enable_previous <= enable;
-            div_start <= start;
+            div_start <= start || realign;
 
             // the band reaches the ring with the integrator's move, a cycle after the decision
             band <= band_code;
@@ -246,7 +263,7 @@ module sequencer
             adjust_codes <= 10'sd0;
 
             // the results of the restart edge and the two after it are stale or unanswered
-            if (start)
+            if (start || realign)
                 blank_count <= 2'd3;
             else if (blank_count != 2'd0)
                 blank_count <= blank_count - 2'd1;
@@ -504,9 +521,11 @@ module sequencer
                                     band_home <= band_code;
                                     stepped_down <= (band_code != 6'd0);
                                     stepped_up <= (band_code != 6'd63);
+                                    moved_down <= (band_code != 6'd0) ? move_down : 8'd0;
+                                    moved_up <= (band_code != 6'd63) ? move_up : 8'd0;
                                     if (band_code != 6'd0) begin
                                         band_code <= band_code - 6'd1;
-                                        adjust_codes <= -10'sd144;
+                                        adjust_codes <= -$signed({2'b00, move_down});
                                     end
                                 end
                                 PART_DOWN: begin
@@ -515,12 +534,12 @@ module sequencer
                                         band_code <= band_home + 6'd1;
                                     else
                                         band_code <= band_home;
-                                    adjust_codes <= (stepped_down ? 10'sd144 : 10'sd0) + (stepped_up ? 10'sd144 : 10'sd0);
+                                    adjust_codes <= $signed({2'b00, moved_down}) + $signed({2'b00, moved_up});
                                 end
                                 default: begin
                                     part <= PART_END;
                                     band_code <= band_home;
-                                    adjust_codes <= stepped_up ? -10'sd144 : 10'sd0;
+                                    adjust_codes <= -$signed({2'b00, moved_up});
                                 end
                             endcase
                         end
