@@ -47,7 +47,7 @@ module euclase_logic (
     logic              load;
     logic [15:0]       load_value;
     logic              adjust;
-    logic signed [9:0] adjust_codes;
+    logic signed [11:0] adjust_quarters;
     logic signed [7:0] offset;
     logic              count_enable;
     logic [9:0]        count;
@@ -142,7 +142,7 @@ module euclase_logic (
         .load(load),
         .load_value(load_value),
         .adjust(adjust),
-        .adjust_codes(adjust_codes),
+        .adjust_quarters(adjust_quarters),
         .offset(offset),
         .band(band),
         .count_enable(count_enable),
@@ -181,7 +181,7 @@ module euclase_logic (
         .load(load),
         .load_value(load_value),
         .adjust(adjust),
-        .adjust_codes(adjust_codes),
+        .adjust_quarters(adjust_quarters),
         .offset(offset),
         .late(late),
         .magnitude(magnitude),

@@ -8,7 +8,7 @@ module pi_filter (
     input  logic              load,
     input  logic [15:0]       load_value,
     input  logic              adjust,
-    input  logic signed [9:0] adjust_codes,
+    input  logic signed [11:0] adjust_quarters,
     input  logic signed [7:0] offset,
     input  logic              late,
     input  logic [5:0]        magnitude,
@@ -91,8 +91,8 @@ module pi_filter (
     assign held_sum = {4'd0, integrator} + {{4{offset[7]}}, offset, 18'd0};
     assign fine_held = fine_code(held_sum);
 
-    // a band step moves the integrator by whole codes
-    assign adjusted_sum = integrator_wide + {adjust_codes, 18'd0};
+    // band steps and drift corrections move the integrator in quarter codes
+    assign adjusted_sum = integrator_wide + {adjust_quarters, 16'd0};
     assign integrator_adjusted = clamp_integrator(adjusted_sum);
 
     always_comb

@@ -37,7 +37,7 @@ module sequencer
     output logic                load,
     output logic [15:0]         load_value,
     output logic                adjust,
-    output logic signed [9:0]   adjust_codes,
+    output logic signed [11:0]  adjust_quarters,
     output logic signed [7:0]   offset,
     output logic [5:0]          band,
     output logic                count_enable,
@@ -92,6 +92,8 @@ module sequencer
     logic signed [16:0] slope_plus;
     logic signed [16:0] slope_minus;
     logic signed [16:0] slope_home;
+    logic               lowered;
+    logic               finished_lowered;
     logic [6:0]         cycles_plus;
     logic [6:0]         cycles_minus;
     logic [3:0]         pairs;
@@ -118,8 +120,8 @@ module sequencer
     logic signed [17:0] slope_total;
     logic signed [17:0] slope_span;
     logic [17:0]        total_magnitude;
-    logic [21:0]        correction_magnitude;
-    logic signed [9:0]  correction;
+    logic [23:0]        correction_magnitude;
+    logic signed [11:0] correction;
     logic signed [25:0] pitch_shift;
     logic signed [11:0] pitch_measured;
     logic [7:0]         pitch_new;
@@ -128,6 +130,10 @@ module sequencer
     logic [7:0]         moved_down;
     logic [7:0]         moved_up;
     logic [7:0]         pitch_refined;
+
+    function automatic logic signed [11:0] quarters(input logic signed [9:0] codes);
+        return {codes, 2'b00};
+    endfunction
 
     assign start = enable && (!enable_previous || restart);
 
@@ -152,7 +158,7 @@ module sequencer
             dividend = {5'd0, (moved[7] ? -moved : moved), 8'd0};
             divisor = {9'd0, pending_cycles};
         end else if (state == NORMALISE && part == PART_GAP && cycle == 7'd2) begin
-            dividend = (correction_magnitude[21:20] != 2'd0) ? 20'hfffff : correction_magnitude[19:0];
+            dividend = (correction_magnitude[23:20] != 4'd0) ? 20'hfffff : correction_magnitude[19:0];
             divisor = slope_span[15:0];
         end else if (state == NORMALISE && part == PART_END) begin
             dividend = {1'b0, step, 13'd0};
@@ -174,13 +180,13 @@ module sequencer
             step_first = 6'd1;
     end
 
-    // drift over one pair moves the held integrator by D (s+ + s-) / (s- - s+)
+    // drift over one pair moves the held integrator by D (s+ + s-) / (s- - s+), in quarter codes
     assign slope_total = slope_plus + slope_minus;
     assign slope_span = slope_minus - slope_plus;
     assign total_magnitude = slope_total[17] ? -slope_total : slope_total;
-    assign correction_magnitude = step * total_magnitude;
-    assign correction = (quotient > 20'd200) ? (slope_total[17] ? -10'sd200 : 10'sd200)
-                        : (slope_total[17] ? -$signed({2'b00, quotient[7:0]}) : $signed({2'b00, quotient[7:0]}));
+    assign correction_magnitude = {step * total_magnitude, 2'b00};
+    assign correction = (quotient > 20'd800) ? (slope_total[17] ? -12'sd800 : 12'sd800)
+                        : (slope_total[17] ? -$signed({2'b00, quotient[9:0]}) : $signed({2'b00, quotient[9:0]}));
 
     // a neighbour's pitch from its slope against the home slope: P0 +- (s - s0) G / 4096
     assign pitch_shift = (slope - slope_home) * $signed({1'b0, gain_used});
@@ -212,7 +218,7 @@ module sequencer
             load <= 1'b0;
             load_value <= {8'd128, 8'd0};
             adjust <= 1'b0;
-            adjust_codes <= 10'sd0;
+            adjust_quarters <= 12'sd0;
             offset <= 8'sd0;
             band_code <= 6'd32;
             band <= 6'd32;
@@ -241,6 +247,8 @@ module sequencer
             slope_plus <= 17'sd0;
             slope_minus <= 17'sd0;
             slope_home <= 17'sd0;
+            lowered <= 1'b0;
+            finished_lowered <= 1'b0;
             cycles_plus <= 7'd0;
             cycles_minus <= 7'd0;
             pairs <= 4'd0;
@@ -260,7 +268,7 @@ module sequencer
             band <= band_code;
             load <= 1'b0;
             adjust <= 1'b0;
-            adjust_codes <= 10'sd0;
+            adjust_quarters <= 12'sd0;
 
             // the results of the restart edge and the two after it are stale or unanswered
             if (start || realign)
@@ -374,7 +382,7 @@ module sequencer
                                 walks <= walks + 2'd1;
                                 band_code <= late ? band_code - 6'd1 : band_code + 6'd1;
                                 adjust <= 1'b1;
-                                adjust_codes <= late ? -$signed({2'b00, pitch_down}) : $signed({2'b00, pitch_up});
+                                adjust_quarters <= quarters(late ? -$signed({2'b00, pitch_down}) : $signed({2'b00, pitch_up}));
                             end
                         end else if (run && near && acquire_count == 4'd15) begin
                             if (cal_fail)
@@ -390,7 +398,8 @@ module sequencer
                                 tries <= 5'd0;
                                 slope_sum <= 20'd0;
                                 step <= step_first;
-                                offset <= $signed({2'b00, step_first});
+                                lowered <= error[7];
+                                offset <= error[7] ? -$signed({2'b00, step_first}) : $signed({2'b00, step_first});
                             end else begin
                                 state <= TRACK;
                                 track_count <= 8'd0;
@@ -408,7 +417,7 @@ module sequencer
                             walks <= walks + 2'd1;
                             band_code <= (fine > 8'd223) ? band_code - 6'd1 : band_code + 6'd1;
                             adjust <= 1'b1;
-                            adjust_codes <= (fine > 8'd223) ? -$signed({2'b00, pitch_down}) : $signed({2'b00, pitch_up});
+                            adjust_quarters <= quarters((fine > 8'd223) ? -$signed({2'b00, pitch_down}) : $signed({2'b00, pitch_up}));
                         end
                     end
 
@@ -417,10 +426,10 @@ module sequencer
                         cycle <= cycle + 7'd1;
                         if (pending && cycle == 7'd1) begin
                             pending <= 1'b0;
-                            if (part == PART_MINUS)
-                                slope_plus <= slope;
-                            else
+                            if (finished_lowered)
                                 slope_minus <= slope;
+                            else
+                                slope_plus <= slope;
                         end
                         case (part)
                             PART_PLUS, PART_MINUS:
@@ -431,17 +440,21 @@ module sequencer
                                 else if (moved_far) begin
                                     pending <= 1'b1;
                                     pending_cycles <= cycle + 7'd1;
+                                    finished_lowered <= lowered;
                                     cycle <= 7'd0;
-                                    if (part == PART_PLUS) begin
-                                        cycles_plus <= cycle + 7'd1;
-                                        part <= PART_MINUS;
-                                        offset <= -$signed({2'b00, step});
-                                    end else begin
+                                    if (lowered)
                                         cycles_minus <= cycle + 7'd1;
+                                    else
+                                        cycles_plus <= cycle + 7'd1;
+                                    if (part == PART_PLUS) begin
+                                        part <= PART_MINUS;
+                                        lowered <= !lowered;
+                                        offset <= lowered ? $signed({2'b00, step}) : -$signed({2'b00, step});
+                                    end else begin
                                         part <= PART_GAP;
                                         offset <= 8'sd0;
                                     end
-                                end else if (cycle == 7'd64) begin
+                                end else if (cycle == 7'd127) begin
                                     cal_fail <= 1'b1;
                                     offset <= 8'sd0;
                                     state <= TRACK;
@@ -458,7 +471,7 @@ module sequencer
                                         pairs <= pairs + 4'd1;
                                         slope_sum <= slope_sum + {3'd0, slope_span[16:0]};
                                         adjust <= 1'b1;
-                                        adjust_codes <= correction;
+                                        adjust_quarters <= correction;
                                     end
                                 end else if (cycle == 7'd3) begin
                                     cycle <= 7'd0;
@@ -469,8 +482,10 @@ module sequencer
                                         state <= TRACK;
                                         track_count <= 8'd0;
                                     end else begin
+                                        // each pair starts toward zero phase, to keep the detector off its ends
                                         part <= PART_PLUS;
-                                        offset <= $signed({2'b00, step});
+                                        lowered <= error[7];
+                                        offset <= error[7] ? -$signed({2'b00, step}) : $signed({2'b00, step});
                                     end
                                 end
                             default: begin
@@ -525,7 +540,7 @@ module sequencer
                                     moved_up <= (band_code != 6'd63) ? move_up : 8'd0;
                                     if (band_code != 6'd0) begin
                                         band_code <= band_code - 6'd1;
-                                        adjust_codes <= -$signed({2'b00, move_down});
+                                        adjust_quarters <= quarters(-$signed({2'b00, move_down}));
                                     end
                                 end
                                 PART_DOWN: begin
@@ -534,12 +549,12 @@ module sequencer
                                         band_code <= band_home + 6'd1;
                                     else
                                         band_code <= band_home;
-                                    adjust_codes <= $signed({2'b00, moved_down}) + $signed({2'b00, moved_up});
+                                    adjust_quarters <= quarters($signed({2'b00, moved_down}) + $signed({2'b00, moved_up}));
                                 end
                                 default: begin
                                     part <= PART_END;
                                     band_code <= band_home;
-                                    adjust_codes <= -$signed({2'b00, moved_up});
+                                    adjust_quarters <= quarters(-$signed({2'b00, moved_up}));
                                 end
                             endcase
                         end
@@ -575,7 +590,7 @@ module sequencer
                                 armed <= 1'b0;
                                 band_code <= band_code - 6'd1;
                                 adjust <= 1'b1;
-                                adjust_codes <= -$signed({2'b00, pitch_down});
+                                adjust_quarters <= quarters(-$signed({2'b00, pitch_down}));
                                 hop_down <= 1'b1;
                                 hop_from <= integrator_code;
                                 hop_timer <= 7'd64;
@@ -583,7 +598,7 @@ module sequencer
                                 armed <= 1'b0;
                                 band_code <= band_code + 6'd1;
                                 adjust <= 1'b1;
-                                adjust_codes <= $signed({2'b00, pitch_up});
+                                adjust_quarters <= quarters($signed({2'b00, pitch_up}));
                                 hop_down <= 1'b0;
                                 hop_from <= integrator_code;
                                 hop_timer <= 7'd64;
