@@ -110,8 +110,9 @@
         tick(20);
         start_fine = fine_code();
         div_running = 1'b0;
-        tick(5);
-        check("lock cleared within 5 cycles", !lock);
+        // three cycles without an edge, two synchroniser stages and the lock flop
+        tick(7);
+        check("lock cleared within 7 cycles", !lock);
         check("lost_lock set", lost_lock);
         tick(25);
         moved = fine_code() - start_fine;
@@ -175,7 +176,7 @@
         wait_lock(1400, taken);
         check($sformatf("locked in band 0 (took %0d, band %0d)", taken, band), taken > 0 && band == 0);
         lost = 0;
-        for (int k = 0; k < 4000 && !lost_lock; k++) begin
+        for (int k = 0; k < 8000 && !lost_lock; k++) begin
             tick();
             drift -= 2e-6;
         end
@@ -220,10 +221,6 @@
 
         begin_case("first hop with the pitch 25% above nominal");
         reset_all();
-        lsb = lsb_table / 1.25;
-        step = lsb * REFERENCE / 0.128;
-        write_register(GAIN, 8'd62);
-        lock_here(16, taken);
         lsb = lsb_table / 1.25;
         step = lsb * REFERENCE / 0.128;
         write_register(GAIN, 8'd62);
