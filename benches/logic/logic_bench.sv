@@ -158,7 +158,9 @@ module logic_bench;
 
     task automatic check(input string name, input logic condition);
         checks++;
-        if (!condition) begin
+        if (condition)
+            $display("ok %s: %s", case_name, name);
+        else begin
             failures++;
             case_failures++;
             $display("FAIL %s: %s at cycle %0d", case_name, name, cycles);
