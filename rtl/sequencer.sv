@@ -122,9 +122,15 @@ module sequencer
     logic [17:0]        total_magnitude;
     logic [23:0]        correction_magnitude;
     logic signed [11:0] correction;
-    logic signed [25:0] pitch_shift;
-    logic signed [11:0] pitch_measured;
-    logic [7:0]         pitch_new;
+    logic signed [26:0] shift_down;
+    logic signed [26:0] shift_up;
+    logic signed [11:0] measured_down;
+    logic signed [11:0] measured_up;
+    logic [7:0]         pitch_new_down;
+    logic [7:0]         pitch_new_up;
+    logic [1:0]         segment;
+    logic signed [8:0]  sum_down;
+    logic signed [8:0]  sum_up;
     logic [7:0]         move_down;
     logic [7:0]         move_up;
     logic [7:0]         moved_down;
@@ -188,16 +194,20 @@ module sequencer
     assign correction = (quotient > 20'd800) ? (slope_total[17] ? -12'sd800 : 12'sd800)
                         : (slope_total[17] ? -$signed({2'b00, quotient[9:0]}) : $signed({2'b00, quotient[9:0]}));
 
-    // a neighbour's pitch from its slope against the home slope: P0 +- (s - s0) G / 4096
-    assign pitch_shift = (slope - slope_home) * $signed({1'b0, gain_used});
-    assign pitch_measured = (part == PART_UP) ? $signed({4'd0, moved_down}) - 12'(pitch_shift >>> 12)
-                                              : $signed({4'd0, moved_up}) + 12'(pitch_shift >>> 12);
+    // a neighbour's pitch from the move and the mean phase step of its two one-cycle steps against
+    // the home slope, (s - s0) / 2K codes with s in Q8 half steps a cycle and K = 8 / G
+    assign shift_down = ($signed({sum_down, 7'd0}) - slope_home) * $signed({1'b0, gain_used});
+    assign shift_up = ($signed({sum_up, 7'd0}) - slope_home) * $signed({1'b0, gain_used});
+    assign measured_down = $signed({4'd0, moved_down}) - 12'(shift_down >>> 12);
+    assign measured_up = $signed({4'd0, moved_up}) + 12'(shift_up >>> 12);
 
     // each pitch step moves the integrator by P0 or as far as its rail allows
     assign move_down = (integrator_code < 8'(PITCH_NOMINAL)) ? integrator_code : 8'(PITCH_NOMINAL);
     assign move_up = (8'd255 - integrator_code < 8'(PITCH_NOMINAL)) ? 8'd255 - integrator_code : 8'(PITCH_NOMINAL);
-    assign pitch_new = (pitch_measured < 12'sd32) ? 8'd32
-                       : (pitch_measured > 12'sd223) ? 8'd223 : pitch_measured[7:0];
+    assign pitch_new_down = (measured_down < 12'sd32) ? 8'd32
+                            : (measured_down > 12'sd223) ? 8'd223 : measured_down[7:0];
+    assign pitch_new_up = (measured_up < 12'sd32) ? 8'd32
+                          : (measured_up > 12'sd223) ? 8'd223 : measured_up[7:0];
 
     assign pitch_refined = hop_down ? hop_from - integrator_code : integrator_code - hop_from;
 
@@ -227,6 +237,9 @@ module sequencer
             stepped_up <= 1'b0;
             moved_down <= 8'd0;
             moved_up <= 8'd0;
+            segment <= 2'd0;
+            sum_down <= 9'sd0;
+            sum_up <= 9'sd0;
             count_enable <= 1'b0;
             gain_used <= 8'h35;
             settle_count <= 5'd0;
@@ -505,59 +518,76 @@ module sequencer
                         endcase
                     end
 
-                    // the home slope, then one band down and one up with the integrator moved by P0
+                    // the home slope, then one-cycle band steps down, up, down and up, each with the
+                    // integrator moved by P0 or as far as its rail allows, and then moved back
                     PITCH: begin
                         cycle <= cycle + 7'd1;
                         if (pending && cycle == 7'd1) begin
                             pending <= 1'b0;
-                            case (part)
-                                PART_DOWN: slope_home <= slope;
-                                PART_UP: pitch_down <= stepped_down ? pitch_new : 8'(PITCH_NOMINAL);
-                                default: pitch_up <= stepped_up ? pitch_new : 8'(PITCH_NOMINAL);
-                            endcase
+                            slope_home <= slope;
                         end
-                        if (part == PART_END) begin
-                            if (cycle == 7'd1) begin
-                                state <= TRACK;
-                                track_count <= 8'd0;
-                            end
-                        end else if (cycle == 7'd0)
-                            ;
-                        else if (cycle == 7'd1)
-                            reference <= error;
-                        else if (moved_far || cycle == 7'd9) begin
-                            pending <= 1'b1;
-                            pending_cycles <= cycle + 7'd1;
-                            cycle <= 7'd0;
-                            adjust <= 1'b1;
-                            case (part)
-                                PART_HOME: begin
+                        case (part)
+                            PART_HOME:
+                                if (cycle == 7'd1)
+                                    reference <= error;
+                                else if (cycle >= 7'd2 && (moved_far || cycle == 7'd9)) begin
+                                    pending <= 1'b1;
+                                    pending_cycles <= cycle + 7'd1;
+                                    cycle <= 7'd0;
                                     part <= PART_DOWN;
+                                    segment <= 2'd0;
                                     band_home <= band_code;
                                     stepped_down <= (band_code != 6'd0);
                                     stepped_up <= (band_code != 6'd63);
                                     moved_down <= (band_code != 6'd0) ? move_down : 8'd0;
                                     moved_up <= (band_code != 6'd63) ? move_up : 8'd0;
-                                    if (band_code != 6'd0) begin
-                                        band_code <= band_code - 6'd1;
-                                        adjust_quarters <= quarters(-$signed({2'b00, move_down}));
+                                    sum_down <= 9'sd0;
+                                    sum_up <= 9'sd0;
+                                end
+                            PART_DOWN:
+                                case (cycle)
+                                    7'd0: begin
+                                        if (segment != 2'd0) begin
+                                            if (segment[0])
+                                                sum_down <= sum_down + moved;
+                                            else
+                                                sum_up <= sum_up + moved;
+                                        end
+                                        adjust <= 1'b1;
+                                        if (!segment[0] && stepped_down) begin
+                                            band_code <= band_home - 6'd1;
+                                            adjust_quarters <= quarters(-$signed({2'b00, moved_down}));
+                                        end else if (segment[0] && stepped_up) begin
+                                            band_code <= band_home + 6'd1;
+                                            adjust_quarters <= quarters($signed({2'b00, moved_up}));
+                                        end
                                     end
-                                end
-                                PART_DOWN: begin
-                                    part <= PART_UP;
-                                    if (stepped_up)
-                                        band_code <= band_home + 6'd1;
-                                    else
+                                    7'd1: begin
                                         band_code <= band_home;
-                                    adjust_quarters <= quarters($signed({2'b00, moved_down}) + $signed({2'b00, moved_up}));
+                                        adjust <= 1'b1;
+                                        if (!segment[0] && stepped_down)
+                                            adjust_quarters <= quarters($signed({2'b00, moved_down}));
+                                        else if (segment[0] && stepped_up)
+                                            adjust_quarters <= quarters(-$signed({2'b00, moved_up}));
+                                    end
+                                    default: begin
+                                        reference <= error;
+                                        cycle <= 7'd0;
+                                        segment <= segment + 2'd1;
+                                        if (segment == 2'd3)
+                                            part <= PART_END;
+                                    end
+                                endcase
+                            default:
+                                if (cycle == 7'd0)
+                                    sum_up <= sum_up + moved;
+                                else begin
+                                    pitch_down <= stepped_down ? pitch_new_down : 8'(PITCH_NOMINAL);
+                                    pitch_up <= stepped_up ? pitch_new_up : 8'(PITCH_NOMINAL);
+                                    state <= TRACK;
+                                    track_count <= 8'd0;
                                 end
-                                default: begin
-                                    part <= PART_END;
-                                    band_code <= band_home;
-                                    adjust_quarters <= quarters(-$signed({2'b00, moved_up}));
-                                end
-                            endcase
-                        end
+                        endcase
                     end
 
                     TRACK: begin
