@@ -165,8 +165,17 @@
         end
         check("lock cleared", lost > 0);
         check("lost_lock set", lost_lock);
-        wait_lock(800, taken);
-        check($sformatf("locked again without a search (took %0d)", taken), taken > 0);
+        taken = -1;
+        for (int k = 0; k < 800; k++) begin
+            tick();
+            saw_search += (state() == SEARCH || state() == SETTLE);
+            if (lock) begin
+                taken = k + 1;
+                break;
+            end
+        end
+        check($sformatf("locked again (took %0d)", taken), taken > 0);
+        check("no new search", saw_search == 0);
         end_case();
 
         begin_case("railed fine code");
@@ -218,6 +227,23 @@
             check($sformatf("locked after normalisation (took %0d)", taken), taken > 0);
             end_case();
         end
+
+        // K = 0.02 needs a gain register of 400, beyond its 255
+        begin_case("normalisation with K out of range");
+        reset_all();
+        step = lsb * REFERENCE / 0.02;
+        write_register(GAIN, 8'd255);
+        start_full(16);
+        lost = 0;
+        for (int k = 0; k < 2500; k++) begin
+            tick();
+            lost += lock;
+        end
+        check("cal_fail set", cal_fail());
+        check($sformatf("lock never claimed (%0d cycles high)", lost), lost == 0);
+        read_register(GAIN, value);
+        check($sformatf("default gain kept (%0d)", value), value == 255);
+        end_case();
 
         begin_case("first hop with the pitch 25% above nominal");
         reset_all();
