@@ -428,6 +428,23 @@ module pi_filter_tb;
         write_register(NDIV, 8'd16);
 
 
+        // a preset entry into track takes the fraction: 100.75 shows 101, 100.25 shows 100
+        write_register(FINE, 8'd100);
+        write_register(FRACTION, 8'd192);
+        write_register(CTRL, 8'h00);
+        write_register(CTRL, START_TRACK);
+        repeat (2) tick();
+        check_fine("preset 100.75 in track", 101);
+        check("integrator holds the fraction", dut.filter.integrator[17:10], 192);
+        write_register(FINE, 8'd100);
+        write_register(FRACTION, 8'd64);
+        write_register(CTRL, 8'h00);
+        write_register(CTRL, START_TRACK);
+        repeat (2) tick();
+        check_fine("preset 100.25 in track", 100);
+        check("integrator holds the fraction", dut.filter.integrator[17:10], 64);
+        write_register(FINE, 8'd128);
+
         // lock window edge: two taps (1.5 steps) lock, three (2.5 steps) never do
         write_register(LOCK_COUNT, 8'd4);
         start_track(128);
