@@ -428,6 +428,16 @@ module pi_filter_tb;
         write_register(NDIV, 8'd16);
 
 
+        // track without lock for 256 cycles fails calibration, and lock is never claimed after it
+        write_register(LOCK_COUNT, 8'd4);
+        start_track(128);
+        alternate(3, 250);
+        check_status("no cal_fail after 250 cycles without lock", 2, 0);
+        alternate(3, 8);
+        check_status("cal_fail after 256 cycles without lock", 2, 1);
+        alternate(1, 10);
+        check("no lock after cal_fail", lock, 0);
+
         // a preset entry into track takes the fraction: 100.75 shows 101, 100.25 shows 100
         write_register(FINE, 8'd100);
         write_register(FRACTION, 8'd192);
