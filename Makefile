@@ -5,7 +5,7 @@ BUILD := build
 CORNER := tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps build rtl synth unit planted mutants signoff test loop loop-steps vco vco-table tdc tdc-full div plots pending clean
+.PHONY: all deps build rtl synth unit planted mutants signoff test loop loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
 
 all: build
 
@@ -50,6 +50,9 @@ test: deps build unit
 
 loop: deps build
 	signoff sim $(CONFIG) loop --corner tt
+
+loop-reference: deps build
+	LOOP_REFERENCE=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 loop-steps: deps build
 	for step in behavioural detector divider ring; do tclsh benches/loop_steps.tcl $$step || exit 1; done

@@ -3,6 +3,11 @@ source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib tdc_decode.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
+# the reference run, against which the loop's settings were chosen
+if {[info exists ::env(LOOP_REFERENCE)] && $::env(LOOP_REFERENCE) eq "1"} {
+    set loop::early_period $loop::reference_early_period
+}
+
 set root [pwd]
 set corner [spice::corner]
 set dir [dict get $corner dir]

@@ -14,10 +14,11 @@ namespace eval loop {
     # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
     variable natural_edge 14
 
-    # the edges before ctrl is written only reset the logic and write its registers; 20 ns is
-    # the spacing that held lock at every corner (doc/notes/loop-early-edges.md)
+    # the edges before ctrl is written only reset the logic and write its registers, so they
+    # come every 5 ns; the reference run keeps 20 ns (doc/notes/loop-early-edges.md)
     variable early_edges 11
-    variable early_period 20e-9
+    variable early_period 5e-9
+    variable reference_early_period 20e-9
 
     # nominal detector steps, used where the detector is behavioural
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
