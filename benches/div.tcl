@@ -1,41 +1,46 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib div_measure.tcl]
 
 set corner [spice::corner]
 set dir [dict get $corner dir]
 set vdd [dict get $corner vdd]
 file mkdir $dir
 
-# fallback clock at 1.1 times the top band of each corner
-set top_frequencies {tt 1.43e9 ss 1.2e9 ff 1.9e9}
-if {![dict exists $top_frequencies [dict get $corner corner]]} {
-    error "no top frequency for corner [dict get $corner corner]"
-}
-set source_frequency [dict get $top_frequencies [dict get $corner corner]]
-set power_frequency 800e6
-set power_ratio 16
-
 set netlist_text [spice::read_file [dict get $corner netlist]]
-set missing {}
-foreach cell {ring var_bias div_buffer divider} {
+foreach cell {ring delay_stage var_bias phase_buffer div_buffer div_buffer_dummy divider} {
     if {![regexp -line -- "^\\.subckt\\s+$cell\\s" $netlist_text]} {
-        lappend missing $cell
+        error "the netlist [dict get $corner netlist] holds no $cell, and the divider is only tested behind the ring"
     }
 }
-if {"divider" in $missing} {
-    error "the netlist [dict get $corner netlist] holds no divider"
-}
-set from_ring [expr {[llength $missing] == 0}]
-set phase_loads [regexp -line -- {^\.subckt\s+phase_buffer\s} $netlist_text]
 
-# staircase timing
-set ratios {8 9 10 11 12 13 14 15 16}
-set periods 3
-set control_edge 200e-12
-set clock_edge 80e-12
-set ring_settle 10e-9
-set hold 4e-9
-set ratio_change 1e-9
+# restart sequence, both directions
+set ratios {8 16 9 15 10 14 11 13 12}
+set reference_period 20e-9
+set first_edge 1e-9
+set control_edge 100e-12
+set periods 1
+set tail 1.5e-9
+
+# Restarts are spaced in whole reference cycles for a clk of at least the corner's sizing
+# frequency (about 0.9 of the top band), so that the first divided edge and periods
+# whole periods come before the next restart. A slower clk stops the bench.
+set sizing_frequencies {tt 1.35e9 ss 1.1e9 ff 1.75e9}
+if {![dict exists $sizing_frequencies [dict get $corner corner]]} {
+    error "no sizing frequency for corner [dict get $corner corner]"
+}
+set sizing_frequency [dict get $sizing_frequencies [dict get $corner corner]]
+
+# DIV_STEP=reference runs the 20 ps step at the default tolerances that the cut was checked against
+set step_mode [expr {[info exists env(DIV_STEP)] ? $env(DIV_STEP) : "cut"}]
+if {$step_mode ni {cut reference}} {
+    error "DIV_STEP is \"$step_mode\", not cut or reference"
+}
+
+proc running_cycles {ratio} {
+    set needed [expr {(1 + $::periods) * $ratio / $::sizing_frequency + $::tail}]
+    return [expr {max(1, int(ceil($needed / $::reference_period)))}]
+}
 
 proc bits {value width} {
     set result {}
@@ -45,64 +50,49 @@ proc bits {value width} {
     return $result
 }
 
-# segments are {ratio start_rise start_fall end}
-proc staircase {ratios periods first period} {
-    set segments {}
-    set time $first
+# N and start levels, one a reference cycle
+proc control_levels {ratios} {
+    set cycles {}
     foreach ratio $ratios {
-        set fall [expr {$time + $::hold}]
-        set end [expr {$fall + ($periods + 1.5) * $ratio * $period}]
-        lappend segments [list $ratio $time $fall $end]
-        set time $end
+        lappend cycles [list $ratio 1]
+        for {set k 0} {$k < [running_cycles $ratio]} {incr k} {
+            lappend cycles [list $ratio 0]
+        }
     }
-    return $segments
+    return $cycles
 }
 
-# n0..n4 and start, each a pwl source behind 1 kohm
-proc control_sources {segments vdd edge} {
-    set first [lindex $segments 0]
-    set previous [bits [lindex $first 0] 5]
-    set lines {}
-    foreach level $previous {
-        lappend lines [list 0 [expr {$level * $vdd}]]
-    }
-    set start [list 0 $vdd]
+proc pwl_of {levels vdd} {
+    set points [list 0 [expr {[lindex $levels 0] * $vdd}]]
+    set previous [lindex $levels 0]
     set index 0
-    foreach segment $segments {
-        lassign $segment ratio rise fall
-        if {$index > 0} {
-            lappend start $rise 0 [expr {$rise + $edge}] $vdd
+    foreach level $levels {
+        if {$level != $previous} {
+            set change [expr {$::first_edge + ($index - 1) * $::reference_period}]
+            lappend points $change [expr {$previous * $vdd}] [expr {$change + $::control_edge}] [expr {$level * $vdd}]
+            set previous $level
         }
-        set change [expr {$rise + $::ratio_change}]
-        set levels [bits $ratio 5]
-        for {set k 0} {$k < 5} {incr k} {
-            set old [lindex $previous $k]
-            set new [lindex $levels $k]
-            if {$old != $new} {
-                set line [lindex $lines $k]
-                lappend line $change [expr {$old * $vdd}] [expr {$change + $edge}] [expr {$new * $vdd}]
-                lset lines $k $line
-            }
-        }
-        lappend start $fall $vdd [expr {$fall + $edge}] 0
-        set previous $levels
         incr index
     }
-    set text ""
-    for {set k 0} {$k < 5} {incr k} {
-        append text "vn$k n${k}_s 0 pwl([join [lindex $lines $k] { }])\n"
-        append text "rn$k n${k}_s n$k 1k\n"
-    }
-    append text "vstart start_s 0 pwl([join $start { }])\n"
-    append text "rstart start_s start 1k\n"
-    return $text
+    return "pwl([join $points { }])"
 }
 
-proc deck_head {corner title} {
-    set text "$title\n"
-    append text ".include [dict get $corner header]\n"
-    append text ".include [dict get $corner netlist]\n"
-    append text ".include [spice::cell_library]\n"
+# Every N bit and start switch together on a reference edge, each behind 1 kohm and a route
+# estimate as from a logic flip-flop. start is high from time zero and falls on the second
+# edge, so the ring starts with the divider held. With start low at the operating point the
+# dynamic nodes float, and ss needed a pseudo-transient to converge.
+proc control_sources {cycles vdd} {
+    set text ""
+    set starts [lmap cycle $cycles {lindex $cycle 1}]
+    append text "vstart start_s 0 [pwl_of [concat 1 $starts] $vdd]\n"
+    append text "rstart start_s start 1k\n"
+    append text "cwstart start 0 10f\n"
+    for {set k 0} {$k < 5} {incr k} {
+        set levels [lmap cycle $cycles {lindex [bits [lindex $cycle 0] 5] $k}]
+        append text "vn$k n${k}_s 0 [pwl_of [concat [lindex $levels 0] $levels] $vdd]\n"
+        append text "rn$k n${k}_s n$k 1k\n"
+        append text "cwn$k n$k 0 10f\n"
+    }
     return $text
 }
 
@@ -133,14 +123,12 @@ proc ring_source {vdd} {
     }
     append text "xring $ports vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 ring\n"
     append text "xbias vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 var_bias\n"
-    if {$::phase_loads} {
-        foreach pair {{s1p s1n} {s2p s2n} {s3p s3n} {s1n s1p} {s2n s2p} {s3n s3p}} phase {0 1 2 3 4 5} {
-            append text "xphase$phase $pair phase$phase vdda 0 phase_buffer\n"
-            for {set k 0} {$k < 4} {incr k} {
-                append text "xphaseload${phase}_$k phase$phase 0 0 vdda vdda phase${phase}_$k sky130_fd_sc_hd__inv_2\n"
-            }
-            append text "cwphase$phase phase$phase 0 200f\n"
+    foreach pair {{s1p s1n} {s2p s2n} {s3p s3n} {s1n s1p} {s2n s2p} {s3n s3p}} phase {0 1 2 3 4 5} {
+        append text "xphase$phase $pair phase$phase vdda 0 phase_buffer\n"
+        for {set k 0} {$k < 4} {incr k} {
+            append text "xphaseload${phase}_$k phase$phase 0 0 vdda vdda phase${phase}_$k sky130_fd_sc_hd__inv_2\n"
         }
+        append text "cwphase$phase phase$phase 0 200f\n"
     }
     append text "xdivider_buffer s1p s1n clk vdda 0 div_buffer\n"
     append text "xdummy2 s2p s2n vdda 0 div_buffer_dummy\n"
@@ -152,135 +140,112 @@ proc ring_source {vdd} {
     return $text
 }
 
-proc clock_source {vdd frequency edge} {
-    set period [expr {1.0 / $frequency}]
-    set text "vclock clk_s 0 pulse(0 $vdd 0 $edge $edge [expr {$period / 2 - $edge}] $period)\n"
-    append text "rclock clk_s clk 50\n"
-    return $text
-}
-
-# the dynamic flip-flop outputs float at the operating point; 1 Tohm on every node lets it converge at ff
+# Truncation error holds the time step well under the largest step, so trtol is raised with
+# it. A 40 ps step gave the counts and latencies of the 20 ps reference (doc/notes/div-bench-cut.md).
+# The dynamic flip-flop outputs float at the operating point, and 1 Tohm on every node lets it
+# converge at ff.
 proc control_block {save stop data} {
-    set text ".option method=trap rshunt=1e12 klu\n"
+    if {$::step_mode eq "reference"} {
+        set text ".option method=trap rshunt=1e12 klu\n"
+        set step 20p
+    } else {
+        set text ".option method=trap rshunt=1e12 klu bypass=1 trtol=40\n"
+        set step 40p
+    }
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append text "save $save\n"
-    append text "tran 10p $stop 0 20p\n"
+    append text "tran 10p $stop 0 $step\n"
     append text "wrdata $data $save\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-proc run_deck {name text columns} {
-    set data $::dir/div_$name.data
-    file delete -force $data
-    spice::write_file $::dir/div_$name.cir [string map [list @DATA@ $data] $text]
-    set seconds [spice::run $::dir/div_$name.cir $::dir/div_$name.log]
-    return [list $seconds [measure::read_columns $data $columns]]
-}
+puts "# corner [dict get $corner corner], schematic with wire estimates, $step_mode step"
+puts "# divider fed by the ring at band 0, fine code 255, through div_buffer, N and start switched on 50 MHz reference edges"
 
-proc edges_inside {edges from to} {
-    set result {}
-    foreach edge $edges {
-        if {$edge > $from && $edge <= $to} {
-            lappend result $edge
-        }
-    }
-    return $result
-}
+# restart schedule
+set cycles [control_levels $ratios]
+set last [lindex $ratios end]
+set stop [expr {$first_edge + ([llength $cycles] - [running_cycles $last]) * $reference_period
+    + (1 + $periods) * $last / $sizing_frequency + $tail}]
 
-set run_seconds 0.0
-puts "# corner [dict get $corner corner], schematic with wire estimates"
-
-# ring frequency at the top band, to size the staircase
-if {$from_ring} {
-    set deck [deck_head $corner "divider bench, ring at its top band"]
-    append deck [ring_source $vdd]
-    append deck [control_block "v(clk)" 18n @DATA@]
-    lassign [run_deck ring $deck 2] seconds columns
-    set run_seconds [expr {$run_seconds + $seconds}]
-    lassign $columns times clock
-    set clock_frequency [measure::frequency $times $clock [expr {$vdd / 2}] 8e-9 18e-9]
-    set first_start $ring_settle
-    puts "# divider fed by the ring at band 0, fine code 255, through div_buffer"
-} else {
-    set clock_frequency $source_frequency
-    set first_start 1e-9
-    puts "# fallback: [join $missing {, }] missing, divider fed from a 50 ohm source with 80 ps edges at [format %.0f [expr {$source_frequency / 1e6}]] MHz"
-}
-if {$from_ring && !$phase_loads} {
-    puts "# phase_buffer missing, ring nodes carry no phase-buffer load"
-}
-
-# staircase over every ratio
-set segments [staircase $ratios $periods $first_start [expr {1.0 / $clock_frequency}]]
-set stop [lindex $segments end 3]
-set deck [deck_head $corner "divider bench, staircase over N"]
-append deck "vddd vddd 0 $vdd\n"
-append deck "xdivider clk n0 n1 n2 n3 n4 start out vddd 0 divider\n"
-append deck [output_load vddd]
-append deck [control_sources $segments $vdd $control_edge]
-if {$from_ring} {
-    append deck [ring_source $vdd]
-} else {
-    append deck [clock_source $vdd $source_frequency $clock_edge]
-}
-append deck [control_block "v(clk) v(out) v(start)" $stop @DATA@]
-lassign [run_deck staircase $deck 4] seconds columns
-set run_seconds [expr {$run_seconds + $seconds}]
-lassign $columns times clock out start
+set deck "divider bench, restarts over N fed by the ring\n"
+append deck ".include [dict get $corner header]\n"
+append deck ".include [dict get $corner netlist]\n"
+append deck ".include [spice::cell_library]\n"
+append deck "vdivider vdivider 0 $vdd\n"
+append deck "vload vload 0 $vdd\n"
+append deck "xdivider clk n0 n1 n2 n3 n4 start out vdivider 0 divider\n"
+append deck [output_load vload]
+append deck [control_sources $cycles $vdd]
+append deck [ring_source $vdd]
+set save "v(clk) v(out) v(start) v(n0) v(n1) v(n2) v(n3) v(n4) i(vdivider)"
+set data $dir/div_restarts.data
+file delete -force $data
+append deck [control_block $save $stop $data]
+spice::write_file $dir/div_restarts.cir $deck
+set run_seconds [spice::run $dir/div_restarts.cir $dir/div_restarts.log]
+lassign [measure::read_columns $data 10] times clock out start n0 n1 n2 n3 n4 current
 
 set level [expr {$vdd / 2}]
 set clock_edges [measure::crossings $times $clock $level rise]
 set out_rises [measure::crossings $times $out $level rise]
 set out_falls [measure::crossings $times $out $level fall]
-set start_falls [measure::crossings $times $start $level fall]
 set start_rises [measure::crossings $times $start $level rise]
-if {[llength $start_falls] != [llength $ratios] || [llength $start_rises] != [llength $ratios] - 1} {
-    error "start has [llength $start_falls] falls and [llength $start_rises] rises, expected [llength $ratios] and [expr {[llength $ratios] - 1}]"
+set start_falls [measure::crossings $times $start $level fall]
+if {[llength $start_rises] != [llength $ratios] - 1 || [llength $start_falls] != [llength $ratios]} {
+    error "start rose [llength $start_rises] and fell [llength $start_falls] times, expected [expr {[llength $ratios] - 1}] and [llength $ratios]"
 }
-set test_frequency [measure::frequency $times $clock $level $first_start $stop]
-set clock_period [expr {1.0 / $test_frequency}]
+set bit_edges {}
+foreach bit [list $n0 $n1 $n2 $n3 $n4] {
+    lappend bit_edges {*}[measure::crossings $times $bit $level rise] {*}[measure::crossings $times $bit $level fall]
+}
+set skew [div_measure::control_skew $start_rises $bit_edges]
+if {$skew > 200e-12} {
+    error "an N bit changed [format %.0f [expr {$skew * 1e12}]] ps away from the rise of start"
+}
 
-# count clk cycles in every divided period
+set test_frequency [measure::frequency $times $clock $level [lindex $start_falls 0] $stop]
+if {$test_frequency < $sizing_frequency} {
+    error "clk runs at [format %.1f [expr {$test_frequency / 1e6}]] MHz, slower than the [format %.0f [expr {$sizing_frequency / 1e6}]] MHz the restarts are spaced for"
+}
+set clock_period [expr {1.0 / $test_frequency}]
+set window [expr {$clock_period / 8}]
+
+# every restart and the periods after it
 set miscounts 0
+set offsets {}
+set apertures 0
+set slips 0
 set leaks 0
-set latency_offsets {}
-foreach segment $segments fall $start_falls next_rise [concat $start_rises [list $stop]] previous_rise [concat [list {}] $start_rises] {
-    set ratio [lindex $segment 0]
-    if {$previous_rise ne {}} {
-        set held [edges_inside $out_rises [expr {$previous_rise + 3 * $clock_period}] $fall]
+set index 0
+foreach ratio $ratios rise [concat 0.0 $start_rises] fall $start_falls until [concat $start_rises [list $stop]] {
+    # the first hold covers the ring's start-up
+    if {$index > 0} {
+        set held [div_measure::inside $out_rises [expr {$rise + 3 * $clock_period}] $fall]
         incr leaks [llength $held]
     }
-    set divided [edges_inside $out_rises $fall $next_rise]
-    set counts {}
-    foreach earlier [lrange $divided 0 end-1] later [lrange $divided 1 end] {
-        lappend counts [llength [edges_inside $clock_edges $earlier $later]]
+    set result [div_measure::restart $clock_edges $out_rises $ratio $fall $until $periods $window]
+    incr miscounts [dict get $result wrong]
+    set latency [dict get $result latency]
+    set offset [dict get $result offset]
+    incr apertures [dict get $result aperture]
+    if {[dict get $result aperture] && $offset in {0 1}} {
+        incr slips $offset
+    } elseif {$latency ne {}} {
+        lappend offsets $offset
     }
-    set wrong 0
-    foreach count $counts {
-        if {$count != $ratio} {
-            incr wrong
-        }
+    if {$ratio == 16 && ![info exists latency_16_time] && $latency ne {}} {
+        set latency_16_time [expr {[lindex [div_measure::inside $out_rises $fall $until] 0] - $fall}]
     }
-    incr wrong [expr {max(0, $periods - [llength $counts])}]
-    incr miscounts $wrong
-    if {[llength $divided]} {
-        set latency [llength [edges_inside $clock_edges $fall [lindex $divided 0]]]
-        lappend latency_offsets [expr {$latency - $ratio}]
-        if {$ratio == 16} {
-            set latency_16 $latency
-            set latency_16_time [expr {[lindex $divided 0] - $fall}]
-        }
-    }
-    set note ""
-    if {[llength $divided]} {
-        set next_edge [lindex [edges_inside $clock_edges $fall [expr {$fall + 2 * $clock_period}]] 0]
-        set note [format ", first edge after %d clk edges, start fell %.0f ps before a clk edge" $latency [expr {($next_edge - $fall) * 1e12}]]
-    }
-    puts "# N = $ratio: periods of [join $counts { }] clk cycles$note"
+    puts [format "# N = %d from %s: first edge after %s clk edges, then periods of %s, start fell %.0f ps before a clk edge" \
+        $ratio [expr {$index ? [lindex $ratios $index-1] : "reset"}] \
+        [expr {$latency eq {} ? "no" : $latency}] [join [dict get $result counts] { }] \
+        [expr {[dict get $result margin] * 1e12}]]
+    incr index
 }
-spice::figure miscounts $miscounts %d
-if {![info exists latency_16]} {
+incr miscounts $leaks
+if {![info exists latency_16_time]} {
     error "no divided edge after the restart at N = 16"
 }
 
@@ -288,11 +253,11 @@ if {![info exists latency_16]} {
 set delays {}
 set widths {}
 foreach rise $out_rises {
-    set launch [edges_inside $clock_edges [expr {$rise - $clock_period}] $rise]
+    set launch [div_measure::inside $clock_edges [expr {$rise - $clock_period}] $rise]
     if {[llength $launch] == 1} {
         lappend delays [expr {$rise - [lindex $launch 0]}]
     }
-    set fall [edges_inside $out_falls $rise [expr {$rise + 3 * $clock_period}]]
+    set fall [div_measure::inside $out_falls $rise [expr {$rise + 3 * $clock_period}]]
     if {[llength $fall]} {
         lappend widths [expr {[lindex $fall 0] - $rise}]
     }
@@ -303,34 +268,23 @@ if {[llength $delays] < 10 || [llength $widths] < 10} {
 set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 set width [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
 
-# power at 800 MHz, N = 16, divider supply alone
-set power_segments [list [list $power_ratio 0 2e-9 [expr {2e-9 + 3.2 * $power_ratio / $power_frequency}]]]
-set deck [deck_head $corner "divider bench, power at 800 MHz"]
-append deck "vdivider vddd 0 $vdd\n"
-append deck "vload vload 0 $vdd\n"
-append deck "xdivider clk n0 n1 n2 n3 n4 start out vddd 0 divider\n"
-append deck [output_load vload]
-append deck [control_sources $power_segments $vdd $control_edge]
-append deck [clock_source $vdd $power_frequency $clock_edge]
-append deck [control_block "v(out) i(vdivider)" [lindex $power_segments 0 3] @DATA@]
-lassign [run_deck power $deck 3] seconds columns
-set run_seconds [expr {$run_seconds + $seconds}]
-lassign $columns times out current
-set power_rises [measure::crossings $times $out $level rise]
-if {[llength $power_rises] < 3} {
-    error "power run: [llength $power_rises] divided edges, need 3"
+# divider supply over the whole periods at N = 16
+set index [lsearch -exact $ratios 16]
+set divided [div_measure::inside $out_rises [lindex $start_falls $index] [lindex $start_rises $index]]
+if {[llength $divided] < 2} {
+    error "power: [llength $divided] divided edges at N = 16, need 2"
 }
-set power [measure::average_power $times $current $vdd [lindex $power_rises end-2] [lindex $power_rises end]]
+set power [measure::average_power $times $current $vdd [lindex $divided 0] [lindex $divided end]]
 
-spice::figure div_fed_by_ring $from_ring %d
-spice::figure div_fmax_test_mhz [expr {$test_frequency / 1e6}] %.1f
-spice::figure restart_latency_cycles $latency_16 %d
-spice::figure restart_latency_ns [expr {$latency_16_time * 1e9}] %.3f
-spice::figure restart_latency_minus_n_min [tcl::mathfunc::min {*}$latency_offsets] %d
-spice::figure restart_latency_minus_n_max [tcl::mathfunc::max {*}$latency_offsets] %d
+spice::figure miscounts $miscounts %d
+spice::figure restart_latency_minus_n_worst [div_measure::worst_offset $offsets] %d
+spice::figure restart_in_aperture $apertures %d
+spice::figure restart_slips_in_aperture $slips %d
 spice::figure restart_leaks $leaks %d
+spice::figure div_fmax_test_mhz [expr {$test_frequency / 1e6}] %.1f
+spice::figure restart_latency_ns [expr {$latency_16_time * 1e9}] %.3f
 spice::figure div_clk_to_out_ps [expr {$delay * 1e12}] %.1f
 spice::figure div_out_pulse_ns [expr {$width * 1e9}] %.3f
-spice::figure div_power_mw [expr {$power * 1e3}] %.3f
+spice::figure div_power_test_mw [expr {$power * 1e3}] %.3f
 spice::figure div_sim_s $run_seconds %.1f
 spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

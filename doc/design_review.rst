@@ -134,7 +134,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The div bench changes N 1 ns after div_start and only upward, and does not judge latency − N.
      - measurement
      - N and div_start changed on one reference edge in both directions, latency − N judged.
-     - Not built yet (signoff/pending div_bench_restart).
+     - div bench: nine restarts through every N, up and down, on reference edges, latency − N judged, and the ring required (exists). tests/div_measure.test tests the counts.
    * - FL9
      - With div_clk stopped in track the TDC word holds and lock stays high while the fine code walks.
      - serious
@@ -169,7 +169,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The period-deviation and power windows, the vco band choice, fine step and monotonic check, the divider's miscount count, the tdc range and the log check have no known-answer tests.
      - test quality
      - Procedures in benches/lib with known-answer tests.
-     - The period-deviation and power windows are tested in tests/measure.test and tests/loop.test. The rest is not built yet (signoff/pending measurement_tests).
+     - tests/loop.test (windows, lock test, worst error, lock cycle), tests/spice.test (log check), tests/vco_measure.test, tests/div_measure.test and tests/tdc_measure.test (exist).
    * - FL16
      - Notes gave the fit deck as four times faster than the whole top and the tdc bench as two minutes at tt, which the runs contradict.
      - minor

@@ -1,0 +1,139 @@
+package provide div_measure 1.0
+
+namespace eval div_measure {}
+
+proc div_measure::edge_list {edges where} {
+    set result {}
+    set previous {}
+    foreach edge $edges {
+        if {![string is double -strict $edge] || [catch {expr {double($edge)}} value]
+                || !($value < Inf && $value > -Inf)} {
+            error "$where: \"$edge\" is not a finite time"
+        }
+        if {$previous ne {} && $value <= $previous} {
+            error "$where: times out of order ($previous then $value)"
+        }
+        lappend result $value
+        set previous $value
+    }
+    return $result
+}
+
+proc div_measure::time_value {value where} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} result]
+            || !($result < Inf && $result > -Inf)} {
+        error "$where: \"$value\" is not a finite number"
+    }
+    return $result
+}
+
+# edges in the half-open window (from, to]
+proc div_measure::inside {edges from to} {
+    set result {}
+    foreach edge $edges {
+        if {$edge > $from && $edge <= $to} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+# clk edges in each period between consecutive divided edges
+proc div_measure::period_counts {clock_edges divided_edges} {
+    set counts {}
+    foreach earlier [lrange $divided_edges 0 end-1] later [lrange $divided_edges 1 end] {
+        lappend counts [llength [inside $clock_edges $earlier $later]]
+    }
+    return $counts
+}
+
+# One restart, from the fall of start to the end of its window. The first divided edge must come
+# exactly ratio clk edges after start falls, and every whole period after it must hold ratio edges;
+# fewer than periods whole periods count as wrong too. A start that falls less than window before
+# a clk edge can miss that edge in the synchroniser, so ratio + 1 is accepted there alone.
+proc div_measure::restart {clock_edges divided_edges ratio fall until periods window} {
+    set clock_edges [edge_list $clock_edges "restart: clk edge"]
+    set divided_edges [edge_list $divided_edges "restart: divided edge"]
+    if {![string is integer -strict $ratio] || $ratio < 1} {
+        error "restart: ratio \"$ratio\" is not a positive integer"
+    }
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "restart: period count \"$periods\" is not a positive integer"
+    }
+    set fall [time_value $fall "restart: start fall"]
+    set until [time_value $until "restart: window end"]
+    set window [time_value $window "restart: aperture"]
+    if {$until <= $fall} {
+        error "restart: window \[$fall, $until\] is empty"
+    }
+    if {$window < 0} {
+        error "restart: aperture $window is negative"
+    }
+    set after [inside $clock_edges $fall $until]
+    if {![llength $after]} {
+        error "restart: no clk edge after start fell at $fall"
+    }
+
+    set margin [expr {[lindex $after 0] - $fall}]
+    set aperture [expr {$margin < $window}]
+    set divided [inside $divided_edges $fall $until]
+    set counts [period_counts $clock_edges $divided]
+    set wrong 0
+    if {[llength $divided]} {
+        set latency [llength [inside $clock_edges $fall [lindex $divided 0]]]
+        set offset [expr {$latency - $ratio}]
+        if {$offset != 0 && !($offset == 1 && $aperture)} {
+            incr wrong
+        }
+    } else {
+        set latency {}
+        set offset {}
+        incr wrong
+    }
+    foreach count $counts {
+        if {$count != $ratio} {
+            incr wrong
+        }
+    }
+    incr wrong [expr {max(0, $periods - [llength $counts])}]
+    return [dict create latency $latency offset $offset counts $counts wrong $wrong \
+        margin $margin aperture $aperture]
+}
+
+# the offset farthest from zero, the earlier one on a tie
+proc div_measure::worst_offset {offsets} {
+    if {![llength $offsets]} {
+        error "worst_offset: no latency offsets"
+    }
+    set worst {}
+    foreach offset $offsets {
+        if {![string is integer -strict $offset]} {
+            error "worst_offset: \"$offset\" is not an integer"
+        }
+        if {$worst eq {} || abs($offset) > abs($worst)} {
+            set worst $offset
+        }
+    }
+    return $worst
+}
+
+# largest distance from a control-bit edge to the nearest rise of start
+proc div_measure::control_skew {start_rises bit_edges} {
+    set start_rises [edge_list $start_rises "control_skew: start rise"]
+    if {![llength $start_rises]} {
+        error "control_skew: start never rises"
+    }
+    set skew 0.0
+    foreach edge $bit_edges {
+        set edge [time_value $edge "control_skew: bit edge"]
+        set nearest {}
+        foreach rise $start_rises {
+            set distance [expr {abs($edge - $rise)}]
+            if {$nearest eq {} || $distance < $nearest} {
+                set nearest $distance
+            }
+        }
+        set skew [expr {max($skew, $nearest)}]
+    }
+    return $skew
+}

@@ -1,11 +1,24 @@
-# Loop bench: a larger time step, and faster early reference edges
+# Loop bench: faster early reference edges, a larger step and bypass
 
-Two ways to shorten the closed-loop run were tried at tt on the schematic, in `signoff sim` runs of the loop bench on the circuits of commit ee97c69, with three loop runs and two block benches sharing the eight-core machine.
+The first eleven reference edges only reset the logic and write its registers, so they come every 5 ns instead of 20 ns, which cuts 165 ns from the 1107 ns closed-loop run. The setting was chosen against the 20 ns reference run (`make loop-reference`) on the same circuits, and each figure below is from the schematic.
 
-The first eleven reference edges only reset the logic and write its registers, so they were placed 5 ns apart instead of 20 ns, which cuts 165 ns from the 1107 ns run. At the 6.25 ps step the loop locked at cycle 26.0, with a worst final error of 10.6 ps, a period deviation of 0.83 ps and 21.38 mW, the same as with 20 ns spacing (26.0, 0.83 ps, 21.4 mW in the sign-off run of commit bea801c). The closed-loop transient took 91 minutes of wall time there. The ring has 165 ns less to settle before track, and no run was made at ss or ff, so the spacing stays at 20 ns (loop::early_period) until it has been run at both.
+| corner | run | early edges | lock cycle | worst error, last 10 cycles | period deviation | power |
+|---|---|---|---|---|---|---|
+| tt | sign-off run of commit bea801c | 20 ns | 26.0 | | 0.83 ps | 21.4 mW |
+| tt | `signoff sim`, circuits of commit ee97c69 | 5 ns | 26.0 | 10.6 ps | 0.83 ps | 21.38 mW |
+| ss | sign-off run of commit bea801c | 20 ns | 25.0 | | 0.91 ps | 17.4 mW |
+| ss | `signoff sim`, circuits of commit 2c2a36f | 5 ns | 25 | 13.0 ps | 0.92 ps | 17.39 mW |
+| ff | sign-off run of commit bea801c | 20 ns | 26.0 | | 0.51 ps | 26.0 mW |
+| ff | `signoff sim`, circuits of commit 2c2a36f | 5 ns | 25.98 | 6.4 ps | 0.50 ps | 25.99 mW |
 
-A largest step of 25 ps, set by hand in a copy of the bench, did not lock at tt. Its worst error over the last ten cycles was 92.9 ps against the 40.8 ps that ±1.5 TDC steps allow, and its period deviation was 1.30 ps against 0.83 ps. The closed-loop transient took 90 minutes of wall time, about as long as the 6.25 ps run, because the ring and detector edges, not the step limit, set the step in the closed deck. The ring fits did run about twice as fast (12 minutes against 25 for the twelve fits and the detector step). A 12.5 ps run was stopped before its end. The loop decks therefore keep 6.25 ps, and the loop bench's time is cut by neither change yet.
+Lock cycles agree within 0.02 cycles and period deviations within 0.02 ps. The ss and ff runs took 60.6 and 76.3 CPU minutes with about nine runs sharing the eight-core machine, 3535 and 4484 s of it in the closed-loop transient.
 
-The same runs showed that the evaluation windows ended exactly on the last written sample, whose time is rounded, so a window could end just past the data. The transient now runs 1 ns past the last window.
+Earlier runs at ss with 5 ns spacing did not lock (worst errors of 440.7 and 63.1 ps), but those also fitted the ring at 25 ps, which alone left the loop unlocked at tt and ss (doc/notes/loop-step.md).
 
-The 5 ns spacing was then run at ss in whole loop runs on the circuits of commit 770cd94 (2026-12-22, ring fits at 25 ps with bypass), and the loop did not lock. At a 6.25 ps step without bypass the worst error over the last ten cycles was 440.7 ps, and with a 12.5 ps step and bypass 63.1 ps, against 49.1 ps allowed. Those runs also fitted the ring at 25 ps, and fits at 25 ps later left the loop unlocked at tt and ss with 20 ns spacing too (doc/notes/loop-step.md), so the failure can't be laid on the spacing alone. The spacing stays at 20 ns, which held lock at every corner in the sign-off run of commit bea801c.
+## Bypass
+
+With `bypass=1` in the closed-loop deck as well as the 5 ns spacing, the loop did not lock at ss on the circuits of commit 2c2a36f. The worst error over the last ten cycles was 85.5 ps against the 49.1 ps that ±1.5 steps allow, the first divided edge after the restart came 91.4 ps from its reference edge against -14.5 ps without bypass, and the period deviation was 1.15 ps. The closed-loop transient took 2992 s against 3535 s without bypass. Bypass skips the evaluation of devices whose terminal voltages have barely moved, which in this deck moves the divided edge by tens of picoseconds, so it is not used. The tt and ff runs of that setting were stopped once ss had failed.
+
+## Step
+
+A largest step of 25 ps did not lock at tt (worst error 92.9 ps, period deviation 1.30 ps against 0.83 ps), and its closed-loop transient took as long as at 6.25 ps, because the ring and detector edges, not the step limit, set the step in the closed deck. ngspice also reduces trtol to 1 for XSPICE devices, which is why a larger trtol changed nothing. The loop keeps 6.25 ps.
