@@ -119,7 +119,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The line reads one tap for every error below 1.2 steps at ff, so e = sign × (taps + ½) decodes +2 ps as +32 ps and doubles the limit cycle.
      - serious
      - Decode e = sign × (taps − ½), with taps = 0 read as 1.
-     - Capture test of every code in both signs (tests/rtl/decode_tb.sv) and the tdc bench's range on the same decode (exist). The model's TDC transfer is not built yet (signoff/pending loop_model).
+     - Not in the design yet. A logic with this decode and the whole sequencer did not settle within ±1.5 steps in the 40-cycle transistor run at tt and ss (doc/notes/logic-mid-rise-lock.md), so the logic still decodes taps + ½ (signoff/pending tdc_decode_minus_half).
    * - FL6
      - The sign flop samples 51 ps before the detector's reset clears its input at ff, so every positive error could read negative.
      - margin
@@ -139,17 +139,17 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - With div_clk stopped in track the TDC word holds and lock stays high while the fine code walks.
      - serious
      - div_clk toggle synchronised into ref_clk, lock cleared after three reference cycles without a divided edge, and the lock output gated by the reference watchdog.
-     - Stopped divided clock and stopped reference cases of the logic bench (exist).
+     - Stopped-clock cases of the logic bench. Not built yet (signoff/pending loss_of_lock_watchdog, logic_self_checking_bench).
    * - FL10
      - The integrator reloads from FINE in every state but acquire and track, and counting the normalisation one cycle off halves or doubles K.
      - serious
      - Per-state hold, load and run controls, ±D added after the integrator, counted from the first affected sample.
-     - Normalisation cases of the logic bench at K = 0.1, 0.25 and 0.45, and the logic fault tests/faults/normalise_count_early.patch, which counts from the cycle the offset is applied (exist).
+     - Normalisation cases of the logic bench. Not built yet (signoff/pending normalisation).
    * - FL11
      - 9 of 27 single-line mutants of the logic pass all 301 unit checks.
      - test quality
      - Cases at each boundary and every bw, and the mutants kept as patches applied to a copy.
-     - The nine mutants as patches in tests/rtl/mutants, applied to a copy by tools/mutants.sh from `make unit`, each caught by tests/rtl/pi_filter_tb.sv (exist).
+     - Not built yet (signoff/pending logic_mutants).
    * - FL12
      - The benches needed about 465 CPU minutes where CI has 120 minutes and a machine may have two cores.
      - serious
@@ -179,17 +179,17 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The first band hop used an unmeasured pitch, up to 26 codes off at ff, which saturates the TDC for 270 cycles.
      - serious
      - A pitch state after normalisation steps the band each way and takes P = P0 + slope/K.
-     - First-hop case of the logic bench with the pitch 25% off (exists). The model drift run at ff is not built yet (signoff/pending loop_model, temperature_hold).
+     - Not built yet (signoff/pending sequencer, loop_model).
    * - CP2
      - Normalisation read K at 0.81 to 0.91 of its value while the frequency still drifted.
      - serious
      - K from the mean of the two halves' slopes, the held integrator corrected after each pair.
-     - Normalisation cases of the logic bench with ±3 codes of residual (exist).
+     - Not built yet (signoff/pending normalisation).
    * - CP3
      - A whole-code preset 0.3 LSB high locked only at cycle 78 at ff.
      - serious
      - Preset entry into track with a fraction byte from the fit.
-     - The loop bench enters track with the fit's fraction byte at every corner, and unit cases of the fraction load (exist). The model swept over the fraction is not built yet (signoff/pending loop_model).
+     - Not built yet; the loop bench still starts from a whole fine code (signoff/pending fraction_preset).
    * - CP4
      - The planned CI items summed to 210 CPU minutes, 105 minutes on two cores with perfect packing.
      - serious
@@ -199,7 +199,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - Recentre and walks stepped the band while the integrator held, so acquire restarted a whole band step off.
      - margin
      - Every band step moves the integrator by the pitch.
-     - Recentre and hop cases of the logic bench (exist). Model lock at ss and ff with the search landing at fine code 20 is not built yet (signoff/pending loop_model).
+     - Not built yet (signoff/pending sequencer).
 
 Cases from the second review
 ----------------------------
@@ -223,8 +223,8 @@ These cases were found by reading the plan. Each was checked against the design 
    * - SR2
      - At ss and 400 MHz adjacent bands are about 159 fine codes apart while the recentre window 64 to 191 spans 127, so some targets have no acceptable band, and a ±63 normalisation step then clips.
      - serious
-     - Recentre window 32 to 223, wider than the largest band pitch that 25% overlap allows, and D limited to the headroom to the nearer rail.
-     - Recentre cases of the logic bench at fine targets 28, 36, 219 and 227 (exist). Targets on both sides of each edge in the model are not built yet (signoff/pending recentre).
+     - Not built yet. The recentre window must exceed the largest band pitch with margin, and D is limited to the headroom left.
+     - signoff/pending (recentre and normalisation).
    * - SR3
      - In lock the noise keeps nearly every sample in the two codes beside zero, so the small-signal TDC gain is about 1.7 times the 12-code gain that normalisation measures, and the true bandwidth exceeds 2.2 MHz at ss.
      - serious
@@ -234,4 +234,4 @@ These cases were found by reading the plan. Each was checked against the design 
      - A new N written while running never starts a band search, so the loop walks the band three times and sets cal_fail near 740 MHz.
      - serious
      - An accepted change of ndiv clears lock, restarts the divider and runs the sequence again from its start (settle, unless skipped). An equal or refused value changes nothing.
-     - Case in tests/rtl/pi_filter_tb.sv, and the logic bench's cases changing N 16 to 8 and 8 to 16 in track and during search (exist).
+     - Case in tests/rtl/pi_filter_tb.sv (exists); the 16 to 8 and 8 to 16 cases around the model in the logic bench (pending).
