@@ -73,7 +73,7 @@ test empty-fit {empty input fails the fit} -body {
 
 test saturated-fit {a saturated sequence cannot be fitted} -body {
     tdc_decode::fit_step {100 200 300} {24 24 24} 24
-} -returnCodes error -match glob -result {fit_step: 0 unsaturated*}
+} -returnCodes error -match glob -result {fit_step: 0 points to fit*}
 
 test decode-mid-rise {three taps with the reference first read 2.5 steps} -body {
     tdc_decode::decode 3 1 25.0

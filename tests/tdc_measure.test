@@ -125,11 +125,11 @@ test fit-doubled {a 50 ps line fits 50 ps} -body {
 
 test fit-first-code {first and saturated codes are left out} -body {
     tdc_measure::fit_step {10 20 700 800} {1 1 24 24} 24
-} -returnCodes error -match glob -result {fit_step: 0 codes*}
+} -returnCodes error -match glob -result {fit_step: 0 points to fit*}
 
 test fit-falling {a code falling with the interval fails} -body {
     tdc_measure::fit_step {100 200 300} {12 8 4} 24
-} -returnCodes error -result {fit_step: code does not rise with the interval}
+} -returnCodes error -result {fit_step: code does not rise with error}
 
 test fit-garbled {a garbled interval fails} -body {
     tdc_measure::fit_step {100 nan 300} {4 8 12} 24

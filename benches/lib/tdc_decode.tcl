@@ -52,36 +52,44 @@ proc tdc_decode::code {bits width} {
 
 # least-squares line of code against |error| over the unsaturated samples;
 # returns {step offset}, step in the unit of the errors, offset in codes
-proc tdc_decode::fit_step {errors codes saturation} {
-    check_lists fit_step $errors $codes
-    set n 0
+# least-squares line through the points as {slope intercept}, for the step fits
+proc tdc_decode::line_fit {where xs ys} {
+    set n [llength $xs]
+    if {$n < 3} {
+        error "$where: $n points to fit, need at least 3"
+    }
     set sx 0.0
     set sy 0.0
     set sxx 0.0
     set sxy 0.0
-    foreach error $errors code $codes {
-        if {$code <= 0 || $code >= $saturation} {
-            continue
-        }
-        set x [expr {abs(double($error))}]
-        incr n
+    foreach x $xs y $ys {
         set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $code}]
+        set sy [expr {$sy + $y}]
         set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $code}]
-    }
-    if {$n < 3} {
-        error "fit_step: $n unsaturated samples, need at least 3"
+        set sxy [expr {$sxy + $x * $y}]
     }
     set spread [expr {$n * $sxx - $sx * $sx}]
     if {$spread <= 0} {
-        error "fit_step: unsaturated samples all at one error"
+        error "$where: every point at one abscissa"
     }
     set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
     if {$slope <= 0} {
-        error "fit_step: code does not rise with error"
+        error "$where: code does not rise with error"
     }
-    set offset [expr {($sy - $slope * $sx) / $n}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+proc tdc_decode::fit_step {errors codes saturation} {
+    check_lists fit_step $errors $codes
+    set xs {}
+    set ys {}
+    foreach error $errors code $codes {
+        if {$code > 0 && $code < $saturation} {
+            lappend xs [expr {abs(double($error))}]
+            lappend ys $code
+        }
+    }
+    lassign [line_fit fit_step $xs $ys] slope offset
     return [list [expr {1.0 / $slope}] $offset]
 }
 

@@ -99,33 +99,16 @@ proc tdc_measure::fit_step {intervals codes saturation} {
     }
     numbers "fit_step: intervals" $intervals
     numbers "fit_step: codes" $codes
-    set n 0
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
+    set xs {}
+    set ys {}
     foreach x $intervals code $codes {
-        if {$code < 2 || $code >= $saturation} {
-            continue
+        if {$code >= 2 && $code < $saturation} {
+            lappend xs $x
+            lappend ys $code
         }
-        incr n
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $code}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $code}]
     }
-    if {$n < 3} {
-        error "fit_step: $n codes between the first and saturation, need at least 3"
-    }
-    set spread [expr {$n * $sxx - $sx * $sx}]
-    if {$spread <= 0} {
-        error "fit_step: every fitted code at one interval"
-    }
-    set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
-    if {$slope <= 0} {
-        error "fit_step: code does not rise with the interval"
-    }
-    return [list [expr {1.0 / $slope}] [expr {($sy - $slope * $sx) / $n}]]
+    lassign [tdc_decode::line_fit fit_step $xs $ys] slope offset
+    return [list [expr {1.0 / $slope}] $offset]
 }
 
 # per side, the largest |error| up to which every decoded error lies within one step of the
