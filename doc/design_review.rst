@@ -119,7 +119,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The line reads one tap for every error below 1.2 steps at ff, so e = sign × (taps + ½) decodes +2 ps as +32 ps and doubles the limit cycle.
      - serious
      - Decode e = sign × (taps − ½), with taps = 0 read as 1.
-     - Not in the design yet. A logic with this decode and the whole sequencer did not settle within ±1.5 steps in the 40-cycle transistor run at tt and ss (doc/notes/logic-mid-rise-lock.md), so the logic still decodes taps + ½ (signoff/pending tdc_decode_minus_half).
+     - Not in the design yet. A logic with this decode and the whole sequencer did not hold lock over the last ten of the 40 transistor cycles at any corner (doc/notes/logic-mid-rise-lock.md), so the logic still decodes taps + ½ (signoff/pending tdc_decode_minus_half).
    * - FL6
      - The sign flop samples 51 ps before the detector's reset clears its input at ff, so every positive error could read negative.
      - margin

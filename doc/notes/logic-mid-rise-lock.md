@@ -6,8 +6,9 @@ A logic with the decode e = sign × (taps − ½), the whole sequencer, the loss
 |---|---|---|---|---|---|
 | tt | cycle 36 | 44.7 ps | 45.0 ps | 0.40 ps | 126.21 |
 | ss | cycle 36 | 59.8 ps | 49.1 ps | 0.31 ps | 148.44 |
+| ff | cycle 37 | 32.6 ps | 31.8 ps | 0.81 ps | 120.23 |
 
-Neither run counts as locked, because lock must be high over the last ten of the 40 cycles. The first logic, with taps + ½, locked at cycle 25 and 26 on the same circuits.
+No run counts as locked, because lock must be high over the last ten of the 40 cycles. The first logic, with taps + ½, locked at cycles 25 to 26 at every corner with the same early edges (doc/notes/loop-early-edges.md).
 
 At ss the error fell from 200 ps to zero in nine cycles, faster than with the first logic, then overshot and drifted about 2.8 ps a cycle to -60 ps and stayed between -48 and -60 ps. The line reads one tap for every error up to about 1.2 steps, which the new decode takes as half a step, so near zero the filter sees a third of the error that the first logic saw. The proportional path then moves the fine code by less than half an LSB, rounding leaves the code where it was, and only the integrator, at about 0.01 LSB a cycle at bw 8, pulls the phase back. The loop therefore settles more slowly than 40 cycles allow after the overshoot of the 200 ps start.
 
