@@ -19,37 +19,40 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit bea801c (the `make test` run on a clean clone), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 1d80e7c (the `make test` run on a clean clone, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | closed loop on transistors locks | yes | yes | yes | 1 | loop |
-| lock asserted, cycles after the 200 ps start | 26.0 | 25.0 | 26.0 | | loop |
-| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.83 ps | 0.91 ps | 0.51 ps | 30 ps | loop |
+| lock asserted, cycles after the 200 ps start | 25.96 | 25 | 25.98 | | loop |
+| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.84 ps | 0.92 ps | 0.52 ps | 30 ps | loop |
 | supply power at 800 MHz, phases loaded, logic not included | 21.4 mW | 17.4 mW | 26.0 mW | 32 mW at tt | loop |
-| lowest and highest band | 304.2 to 1524 MHz | 232.8 to 1202 MHz | 397.1 to 1912 MHz | below 400, above 800 MHz | vco |
-| least overlap of adjacent bands, 400 to 800 MHz | 42.1 % | 37.6 % | 11.1 % | 25 % | vco |
-| largest fine step | 288.3 kHz | 489.9 kHz | 316.2 kHz | 500 kHz | vco |
+| lowest and highest band | 304.2 to 1523 MHz | 232.8 to 1202 MHz | 396.4 to 1909 MHz | below 400, above 800 MHz | vco |
+| least overlap of adjacent bands, 400 to 800 MHz | 41.3 % | 37.5 % | 11.0 % | 25 % | vco |
+| largest fine step | 278.7 kHz | 487.4 kHz | 333.5 kHz | 500 kHz | vco |
 | fine code monotonic | no | yes | no | yes | vco |
-| TDC step and linear range | 27.2 ps, ±650 ps | 35.8 ps, ±850 ps | 21.2 ps, ±500 ps | range 280 ps | tdc |
-| TDC wrong signs over ±1 ns | 0 | 0 | 0 | 0 | tdc |
-| divider miscounts, N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
+| TDC step, and range over which the decoded error stays within one step | 28.1 ps, ±671 ps | 36.0 ps, ±862 ps | 21.2 ps, ±491 ps | range 280 ps | tdc |
+| TDC wrong signs, errors of 2 ps to 19 ns in both signs | 0 of 55 | 0 of 55 | 0 of 55 | 0 | tdc |
+| TDC sign flop margin before the detector's reset | 635.7 ps | 846.4 ps | 486.4 ps | 150 ps | tdc |
+| divider miscounts, nine restarts through N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md).
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (doc/notes/tdc-dead-time.md).
 
-CPU minutes of each block bench (user and system time of its simulator runs, printed as cpu_seconds) in the `make test` run of commit 86fb82c on a clean clone, on an eight-core machine at one job a core. Their figures are in doc/notes/vco-bench-cut.md and doc/notes/tdc-bench-cut.md. They differ from the results table, which comes from the run of commit bea801c, by at most 0.8 points of overlap, 17 kHz of fine step and 0.2 ps of TDC step.
+CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole run took 82 minutes of wall time and 280 CPU minutes, and the fault run of the tdc bench at the three corners another 176 s of wall time.
 
-| bench | tt | ss | ff | sum |
-|---|---|---|---|---|
-| vco | 16.4 | 11.9 | 19.9 | 48.2 |
-| tdc | 2.8 | 2.7 | 2.5 | 8.0 |
-| div | 4.5 | 4.2 | 6.2 | 14.9 |
+| bench | tt | ss | ff | sum | share |
+|---|---|---|---|---|---|
+| loop | 65.3 | 61.6 | 76.8 | 203.7 | 75 |
+| vco | 16.3 | 12.3 | 20.5 | 49.1 | 24 |
+| tdc | 3.4 | 3.3 | 3.3 | 10.0 | 12 |
+| div | 2.5 | 1.8 | 3.2 | 7.6 | 6 |
+| all | | | | 270.4 | 117 |
 
-In that run the loop bench fitted the ring at a 25 ps step and did not lock at tt or ss, after 76.5 and 72.1 CPU minutes, so the fits are back at 6.25 ps (doc/notes/loop-step.md). The loop figures of the results table come from the run of commit bea801c, where the loop bench took 91, 85 and 103 minutes of wall time at tt, ss and ff with its closed-loop transient at 4135, 3882 and 4976 s. The loop bench is well over the 30 minutes a corner beyond which the specification's two-run form applies, and the benches sum to far more than the budget of 120 CPU minutes, so both stand in signoff/pending (loop_two_run_form, ci_bench_budget) and a whole sign-off run needs an eight-core machine.
+The loop bench runs with the first eleven reference edges 5 ns apart. That setting was chosen against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which locked at cycles 26.0, 25.0 and 26.0 with period deviations of 0.83, 0.91 and 0.51 ps in the sign-off run of commit bea801c. With 5 ns spacing, on the circuits of commits ee97c69 (tt) and 2c2a36f (ss and ff), the loop locked at cycles 26.0, 25 and 25.98 with 0.83, 0.92 and 0.50 ps (doc/notes/loop-early-edges.md). Bypass and larger steps moved the loop's edges and were not kept. The loop bench is still well over the 30 minutes a corner beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
 
-Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the logic bench and the flow are not built yet, and stand in signoff/pending.
+Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the sequencer with its logic bench, and the flow are not in the design yet, and stand in signoff/pending.
 
 ![band table](doc/plots/band_table_tt.png)
 
@@ -64,7 +67,7 @@ On a fresh machine, from the repository root:
 | `make loop` | the main job: the closed loop on transistors at tt (fits the ring and detector, then 40 reference cycles from a 200 ps phase error) |
 | `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
 
-Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, and `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c (the oscillator rows of the results table), and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
+Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner, and `make loop-reference CORNER=ss` runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c (the oscillator rows of the results table), and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
 
 ## Tools
 
