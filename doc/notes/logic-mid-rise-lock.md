@@ -10,6 +10,8 @@ A logic with the decode e = sign × (taps − ½), the whole sequencer, the loss
 
 No run counts as locked, because lock must be high over the last ten of the 40 cycles. The first logic, with taps + ½, locked at cycles 25 to 26 at every corner with the same early edges (doc/notes/loop-early-edges.md).
 
-At ss the error fell from 200 ps to zero in nine cycles, faster than with the first logic, then overshot and drifted about 2.8 ps a cycle to -60 ps and stayed between -48 and -60 ps. The line reads one tap for every error up to about 1.2 steps, which the new decode takes as half a step, so near zero the filter sees a third of the error that the first logic saw. The proportional path then moves the fine code by less than half an LSB, rounding leaves the code where it was, and only the integrator, at about 0.01 LSB a cycle at bw 8, pulls the phase back. The loop therefore settles more slowly than 40 cycles allow after the overshoot of the 200 ps start.
+The status lines of the runs show why. The logic was in acquire from reference edge 13 at every corner and came back to track only at cycle 20 (tt, ss) or 21 (ff). With the registers written on edges 5 ns apart, four reference edges pass for each divided edge, so the new divided-clock monitor had already flagged a lost divided clock when the preset entered track, and track fell back to acquire. Acquire needs 16 cycles within 4 steps and lock 16 more, so lock could not come before cycle 36. The first logic has no such monitor. A case of the logic bench that writes the registers as the loop harness does, with each corner's step, LSB and gain, reproduced the transistor runs to within 23 ps of phase error and the same lock cycles.
 
-The logic in rtl/ is still the first one. The new logic waits for a start that meets the 40-cycle run: a smaller overshoot (acquire gains for the first cycles after a preset entry, or a smaller preset error) or fine-code dither below one LSB, each to be run on transistors at every corner.
+A second cause showed in that case. Integrating the 200 ps start winds the integrator about 0.6 codes off the preset, and near zero the mid-rise decode reads every error up to about 1.2 steps as half a step, so a residual of -0.6 LSB still failed at ss and ff once the monitor was mended. The fix in the new logic clears the monitor's count at a start or realign and during the three discarded cycles after it, and pulls in after a preset entry on the proportional path alone at acquisition gain, with the integrator held, until the first error within 1.5 steps or for 16 cycles at most. Against the plant it then locks by cycle 21 to 23 at every corner with residuals of 0 and ±0.6 LSB, with the worst case at ff and -0.6 LSB (28.9 ps against 31.8 ps). It has not been run on transistors.
+
+The logic in rtl/ is still the first one. The new logic waits for transistor loop runs of that fix at every corner.
