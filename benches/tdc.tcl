@@ -168,26 +168,6 @@ if {[catch {spice::run $deck $log} sim_seconds]} {
     fail $sim_seconds
 }
 
-proc value_at {times values at} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
-        error "value_at: $at outside the run"
-    }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $at} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    return [expr {$t1 > $t0 ? $v0 + ([lindex $values $high] - $v0) * ($at - $t0) / ($t1 - $t0) : $v0}]
-}
-
 # crossings after the start-up; stop can start near mid-rail from the operating
 # point (ff) and rise before any input edge
 proc edges {name edge {level 0.5}} {
@@ -263,7 +243,7 @@ if {[catch {
             lappend intervals {}
             continue
         }
-        set bits [tdc_decode::bits [lmap column $outputs {value_at $time $column $capture}] $vdd]
+        set bits [tdc_decode::bits [lmap column $outputs {measure::sample_at $time $column $capture}] $vdd]
         lappend codes [tdc_decode::code [lrange $bits 0 end-1] $taps]
         lappend signs [lindex $bits end]
         set start [tdc_measure::last_before $start_rises $stop]

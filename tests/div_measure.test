@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::test
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib measure.tcl]
 source [file join $here .. benches lib div_measure.tcl]
 
 # times in ns, clk rising at every whole ns, divided edges 0.1 ns after their clk edge
@@ -77,7 +78,7 @@ test restart-13 {margin to the next clk edge} -body {
 
 test restart-14 {a garbled clk edge fails} -body {
     div_measure::restart {1.0 2.0 x 4.0} [divided 3] 2 0.5 5 1 0.25
-} -returnCodes error -match glob -result {*"x" is not a finite time*}
+} -returnCodes error -match glob -result {*"x" is not a finite number*}
 
 test restart-15 {clk edges out of order fail} -body {
     div_measure::restart {1.0 3.0 2.0 4.0} [divided 3] 2 0.5 5 1 0.25
@@ -85,7 +86,7 @@ test restart-15 {clk edges out of order fail} -body {
 
 test restart-16 {a divided edge that is not a number fails} -body {
     div_measure::restart [clock_edges] {8.1 nan} 8 0.5 30 1 0.25
-} -returnCodes error -match glob -result {*not a finite time*}
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test restart-17 {a fractional ratio fails} -body {
     div_measure::restart [clock_edges] [divided 8] 8.5 0.5 30 1 0.25

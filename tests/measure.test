@@ -265,6 +265,22 @@ test overlap-7 {text frequency fails} -body {
 } -returnCodes error -match glob -result {*band 1 fmax: "high" is not a finite number}
 
 # average_power
+test sample_at-1 {a point between samples is interpolated} -body {
+    measure::sample_at {0 1 2 4} {0 10 30 70} 3
+} -result 50
+
+test sample_at-2 {the first and last samples are inside} -body {
+    list [measure::sample_at {0 1 2 4} {0 10 30 70} 0] [measure::sample_at {0 1 2 4} {0 10 30 70} 4]
+} -result {0 70}
+
+test sample_at-3 {a time past the data fails} -body {
+    measure::sample_at {0 1 2 4} {0 10 30 70} 4.5
+} -returnCodes error -match glob -result {sample_at: time 4.5 is outside the data}
+
+test sample_at-4 {a single sample cannot be interpolated} -body {
+    measure::sample_at {1} {5} 1
+} -returnCodes error -match glob -result {*outside the data}
+
 test average_power-1 {-1 mA at 1.8 V is +1.8 mW} -body {
     measure::average_power {0 1e-9 2e-9} {-1e-3 -1e-3 -1e-3} 1.8 0 2e-9
 } -match within -result {1.8e-3 +- 1e-12}

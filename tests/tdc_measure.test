@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib measure.tcl]
 source [file join $here .. benches lib tdc_decode.tcl]
 source [file join $here .. benches lib tdc_measure.tcl]
 
@@ -59,7 +60,7 @@ test absorbed-early-answer {an answer ahead of its edge does not count} -body {
 
 test absorbed-garbled {a garbled edge fails} -body {
     tdc_measure::absorbed {1 x 41} {1.3 41.3}
-} -returnCodes error -match glob -result {absorbed: inputs: "x" is not a number}
+} -returnCodes error -match glob -result {absorbed: inputs: "x" is not a finite number}
 
 test absorbed-order {edges out of order fail} -body {
     tdc_measure::absorbed {21 1} {1.3 21.3}
@@ -101,7 +102,7 @@ test stale-ragged {ragged lists fail} -body {
 
 test stale-garbled {a garbled capture fails} -body {
     tdc_measure::stale {1 21} {10 abc} {1.5}
-} -returnCodes error -match glob -result {stale: captures: "abc" is not a number}
+} -returnCodes error -match glob -result {stale: captures: "abc" is not a finite number}
 
 # step against the interval
 
@@ -133,7 +134,7 @@ test fit-falling {a code falling with the interval fails} -body {
 
 test fit-garbled {a garbled interval fails} -body {
     tdc_measure::fit_step {100 nan 300} {4 8 12} 24
-} -returnCodes error -match glob -result {fit_step: intervals: "nan" is not a number}
+} -returnCodes error -match glob -result {fit_step: intervals: "nan" is not a finite number}
 
 test fit-ragged {ragged lists fail} -body {
     tdc_measure::fit_step {100 200 300} {4 8} 24
@@ -202,7 +203,7 @@ test range-stale {a stale word ends the side} -body {
 
 test range-garbled {a garbled decoded error fails} -body {
     tdc_measure::range {-10 0 10} {-12.5 abc 12.5} 25.0
-} -returnCodes error -match glob -result {side_range: decoded: "abc" is not a number}
+} -returnCodes error -match glob -result {side_range: decoded: "abc" is not a finite number}
 
 test range-one-side {samples on one side only fail} -body {
     tdc_measure::range {10 20 30} {12.5 12.5 37.5} 25.0
@@ -244,7 +245,7 @@ test margin-no-clock {a stop edge without a clock fails} -body {
 
 test margin-garbled {a garbled reset edge fails} -body {
     tdc_measure::sign_margin {1.0} {1.05} {x} {1.6} {0.8 1.0}
-} -returnCodes error -match glob -result {sign_margin: resets: "x" is not a number}
+} -returnCodes error -match glob -result {sign_margin: resets: "x" is not a finite number}
 
 test setup-known {decision 0.15 ahead of the clock} -body {
     tdc_measure::sign_setup {1.0} {1.05} {0.9} {0.8 0.81}

@@ -6,23 +6,12 @@ proc div_measure::edge_list {edges where} {
     set result {}
     set previous {}
     foreach edge $edges {
-        if {![string is double -strict $edge] || [catch {expr {double($edge)}} value]
-                || !($value < Inf && $value > -Inf)} {
-            error "$where: \"$edge\" is not a finite time"
-        }
+        set value [measure::number $edge $where]
         if {$previous ne {} && $value <= $previous} {
             error "$where: times out of order ($previous then $value)"
         }
         lappend result $value
         set previous $value
-    }
-    return $result
-}
-
-proc div_measure::time_value {value where} {
-    if {![string is double -strict $value] || [catch {expr {double($value)}} result]
-            || !($result < Inf && $result > -Inf)} {
-        error "$where: \"$value\" is not a finite number"
     }
     return $result
 }
@@ -60,9 +49,9 @@ proc div_measure::restart {clock_edges divided_edges ratio fall until periods wi
     if {![string is integer -strict $periods] || $periods < 1} {
         error "restart: period count \"$periods\" is not a positive integer"
     }
-    set fall [time_value $fall "restart: start fall"]
-    set until [time_value $until "restart: window end"]
-    set window [time_value $window "restart: aperture"]
+    set fall [measure::number $fall "restart: start fall"]
+    set until [measure::number $until "restart: window end"]
+    set window [measure::number $window "restart: aperture"]
     if {$until <= $fall} {
         error "restart: window \[$fall, $until\] is empty"
     }
@@ -125,7 +114,7 @@ proc div_measure::control_skew {start_rises bit_edges} {
     }
     set skew 0.0
     foreach edge $bit_edges {
-        set edge [time_value $edge "control_skew: bit edge"]
+        set edge [measure::number $edge "control_skew: bit edge"]
         set nearest {}
         foreach rise $start_rises {
             set distance [expr {abs($edge - $rise)}]

@@ -196,16 +196,28 @@ proc measure::overlap_min {bands} {
     return [lindex [overlap_worst $bands] 0]
 }
 
+# linear interpolation at a time inside the data, by bisection since the benches read long runs
 proc measure::sample_at {times values time} {
-    for {set i 1} {$i < [llength $times]} {incr i} {
-        set t0 [lindex $times $i-1]
-        set t1 [lindex $times $i]
-        if {$time >= $t0 && $time <= $t1 && $t1 > $t0} {
-            set v0 [lindex $values $i-1]
-            return [expr {$v0 + ([lindex $values $i] - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$high < 1 || $time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "sample_at: time $time is outside the data"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
-    error "average_power: time $time is outside the data"
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    if {$t1 <= $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ([lindex $values $high] - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 proc measure::average_power {times currents volts from to} {

@@ -2,12 +2,9 @@ package provide tdc_measure 1.0
 
 namespace eval tdc_measure {}
 
-# finite numbers only; a nan or inf from a failed read is garbled input
 proc tdc_measure::numbers {where list} {
     foreach value $list {
-        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
-            error "$where: \"$value\" is not a number"
-        }
+        measure::number $value $where
     }
     return [llength $list]
 }
