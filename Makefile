@@ -5,7 +5,7 @@ BUILD := build
 CORNER := tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps build rtl synth unit planted signoff test loop loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
+.PHONY: all deps build rtl synth unit planted mutants signoff test loop loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
 
 all: build
 
@@ -30,9 +30,13 @@ unit: rtl
 	for test in tests/*.test; do tclsh $$test || exit 1; done
 	tests/rtl/run.sh $(BUILD)/rtl
 	tools/planted.sh
+	tools/mutants.sh
 
 planted:
 	tools/planted.sh
+
+mutants:
+	tools/mutants.sh
 
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)

@@ -28,6 +28,6 @@ dict set logic plusargs [loop::presets $ring $gain]
 set result [loop::run_closed $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $logic $step $gain]
 spice::figure power_mw [expr {[dict get $result power] * 1e3}]
 spice::figure band [dict get $ring band] %d
-spice::figure fine_preset [dict get $ring fine] %d
+spice::figure fine_preset [dict get $ring exact] %.2f
 spice::figure lsb_khz [expr {[dict get $ring lsb_hz] / 1e3}]
 spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

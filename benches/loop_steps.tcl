@@ -67,7 +67,7 @@ dict set corner top $top
 if {"ring" in $transistors} {
     set ring [loop::fit_ring $corner $includes]
 } else {
-    set ring [dict create band 20 fine 128 lsb_hz 150e3 lsb_relative 1.875e-4]
+    set ring [dict create band 20 fine 128 fraction 0 lsb_hz 150e3 lsb_relative 1.875e-4]
 }
 if {!$behavioural_detector} {
     set step [loop::tdc_step $corner $includes]

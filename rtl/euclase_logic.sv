@@ -20,32 +20,55 @@ module euclase_logic (
 );
 
     logic              reset_n;
+    logic              div_reset_n;
     logic              late;
     logic [4:0]        taps;
+    logic [5:0]        magnitude;
     logic              saturated;
     logic [7:0]        ctrl;
     logic [3:0]        bandwidth;
     logic [5:0]        lock_count;
+    logic [5:0]        band_preset;
     logic [7:0]        fine_preset;
-    logic [7:0]        gain;
-    logic              fine_write;
+    logic [7:0]        fraction;
+    logic [7:0]        gain_preset;
+    logic [7:0]        gain_used;
     logic [13:0]       alpha;
     logic [16:0]       rho;
     logic [7:0]        fine;
+    logic [7:0]        integrator_code;
     logic [3:0]        state;
     logic              start;
     logic              cal_fail;
-    logic              preset;
     logic              run;
     logic              acquire;
     logic              tracking;
+    logic              in_track;
+    logic              load;
+    logic [15:0]       load_value;
+    logic              adjust;
+    logic signed [11:0] adjust_quarters;
+    logic signed [7:0] offset;
+    logic              count_enable;
+    logic [9:0]        count;
+    logic              div_lost;
+    logic              ref_lost;
+    logic              ref_lost_seen;
     logic              loss;
+    logic              locked;
+    logic              lost_flag;
     logic              ndiv_changed;
 
     reset_synchroniser reset_sync (
         .clock(ref_clk),
         .reset_in_n(rst_n),
         .reset_n(reset_n)
+    );
+
+    reset_synchroniser div_reset_sync (
+        .clock(div_clk),
+        .reset_in_n(reset_n),
+        .reset_n(div_reset_n)
     );
 
     tdc_capture capture (
@@ -55,6 +78,7 @@ module euclase_logic (
         .tdc_q(tdc_q),
         .late(late),
         .taps(taps),
+        .magnitude(magnitude),
         .saturated(saturated)
     );
 
@@ -65,6 +89,8 @@ module euclase_logic (
         .reg_wdata(reg_wdata),
         .reg_we(reg_we),
         .fine(fine),
+        .band_used(band),
+        .gain_used(gain_used),
         .state(state),
         .lock(lock),
         .lost_lock(lost_lock),
@@ -74,10 +100,10 @@ module euclase_logic (
         .ndiv(div_n),
         .bandwidth(bandwidth),
         .lock_count(lock_count),
-        .band(band),
+        .band(band_preset),
         .fine_preset(fine_preset),
-        .gain(gain),
-        .fine_write(fine_write),
+        .fraction(fraction),
+        .gain(gain_preset),
         .ndiv_changed(ndiv_changed)
     );
 
@@ -89,40 +115,80 @@ module euclase_logic (
         .skip_settle(ctrl[2]),
         .skip_search(ctrl[3]),
         .skip_norm(ctrl[4]),
+        .band_override(ctrl[5]),
         .skip_acquire(ctrl[7]),
         .open_loop(ctrl[6]),
-        .taps(taps),
+        .band_preset(band_preset),
+        .fine_preset(fine_preset),
+        .fraction(fraction),
+        .gain_preset(gain_preset),
+        .late(late),
+        .magnitude(magnitude),
+        .saturated(saturated),
+        .fine(fine),
+        .integrator_code(integrator_code),
+        .count(count),
+        .div_lost(div_lost),
         .loss(loss),
+        .lock(locked),
         .state(state),
         .start(start),
         .div_start(div_start),
         .cal_fail(cal_fail),
-        .preset(preset),
         .run(run),
         .acquire(acquire),
-        .tracking(tracking)
+        .tracking(tracking),
+        .in_track(in_track),
+        .load(load),
+        .load_value(load_value),
+        .adjust(adjust),
+        .adjust_quarters(adjust_quarters),
+        .offset(offset),
+        .band(band),
+        .count_enable(count_enable),
+        .gain_used(gain_used)
+    );
+
+    cycle_counter counter (
+        .div_clk(div_clk),
+        .div_reset_n(div_reset_n),
+        .enable(count_enable),
+        .count(count)
+    );
+
+    clock_monitor monitor (
+        .ref_clk(ref_clk),
+        .reset_n(reset_n),
+        .div_clk(div_clk),
+        .div_reset_n(div_reset_n),
+        .div_lost(div_lost),
+        .ref_lost(ref_lost),
+        .ref_lost_seen(ref_lost_seen)
     );
 
     loop_gain gains (
         .bandwidth(bandwidth),
-        .gain(gain),
+        .gain(gain_used),
         .alpha(alpha),
         .rho(rho)
     );
 
-    // a register write lands in the integrator at once, even while running
     pi_filter filter (
         .clock(ref_clk),
         .reset_n(reset_n),
         .run(run),
         .acquire(acquire),
-        .load(fine_write || preset),
-        .load_value(fine_write ? reg_wdata : fine_preset),
+        .load(load),
+        .load_value(load_value),
+        .adjust(adjust),
+        .adjust_quarters(adjust_quarters),
+        .offset(offset),
         .late(late),
-        .taps(taps),
+        .magnitude(magnitude),
         .alpha(alpha),
         .rho(rho),
         .fine(fine),
+        .integrator_code(integrator_code),
         .fine_therm(fine_therm),
         .fine_bin(fine_bin)
     );
@@ -132,13 +198,19 @@ module euclase_logic (
         .reset_n(reset_n),
         .restart(start),
         .tracking(tracking),
-        .taps(taps),
+        .in_track(in_track),
+        .clock_lost(div_lost || ref_lost_seen),
+        .magnitude(magnitude),
         .saturated(saturated),
         .fine(fine),
         .lock_count(lock_count),
         .loss(loss),
-        .lock(lock),
-        .lost_lock(lost_lock)
+        .lock(locked),
+        .lost_lock(lost_flag)
     );
+
+    // a stopped reference stops every ref_clk flop, so the watchdog's flag gates the outputs
+    assign lock = locked && !ref_lost;
+    assign lost_lock = lost_flag || (locked && ref_lost);
 
 endmodule

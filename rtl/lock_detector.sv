@@ -5,7 +5,9 @@ module lock_detector (
     input  logic              reset_n,
     input  logic              restart,
     input  logic              tracking,
-    input  logic [4:0]        taps,
+    input  logic              in_track,
+    input  logic              clock_lost,
+    input  logic [5:0]        magnitude,
     input  logic              saturated,
     input  logic [7:0]        fine,
     input  logic [5:0]        lock_count,
@@ -21,8 +23,8 @@ module lock_detector (
     logic [1:0] saturated_count;
     logic [3:0] rail_count;
 
-    // |e| <= 3 half steps
-    assign in_window = (taps <= 5'd1);
+    // |e| <= 1.5 steps
+    assign in_window = (magnitude <= 6'd3);
     assign at_rail = (fine == 8'd0) || (fine == 8'd255);
 
     always_comb
@@ -33,9 +35,10 @@ module lock_detector (
         else
             window_next = window_count + 6'd1;
 
-    // four saturated cycles or sixteen at a rail
-    assign loss = tracking && ((saturated && saturated_count == 2'd3)
-                               || (at_rail && rail_count == 4'd15));
+    // four saturated cycles or sixteen at a rail, or a clock missing
+    assign loss = (tracking && ((saturated && saturated_count == 2'd3)
+                                || (at_rail && rail_count == 4'd15)))
+                  || (in_track && clock_lost);
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin

@@ -6,12 +6,16 @@ module pi_filter (
     input  logic              run,
     input  logic              acquire,
     input  logic              load,
-    input  logic [7:0]        load_value,
+    input  logic [15:0]       load_value,
+    input  logic              adjust,
+    input  logic signed [11:0] adjust_quarters,
+    input  logic signed [7:0] offset,
     input  logic              late,
-    input  logic [4:0]        taps,
+    input  logic [5:0]        magnitude,
     input  logic [13:0]       alpha,
     input  logic [16:0]       rho,
     output logic [7:0]        fine,
+    output logic [7:0]        integrator_code,
     output logic [14:0]       fine_therm,
     output logic [3:0]        fine_bin
 );
@@ -19,7 +23,6 @@ module pi_filter (
     localparam logic [25:0] INTEGRATOR_TOP = {8'd255, 18'd0};
 
     logic                negative;
-    logic [5:0]          magnitude;
     logic [14:0]         alpha_used;
     logic [18:0]         rho_used;
     logic [20:0]         proportional;
@@ -28,21 +31,42 @@ module pi_filter (
     logic signed [27:0]  integrator_wide;
     logic signed [27:0]  integral_wide;
     logic signed [27:0]  integrator_sum;
-    logic [25:0]         integrator_low;
     logic [25:0]         integrator_next;
     logic signed [29:0]  base_wide;
     logic signed [29:0]  proportional_wide;
     logic signed [29:0]  fine_sum;
-    logic signed [11:0]  fine_floor;
-    logic [7:0]          fine_low;
+    logic signed [29:0]  held_sum;
     logic [7:0]          fine_next;
+    logic [7:0]          fine_held;
+    logic signed [27:0]  adjusted_sum;
+    logic [25:0]         integrator_adjusted;
     logic [25:0]         integrator_update;
     logic [7:0]          fine_update;
     logic [15:0]         units_mask;
 
-    // mid-rise error in half steps, e = +-(2 taps + 1), positive when the divided edge is late
+    function automatic logic [25:0] clamp_integrator(input logic signed [27:0] value);
+        if (value < 0)
+            return 26'd0;
+        else if (value > $signed({2'b00, INTEGRATOR_TOP}))
+            return INTEGRATOR_TOP;
+        else
+            return value[25:0];
+    endfunction
+
+    // rounded half up and clamped to the fine range
+    function automatic logic [7:0] fine_code(input logic signed [29:0] value);
+        logic signed [29:0] rounded;
+        rounded = value + 30'sd131072;
+        if ($signed(rounded[29:18]) < 0)
+            return 8'd0;
+        else if ($signed(rounded[29:18]) > 12'sd255)
+            return 8'd255;
+        else
+            return rounded[25:18];
+    endfunction
+
+    // positive when the divided edge is late
     assign negative = !late;
-    assign magnitude = {taps, 1'b1};
 
     // acquisition doubles the bandwidth at the same damping
     assign alpha_used = acquire ? {alpha, 1'b0} : {1'b0, alpha};
@@ -56,43 +80,34 @@ module pi_filter (
     assign integral_wide = {3'b000, integral};
     assign integrator_sum = negative ? integrator_wide - integral_wide
                                      : integrator_wide + integral_wide;
+    assign integrator_next = clamp_integrator(integrator_sum);
 
-    assign integrator_low = integrator_sum[25:0];
-
-    always_comb
-        if (integrator_sum < 0)
-            integrator_next = 26'd0;
-        else if (integrator_sum > $signed({2'b00, INTEGRATOR_TOP}))
-            integrator_next = INTEGRATOR_TOP;
-        else
-            integrator_next = integrator_low;
-
-    // proportional path, rounded half up and clamped
     assign base_wide = {4'd0, integrator_next};
     assign proportional_wide = {2'b00, proportional, 7'd0};
-    assign fine_sum = (negative ? base_wide - proportional_wide : base_wide + proportional_wide)
-                      + 30'sd131072;
-    assign fine_floor = fine_sum[29:18];
-    assign fine_low = fine_sum[25:18];
+    assign fine_sum = negative ? base_wide - proportional_wide : base_wide + proportional_wide;
+    assign fine_next = fine_code(fine_sum);
 
-    always_comb
-        if (fine_floor < 0)
-            fine_next = 8'd0;
-        else if (fine_floor > 12'sd255)
-            fine_next = 8'd255;
-        else
-            fine_next = fine_low;
+    // held: the integrator alone, with the normalisation offset added after it
+    assign held_sum = {4'd0, integrator} + {{4{offset[7]}}, offset, 18'd0};
+    assign fine_held = fine_code(held_sum);
+
+    // band steps and drift corrections move the integrator in quarter codes
+    assign adjusted_sum = integrator_wide + {adjust_quarters, 16'd0};
+    assign integrator_adjusted = clamp_integrator(adjusted_sum);
 
     always_comb
         if (load) begin
-            integrator_update = {load_value, 18'd0};
-            fine_update = load_value;
+            integrator_update = {load_value, 10'd0};
+            fine_update = fine_code({4'd0, load_value, 10'd0});
+        end else if (adjust) begin
+            integrator_update = integrator_adjusted;
+            fine_update = fine_code({4'd0, integrator_adjusted} + {{4{offset[7]}}, offset, 18'd0});
         end else if (run) begin
             integrator_update = integrator_next;
             fine_update = fine_next;
         end else begin
             integrator_update = integrator;
-            fine_update = fine;
+            fine_update = fine_held;
         end
 
     assign units_mask = (16'd1 << fine_update[7:4]) - 16'd1;
@@ -109,6 +124,7 @@ module pi_filter (
             fine_therm <= units_mask[14:0];
         end
 
+    assign integrator_code = fine_code({4'd0, integrator});
     assign fine_bin = fine[3:0];
 
 endmodule

@@ -9,6 +9,8 @@ module register_block
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
     input  logic [7:0] fine,
+    input  logic [5:0] band_used,
+    input  logic [7:0] gain_used,
     input  logic [3:0] state,
     input  logic       lock,
     input  logic       lost_lock,
@@ -20,19 +22,24 @@ module register_block
     output logic [5:0] lock_count,
     output logic [5:0] band,
     output logic [7:0] fine_preset,
+    output logic [7:0] fraction,
     output logic [7:0] gain,
-    output logic       fine_write,
     output logic       ndiv_changed
 );
 
-    logic ndiv_error;
+    logic ndiv_valid;
+    logic bandwidth_valid;
+    logic lock_count_valid;
+    logic write_error;
 
-    assign fine_write = reg_we && (reg_addr == FINE);
+    assign ndiv_valid = reg_wdata >= 8'd8 && reg_wdata <= 8'd16;
+    assign bandwidth_valid = reg_wdata <= 8'd12;
+    assign lock_count_valid = reg_wdata != 8'd0 && reg_wdata <= 8'd63;
 
     // a new accepted N restarts the sequence, so the loop never walks to a far target
-    assign ndiv_changed = reg_we && (reg_addr == NDIV) && reg_wdata >= 8'd8 && reg_wdata <= 8'd16
-                          && reg_wdata[4:0] != ndiv;
+    assign ndiv_changed = reg_we && reg_addr == NDIV && ndiv_valid && reg_wdata[4:0] != ndiv;
 
+    // a refused write keeps the old value and sets the error flag until the next accepted one
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             ctrl <= 8'h00;
@@ -41,29 +48,41 @@ module register_block
             lock_count <= 6'd16;
             band <= 6'd32;
             fine_preset <= 8'd128;
+            fraction <= 8'd0;
             gain <= 8'h35;
-            ndiv_error <= 1'b0;
+            write_error <= 1'b0;
         end else if (reg_we)
             case (reg_addr)
                 CTRL:
                     ctrl <= reg_wdata;
                 NDIV:
-                    if (reg_wdata >= 8'd8 && reg_wdata <= 8'd16) begin
+                    if (ndiv_valid) begin
                         ndiv <= reg_wdata[4:0];
-                        ndiv_error <= 1'b0;
+                        write_error <= 1'b0;
                     end else
-                        ndiv_error <= 1'b1;
+                        write_error <= 1'b1;
                 BW:
-                    bandwidth <= reg_wdata[3:0];
+                    if (bandwidth_valid) begin
+                        bandwidth <= reg_wdata[3:0];
+                        write_error <= 1'b0;
+                    end else
+                        write_error <= 1'b1;
                 LOCK_COUNT:
-                    lock_count <= reg_wdata[5:0];
+                    if (lock_count_valid) begin
+                        lock_count <= reg_wdata[5:0];
+                        write_error <= 1'b0;
+                    end else
+                        write_error <= 1'b1;
                 BAND:
                     band <= reg_wdata[5:0];
-                FINE:
+                FINE: begin
                     fine_preset <= reg_wdata;
+                    fraction <= 8'd0;
+                end
                 GAIN:
                     gain <= reg_wdata;
-                default: ;
+                FRACTION:
+                    fraction <= reg_wdata;
             endcase
 
     always_comb
@@ -72,10 +91,10 @@ module register_block
             NDIV: reg_rdata = {3'd0, ndiv};
             BW: reg_rdata = {4'd0, bandwidth};
             LOCK_COUNT: reg_rdata = {2'd0, lock_count};
-            BAND: reg_rdata = {2'd0, band};
+            BAND: reg_rdata = {2'd0, band_used};
             FINE: reg_rdata = fine;
-            GAIN: reg_rdata = gain;
-            STATUS: reg_rdata = {state, ndiv_error, cal_fail, lost_lock, lock};
+            GAIN: reg_rdata = gain_used;
+            STATUS: reg_rdata = {state, write_error, cal_fail, lost_lock, lock};
         endcase
 
 endmodule

@@ -7,6 +7,7 @@ module tdc_capture (
     input  logic [23:0]       tdc_q,
     output logic              late,
     output logic [4:0]        taps,
+    output logic [5:0]        magnitude,
     output logic              saturated
 );
 
@@ -30,5 +31,8 @@ module tdc_capture (
         end
 
     assign saturated = (taps == 5'd24);
+
+    // mid-rise |e| = taps - 1/2 in half steps; the first code is wide, so no taps reads as one
+    assign magnitude = (taps == 5'd0) ? 6'd1 : {taps, 1'b0} - 6'd1;
 
 endmodule

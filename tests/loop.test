@@ -429,6 +429,26 @@ test fit_top-2 {a top without the ring fails} -setup {
 } -returnCodes error -match glob -result {*no xring*}
 
 file delete -force $scratch
+test fraction-1 {a code and a quarter gives the fraction byte 64} -body {
+    loop::fine_fraction 126.25
+} -result {126 64}
+
+test fraction-2 {a fraction that rounds to a whole byte carries into the code} -body {
+    loop::fine_fraction 126.999
+} -result {127 0}
+
+test fraction-3 {the top code itself has no fraction} -body {
+    loop::fine_fraction 255.0
+} -result {255 0}
+
+test fraction-4 {a code below zero fails} -body {
+    loop::fine_fraction -0.5
+} -returnCodes error -match glob -result {*outside 0 to 255*}
+
+test fraction-5 {a garbled code fails} -body {
+    loop::fine_fraction 12x
+} -returnCodes error -match glob -result {*outside 0 to 255*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

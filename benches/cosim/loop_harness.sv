@@ -26,8 +26,8 @@ module loop_harness
     logic        lost_lock;
     logic [3:0]  state;
     logic [3:0]  step = 4'd0;
-    logic [7:0]  values [0:6];
-    logic [2:0]  addresses [0:6];
+    logic [7:0]  values [0:7];
+    logic [2:0]  addresses [0:7];
 
     assign {ref_clk, div_clk, tdc_sign, tdc_q} = in_vec;
     // ivlng carries at most 32 bits a port, so the outputs are split in two
@@ -43,6 +43,13 @@ module loop_harness
         return value[7:0];
     endfunction
 
+    function automatic logic [7:0] optional_setting(input string name);
+        int value;
+        if (!$value$plusargs({name, "=%d"}, value))
+            value = 0;
+        return value[7:0];
+    endfunction
+
     // a falling edge on rst_n resets the logic before the first reference edge
     initial begin
         rst_n = 1'b1;
@@ -52,32 +59,35 @@ module loop_harness
     initial begin
         addresses[0] = BAND;
         addresses[1] = FINE;
-        addresses[2] = GAIN;
-        addresses[3] = BW;
-        addresses[4] = LOCK_COUNT;
-        addresses[5] = NDIV;
-        addresses[6] = CTRL;
+        addresses[2] = FRACTION;
+        addresses[3] = GAIN;
+        addresses[4] = BW;
+        addresses[5] = LOCK_COUNT;
+        addresses[6] = NDIV;
+        addresses[7] = CTRL;
         values[0] = setting("band");
         values[1] = setting("fine");
-        values[2] = setting("gain");
-        values[3] = setting("bw");
-        values[4] = setting("lock_count");
-        values[5] = setting("ndiv");
-        values[6] = setting("ctrl");
+        values[2] = optional_setting("fraction");
+        values[3] = setting("gain");
+        values[4] = setting("bw");
+        values[5] = setting("lock_count");
+        values[6] = setting("ndiv");
+        values[7] = setting("ctrl");
     end
 
-    // reset for two reference cycles, two more for the synchroniser, then one write a cycle
+    // reset for one reference cycle, two more for the synchroniser, then one write a cycle, so
+    // that ctrl is still written on edge 11 with the fraction added
     always @(posedge ref_clk)
-        if (step < 4'd2) begin
+        if (step < 4'd1) begin
             rst_n <= 1'b0;
             step <= step + 4'd1;
-        end else if (step < 4'd4) begin
+        end else if (step < 4'd3) begin
             rst_n <= 1'b1;
             step <= step + 4'd1;
         end else if (step < 4'd11) begin
             reg_we <= 1'b1;
-            reg_addr <= addresses[step - 4'd4];
-            reg_wdata <= values[step - 4'd4];
+            reg_addr <= addresses[step - 4'd3];
+            reg_wdata <= values[step - 4'd3];
             step <= step + 4'd1;
         end else begin
             reg_we <= 1'b0;

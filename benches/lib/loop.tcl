@@ -167,13 +167,33 @@ proc loop::fit_ring {corner includes} {
     # once the ring's bias has settled, which takes tens of nanoseconds after the start
     for {set pass 0} {$pass < 2} {incr pass} {
         set frequency [ring_frequency $corner $includes $band $fine 60e-9 100e-9]
+        set measured $fine
         set correction [expr {round(($target_hz - $frequency) / $slope)}]
         if {$correction == 0} {
             break
         }
         set fine [expr {min(255, max(0, $fine + $correction))}]
     }
-    return [dict create band $band fine $fine lsb_hz $slope lsb_relative [expr {$slope / $target_hz}]]
+
+    # the fraction byte comes from the last code actually measured
+    set exact [expr {min(255.0, max(0.0, $measured + ($target_hz - $frequency) / $slope))}]
+    lassign [fine_fraction $exact] fine fraction
+    return [dict create band $band fine $fine fraction $fraction exact $exact lsb_hz $slope \
+        lsb_relative [expr {$slope / $target_hz}]]
+}
+
+# a fractional fine code as the whole code and the fraction byte that the logic loads below it
+proc loop::fine_fraction {exact} {
+    if {![string is double -strict $exact] || $exact < 0 || $exact > 255} {
+        error "fine_fraction: code $exact is outside 0 to 255"
+    }
+    set fine [expr {int(floor($exact))}]
+    set fraction [expr {int(round(($exact - $fine) * 256))}]
+    if {$fraction == 256} {
+        incr fine
+        set fraction 0
+    }
+    return [list $fine $fraction]
 }
 
 proc loop::gain_register {lsb_relative step} {
@@ -575,7 +595,8 @@ proc loop::tdc_step {corner includes} {
 
 proc loop::presets {ring gain} {
     variable ratio
-    return [list band [dict get $ring band] fine [dict get $ring fine] gain $gain bw 8 lock_count 16 ndiv $ratio ctrl 157]
+    return [list band [dict get $ring band] fine [dict get $ring fine] fraction [dict get $ring fraction] \
+        gain $gain bw 8 lock_count 16 ndiv $ratio ctrl 157]
 }
 
 # writes and runs the closed loop, then prints the figures both loop scripts share

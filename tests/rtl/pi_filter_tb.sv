@@ -10,6 +10,8 @@ module pi_filter_tb;
     localparam logic [7:0] START_TRACK = 8'h9d;
     // enable, skip_search, skip_norm
     localparam logic [7:0] START_SETTLE = 8'h19;
+    // enable, skip_settle, skip_search, skip_norm
+    localparam logic [7:0] START_ACQUIRE = 8'h1d;
 
     logic        ref_clk = 1'b0;
     logic        div_clk = 1'b0;
@@ -31,13 +33,28 @@ module pi_filter_tb;
     int passed = 0;
     int failed = 0;
     int pulses;
+    real alpha_found;
+    real rho_found;
+    real phase;
+    real phase_start;
+    real ratio;
+    real ideal;
+    real ideal_integral;
     int unknown_cycles = 0;
     logic watching = 1'b0;
     logic outputs_unknown;
 
     euclase_logic dut (.*);
 
+    logic div_running = 1'b1;
+
     always #(PERIOD / 2) ref_clk = !ref_clk;
+
+    // divided clock at the reference rate, its edges 3 ns after the reference's
+    initial begin
+        #3000;
+        forever #(PERIOD / 2) div_clk = div_running ? !div_clk : div_clk;
+    end
 
     // $isunknown misreads some concatenations in Icarus, so the reduction is used
     assign outputs_unknown = (^{reg_rdata, band, fine_therm, fine_bin, div_n, div_start, lock, lost_lock}) === 1'bx;
@@ -120,10 +137,94 @@ module pi_filter_tb;
         check_state("state track", TRACK);
     endtask
 
+    // TDC word for a phase error in steps: the first code holds from zero to one step
+    task automatic set_phase(input real steps);
+        real size;
+        int count;
+        size = steps < 0.0 ? -steps : steps;
+        count = $rtoi(size);
+        if (real'(count) < size)
+            count++;
+        if (count < 1)
+            count = 1;
+        if (count > 24)
+            count = 24;
+        set_error(steps >= 0.0, count);
+    endtask
+
     task automatic run_cycles(input string name, input int count, input int expected);
         for (int k = 0; k < count; k++) begin
             tick();
             check_fine(name, expected);
+        end
+    endtask
+
+    // start in acquire from a preset, past the discarded TDC results
+    task automatic start_acquire(input int preset);
+        write_register(FINE, preset[7:0]);
+        write_register(CTRL, 8'h00);
+        write_register(CTRL, START_ACQUIRE);
+        repeat (4) tick();
+        check_state("state acquire", ACQUIRE);
+    endtask
+
+    // error magnitude in half steps from a count of taps, alternating in sign to stay off the rails
+    task automatic alternate(input int taps, input int count);
+        for (int k = 0; k < count; k++) begin
+            set_error(k[0], taps);
+            tick();
+        end
+    endtask
+
+    // alpha and rho per half step from the response to a held error of m half steps
+    task automatic measure_gains(input int bw, input logic acquiring, output real alpha, output real rho);
+        int gain_value;
+        int taps_used;
+        int m;
+        int cycles;
+        int first;
+        int last;
+        int turned;
+        real alpha_unit;
+        real rho_unit;
+
+        alpha_unit = 0.008 * (2.0 ** ((bw - 8) / 4.0)) * (acquiring ? 2.0 : 1.0);
+        rho_unit = 0.064 * 0.064 / 24.0 * (2.0 ** ((bw - 8) / 2.0)) * (acquiring ? 4.0 : 1.0);
+        gain_value = $rtoi(40.0 / (45.0 * alpha_unit));
+        if (gain_value > 255)
+            gain_value = 255;
+        taps_used = 23;
+        m = 2 * taps_used - 1;
+        cycles = $rtoi(20.0 / (rho_unit * gain_value * m)) + 2;
+
+        write_register(BW, bw[7:0]);
+        write_register(GAIN, gain_value[7:0]);
+        set_error(1'b1, taps_used);
+        if (acquiring)
+            start_acquire(60);
+        else
+            start_track(60);
+        tick();
+        first = fine_code();
+        repeat (cycles - 1) tick();
+        last = fine_code();
+        set_error(1'b0, taps_used);
+        tick();
+        turned = fine_code();
+
+        rho = real'(last - first) / real'((cycles - 1) * m) / gain_value;
+        alpha = (real'(last - turned) - rho * gain_value * m) / real'(2 * m) / gain_value;
+        alpha = alpha / alpha_unit;
+        rho = rho / rho_unit;
+    endtask
+
+    task automatic check_near(input string name, input real got, input real expected, input real tolerance);
+        if (got >= expected * (1.0 - tolerance) && got <= expected * (1.0 + tolerance))
+            passed++;
+        else begin
+            failed++;
+            $display("FAIL %s: got %0.4f, expected %0.4f within %0.0f%% at %0t ps", name, got, expected,
+                     100.0 * tolerance, $time);
         end
     endtask
 
@@ -161,7 +262,7 @@ module pi_filter_tb;
         check("ndiv 7 refused", div_n, 12);
         write_register(NDIV, 8'd16);
 
-        // calibration not built: enable alone fails and stays idle
+        // enable alone runs the whole sequence from settle
         write_register(CTRL, 8'h01);
         pulses = 0;
         for (int k = 0; k < 6; k++) begin
@@ -169,22 +270,55 @@ module pi_filter_tb;
             pulses += div_start;
         end
         check("div_start pulses on enable", pulses, 1);
-        check_status("cal_fail", 2, 1);
-        check_state("idle after cal_fail", IDLE);
-        check("no lock after cal_fail", lock, 0);
+        check_state("settle after enable", SETTLE);
+        repeat (15) tick();
+        check_state("search after 20 cycles", SEARCH);
+        check_status("no cal_fail while searching", 2, 0);
+        write_register(CTRL, 8'h00);
+        tick();
+        check_state("idle when disabled", IDLE);
 
-        // step of e = +7: alpha 434/1024 and rho 593/65536 at gain 0x35, bw 8
+        // refused settings keep the old value and raise the error flag
+        write_register(BW, 8'd13);
+        check_register("bw 13 refused", BW, 8);
+        check_status("bw 13 flagged", 3, 1);
+        write_register(BW, 8'd12);
+        check_register("bw 12 taken", BW, 12);
+        check_status("flag cleared by bw 12", 3, 0);
+        write_register(BW, 8'd15);
+        check_register("bw 15 refused", BW, 12);
+        write_register(BW, 8'd8);
+        write_register(LOCK_COUNT, 8'd0);
+        check_register("lock_count 0 refused", LOCK_COUNT, 16);
+        check_status("lock_count 0 flagged", 3, 1);
+        write_register(LOCK_COUNT, 8'd1);
+        check_register("lock_count 1 taken", LOCK_COUNT, 1);
+        check_status("flag cleared by lock_count 1", 3, 0);
+
+        // idle follows the presets; a fraction of one half rounds up
+        write_register(BAND, 8'd23);
+        write_register(FINE, 8'd46);
+        write_register(FRACTION, 8'd128);
+        repeat (2) tick();
+        check("band follows its preset when idle", band, 23);
+        check_fine("fine follows its preset and fraction when idle", 47);
+        write_register(FINE, 8'd46);
+        repeat (2) tick();
+        check_fine("a fine write clears the fraction", 46);
+        write_register(BAND, 8'd32);
+
+        // three taps, e = +5 half steps: alpha 434/1024 and rho 593/65536 at gain 0x35, bw 8
         write_register(LOCK_COUNT, 8'd4);
         set_error(1'b1, 3);
         start_track(128);
-        // 2^16 (128 + 4151 n / 2^16 + 3038 / 2^10) + 2^15, integer part 131 until n = 9
-        run_cycles("step +7", 8, 131);
+        // 128 + 2965 n / 2^16 + 2170 / 2^10 rounds to 130 until n = 9
+        run_cycles("step +5", 8, 130);
         tdc_q = 24'b1011;
-        run_cycles("step +7 with a bubble", 1, 132);
+        run_cycles("step +5 with a bubble", 1, 131);
 
-        // sign: e = -7 lowers the code
+        // sign: e = -5 lowers the code
         set_error(1'b0, 3);
-        run_cycles("step -7", 1, 126);
+        run_cycles("step -5", 1, 126);
         check("no lock outside the window", lock, 0);
 
         // lock after four cycles with |e| = 1
@@ -194,37 +328,37 @@ module pi_filter_tb;
         run_cycles("lock approach", 1, 129);
         check("lock after count", lock, 1);
 
-        // saturation: e = +49 four times loses lock and returns to acquire
+        // saturation: e = +47 four times loses lock and returns to acquire
         set_error(1'b1, 24);
-        run_cycles("saturated 1", 2, 150);
-        run_cycles("saturated 3", 1, 151);
+        run_cycles("saturated 1", 2, 149);
+        run_cycles("saturated 3", 1, 150);
         check("lock held while saturating", lock, 1);
-        run_cycles("saturated 4", 1, 151);
+        run_cycles("saturated 4", 1, 150);
         check("lock cleared on saturation", lock, 0);
         check("lost_lock on saturation", lost_lock, 1);
         check_state("acquire after saturation", ACQUIRE);
         // acquisition gains 868/1024 and 2372/65536
-        run_cycles("acquire gains", 1, 174);
+        run_cycles("acquire gains", 1, 172);
 
         // clamp at 255 and integrator held at the rail
         set_error(1'b1, 23);
-        start_track(250);
+        start_track(252);
         check("lost_lock cleared by start", lost_lock, 0);
         run_cycles("clamp 255", 14, 255);
         check("fine_bin at 255", fine_bin, 15);
         set_error(1'b0, 23);
-        // 255 - 27871 / 2^16 - 20398 / 2^10 = 235.16, a wound-up integrator gives 236
-        run_cycles("leaving 255", 1, 235);
-        check("fine_bin at 235", fine_bin, 11);
+        // 255 - 26685 / 2^16 - 19530 / 2^10 = 235.52, a wound-up integrator gives 238
+        run_cycles("leaving 255", 1, 236);
+        check("fine_bin at 236", fine_bin, 12);
 
         // clamp at 0
         set_error(1'b0, 23);
-        start_track(5);
+        start_track(3);
         run_cycles("clamp 0", 14, 0);
         set_error(1'b1, 23);
-        // 27871 / 2^16 + 20398 / 2^10 = 20.35, a wound-up integrator gives 19
-        run_cycles("leaving 0", 1, 20);
-        check("fine_bin at 20", fine_bin, 4);
+        // 26685 / 2^16 + 19530 / 2^10 = 19.48, a wound-up integrator gives 17
+        run_cycles("leaving 0", 1, 19);
+        check("fine_bin at 19", fine_bin, 3);
 
         // rail for sixteen cycles after lock
         set_error(1'b1, 0);
@@ -292,6 +426,121 @@ module pi_filter_tb;
         check("equal or refused N keeps the divider", pulses, 0);
         check("equal or refused N keeps lock", lock, 1);
         write_register(NDIV, 8'd16);
+
+
+        // track without lock for 256 cycles fails calibration, and lock is never claimed after it
+        write_register(LOCK_COUNT, 8'd4);
+        start_track(128);
+        alternate(3, 250);
+        check_status("no cal_fail after 250 cycles without lock", 2, 0);
+        alternate(3, 8);
+        check_status("cal_fail after 256 cycles without lock", 2, 1);
+        alternate(1, 10);
+        check("no lock after cal_fail", lock, 0);
+
+        // a preset entry into track takes the fraction: 100.75 shows 101, 100.25 shows 100
+        write_register(FINE, 8'd100);
+        write_register(FRACTION, 8'd192);
+        write_register(CTRL, 8'h00);
+        write_register(CTRL, START_TRACK);
+        repeat (2) tick();
+        check_fine("preset 100.75 in track", 101);
+        check("integrator holds the fraction", dut.filter.integrator[17:10], 192);
+        write_register(FINE, 8'd100);
+        write_register(FRACTION, 8'd64);
+        write_register(CTRL, 8'h00);
+        write_register(CTRL, START_TRACK);
+        repeat (2) tick();
+        check_fine("preset 100.25 in track", 100);
+        check("integrator holds the fraction", dut.filter.integrator[17:10], 64);
+        write_register(FINE, 8'd128);
+
+        // lock window edge: two taps (1.5 steps) lock, three (2.5 steps) never do
+        write_register(LOCK_COUNT, 8'd4);
+        start_track(128);
+        alternate(2, 3);
+        check("no lock before count at 1.5 steps", lock, 0);
+        alternate(2, 1);
+        check("lock at 1.5 steps", lock, 1);
+        start_track(128);
+        alternate(3, 20);
+        check("no lock at 2.5 steps", lock, 0);
+
+        // an error outside the window restarts the lock count
+        start_track(128);
+        alternate(1, 3);
+        alternate(3, 1);
+        alternate(1, 3);
+        check("lock count restarted by one miss", lock, 0);
+        alternate(1, 1);
+        check("lock after four in a row", lock, 1);
+
+        // saturation must last four cycles in a row
+        start_track(128);
+        alternate(24, 3);
+        alternate(10, 1);
+        alternate(24, 3);
+        check_state("three saturated, one not, three saturated", TRACK);
+        alternate(10, 1);
+        alternate(24, 4);
+        check_state("four saturated in a row", ACQUIRE);
+
+        // a rail must last sixteen cycles in a row; the detector sees each code a cycle after it is driven
+        set_error(1'b1, 23);
+        start_track(252);
+        run_cycles("rail", 15, 255);
+        set_error(1'b0, 23);
+        tick();
+        set_error(1'b1, 23);
+        run_cycles("rail again", 16, 255);
+        check_state("fifteen at the rail, one off, fifteen at the rail", TRACK);
+        run_cycles("rail again", 1, 255);
+        check_state("sixteen at the rail in a row", ACQUIRE);
+
+        // acquire leaves after sixteen cycles in a row within 4 steps, never at 4.5 steps
+        start_acquire(128);
+        alternate(4, 15);
+        alternate(5, 1);
+        alternate(4, 15);
+        check_state("acquire count restarted by one miss", ACQUIRE);
+        alternate(4, 1);
+        check_state("track after sixteen within 3.5 steps", TRACK);
+        start_acquire(128);
+        alternate(5, 40);
+        check_state("acquire held at 4.5 steps", ACQUIRE);
+
+        // alpha and rho at every accepted bw against 0.008 G 2^((bw - 8)/4) and 0.064^2/24 G 2^((bw - 8)/2)
+        for (int bw = 0; bw <= 12; bw++) begin
+            measure_gains(bw, 1'b0, alpha_found, rho_found);
+            check_near($sformatf("alpha at bw %0d", bw), alpha_found, 1.0, 0.1);
+            check_near($sformatf("rho at bw %0d", bw), rho_found, 1.0, 0.1);
+        end
+        measure_gains(8, 1'b1, alpha_found, rho_found);
+        check_near("acquisition alpha at bw 8", alpha_found, 1.0, 0.1);
+        check_near("acquisition rho at bw 8", rho_found, 1.0, 0.1);
+        write_register(BW, 8'd8);
+
+        // phase decay against a plant of K = 0.125 codes a cycle per LSB with gain 8 / K
+        write_register(GAIN, 8'd64);
+        write_register(LOCK_COUNT, 8'd16);
+        // the ideal loop moves the phase by g e and the integral of (g^2 / 6) e, with g = 0.128
+        phase = 20.0;
+        ideal = 20.0;
+        ideal_integral = 0.0;
+        set_phase(phase);
+        start_track(128);
+        phase_start = phase;
+        for (int k = 0; k < 10; k++) begin
+            tick();
+            phase -= 0.125 * (fine_code() - 128);
+            set_phase(phase);
+            ideal_integral += 0.128 * 0.128 / 6.0 * ideal;
+            ideal -= 0.128 * ideal + ideal_integral;
+        end
+        ratio = (phase / phase_start) ** 0.1;
+        check_near("phase decay a cycle", ratio, (ideal / phase_start) ** 0.1, 0.01);
+        check_near("decay near 1 - 0.128 before the integral", ratio, 1.0 - 0.128, 0.04);
+        write_register(GAIN, 8'h35);
 
         check("outputs never unknown", unknown_cycles, 0);
 

@@ -2,5 +2,8 @@
 set -euo pipefail
 out="$1"
 mkdir -p "$out"
-iverilog -g2012 -Wall -o "$out/pi_filter_tb" rtl/*.sv tests/rtl/pi_filter_tb.sv
-vvp -n "$out/pi_filter_tb"
+for bench in tests/rtl/*_tb.sv; do
+    top=$(basename "$bench" .sv)
+    iverilog -g2012 -Wall -o "$out/$top" rtl/*.sv "$bench"
+    vvp -n "$out/$top"
+done

@@ -1,0 +1,43 @@
+source [file join [file dirname [info script]] lib logic_log.tcl]
+source [file join [file dirname [info script]] lib spice.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set dir [spice::setting SIGNOFF_DIR]
+file mkdir $dir
+set sources [lsort [glob -directory $root/rtl *.sv]]
+if {[llength $sources] == 0} {
+    error "no logic sources in $root/rtl"
+}
+
+proc compile {dir top sources} {
+    if {[catch {exec iverilog -g2012 -o $dir/$top -s $top -I $::root/benches/logic {*}$sources \
+            >& $dir/$top.compile.log}]} {
+        error "iverilog failed on $top: [spice::read_file $dir/$top.compile.log]"
+    }
+}
+
+# a failed check keeps the run going; a crash, a missing table or a cut log fails the bench
+proc simulate {dir top args} {
+    set failed [catch {exec vvp -n $dir/$top {*}$args >& $dir/$top.log}]
+    set text [spice::read_file $dir/$top.log]
+    if {$failed || ![logic_log::finished $text]} {
+        error "$top did not finish: [string range $text end-2000 end]"
+    }
+    return $text
+}
+
+compile $dir logic_bench [concat $sources [list $root/benches/logic/logic_bench.sv]]
+compile $dir reset_test [concat $sources [list $root/benches/logic/reset_test.sv]]
+
+set bench_log [simulate $dir logic_bench +tables=$root/tests/cases/plant_tt.txt]
+set reset_log [simulate $dir reset_test]
+
+foreach line [split $bench_log "\n"] {
+    if {[string match "miss *" $line]} {
+        puts $line
+    }
+}
+spice::figure checks [logic_log::count $bench_log checks] %d
+spice::figure failures [logic_log::count $bench_log failures] %d
+spice::figure reset_unknowns [logic_log::count $reset_log reset_unknowns] %d
+spice::figure cpu_seconds [spice::child_cpu_seconds] %.1f

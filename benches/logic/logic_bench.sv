@@ -1,0 +1,259 @@
+`timescale 1ps/1ps
+
+module logic_bench;
+
+    import euclase_registers::*;
+
+    localparam real REFERENCE = 20e-9;
+    localparam int PERIOD = 20000;
+
+    logic        ref_clk = 1'b0;
+    logic        div_clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        tdc_sign = 1'b0;
+    logic [23:0] tdc_q = 24'd1;
+    logic [2:0]  reg_addr = STATUS;
+    logic [7:0]  reg_wdata = 8'd0;
+    logic        reg_we = 1'b0;
+    logic [7:0]  reg_rdata;
+    logic [5:0]  band;
+    logic [14:0] fine_therm;
+    logic [3:0]  fine_bin;
+    logic [4:0]  div_n;
+    logic        div_start;
+    logic        lock;
+    logic        lost_lock;
+
+    euclase_logic dut (.*);
+
+    // plant tables
+    real band_frequency [0:63];
+    real lsb_table;
+    real step_table;
+    int  taps_table;
+    real first_code;
+
+    // plant state
+    real lsb;
+    real step;
+    real scale = 1.0;
+    real drift = 0.0;
+    real phase = 0.0;
+    real jitter = 1e-12;
+    int  seed = 12345;
+    logic ref_running = 1'b1;
+    logic div_running = 1'b1;
+    logic restart_pending = 1'b0;
+    int  cycles = 0;
+    int  saturated_cycles = 0;
+    int  taps_now = 1;
+    logic trace = 1'b0;
+
+    real k_values [0:5] = '{0.1, 0.1, 0.25, 0.25, 0.45, 0.45};
+    int  recentre_codes [0:3] = '{28, 36, 219, 227};
+
+    // bookkeeping
+    int  failures = 0;
+    int  checks = 0;
+    int  case_failures;
+    string misses [$];
+    string case_name;
+
+    function automatic int fine_code();
+        int units = 0;
+        for (int k = 0; k < 15; k++)
+            units += fine_therm[k];
+        return units * 16 + fine_bin;
+    endfunction
+
+    function automatic real ring_frequency();
+        return band_frequency[band] * (1.0 + lsb * (fine_code() - 128)) * scale * (1.0 + drift);
+    endfunction
+
+    task automatic read_tables(input string path);
+        int file;
+        int index;
+        string key;
+        real value;
+        int found = 0;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "logic_bench: no plant table %s", path);
+        while ($fscanf(file, "%s", key) == 1) begin
+            if (key == "band") begin
+                if ($fscanf(file, "%d %f", index, value) != 2 || index < 0 || index > 63)
+                    $fatal(1, "logic_bench: garbled band line in %s", path);
+                band_frequency[index] = value;
+                found++;
+            end else if ($fscanf(file, "%f", value) != 1)
+                $fatal(1, "logic_bench: garbled line %s in %s", key, path);
+            else if (key == "lsb_relative")
+                lsb_table = value;
+            else if (key == "tdc_step")
+                step_table = value;
+            else if (key == "tdc_taps")
+                taps_table = $rtoi(value);
+            else if (key == "first_code")
+                first_code = value;
+        end
+        $fclose(file);
+        if (found != 64 || lsb_table <= 0.0 || step_table <= 0.0 || taps_table != 24 || first_code < 1.0)
+            $fatal(1, "logic_bench: incomplete plant table %s", path);
+    endtask
+
+    always #(PERIOD / 2) if (ref_running) ref_clk = !ref_clk;
+
+    // divided clock from the ring, for the cycle counter and the watchdogs
+    initial begin
+        real half;
+        #3000;
+        forever begin
+            half = div_n / ring_frequency() / 2.0 * 1e12;
+            // unknown codes before reset give no frequency
+            if (!(half > 50.0 && half < 1e6))
+                half = 10000.0;
+            #(half);
+            if (div_running)
+                div_clk = !div_clk;
+        end
+    end
+
+    // at each reference edge: the detector word for the edge, then the ring over the next cycle
+    always @(posedge ref_clk) begin
+        real measured;
+        int count;
+        #1000;
+        cycles++;
+        if (restart_pending) begin
+            phase = 0.0;
+            restart_pending = 1'b0;
+        end
+        if (div_start)
+            restart_pending = 1'b1;
+        if (div_running) begin
+            measured = phase + jitter * $dist_normal(seed, 0, 1000) / 1000.0;
+            count = $rtoi((measured < 0.0 ? -measured : measured) / step + 2.0 - first_code);
+            if (count < 1)
+                count = 1;
+            if (count > 24)
+                count = 24;
+            taps_now = count;
+            tdc_sign = measured > 0.0;
+            tdc_q = (25'd1 << count) - 25'd1;
+            if (count == 24)
+                saturated_cycles++;
+            phase += div_n / ring_frequency() - REFERENCE;
+
+            // a slip by a whole cycle keeps the detector's sign, as a tri-state detector does
+            if (phase > REFERENCE)
+                phase -= REFERENCE;
+            else if (phase < -REFERENCE)
+                phase += REFERENCE;
+        end
+        if (trace)
+            $display("trace %0d state %0d band %0d fine %0d integ %0d taps %0d late %0d count %0d phase %0.1f ps f %0.3f MHz lock %0d gain %0d",
+                     cycles, dut.state, band, fine_code(), dut.integrator_code, taps_now, tdc_sign, dut.count,
+                     phase * 1e12, ring_frequency() / 1e6, lock, dut.gain_used);
+    end
+
+    task automatic check(input string name, input logic condition);
+        checks++;
+        if (condition)
+            $display("ok %s: %s", case_name, name);
+        else begin
+            failures++;
+            case_failures++;
+            $display("FAIL %s: %s at cycle %0d", case_name, name, cycles);
+        end
+    endtask
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = 0;
+        $display("case %s", name);
+    endtask
+
+    task automatic end_case();
+        if (case_failures != 0)
+            misses.push_back(case_name);
+        $display("case %s: %s", case_name, case_failures == 0 ? "pass" : "miss");
+    endtask
+
+    task automatic tick(input int count = 1);
+        repeat (count) @(posedge ref_clk);
+        #2000;
+    endtask
+
+    task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        tick();
+        reg_we = 1'b0;
+        reg_addr = STATUS;
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [7:0] value);
+        reg_addr = address;
+        #1;
+        value = reg_rdata;
+        reg_addr = STATUS;
+    endtask
+
+    function automatic logic [3:0] state();
+        return dut.state;
+    endfunction
+
+    function automatic logic cal_fail();
+        return dut.cal_fail;
+    endfunction
+
+    // plant back to the table, logic reset
+    task automatic reset_all();
+        lsb = lsb_table;
+        step = step_table;
+        scale = 1.0;
+        drift = 0.0;
+        phase = 0.0;
+        ref_running = 1'b1;
+        div_running = 1'b1;
+        rst_n = 1'b0;
+        tick(2);
+        rst_n = 1'b1;
+        tick(3);
+    endtask
+
+    // cycles until lock, or -1 after the limit
+    task automatic wait_lock(input int limit, output int taken);
+        taken = -1;
+        for (int k = 0; k < limit; k++) begin
+            tick();
+            if (lock) begin
+                taken = k + 1;
+                break;
+            end
+        end
+    endtask
+
+    task automatic start_full(input int ratio);
+        write_register(NDIV, ratio[7:0]);
+        write_register(CTRL, 8'h01);
+    endtask
+
+    `include "logic_cases.svh"
+
+    initial begin
+        string path;
+        if (!$value$plusargs("tables=%s", path))
+            $fatal(1, "logic_bench: plusarg +tables= missing");
+        read_tables(path);
+        trace = $test$plusargs("trace");
+        run_cases();
+        $display("checks = %0d", checks);
+        foreach (misses[k])
+            $display("miss %s", misses[k]);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

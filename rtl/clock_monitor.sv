@@ -1,0 +1,78 @@
+`timescale 1ps/1ps
+
+module clock_monitor (
+    input  logic ref_clk,
+    input  logic reset_n,
+    input  logic div_clk,
+    input  logic div_reset_n,
+    output logic div_lost,
+    output logic ref_lost,
+    output logic ref_lost_seen
+);
+
+    logic [1:0] div_gray;
+    logic [1:0] gray_sync [0:1];
+    logic [1:0] gray_previous;
+    logic [1:0] stale_count;
+    logic       ref_toggle;
+    logic [2:0] toggle_sync;
+    logic [6:0] quiet_count;
+    logic [1:0] lost_sync;
+
+    // a single toggle can hide a pair of divided edges, so the count is two-bit Gray
+    always_ff @(posedge div_clk or negedge div_reset_n)
+        if (!div_reset_n)
+            div_gray <= 2'b00;
+        else
+            div_gray <= {div_gray[0], !div_gray[1]};
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            gray_sync[0] <= 2'b00;
+            gray_sync[1] <= 2'b00;
+            gray_previous <= 2'b00;
+            stale_count <= 2'd0;
+        end else begin
+            gray_sync[0] <= div_gray;
+            gray_sync[1] <= gray_sync[0];
+            gray_previous <= gray_sync[1];
+            if (gray_sync[1] != gray_previous)
+                stale_count <= 2'd0;
+            else if (stale_count != 2'd3)
+                stale_count <= stale_count + 2'd1;
+        end
+
+    assign div_lost = (stale_count == 2'd3);
+
+    // reference watchdog, counted on div_clk since a stopped reference stops every ref_clk flop
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n)
+            ref_toggle <= 1'b0;
+        else
+            ref_toggle <= !ref_toggle;
+
+    always_ff @(posedge div_clk or negedge div_reset_n)
+        if (!div_reset_n) begin
+            toggle_sync <= 3'b000;
+            quiet_count <= 7'd0;
+            ref_lost <= 1'b0;
+        end else begin
+            toggle_sync <= {toggle_sync[1:0], ref_toggle};
+            if (toggle_sync[2] != toggle_sync[1]) begin
+                quiet_count <= 7'd0;
+                ref_lost <= 1'b0;
+            end else if (quiet_count == 7'd63)
+                ref_lost <= 1'b1;
+            else
+                quiet_count <= quiet_count + 7'd1;
+        end
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n)
+            lost_sync <= 2'b00;
+        else
+            lost_sync <= {lost_sync[0], ref_lost};
+
+    assign ref_lost_seen = lost_sync[1];
+
+endmodule
