@@ -49,8 +49,17 @@ module logic_bench;
     int  taps_now = 1;
     logic trace = 1'b0;
 
+    // preset entry as the transistor loop bench runs it
+    int  ref_half = PERIOD / 2;
+    logic divider_restarts = 1'b0;
+    real start_error = 0.0;
+    logic start_error_pending = 1'b0;
+    int  restart_cycle = 0;
+    real edge_error = 0.0;
+
     real k_values [0:5] = '{0.1, 0.1, 0.25, 0.25, 0.45, 0.45};
     int  recentre_codes [0:3] = '{28, 36, 219, 227};
+    real entry_residuals [0:2] = '{0.0, 0.6, -0.6};
 
     // bookkeeping
     int  failures = 0;
@@ -101,7 +110,7 @@ module logic_bench;
             $fatal(1, "logic_bench: incomplete plant table %s", path);
     endtask
 
-    always #(PERIOD / 2) if (ref_running) ref_clk = !ref_clk;
+    always #(ref_half) if (ref_running) ref_clk = !ref_clk;
 
     // divided clock from the ring, for the cycle counter and the watchdogs
     initial begin
@@ -112,6 +121,16 @@ module logic_bench;
             // unknown codes before reset give no frequency
             if (!(half > 50.0 && half < 1e6))
                 half = 10000.0;
+
+            // the divider is held while div_start is high and gives its first edge a whole period later
+            if (divider_restarts && div_start) begin
+                div_clk = 1'b0;
+                @(negedge div_start);
+                #(2.0 * half);
+                div_clk = 1'b1;
+                continue;
+            end
+
             #(half);
             if (div_running)
                 div_clk = !div_clk;
@@ -127,7 +146,13 @@ module logic_bench;
         if (restart_pending) begin
             phase = 0.0;
             restart_pending = 1'b0;
+            restart_cycle = cycles;
         end
+        if (start_error_pending && cycles == restart_cycle + 2) begin
+            phase = start_error;
+            start_error_pending = 1'b0;
+        end
+        edge_error = phase;
         if (div_start)
             restart_pending = 1'b1;
         if (div_running) begin

@@ -26,6 +26,65 @@
         wait_lock(1250, taken);
     endtask
 
+    // preset entry into track as the transistor loop bench makes it: registers written on
+    // reference edges 5 ns apart, ctrl 157 on edge 11, a 200 ps error on edge 15 (cycle 1), and
+    // lock judged over the last ten of 41 cycles with |e| <= 1.5 steps
+    task automatic preset_entry(input string corner, input real corner_step, input real lsb_hz,
+                                input int gain, input int fine, input int fraction, input real residual);
+        real ideal;
+        real worst = 0.0;
+        int  low = 0;
+        lsb = lsb_hz / 800e6;
+        step = corner_step;
+        drift = 0.0;
+        phase = 0.0;
+        ref_running = 1'b1;
+        div_running = 1'b1;
+        divider_restarts = 1'b1;
+        ideal = fine + fraction / 256.0 + residual;
+        scale = 800e6 / (band_frequency[19] * (1.0 + lsb * (ideal - 128.0)));
+
+        ref_half = 2500;
+        rst_n = 1'b0;
+        tick();
+        rst_n = 1'b1;
+        tick(2);
+        write_register(BAND, 8'd19);
+        write_register(FINE, fine[7:0]);
+        write_register(FRACTION, fraction[7:0]);
+        write_register(GAIN, gain[7:0]);
+        write_register(BW, 8'd8);
+        write_register(LOCK_COUNT, 8'd16);
+        write_register(NDIV, 8'd16);
+        write_register(CTRL, 8'h9d);
+
+        // edge 12 comes 20 ns after edge 11
+        ref_half = 17500;
+        #1000;
+        ref_half = PERIOD / 2;
+        start_error = 200e-12;
+        start_error_pending = 1'b1;
+        tick(3);
+
+        for (int cycle = 1; cycle <= 41; cycle++) begin
+            tick();
+            if (trace)
+                $display("entry %s %+0.1f cycle %0d error %0.1f ps fine %0d integrator %0.2f state %0d lock %0d",
+                         corner, residual, cycle, edge_error * 1e12, fine_code(),
+                         dut.filter.integrator / 262144.0, state(), lock);
+            if (cycle >= 31)
+                low += !lock;
+            if (cycle >= 32 && (edge_error < 0.0 ? -edge_error : edge_error) > worst)
+                worst = edge_error < 0.0 ? -edge_error : edge_error;
+        end
+        check($sformatf("%s, %+0.1f LSB: lock high over cycles 31 to 41 (%0d low)", corner, residual, low), low == 0);
+        check($sformatf("%s, %+0.1f LSB: worst error %0.1f ps over cycles 32 to 41 within %0.1f ps",
+                        corner, residual, worst * 1e12, 1.5 * step * 1e12),
+              worst <= 1.5 * step);
+        divider_restarts = 1'b0;
+        start_error_pending = 1'b0;
+    endtask
+
     task automatic run_cases();
         int taken;
         int changes;
@@ -40,6 +99,15 @@
         real residual;
         logic [7:0] value;
         logic [7:0] status;
+
+        // step, LSB, gain and fine preset of the transistor loop bench at each corner
+        begin_case("preset entry into track from a 200 ps error");
+        foreach (entry_residuals[index]) begin
+            preset_entry("tt", 30.0e-12, 210.3e3, 46, 126, 54, entry_residuals[index]);
+            preset_entry("ss", 32.73e-12, 196.8e3, 53, 148, 113, entry_residuals[index]);
+            preset_entry("ff", 21.18e-12, 225.0e3, 30, 120, 59, entry_residuals[index]);
+        end
+        end_case();
 
         begin_case("lock from reset at 800 MHz");
         lock_from_reset(16);
