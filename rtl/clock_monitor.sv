@@ -5,6 +5,7 @@ module clock_monitor (
     input  logic reset_n,
     input  logic div_clk,
     input  logic div_reset_n,
+    input  logic restarting,
     output logic div_lost,
     output logic ref_lost,
     output logic ref_lost_seen
@@ -36,7 +37,9 @@ module clock_monitor (
             gray_sync[0] <= div_gray;
             gray_sync[1] <= gray_sync[0];
             gray_previous <= gray_sync[1];
-            if (gray_sync[1] != gray_previous)
+
+            // a held divider is no lost clock, and a count from before the restart no longer applies
+            if (restarting || gray_sync[1] != gray_previous)
                 stale_count <= 2'd0;
             else if (stale_count != 2'd3)
                 stale_count <= stale_count + 2'd1;

@@ -40,8 +40,10 @@ module euclase_logic (
     logic [3:0]        state;
     logic              start;
     logic              cal_fail;
+    logic              restarting;
     logic              run;
     logic              acquire;
+    logic              pull_in;
     logic              tracking;
     logic              in_track;
     logic              load;
@@ -135,8 +137,10 @@ module euclase_logic (
         .start(start),
         .div_start(div_start),
         .cal_fail(cal_fail),
+        .restarting(restarting),
         .run(run),
         .acquire(acquire),
+        .pull_in(pull_in),
         .tracking(tracking),
         .in_track(in_track),
         .load(load),
@@ -161,6 +165,7 @@ module euclase_logic (
         .reset_n(reset_n),
         .div_clk(div_clk),
         .div_reset_n(div_reset_n),
+        .restarting(restarting),
         .div_lost(div_lost),
         .ref_lost(ref_lost),
         .ref_lost_seen(ref_lost_seen)
@@ -178,6 +183,7 @@ module euclase_logic (
         .reset_n(reset_n),
         .run(run),
         .acquire(acquire),
+        .pull_in(pull_in),
         .load(load),
         .load_value(load_value),
         .adjust(adjust),

@@ -5,6 +5,7 @@ module pi_filter (
     input  logic              reset_n,
     input  logic              run,
     input  logic              acquire,
+    input  logic              pull_in,
     input  logic              load,
     input  logic [15:0]       load_value,
     input  logic              adjust,
@@ -69,11 +70,13 @@ module pi_filter (
     assign negative = !late;
 
     // acquisition doubles the bandwidth at the same damping
-    assign alpha_used = acquire ? {alpha, 1'b0} : {1'b0, alpha};
+    assign alpha_used = (acquire || pull_in) ? {alpha, 1'b0} : {1'b0, alpha};
     assign rho_used = acquire ? {rho, 2'b00} : {2'b00, rho};
 
+    // the pull-in after a preset entry is proportional only, because the preset already holds the
+    // frequency and integrating the start's phase error would wind the integrator off it
     assign proportional = alpha_used * magnitude;
-    assign integral = rho_used * magnitude;
+    assign integral = pull_in ? 25'd0 : rho_used * magnitude;
 
     // integrator, clamped to the fine range so it cannot wind up
     assign integrator_wide = {2'b00, integrator};

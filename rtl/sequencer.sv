@@ -30,8 +30,10 @@ module sequencer
     output logic                start,
     output logic                div_start,
     output logic                cal_fail,
+    output logic                restarting,
     output logic                run,
     output logic                acquire,
+    output logic                pull_in,
     output logic                tracking,
     output logic                in_track,
     output logic                load,
@@ -82,6 +84,7 @@ module sequencer
     logic [1:0]         walks;
     logic               normalised;
     logic [7:0]         track_count;
+    logic               pulling;
 
     part_t              part;
     logic [6:0]         cycle;
@@ -151,7 +154,9 @@ module sequencer
     assign moved = error - reference;
     assign moved_far = (moved >= 8'sd24) || (moved <= -8'sd24);
 
+    assign restarting = start || realign || !valid;
     assign acquire = (state == ACQUIRE);
+    assign pull_in = pulling && state == TRACK;
     assign run = (state == ACQUIRE || state == TRACK) && !open_loop && valid && !div_lost;
     assign in_track = (state == TRACK) && !cal_fail;
     assign tracking = run && in_track;
@@ -251,6 +256,7 @@ module sequencer
             walks <= 2'd0;
             normalised <= 1'b0;
             track_count <= 8'd0;
+            pulling <= 1'b0;
             part <= PART_PLUS;
             cycle <= 7'd0;
             pending <= 1'b0;
@@ -311,6 +317,7 @@ module sequencer
                 acquire_count <= 4'd0;
                 walk_count <= 4'd0;
                 track_count <= 8'd0;
+                pulling <= 1'b0;
                 armed <= 1'b0;
                 hop_timer <= 7'd0;
                 band_code <= (skip_search || band_override) ? band_preset : 6'd32;
@@ -327,6 +334,7 @@ module sequencer
                     count_enable <= 1'b1;
                 end else begin
                     state <= skip_acquire ? TRACK : ACQUIRE;
+                    pulling <= skip_acquire;
                     load_value <= {fine_preset, fraction};
                 end
             end else if (open_loop) begin
@@ -346,6 +354,7 @@ module sequencer
                                 count_enable <= 1'b1;
                             end else begin
                                 state <= skip_acquire ? TRACK : ACQUIRE;
+                                pulling <= skip_acquire;
                                 load <= 1'b1;
                                 load_value <= {fine_preset, fraction};
                             end
@@ -595,6 +604,11 @@ module sequencer
                             state <= ACQUIRE;
                         acquire_count <= 4'd0;
                         walk_count <= 4'd0;
+
+                        // a preset entry pulls in until the error first enters the lock window, for 16
+                        // cycles at most, so that a preset far off in frequency still reaches the integrator
+                        if (loss || (run && (magnitude <= 6'd3 || track_count == 8'd15)))
+                            pulling <= 1'b0;
 
                         if (lock || track_count == 8'd255)
                             track_count <= track_count;

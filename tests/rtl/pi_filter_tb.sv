@@ -122,8 +122,8 @@ module pi_filter_tb;
         tdc_q = (24'd1 << taps) - 24'd1;
     endtask
 
-    // start in track from a preset; three TDC results are discarded after the divider restart
-    task automatic start_track(input int preset);
+    // preset entry into track; three TDC results are discarded after the divider restart
+    task automatic start_preset(input int preset);
         write_register(FINE, preset[7:0]);
         write_register(CTRL, 8'h00);
         write_register(CTRL, START_TRACK);
@@ -135,6 +135,20 @@ module pi_filter_tb;
         end
         check("div_start pulses", pulses, 1);
         check_state("state track", TRACK);
+    endtask
+
+    // preset entry ended by one cycle within the lock window, which leaves the integrator at the
+    // preset, so the cases after it see tracking gains; that cycle counts toward lock
+    task automatic start_track(input int preset);
+        logic sign;
+        logic [23:0] word;
+        sign = tdc_sign;
+        word = tdc_q;
+        start_preset(preset);
+        set_error(sign, 1);
+        tick();
+        tdc_sign = sign;
+        tdc_q = word;
     endtask
 
     // TDC word for a phase error in steps: the first code holds from zero to one step
@@ -340,6 +354,46 @@ module pi_filter_tb;
         // acquisition gains 868/1024 and 2372/65536
         run_cycles("acquire gains", 1, 172);
 
+        // a preset entry pulls in at twice alpha with the integrator held: 128 + 4340 / 2^10 = 132.24,
+        // where integrating would reach 133 on the sixth cycle and tracking gains would give 130
+        set_error(1'b1, 3);
+        start_preset(128);
+        run_cycles("pull-in at e = +5", 8, 132);
+        check("integrator held in the pull-in", dut.filter.integrator, 128 << 18);
+
+        // the first cycle within the window still pulls in: 128 + 868 / 2^10 = 128.85
+        set_error(1'b1, 1);
+        run_cycles("last pull-in cycle", 1, 129);
+        check("integrator held in the last pull-in cycle", dut.filter.integrator, 128 << 18);
+
+        // then tracking from the preset: 128 + 593 / 2^16 + 434 / 2^10 = 128.43
+        run_cycles("track after the pull-in", 1, 128);
+        check("integrator runs after the pull-in", dut.filter.integrator, (128 << 18) + 2372);
+
+        // no second pull-in: 128.009 + 2965 n / 2^16 + 2170 / 2^10 rounds to 130 until n = 9
+        set_error(1'b1, 3);
+        run_cycles("no second pull-in", 8, 130);
+
+        // the pull-in ends after 16 cycles outside the window: 128 + 2965 / 2^16 + 2170 / 2^10 = 130.16
+        set_error(1'b1, 3);
+        start_preset(128);
+        run_cycles("pull-in for 16 cycles", 16, 132);
+        run_cycles("track after 16 cycles of pull-in", 1, 130);
+
+        // a divided clock lost while idle gives no loss on the preset entry, since the divider restarts
+        write_register(CTRL, 8'h00);
+        div_running = 1'b0;
+        repeat (6) tick();
+        write_register(FINE, 8'd128);
+        div_running = 1'b1;
+        write_register(CTRL, START_TRACK);
+        for (int k = 0; k < 6; k++) begin
+            tick();
+            check_state("track kept after a lost divided clock", TRACK);
+        end
+        check("no lost_lock after a lost divided clock", lost_lock, 0);
+        run_cycles("pull-in after a lost divided clock", 2, 132);
+
         // clamp at 255 and integrator held at the rail
         set_error(1'b1, 23);
         start_track(252);
@@ -457,17 +511,17 @@ module pi_filter_tb;
 
         // lock window edge: two taps (1.5 steps) lock, three (2.5 steps) never do
         write_register(LOCK_COUNT, 8'd4);
-        start_track(128);
+        start_preset(128);
         alternate(2, 3);
         check("no lock before count at 1.5 steps", lock, 0);
         alternate(2, 1);
         check("lock at 1.5 steps", lock, 1);
-        start_track(128);
+        start_preset(128);
         alternate(3, 20);
         check("no lock at 2.5 steps", lock, 0);
 
         // an error outside the window restarts the lock count
-        start_track(128);
+        start_preset(128);
         alternate(1, 3);
         alternate(3, 1);
         alternate(1, 3);
