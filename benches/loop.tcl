@@ -3,16 +3,20 @@ source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib tdc_decode.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
-# the reference run, against which the loop's settings were chosen
-if {[info exists ::env(LOOP_REFERENCE)] && $::env(LOOP_REFERENCE) eq "1"} {
-    set loop::early_period $loop::reference_early_period
-}
-
 set root [pwd]
 set corner [spice::corner]
 set dir [dict get $corner dir]
 dict set corner run_dir $dir
 dict set corner max_step 6.25p
+
+# the reference run, against which the early edges were chosen
+if {[info exists ::env(LOOP_REFERENCE)]} {
+    if {$::env(LOOP_REFERENCE) ne "1"} {
+        error "LOOP_REFERENCE is \"$::env(LOOP_REFERENCE)\", expected 1 or unset"
+    }
+    set loop::early_period $loop::reference_early_period
+}
+
 set includes [list [dict get $corner header] [dict get $corner netlist] [spice::cell_library] $root/analog/euclase_pll.sp]
 dict set corner top [loop::top_instance]
 dict set corner ring_prefix xpll.

@@ -34,12 +34,12 @@ Findings on the first plan
      - Acquisition left too early, band walks started needlessly, and track could wait for lock forever.
      - serious
      - Fine preset from the last search count, acquisition gains twice tracking, 16 cycles within ±4 codes to leave acquire, walks only after 16 cycles at a rail with the TDC saturated, calibration failure after 256 track cycles.
-     - Acquire gains and exit built; band walks and the track time-out come with the band search (pending), lock-time rows of the model bench (pending).
+     - The logic bench's lock from reset at 400 and 800 MHz, and its target outside every band, which ends in cal_fail with lock never claimed (exist). No case isolates a band walk. The lock-time rows of the model bench are not built yet (signoff/pending lock_time_400, lock_time_800).
    * - DR5
      - A normalisation step at a locked code of 230 clips at 255 and reads K 35 to 69% low.
      - serious
      - Recentre before normalise, D at most 63, and each half held until the TDC has moved 12 codes.
-     - Normalisation is not built (pending); bandwidth rows in every band of the model bench (pending).
+     - Normalisation cases of the logic bench at K = 0.1, 0.25 and 0.45 with ±3 codes of residual, and its recentre cases (exist). The bandwidth rows of the model bench are not built yet (signoff/pending bandwidth_min, bandwidth_max).
    * - DR6
      - A 1050 MHz top band at tt falls below 800 MHz at ss after any extraction loss above 9%.
      - serious
@@ -54,12 +54,12 @@ Findings on the first plan
      - A search window of 32 cycles resolves 3.1% against a 2% band step, so the search can end 4.5% fast.
      - minor
      - 64 reference cycles a bit, and the last count presets the fine code.
-     - Band search not built (pending).
+     - The logic's band search counts div_clk over 64 reference cycles a bit, and runs in the logic bench's lock from reset at 400 and 800 MHz (exist). The search's worst residual in the model is not built yet (signoff/pending lock_time_400, lock_time_800).
    * - DR9
      - A stopped reference leaves lock high; a railed fine code keeps lock; a small phase jump forces a full restart.
      - serious
      - Reference watchdog in the div_clk domain, loss of lock on a railed fine code, saturation back to acquire without a new search.
-     - Railed code and saturation built in the lock detector; the watchdog and the logic bench cases are pending.
+     - Stopped reference, railed fine code, and small and large phase jump cases of the logic bench (exist).
    * - DR10
      - At lock the sense-amplifier flops settle 0.1 to 0.3 ns after the reference edge, so a rising-edge capture can mix codes.
      - minor
@@ -104,7 +104,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - A band held from 27 °C drifts by about 405 LSB over -40 to 125 °C, more than any fine range.
      - serious
      - Band hop in track by the measured pitch with 32 codes of hysteresis, and taps that may follow an nfet threshold.
-     - Not built yet (signoff/pending temperature_hold, sequencer). The drift itself is shown by the runs under SR1.
+     - First-hop case of the logic bench with the pitch 25% off, and its temperature ramp with two hops (exist). The model's drift run and the 125 °C transistor run are not built yet (signoff/pending temperature_hold). The drift itself is shown by the runs under SR1.
    * - FL3
      - The ratio of the four binary varactors to a thermometer unit moves from 0.93 at ss to 1.14 at ff, so no single size is monotonic and under 500 kHz at every corner.
      - serious
@@ -119,7 +119,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The line reads one tap for every error below 1.2 steps at ff, so e = sign × (taps + ½) decodes +2 ps as +32 ps and doubles the limit cycle.
      - serious
      - Decode e = sign × (taps − ½), with taps = 0 read as 1.
-     - Not in the design yet. A logic with this decode and the whole sequencer did not hold lock over the last ten of the 40 transistor cycles at any corner (doc/notes/logic-mid-rise-lock.md), so the logic still decodes taps + ½ (signoff/pending tdc_decode_minus_half).
+     - Capture test of every code in both signs (tests/rtl/decode_tb.sv), the tdc bench's range on the same decode, and the transistor loop bench, which locks with this decode at every corner (exist). The model's TDC transfer is not built yet (signoff/pending loop_model).
    * - FL6
      - The sign flop samples 51 ps before the detector's reset clears its input at ff, so every positive error could read negative.
      - margin
@@ -139,17 +139,17 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - With div_clk stopped in track the TDC word holds and lock stays high while the fine code walks.
      - serious
      - div_clk toggle synchronised into ref_clk, lock cleared after three reference cycles without a divided edge, and the lock output gated by the reference watchdog.
-     - Stopped-clock cases of the logic bench. Not built yet (signoff/pending loss_of_lock_watchdog, logic_self_checking_bench).
+     - Stopped divided clock and stopped reference cases of the logic bench (exist).
    * - FL10
      - The integrator reloads from FINE in every state but acquire and track, and counting the normalisation one cycle off halves or doubles K.
      - serious
      - Per-state hold, load and run controls, ±D added after the integrator, counted from the first affected sample.
-     - Normalisation cases of the logic bench. Not built yet (signoff/pending normalisation).
+     - Normalisation cases of the logic bench at K = 0.1, 0.25 and 0.45, and the logic fault tests/faults/normalise_count_early.patch, which counts from the cycle the offset is applied (exist).
    * - FL11
      - 9 of 27 single-line mutants of the logic pass all 301 unit checks.
      - test quality
      - Cases at each boundary and every bw, and the mutants kept as patches applied to a copy.
-     - Not built yet (signoff/pending logic_mutants).
+     - The nine mutants as patches in tests/rtl/mutants, applied to a copy by tools/mutants.sh from `make unit`, each caught by tests/rtl/pi_filter_tb.sv (exist).
    * - FL12
      - The benches needed about 465 CPU minutes where CI has 120 minutes and a machine may have two cores.
      - serious
@@ -179,17 +179,17 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The first band hop used an unmeasured pitch, up to 26 codes off at ff, which saturates the TDC for 270 cycles.
      - serious
      - A pitch state after normalisation steps the band each way and takes P = P0 + slope/K.
-     - Not built yet (signoff/pending sequencer, loop_model).
+     - First-hop case of the logic bench with the pitch 25% off (exists). The model drift run at ff is not built yet (signoff/pending loop_model, temperature_hold).
    * - CP2
      - Normalisation read K at 0.81 to 0.91 of its value while the frequency still drifted.
      - serious
      - K from the mean of the two halves' slopes, the held integrator corrected after each pair.
-     - Not built yet (signoff/pending normalisation).
+     - Normalisation cases of the logic bench with ±3 codes of residual (exist).
    * - CP3
      - A whole-code preset 0.3 LSB high locked only at cycle 78 at ff.
      - serious
      - Preset entry into track with a fraction byte from the fit.
-     - Not built yet; the loop bench still starts from a whole fine code (signoff/pending fraction_preset).
+     - The loop bench enters track with the fit's fraction byte at every corner, and unit cases of the fraction load (exist). The model swept over the fraction is not built yet (signoff/pending loop_model).
    * - CP4
      - The planned CI items summed to 210 CPU minutes, 105 minutes on two cores with perfect packing.
      - serious
@@ -199,7 +199,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - Recentre and walks stepped the band while the integrator held, so acquire restarted a whole band step off.
      - margin
      - Every band step moves the integrator by the pitch.
-     - Not built yet (signoff/pending sequencer).
+     - Recentre and hop cases of the logic bench (exist). Model lock at ss and ff with the search landing at fine code 20 is not built yet (signoff/pending loop_model).
 
 Cases from the second review
 ----------------------------
@@ -223,8 +223,8 @@ These cases were found by reading the plan. Each was checked against the design 
    * - SR2
      - At ss and 400 MHz adjacent bands are about 159 fine codes apart while the recentre window 64 to 191 spans 127, so some targets have no acceptable band, and a ±63 normalisation step then clips.
      - serious
-     - Not built yet. The recentre window must exceed the largest band pitch with margin, and D is limited to the headroom left.
-     - signoff/pending (recentre and normalisation).
+     - Recentre window 32 to 223, wider than the largest band pitch that 25% overlap allows, and D limited to the headroom to the nearer rail.
+     - Recentre cases of the logic bench at fine targets 28, 36, 219 and 227 (exist). Targets on both sides of each edge in the model are not built yet (signoff/pending recentre).
    * - SR3
      - In lock the noise keeps nearly every sample in the two codes beside zero, so the small-signal TDC gain is about 1.7 times the 12-code gain that normalisation measures, and the true bandwidth exceeds 2.2 MHz at ss.
      - serious
@@ -234,4 +234,4 @@ These cases were found by reading the plan. Each was checked against the design 
      - A new N written while running never starts a band search, so the loop walks the band three times and sets cal_fail near 740 MHz.
      - serious
      - An accepted change of ndiv clears lock, restarts the divider and runs the sequence again from its start (settle, unless skipped). An equal or refused value changes nothing.
-     - Case in tests/rtl/pi_filter_tb.sv (exists); the 16 to 8 and 8 to 16 cases around the model in the logic bench (pending).
+     - Case in tests/rtl/pi_filter_tb.sv, and the logic bench's cases changing N 16 to 8 and 8 to 16 in track and during search (exist).

@@ -449,6 +449,22 @@ test fraction-5 {a garbled code fails} -body {
     loop::fine_fraction 12x
 } -returnCodes error -match glob -result {*outside 0 to 255*}
 
+test closer-1 {the band whose mid code lies nearer the target is chosen, below} -body {
+    loop::closer_band {22 830e6 23 799e6} 22 800e6
+} -result 23
+
+test closer-2 {the band whose mid code lies nearer the target is chosen, above} -body {
+    loop::closer_band {22 801e6 23 770e6} 22 800e6
+} -result 22
+
+test closer-3 {without a measured neighbour the search's band stands} -body {
+    loop::closer_band {63 801e6} 63 800e6
+} -result 63
+
+test closer-4 {bands that do not bracket the target fail} -body {
+    loop::closer_band {22 790e6 23 770e6} 22 800e6
+} -returnCodes error -match glob -result {*do not bracket*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

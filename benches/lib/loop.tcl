@@ -141,7 +141,7 @@ proc loop::fit_ring {corner includes} {
             set high [expr {$band - 1}]
         }
     }
-    set band $low
+    set band [closer_band $frequencies $low $target_hz]
 
     for {set walk 0} {$walk < 3} {incr walk} {
         set f_low [ring_frequency $corner $includes $band 96]
@@ -164,9 +164,9 @@ proc loop::fit_ring {corner includes} {
     }
 
     # the varactors bend, so the secant estimate is corrected at the code itself, measured
-    # once the ring's bias has settled, which takes tens of nanoseconds after the start
+    # once the ring's bias has settled (within 5 ppm by 40 ns at ss, the slowest corner)
     for {set pass 0} {$pass < 2} {incr pass} {
-        set frequency [ring_frequency $corner $includes $band $fine 60e-9 100e-9]
+        set frequency [ring_frequency $corner $includes $band $fine 40e-9 60e-9]
         set measured $fine
         set correction [expr {round(($target_hz - $frequency) / $slope)}]
         if {$correction == 0} {
@@ -180,6 +180,20 @@ proc loop::fit_ring {corner includes} {
     lassign [fine_fraction $exact] fine fraction
     return [dict create band $band fine $fine fraction $fraction exact $exact lsb_hz $slope \
         lsb_relative [expr {$slope / $target_hz}]]
+}
+
+# of the two bands that bracket the target at mid code, the one whose mid-code frequency
+# lies nearer, so that its fine code needs no walk
+proc loop::closer_band {frequencies band target_hz} {
+    if {![dict exists $frequencies $band] || ![dict exists $frequencies [expr {$band + 1}]]} {
+        return $band
+    }
+    set above [dict get $frequencies $band]
+    set below [dict get $frequencies [expr {$band + 1}]]
+    if {$above < $target_hz || $below >= $target_hz} {
+        error "closer_band: bands $band and [expr {$band + 1}] do not bracket [expr {$target_hz / 1e6}] MHz"
+    }
+    return [expr {log($above / $target_hz) <= log($target_hz / $below) ? $band : $band + 1}]
 }
 
 # a fractional fine code as the whole code and the fraction byte that the logic loads below it
