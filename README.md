@@ -52,7 +52,7 @@ The loop bench runs with the first eleven reference edges 5 ns apart. That setti
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
 
-Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing, the sequencer with its logic bench, and the flow are not in the design yet, and stand in signoff/pending.
+Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing and the flow are not in the design yet, and stand in signoff/pending.
 
 ![band table](doc/plots/band_table_tt.png)
 
@@ -67,7 +67,7 @@ On a fresh machine, from the repository root:
 | `make loop` | the main job: the closed loop on transistors at tt (fits the ring and detector, then 40 reference cycles from a 200 ps phase error) |
 | `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
 
-Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner, and `make loop-reference CORNER=ss` runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c (the oscillator rows of the results table), and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
+Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner, and `make loop-reference CORNER=ss` runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c (the oscillator rows of the results table), and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). The unit tests also run against copies with the nine logic mutants of tests/rtl/mutants and the planted failing case of tests/planted applied, and fail unless each is caught (`make mutants`, `make planted`). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
 
 ## Tools
 
@@ -78,8 +78,8 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with ng
 | folder | contents |
 |---|---|
 | analog/ | one subcircuit a file: ring (with delay_stage), var_bias, buffer_amplifier, phase_buffer, div_buffer, divider, pfd, tdc, ref_buffer, and the top euclase_pll |
-| rtl/ | the logic: TDC capture, loop gain, PI filter, lock detector, sequencer, register block |
-| benches/ | Tcl benches (vco, tdc, div, loop), their libraries in benches/lib, the d_cosim harnesses in benches/cosim, and the behavioural blocks of the loop steps in benches/behav |
+| rtl/ | the logic: TDC capture, loop gain, PI filter, lock detector, clock monitor, divided-clock counter, sequencer, register block |
+| benches/ | Tcl benches (vco, tdc, div, loop, logic), their libraries in benches/lib, the d_cosim harnesses in benches/cosim, the logic bench and reset test in benches/logic, and the behavioural blocks of the loop steps in benches/behav |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code (tcltest) and of the logic (Icarus), and their inputs in tests/cases |
 | doc/ | the design review table, design notes in doc/notes, plots in doc/plots |

@@ -1,6 +1,6 @@
 # Ring: band capacitors left on the node when off
 
-The ring described here was run on a copy and is not in analog/ring.sp yet. It misses fine_monotonic at ff, was not run at tt, needs the vco bench's windows to follow its slower middle bands at ss, and took 51 CPU minutes of vco bench at ff against 19.9 before, so it waits for a fix of the fractional bits and a loop run at every corner.
+The ring described here was run on a copy and is not in analog/ring.sp yet. It meets every vco row at tt, misses fine_monotonic at ff, needs the vco bench's windows to follow its slower middle bands at ss, and took 36.6 and 51 CPU minutes of vco bench at tt and ff against 16.3 and 20.5 before, so it waits for a fix of the fractional bits and a loop run at every corner.
 
 An off band capacitor had its bottom plate held at vdda by a minimum pull-up alone. Its on-resistance, near 10 kohm, left a series RC to AC ground, so part of every off capacitor stayed on the node and added loss. The low bits lost most of their weight toward the slow end of the bank, and overlap at ff fell to 11.1 %. Each pull-up now has a res_xhigh_po keeper in series, sized for R·C near 3.5 ns (about 550 kohm for bit 0 down to 15 kohm for bit 5), so an off capacitor leaves the node from 400 MHz up.
 
@@ -17,10 +17,10 @@ Every figure is from the vco bench on the schematic with wire estimates (`signof
 | 1 | | ff (cut) | 398.4 MHz | 1686 MHz | 20.0 % (bands 62 to 63) |
 | 2 | bits refitted, fixed capacitor +10 µm² | tt (cut) | 297.0 MHz | 1251 MHz | 34.4 % (bands 31 to 32) |
 | 2 | | ff (cut, bands to 55) | 388.2 MHz | 1588 MHz | 23.8 % (bands 31 to 32) |
-| 3 | bit 5 reduced by 3 % | tt | not run | | |
+| 3 | bit 5 reduced by 3 % | tt | 299.6 MHz | 1245 MHz | 46.9 % (bands 50 to 51) |
 | 3 | | ss (6 ns windows) | 228.9 MHz | 973.7 MHz | 42.8 % (bands 37 to 38) |
 | 3 | | ff | 391.6 MHz | 1581 MHz | 46.6 % (bands 62 to 63) |
 
-Attempts 1 and 2 were stopped once their band tables showed the failing pair, to free the run slots. No attempt was run at ss before attempt 3, and attempt 3 was not run at tt. Attempt 2 at tt differs from attempt 3 only in bit 5, whose carry was its worst pair.
+Attempts 1 and 2 were stopped once their band tables showed the failing pair, to free the run slots. No attempt was run at ss before attempt 3. Attempt 3 was run at tt last, on a copy of commit 956eec2 (2026-12-23), where 800 MHz falls in band 17 and 400 MHz in band 51. Attempt 2 at tt differs from attempt 3 only in bit 5, whose carry was its worst pair.
 
 At ss the bench as committed stops in its first band run. The refitted bank is slower in the middle bands than the period estimate that sizes the bench's windows (280 MHz to 1.3 GHz, log-linear), so band 11 at 711 MHz gave two rising crossings in its 4 ns window, and the bench needs three. The ss row above comes from a copy of the bench with 6 ns windows and is not a sign-off figure. The bench's estimate, or its least window, must follow the new table before the ss rows can be read.
