@@ -9,16 +9,22 @@ file mkdir $dir
 
 # staircase timing
 # a band change moves the common mode, and the first code of a sweep waits for it
-# windows scale with a period estimate from the typical band table, so a slow
-# corner still sees at least three periods in each window
+# band windows hold four fine-0 periods of the typical band table until this corner's
+# extremes are read, and of their fit after that
 set edge 200e-12
 set band_settle 5e-9
+set band_flip_settle 3e-9
 set sweep_settle 20e-9
 set window_min 4e-9
 set window_periods 4.0
+set band_fit {}
 
-proc period_estimate {band} {
-    return [expr {1.0 / (280e6 * pow(4.64, (63 - $band) / 63.0))}]
+proc band_period {band} {
+    global band_fit
+    if {$band_fit eq {}} {
+        return [expr {1.0 / (280e6 * pow(4.64, (63 - $band) / 63.0))}]
+    }
+    return [expr {1.0 / [vco_measure::fit_frequency $band_fit $band]}]
 }
 
 proc bits {value width} {
@@ -160,22 +166,23 @@ proc evaluate {run segments {estimator measure::frequency}} {
     return $results
 }
 
-# a full-scale fine change, or a band change that flips four bits or more, kicks the
-# varactor rails, which recover over some 10 ns, so those steps get a sweep's settling time
+# a band change of four bits or more kicks the varactor rails through the common mode and
+# waits 3 ns a flipped bit. The full-scale fine change between the halves of a band sweep
+# kicks them hardest and keeps a sweep's wait, since 12 ns read it 0.1 MHz low.
 proc band_step_settle {from to} {
-    global band_settle sweep_settle
+    global band_settle band_flip_settle
     set flipped [expr {$from ^ $to}]
     set count 0
     while {$flipped} {
         incr count [expr {$flipped & 1}]
         set flipped [expr {$flipped >> 1}]
     }
-    return [expr {$count >= 4 ? $sweep_settle : $band_settle}]
+    return [expr {$count >= 4 ? $count * $band_flip_settle : $band_settle}]
 }
 
 proc band_window {band} {
     global window_min window_periods
-    return [expr {max($window_min, $window_periods * [period_estimate $band])}]
+    return [expr {max($window_min, $window_periods * [band_period $band])}]
 }
 
 # the listed bands at fine 0 in the order given, then at fine 255 coming back
@@ -248,19 +255,21 @@ if {$full_table} {
     set f_top [lindex [dict get $table 0] 1]
     set f_bottom [lindex [dict get $table 63] 0]
 
-    # fine-0 frequency log-linear in the band, from the extremes less a typical fine range
-    # of 7 %; a band holds 400 MHz down to a fine-0 frequency 5 % below it
-    set slope [expr {(log($f_top / $f_bottom) - log(1.07)) / 63.0}]
-    set predicted800 [expr {63 - log(800e6 / $f_bottom) / $slope}]
-    set predicted400 [expr {63 - log(400e6 / 1.05 / $f_bottom) / $slope}]
+    # a band holds 400 MHz down to a fine-0 frequency 5 % below it
+    set band_fit [vco_measure::band_fit $f_top $f_bottom]
+    set slope [lindex $band_fit 1]
+    set predicted800 [vco_measure::fit_band $band_fit 800e6]
+    set predicted400 [vco_measure::fit_band $band_fit [expr {400e6 / 1.05}]]
     set first [expr {max(0, int(floor($predicted800)) - 3)}]
     set last [expr {min(63, int(ceil($predicted400)) + 3)}]
 
-    # runs of ten bands, so that the slower ones take longer steps
+    # runs of at most ten bands and of even length, so that the slower ones take longer steps
+    set count [expr {$last - $first + 1}]
+    set size [expr {int(ceil($count / ceil($count / 10.0)))}]
     set chunk 0
-    for {set start $first} {$start <= $last} {incr start 10} {
+    for {set start $first} {$start <= $last} {incr start $size} {
         set range {}
-        for {set band $start} {$band <= min($last, $start + 9)} {incr band} { lappend range $band }
+        for {set band $start} {$band <= min($last, $start + $size - 1)} {incr band} { lappend range $band }
         set max_step [expr {1.0 / ($steps_per_period * $f_top * exp(-$slope * $start))}]
         set wall [expr {$wall + [read_bands table [band_segments $range] bands[incr chunk] $max_step]}]
     }
@@ -325,17 +334,23 @@ for {set code 0} {$code <= 16} {incr code} { lappend codes $code }
 for {set group 2} {$group <= 14} {incr group} { lappend codes [expr {16 * $group - 1}] [expr {16 * $group}] }
 for {set code 239} {$code <= 255} {incr code} { lappend codes $code }
 
-# each code waits three time constants of the varactor rails, which a carry kicks hardest;
-# waits scaled down with the lsb switched read carries up to 60 kHz off at tt
+# a jump between groups still lags by about 1.5 % of its 15 codes after 8 ns, and the carry
+# read next is compared against that lag, so jumps and carries keep the 8 ns of the runs that
+# judged the rows. A one-code rise inside a group lags alike at every code and waits 4 ns.
 set fine_settle 8e-9
+set fine_step_settle 4e-9
 
-proc fine_segments {band codes} {
-    global fine_window_min fine_window_periods sweep_settle fine_settle
-    set window [expr {max($fine_window_min, $fine_window_periods * [period_estimate $band])}]
+proc fine_segments {band codes f_slowest} {
+    global fine_window_min fine_window_periods sweep_settle fine_settle fine_step_settle
+    set window [expr {max($fine_window_min, $fine_window_periods / $f_slowest)}]
     set segments {}
     set previous {}
     foreach code $codes {
-        set settle [expr {$previous eq {} ? $sweep_settle : $fine_settle}]
+        if {$previous eq {}} {
+            set settle $sweep_settle
+        } else {
+            set settle [vco_measure::fine_settle $previous $code $fine_step_settle $fine_settle]
+        }
         add_segment segments $band $code $settle $window
         set previous $code
     }
@@ -348,8 +363,9 @@ set fine_options reltol=5e-4
 set fine_results {}
 set fine_segments {}
 foreach band [list $band800 $band400] name {fine800 fine400} current {1 0} {
-    set segments [fine_segments $band $codes]
-    set max_step [expr {1.0 / ($steps_per_period * [lindex [dict get $table $band] 1])}]
+    lassign [dict get $table $band] f_low f_high
+    set segments [fine_segments $band $codes $f_low]
+    set max_step [expr {1.0 / ($steps_per_period * $f_high)}]
     set run [run_staircase $corner $segments $edge $name $max_step $current $fine_options]
     set wall [expr {$wall + [lindex $run 0]}]
     set results [evaluate $run $segments measure::frequency_even]

@@ -69,6 +69,53 @@ test fine-steps-7 {no consecutive codes fails} -body {
     vco_measure::fine_steps [dict create 22 {{0 800e6} {16 803e6}}]
 } -returnCodes error -match glob -result {*no pair*}
 
+test band-fit-1 {the fit passes through both extremes, less the fine range at the top} -body {
+    set fit [vco_measure::band_fit 1500e6 300e6 1.07]
+    list [format %.4g [vco_measure::fit_frequency $fit 63]] [format %.4g [expr {1.07 * [vco_measure::fit_frequency $fit 0]}]]
+} -result {3e+08 1.5e+09}
+
+test band-fit-2 {frequency falls with the band, by the same ratio at every band step} -body {
+    set fit [vco_measure::band_fit [expr {300e6 * 1.07 * pow(1.02, 63)}] 300e6 1.07]
+    list [format %.5f [expr {[vco_measure::fit_frequency $fit 10] / [vco_measure::fit_frequency $fit 11]}]] \
+        [expr {[vco_measure::fit_frequency $fit 40] < [vco_measure::fit_frequency $fit 39]}]
+} -result {1.02000 1}
+
+test band-fit-3 {fit_band inverts fit_frequency, fractions included} -body {
+    set fit [vco_measure::band_fit 1523e6 304.2e6]
+    list [format %.3f [vco_measure::fit_band $fit [vco_measure::fit_frequency $fit 22.5]]] \
+        [format %.3f [vco_measure::fit_band $fit 304.2e6]]
+} -result {22.500 63.000}
+
+test band-fit-4 {extremes in the wrong order fail} -body {
+    vco_measure::band_fit 300e6 1500e6
+} -returnCodes error -match glob -result {*leave no band step*}
+
+test band-fit-5 {a missing extreme fails} -body {
+    vco_measure::band_fit {} 300e6
+} -returnCodes error -match glob -result {*band 0 fine 255*not a finite number*}
+
+test band-fit-6 {a garbled frequency to place fails} -body {
+    vco_measure::fit_band [vco_measure::band_fit 1500e6 300e6] nan
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test fine-settle-1 {a one-code rise inside a group waits short, at the bottom and the top} -body {
+    list [vco_measure::fine_settle 4 5 4e-9 8e-9] [vco_measure::fine_settle 240 241 4e-9 8e-9] \
+        [vco_measure::fine_settle 254 255 4e-9 8e-9]
+} -result {4e-9 4e-9 4e-9}
+
+test fine-settle-2 {a carry waits long, and so does the same change downwards} -body {
+    list [vco_measure::fine_settle 15 16 4e-9 8e-9] [vco_measure::fine_settle 239 240 4e-9 8e-9] \
+        [vco_measure::fine_settle 16 15 4e-9 8e-9] [vco_measure::fine_settle 5 4 4e-9 8e-9]
+} -result {8e-9 8e-9 8e-9 8e-9}
+
+test fine-settle-3 {a jump between groups waits long} -body {
+    list [vco_measure::fine_settle 16 31 4e-9 8e-9] [vco_measure::fine_settle 224 239 4e-9 8e-9]
+} -result {8e-9 8e-9}
+
+test fine-settle-4 {a code out of range or garbled fails} -body {
+    list [catch {vco_measure::fine_settle 255 256 4e-9 8e-9} first] [catch {vco_measure::fine_settle x 1 4e-9 8e-9} second] $second
+} -match glob -result {1 1 *"x" is not an integer*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

@@ -27,6 +27,48 @@ proc vco_measure::bands_chosen {table first last {upper 800e6} {lower 400e6}} {
     return [list $band800 $band400]
 }
 
+# fine-0 frequency against band as {f_bottom slope}, log-linear through the extremes (band 0
+# at fine 255, band 63 at fine 0) less a typical fine range
+proc vco_measure::band_fit {f_top f_bottom {fine_range 1.07}} {
+    set f_top [measure::number $f_top "band_fit: band 0 fine 255"]
+    set f_bottom [measure::number $f_bottom "band_fit: band 63 fine 0"]
+    set fine_range [measure::number $fine_range "band_fit: fine range"]
+    if {$f_bottom <= 0 || $fine_range < 1 || $f_top <= $f_bottom * $fine_range} {
+        error "band_fit: extremes $f_bottom to $f_top with a fine range of $fine_range leave no band step"
+    }
+    return [list $f_bottom [expr {(log($f_top / $f_bottom) - log($fine_range)) / 63.0}]]
+}
+
+proc vco_measure::fit_frequency {fit band} {
+    lassign $fit f_bottom slope
+    return [expr {$f_bottom * exp($slope * (63 - $band))}]
+}
+
+# the band, as a fraction, whose fitted fine-0 frequency is the one given
+proc vco_measure::fit_band {fit frequency} {
+    lassign $fit f_bottom slope
+    set frequency [measure::number $frequency "fit_band: frequency"]
+    if {$frequency <= 0} {
+        error "fit_band: frequency $frequency is not positive"
+    }
+    return [expr {63 - log($frequency / $f_bottom) / $slope}]
+}
+
+# wait before a fine code is read, short for a rise of one code inside a thermometer group,
+# which switches binary lines only and lags alike at every code of the staircase, and long
+# for a carry, a jump between groups or a fall
+proc vco_measure::fine_settle {previous code short long} {
+    foreach value [list $previous $code] {
+        if {![string is integer -strict $value] || $value < 0 || $value > 255} {
+            error "fine_settle: code \"$value\" is not an integer from 0 to 255"
+        }
+    }
+    if {$code == $previous + 1 && $code % 16 != 0} {
+        return $short
+    }
+    return $long
+}
+
 # largest step and monotonicity over the consecutive codes of each sweep;
 # sweeps maps a band to {{code frequency} ...} in code order
 proc vco_measure::fine_steps {sweeps} {
