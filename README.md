@@ -19,38 +19,44 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 1d80e7c (the `make test` run on a clean clone, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 9f1d817 (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | closed loop on transistors locks | yes | yes | yes | 1 | loop |
-| lock asserted, cycles after the 200 ps start | 25.96 | 25 | 25.98 | | loop |
-| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.84 ps | 0.92 ps | 0.52 ps | 30 ps | loop |
+| lock asserted, cycles after the 200 ps start | 22 | 20.96 | 21.97 | | loop |
+| worst phase error, last 10 of 40 cycles | 7.97 ps | 9.22 ps | 8.31 ps | 1.5 TDC steps | loop |
+| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.38 ps | 0.31 ps | 0.51 ps | 30 ps | loop |
 | supply power at 800 MHz, phases loaded, logic not included | 21.4 mW | 17.4 mW | 26.0 mW | 32 mW at tt | loop |
-| lowest and highest band | 304.2 to 1523 MHz | 232.8 to 1202 MHz | 396.4 to 1909 MHz | below 400, above 800 MHz | vco |
-| least overlap of adjacent bands, 400 to 800 MHz | 41.3 % | 37.5 % | 11.0 % | 25 % | vco |
-| largest fine step | 278.7 kHz | 487.4 kHz | 333.5 kHz | 500 kHz | vco |
+| lowest and highest band | 304.2 to 1523 MHz | 232.8 to 1202 MHz | 396.5 to 1909 MHz | below 400, above 800 MHz | vco |
+| least overlap of adjacent bands, 400 to 800 MHz | 41.3 % | 37.6 % | 10.9 % | 25 % | vco |
+| largest fine step | 286.0 kHz | 484.4 kHz | 340.0 kHz | 500 kHz | vco |
 | fine code monotonic | no | yes | no | yes | vco |
 | TDC step, and range over which the decoded error stays within one step | 28.1 ps, ±671 ps | 36.0 ps, ±862 ps | 21.2 ps, ±491 ps | range 280 ps | tdc |
 | TDC wrong signs, errors of 2 ps to 19 ns in both signs | 0 of 55 | 0 of 55 | 0 of 55 | 0 | tdc |
 | TDC sign flop margin before the detector's reset | 635.7 ps | 846.4 ps | 486.4 ps | 150 ps | tdc |
 | divider miscounts, nine restarts through N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
+| failed checks of the logic bench, of 123 (event-driven, no corner) | 0 | | | 0 | logic |
+| outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
 
 The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (doc/notes/tdc-dead-time.md).
 
-CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole run took 82 minutes of wall time and 280 CPU minutes, and the fault run of the tdc bench at the three corners another 176 s of wall time.
+CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 70 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 192 s.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop | 65.3 | 61.6 | 76.8 | 203.7 | 75 |
-| vco | 16.3 | 12.3 | 20.5 | 49.1 | 24 |
-| tdc | 3.4 | 3.3 | 3.3 | 10.0 | 12 |
-| div | 2.5 | 1.8 | 3.2 | 7.6 | 6 |
-| all | | | | 270.4 | 117 |
+| loop | 54.9 | 50.7 | 63.6 | 169.2 | 75 |
+| vco | 13.9 | 11.2 | 15.7 | 40.8 | 24 |
+| tdc | 2.9 | 3.0 | 3.2 | 9.1 | 12 |
+| div | 2.4 | 1.6 | 3.6 | 7.5 | 6 |
+| logic | 0.1 | | | 0.1 | |
+| all | | | | 226.7 | 117 |
 
-The loop bench runs with the first eleven reference edges 5 ns apart. That setting was chosen against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which locked at cycles 26.0, 25.0 and 26.0 with period deviations of 0.83, 0.91 and 0.51 ps in the sign-off run of commit bea801c. With 5 ns spacing, on the circuits of commits ee97c69 (tt) and 2c2a36f (ss and ff), the loop locked at cycles 26.0, 25 and 25.98 with 0.83, 0.92 and 0.50 ps (doc/notes/loop-early-edges.md). Bypass and larger steps moved the loop's edges and were not kept. The loop bench is still well over the 30 minutes a corner beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine.
+The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (doc/notes/loop-run-time.md). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, doc/notes/loop-early-edges.md). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine.
 
-With the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself.
+With the first logic, which decoded the detector as taps + ½, and the analog blocks moved to transistors one at a time (`make loop-steps`), the behavioural loop, the loop with the detector on transistors and the loop with detector and divider on transistors each locked at cycle 25. The last step, with the ring as well, is the loop bench itself. `make loop-steps` has not been run with the current logic.
+
+The two plots below were drawn by `make plots` from the sign-off run of commit 9f1d817 at tt.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing and the flow are not in the design yet, and stand in signoff/pending.
 
@@ -67,7 +73,7 @@ On a fresh machine, from the repository root:
 | `make loop` | the main job: the closed loop on transistors at tt (fits the ring and detector, then 40 reference cycles from a 200 ps phase error) |
 | `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
 
-Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner, and `make loop-reference CORNER=ss` runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c (the oscillator rows of the results table), and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). The unit tests also run against copies with the nine logic mutants of tests/rtl/mutants and the planted failing case of tests/planted applied, and fail unless each is caught (`make mutants`, `make planted`). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
+Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner, and `make loop-reference CORNER=ss` runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c, before the changes of doc/notes/vco-bench-cut2.md, and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). The unit tests also run against copies with the nine logic mutants of tests/rtl/mutants and the planted failing case of tests/planted applied, and fail unless each is caught (`make mutants`, `make planted`). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
 
 ## Tools
 

@@ -22,3 +22,18 @@ With `bypass=1` in the closed-loop deck as well as the 5 ns spacing, the loop di
 ## Step
 
 A largest step of 25 ps did not lock at tt (worst error 92.9 ps, period deviation 1.30 ps against 0.83 ps), and its closed-loop transient took as long as at 6.25 ps, because the ring and detector edges, not the step limit, set the step in the closed deck. ngspice also reduces trtol to 1 for XSPICE devices, which is why a larger trtol changed nothing. The loop keeps 6.25 ps.
+
+## With the mid-rise logic
+
+The logic with the mid-rise decode and the preset entry was checked against the same reference (`signoff sim` runs on the schematic, 2026-12-23). The 5 ns runs used the logic of commit 2753225 on the circuits of commit 70d43f6 with that commit's fits, and the 20 ns runs (`make loop-reference`) used commit 75ddcad, whose fits pick the same bands and fine codes within 0.01 of a code.
+
+| corner | early edges | lock cycle | worst error, last 10 cycles | period deviation | power |
+|---|---|---|---|---|---|
+| tt | 20 ns | 21.96 | 6.84 ps | 0.379 ps | 21.38 mW |
+| tt | 5 ns | 22 | 7.97 ps | 0.379 ps | 21.38 mW |
+| ss | 20 ns | 20.97 | 9.74 ps | 0.309 ps | 17.39 mW |
+| ss | 5 ns | 20.96 | 9.22 ps | 0.311 ps | 17.39 mW |
+| ff | 20 ns | 22 | 8.62 ps | 0.524 ps | 25.99 mW |
+| ff | 5 ns | 21.97 | 8.31 ps | 0.513 ps | 25.99 mW |
+
+Lock cycles agree within 0.04 cycles and period deviations within 0.011 ps.
