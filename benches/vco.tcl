@@ -9,21 +9,18 @@ file mkdir $dir
 
 # staircase timing
 # a band change moves the common mode, and the first code of a sweep waits for it
-# band windows hold four fine-0 periods of the typical band table until this corner's
-# extremes are read, and of their fit after that
+# band windows hold four fine-0 periods of the typical band table (280 MHz to 1.3 GHz)
+# until this corner's extremes are read, and of their fit after that
 set edge 200e-12
 set band_settle 5e-9
 set band_flip_settle 3e-9
 set sweep_settle 20e-9
 set window_min 4e-9
 set window_periods 4.0
-set band_fit {}
+set band_fit [list 280e6 [expr {log(4.64) / 63.0}]]
 
 proc band_period {band} {
     global band_fit
-    if {$band_fit eq {}} {
-        return [expr {1.0 / (280e6 * pow(4.64, (63 - $band) / 63.0))}]
-    }
     return [expr {1.0 / [vco_measure::fit_frequency $band_fit $band]}]
 }
 
