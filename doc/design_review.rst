@@ -154,7 +154,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The benches needed about 465 CPU minutes where CI has 120 minutes and a machine may have two cores.
      - serious
      - KLU in the loop, vco and div decks, a larger step in the loop bench only where it matches a 6.25 ps run, the vco and tdc benches cut to fewer readings, jobs equal to cores and loop rows first.
-     - CPU table in the README from the CI run (exists). Partly built: KLU, the fewer readings, early reference edges 5 ns apart and fewer, shorter ring fits are in. Bypass, larger loop steps and trtol 7 with 12.5 or 25 ps steps were tried and left the loop unlocked (doc/notes/loop-early-edges.md, doc/notes/loop-run-time.md). The loop and vco benches are still over their shares, so the budget is not met (signoff/pending ci_bench_budget). The loop's cost per time point is cut next in the detector's flops, the run's length and the ring's finger instances.
+     - CPU table in the README from the CI run (exists). Partly built: KLU, the fewer readings, early reference edges 5 ns apart and fewer, shorter ring fits are in. Bypass, larger loop steps and trtol 7 with 12.5 or 25 ps steps were tried and left the loop unlocked (doc/notes/loop-early-edges.md, doc/notes/loop-run-time.md). The loop and vco benches are still over their shares, so the budget is not met (signoff/pending ci_bench_budget).
    * - FL13
      - Ten cycles in lock can't carry the period deviation over the last 20 of 40 cycles.
      - serious

@@ -52,7 +52,7 @@ CPU minutes of each bench (user and system time of its simulator runs, printed a
 | logic | 0.1 | | | 0.1 | |
 | all | | | | 302.2 | 117 |
 
-The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (doc/notes/loop-run-time.md). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, doc/notes/loop-early-edges.md). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The PFD and TDC take about 60 % of each time point of the closed-loop deck (20 ns of the tt deck of commit 72bbe19, one thread, `.options acct`), so the next cut is in the detector's flops, the run's length and the ring's finger instances.
+The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (doc/notes/loop-run-time.md). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, doc/notes/loop-early-edges.md). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The next cut of its cost is given in the ci_bench_budget row.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
