@@ -19,7 +19,7 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit d98390e (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 22f9ca8 (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -41,22 +41,22 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 
 The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (doc/notes/tdc-dead-time.md).
 
-CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 89.5 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 236 s. Every figure of the results table is the same as in the run of commit 9f1d817, while every bench took 1.3 to 1.5 times the CPU of that run. The loop, tdc and div decks did not change between the two runs, so the simulation host was slower in this one, for a cause not traced.
+CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 93.3 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 225 s. Every figure of the results table is the same as in the run of commit 9f1d817, while every bench took 1.4 to 1.5 times the CPU of that run. The loop, tdc and div decks did not change between the two runs, so the simulation host was slower in this one, for a cause not traced.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop | 73.3 | 67.9 | 84.9 | 226.1 | 75 |
-| vco | 18.1 | 14.2 | 20.7 | 53.0 | 24 |
-| tdc | 3.7 | 3.5 | 4.6 | 11.8 | 12 |
-| div | 3.5 | 2.8 | 5.0 | 11.2 | 6 |
+| loop | 77.0 | 71.9 | 88.8 | 237.8 | 75 |
+| vco | 19.9 | 15.0 | 21.7 | 56.6 | 24 |
+| tdc | 4.3 | 4.0 | 5.2 | 13.5 | 12 |
+| div | 3.8 | 3.1 | 4.2 | 11.1 | 6 |
 | logic | 0.1 | | | 0.1 | |
-| all | | | | 302.2 | 117 |
+| all | | | | 319.1 | 117 |
 
 The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (doc/notes/loop-run-time.md). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, doc/notes/loop-early-edges.md). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The next cut of its cost is given in the ci_bench_budget row.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
-The two plots below were drawn by `make plots` from the sign-off run of commit d98390e at tt.
+The two plots below were drawn by `make plots` from the sign-off run of commit 22f9ca8 at tt.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing and the flow are not in the design yet, and stand in signoff/pending.
 
