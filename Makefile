@@ -5,7 +5,7 @@ BUILD := build
 CORNER := tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps build rtl synth unit planted mutants signoff test loop loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
+.PHONY: all deps build rtl synth unit planted mutants logic-against signoff test loop loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
 
 all: build
 
@@ -37,6 +37,10 @@ planted:
 
 mutants:
 	tools/mutants.sh
+
+REV := 72bbe19
+logic-against:
+	tools/logic_against.sh $(REV)
 
 signoff:
 	signoff run -j $(JOBS) $(CONFIG)

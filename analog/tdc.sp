@@ -1,13 +1,13 @@
 .subckt tdc_stage in out vddd vss
 xmp out in vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ rise matched to fall
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ step set by this drive into the next stage and one sense-amp gate
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the step into the next stage and one sense-amp gate
 cwtap out vss 1f $ wire estimate, tap to its sense amp
 .ends tdc_stage
 
 .subckt tdc_sense inp inn clk q vddd vss
 
 * strongarm comparator
-xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short decision delay, which sets the first code at the slow corner
+xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short decision delay, sets the first code at ss
 xminp xp inp tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input pair, light load on the tap
 xminn xn inn tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input pair
 xmlatp op on xp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch gain, fast regeneration
@@ -39,10 +39,8 @@ cwq q vss 1f $ wire estimate
 .subckt tdc start stop sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 sign_out vddd vss
 
 * comparator delay copy
-* the line starts only when a copy of a tap comparator, clocked through a
-* quarter-scale copy of the clock spine, has decided. The comparators' decision
-* delay grows faster than the line step at the slow corner, and the copy moves
-* the launch with it.
+* the line starts when a copy comparator decides, so that the launch follows the
+* comparators' delay, which outgrows the line step at ss
 xmstartloadp vddd start vddd vddd sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ with the copy below, start sees the clock input inverter
 xmstartloadn vss start vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ with the copy below, start sees the clock input inverter
 xmstartsignloadp vddd start vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches the sign clock inverter on stop
@@ -55,8 +53,8 @@ xmcopyloadn vss copy_clk vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=
 xmcopyloadp vddd copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ quarter of the spine gate load, less the copy below
 cwcopyclk copy_clk vss 7.5f $ wire estimate, quarter of the clock spine
 xmcopytail copy_tail copy_clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as a tap comparator
-xmcopyinp copy_xp vddd copy_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a tap comparator input, so the copy follows the comparators across corners without overshooting, input held high
-xmcopyinn copy_xn vss copy_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a tap comparator input, so the copy follows the comparators across corners without overshooting, input held low
+xmcopyinp copy_xp vddd copy_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a tap input, follows the comparators over corners without overshoot, held high
+xmcopyinn copy_xn vss copy_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a tap input, follows the comparators over corners without overshoot, held low
 xmcopylatp copy_op copy_on copy_xp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a tap comparator
 xmcopylatn copy_on copy_op copy_xn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as a tap comparator
 xmcopylpp copy_op copy_on vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as a tap comparator
@@ -78,9 +76,7 @@ xmcopyoutn3 start_late copy_out_2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 a
 cwstartlate start_late vss 3f $ wire estimate
 
 * launch
-* two lines run in antiphase so that every comparator sees one input near each
-* rail; launch_b takes one more inversion, so its first two inverters are
-* lighter and match the one loaded inverter ahead of launch
+* launch_b takes one more inversion, so its first two inverters are lighter
 xmlaunchp1 start_b start_late vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ copy of the clock input inverter
 xmlaunchn1 start_b start_late vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the clock input inverter
 xmlaunchp2 launch start_b vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ copy of the clock driver
@@ -102,7 +98,7 @@ xmtien1 launch_b launch vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.
 xmtiep2 launch launch_b vddd vddd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ cross-coupled pair
 xmtien2 launch launch_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross-coupled pair
 
-* delay lines
+* delay lines in antiphase
 xstageafirst launch a0 vddd vss tdc_stage
 xstagebfirst launch_b b0 vddd vss tdc_stage
 xstagea0 a0 a1 vddd vss tdc_stage
@@ -155,8 +151,8 @@ xstageb22 b22 b23 vddd vss tdc_stage
 xstageb23 b23 b24 vddd vss tdc_stage
 
 * sampling skew
-* twelve line stages balance the fixed part of the comparator copy; the
-* weaker last one sets where the first code boundary falls
+* the stages balance the copy's fixed delay, and the weaker last one places the first
+* code edge
 xskew0 stop skew_1 vddd vss tdc_stage
 xskew1 skew_1 skew_2 vddd vss tdc_stage
 xskew2 skew_2 skew_3 vddd vss tdc_stage
@@ -207,8 +203,7 @@ xsense22 b22 a22 clk q22 vddd vss tdc_sense
 xsense23 a23 b23 clk q23 vddd vss tdc_sense
 
 * sign sample
-* the flop is clocked by stop itself, ahead of the skew line and the comparators,
-* so it takes sign long before the detector's reset clears the arbiter
+* stop clocks the flop directly, so that it takes sign well before the reset clears the arbiter
 xmsignp sign_b sign vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ input inverter
 xmsignn sign_b sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter
 xmsignclockp1 sign_clock_b stop vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light load on stop

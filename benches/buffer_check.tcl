@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
 
+# run settings
 proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set"
@@ -21,7 +22,7 @@ foreach path [list $header $netlist $cells] {
 }
 file mkdir $run_dir
 
-# divider clock at 1.1 times the top band of each corner
+# divider clock at 1.1 times the top band
 array set div_frequencies {tt 1.43e9 ss 1.2e9 ff 1.9e9}
 if {![info exists div_frequencies($corner)]} {
     error "no divider clock frequency for corner $corner"
@@ -45,6 +46,7 @@ proc ring_sources {frequency cm amplitude} {
     return $lines
 }
 
+# four inverters and a route
 proc phase_loads {out} {
     set lines {}
     for {set i 1} {$i <= 4} {incr i} {
@@ -54,11 +56,12 @@ proc phase_loads {out} {
     return $lines
 }
 
-# every input pin is reached through a 0 V source that reads its current
+# pin current probe
 proc pin {name node} {
     return "vpin_$name $node $name 0"
 }
 
+# run one deck
 proc run_deck {name lines stop step vectors} {
     global run_dir header netlist cells
     set deck [file join $run_dir $name.sp]
@@ -82,7 +85,7 @@ proc run_deck {name lines stop step vectors} {
     puts $channel ".end"
     close $channel
 
-    # ngspice writes model warnings into its working folder
+    # run in the run folder, where ngspice writes model warnings
     set here [pwd]
     cd $run_dir
     set failed [catch {exec ngspice -b $deck >& $log} message]
@@ -123,7 +126,7 @@ proc difference {a b} {
     return $result
 }
 
-# output edge minus the latest input crossing before it
+# delay to each output edge
 proc delays {input_edges output_edges} {
     set result {}
     foreach output $output_edges {
@@ -159,7 +162,7 @@ proc duty {rises falls} {
     return $result
 }
 
-# 10 to 90 percent, each late crossing paired with the early one before it
+# 10 to 90 percent transition
 proc transition {times values low high edge from to} {
     if {$edge eq "rise"} {
         set starts [measure::crossings $times $values $low rise]
@@ -174,7 +177,7 @@ proc transition {times values low high edge from to} {
     return [mean [delays $starts $ends]]
 }
 
-# extremes of every cycle, worst cycle
+# worst cycle's extremes
 proc swing {times values rises} {
     set worst_high Inf
     set worst_low -Inf
@@ -193,7 +196,7 @@ proc swing {times values rises} {
     return [list $worst_low $worst_high]
 }
 
-# fundamental of current over voltage at a pin, read as a capacitance
+# pin capacitance at the fundamental
 proc capacitance {times volts amps frequency from to} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set vr 0.0; set vi 0.0; set ir 0.0; set ii 0.0
@@ -227,7 +230,7 @@ proc report {name value {scale 1.0} {format %.4g}} {
     puts "$name = [format $format [expr {$value * $scale}]]"
 }
 
-# one converter: delay, duty, edges, swing, input capacitance
+# one converter's figures
 proc converter {label columns index inp inn out frequency} {
     global vdd
     set times [lindex $columns 0]
@@ -271,6 +274,7 @@ proc converter {label columns index inp inn out frequency} {
         low $out_low high $out_high cin_p $cin_p cin_n $cin_n]
 }
 
+# supply power, measured cycles
 proc power {columns index source frequency} {
     set period [expr {1.0 / $frequency}]
     set from [expr {$::cycles_settle * $period}]
@@ -279,7 +283,7 @@ proc power {columns index source frequency} {
         [lindex $columns [dict get $index i($source)]] $::vdd $from $to]
 }
 
-# six phase buffers, the divider buffer and two dummies on the ring stand-in
+# buffers on the ring stand-in
 proc buffer_set {frequency} {
     global vdd
     set lines [ring_sources $frequency 1.2 0.4]
@@ -373,7 +377,7 @@ report phase_buffer_power_mw [power $columns $index vpb $phase_frequency] 1e3
 report div_buffer_power_mw [power $columns $index vdb $phase_frequency] 1e3
 report div_dummy_power_mw [power $columns $index vdm $phase_frequency] 1e3
 
-# divider buffer at its top frequency
+# divider buffer at top frequency
 set top $div_frequencies($corner)
 lassign [check_set divider_top $top] index columns
 set result [converter div_top $columns $index dbp dbn div_out $top]
@@ -413,7 +417,7 @@ foreach amplitude $amplitudes {
         error "cm ramp at $amplitude V: only [llength $rises] output cycles"
     }
     set duties [duty $rises $falls]
-    # widest run of good cycles holding 1.2 V
+    # good run around 1.2 V
     set good_low {}
     set good_high {}
     foreach rise [lrange $rises 0 end-1] value $duties {

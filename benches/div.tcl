@@ -7,6 +7,7 @@ set dir [dict get $corner dir]
 set vdd [dict get $corner vdd]
 file mkdir $dir
 
+# cells behind the divider
 set netlist_text [spice::read_file [dict get $corner netlist]]
 foreach cell {ring delay_stage var_bias phase_buffer div_buffer div_buffer_dummy divider} {
     if {![regexp -line -- "^\\.subckt\\s+$cell\\s" $netlist_text]} {
@@ -14,7 +15,7 @@ foreach cell {ring delay_stage var_bias phase_buffer div_buffer div_buffer_dummy
     }
 }
 
-# restart sequence, both directions
+# restarts in both directions
 set ratios {8 16 9 15 10 14 11 13 12}
 set reference_period 20e-9
 set first_edge 1e-9
@@ -22,21 +23,21 @@ set control_edge 100e-12
 set periods 1
 set tail 1.5e-9
 
-# Restarts are spaced in whole reference cycles for a clk of at least the corner's sizing
-# frequency (about 0.9 of the top band), so that the first divided edge and periods
-# whole periods come before the next restart. A slower clk stops the bench.
+# restarts are spaced for a clk at the corner's sizing frequency (about 0.9 of the top
+# band), and a slower clk stops the bench
 set sizing_frequencies {tt 1.35e9 ss 1.1e9 ff 1.75e9}
 if {![dict exists $sizing_frequencies [dict get $corner corner]]} {
     error "no sizing frequency for corner [dict get $corner corner]"
 }
 set sizing_frequency [dict get $sizing_frequencies [dict get $corner corner]]
 
-# DIV_STEP=reference runs the 20 ps step at the default tolerances that the cut was checked against
+# step mode, cut or reference
 set step_mode [expr {[info exists env(DIV_STEP)] ? $env(DIV_STEP) : "cut"}]
 if {$step_mode ni {cut reference}} {
     error "DIV_STEP is \"$step_mode\", not cut or reference"
 }
 
+# reference cycles of one restart
 proc running_cycles {ratio} {
     set needed [expr {(1 + $::periods) * $ratio / $::sizing_frequency + $::tail}]
     return [expr {max(1, int(ceil($needed / $::reference_period)))}]
@@ -50,7 +51,7 @@ proc bits {value width} {
     return $result
 }
 
-# N and start levels, one a reference cycle
+# N and start levels
 proc control_levels {ratios} {
     set cycles {}
     foreach ratio $ratios {
@@ -77,10 +78,9 @@ proc pwl_of {levels vdd} {
     return "pwl([join $points { }])"
 }
 
-# Every N bit and start switch together on a reference edge, each behind 1 kohm and a route
-# estimate as from a logic flip-flop. start is high from time zero and falls on the second
-# edge, so the ring starts with the divider held. With start low at the operating point the
-# dynamic nodes float, and ss needed a pseudo-transient to converge.
+# control sources behind 1 kohm
+# start is high from time zero, because with start low the dynamic nodes float at the
+# operating point and ss needed a pseudo-transient
 proc control_sources {cycles vdd} {
     set text ""
     set starts [lmap cycle $cycles {lindex $cycle 1}]
@@ -96,7 +96,7 @@ proc control_sources {cycles vdd} {
     return $text
 }
 
-# detector flip-flop clocks, a logic clock input and route, as the next stage sees them
+# divided clock load
 proc output_load {supply} {
     set text "xpfd1 out 0 $supply 0 0 $supply $supply pfd_q1 sky130_fd_sc_hd__dfrtp_1\n"
     append text "xpfd2 out 0 $supply 0 0 $supply $supply pfd_q2 sky130_fd_sc_hd__dfrtp_1\n"
@@ -105,7 +105,7 @@ proc output_load {supply} {
     return $text
 }
 
-# ring at band 0 and fine code 255 behind the divider buffer, with every ring node loaded as in the top
+# ring at the top code
 proc ring_source {vdd} {
     set text "vdda vdda 0 $vdd\n"
     set ports "s1p s1n s2p s2n s3p s3n"
@@ -135,15 +135,14 @@ proc ring_source {vdd} {
     append text "xdummy3 s3p s3n vdda 0 div_buffer_dummy\n"
     append text "cwclk clk 0 10f\n"
 
-    # start-up kick: the balanced operating point never leaves by itself in a noiseless run
+    # kick the ring, which never leaves its balanced operating point in a noiseless run
     append text ".ic v(s1p)=[expr {$vdd - 0.2}] v(s1n)=[expr {$vdd - 0.7}]\n"
     return $text
 }
 
-# Truncation error holds the time step well under the largest step, so trtol is raised with
-# it. A 40 ps step gave the counts and latencies of the 20 ps reference (doc/notes/div-bench-cut.md).
-# The dynamic flip-flop outputs float at the operating point, and 1 Tohm on every node lets it
-# converge at ff.
+# the 40 ps step gave the counts and latencies of the 20 ps reference, and trtol is
+# raised with it because truncation error would hold the step far below
+# rshunt lets the floating flop outputs converge at ff
 proc control_block {save stop data} {
     if {$::step_mode eq "reference"} {
         set text ".option method=trap rshunt=1e12 klu\n"
@@ -163,7 +162,7 @@ proc control_block {save stop data} {
 puts "# corner [dict get $corner corner], schematic with wire estimates, $step_mode step"
 puts "# divider fed by the ring at band 0, fine code 255, through div_buffer, N and start switched on 50 MHz reference edges"
 
-# restart schedule
+# restart schedule and deck
 set cycles [control_levels $ratios]
 set last [lindex $ratios end]
 set stop [expr {$first_edge + ([llength $cycles] - [running_cycles $last]) * $reference_period
@@ -187,6 +186,7 @@ spice::write_file $dir/div_restarts.cir $deck
 set run_seconds [spice::run $dir/div_restarts.cir $dir/div_restarts.log]
 lassign [measure::read_columns $data 10] times clock out start n0 n1 n2 n3 n4 current
 
+# edges and control skew
 set level [expr {$vdd / 2}]
 set clock_edges [measure::crossings $times $clock $level rise]
 set out_rises [measure::crossings $times $out $level rise]
@@ -205,6 +205,7 @@ if {$skew > 200e-12} {
     error "an N bit changed [format %.0f [expr {$skew * 1e12}]] ps away from the rise of start"
 }
 
+# clk frequency
 set test_frequency [measure::frequency $times $clock $level [lindex $start_falls 0] $stop]
 if {$test_frequency < $sizing_frequency} {
     error "clk runs at [format %.1f [expr {$test_frequency / 1e6}]] MHz, slower than the [format %.0f [expr {$sizing_frequency / 1e6}]] MHz the restarts are spaced for"
@@ -212,7 +213,7 @@ if {$test_frequency < $sizing_frequency} {
 set clock_period [expr {1.0 / $test_frequency}]
 set window [expr {$clock_period / 8}]
 
-# every restart and the periods after it
+# restarts and their periods
 set miscounts 0
 set offsets {}
 set apertures 0
@@ -220,7 +221,7 @@ set slips 0
 set leaks 0
 set index 0
 foreach ratio $ratios rise [concat 0.0 $start_rises] fall $start_falls until [concat $start_rises [list $stop]] {
-    # the first hold covers the ring's start-up
+    # the first hold is skipped, as it covers the ring's start-up
     if {$index > 0} {
         set held [div_measure::inside $out_rises [expr {$rise + 3 * $clock_period}] $fall]
         incr leaks [llength $held]
@@ -249,7 +250,7 @@ if {![info exists latency_16_time]} {
     error "no divided edge after the restart at N = 16"
 }
 
-# delay from the launching clk edge, and pulse width
+# clk-to-out delay and pulse width
 set delays {}
 set widths {}
 foreach rise $out_rises {
@@ -268,7 +269,7 @@ if {[llength $delays] < 10 || [llength $widths] < 10} {
 set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 set width [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
 
-# divider supply over the whole periods at N = 16
+# divider power at top ratio
 set index [lsearch -exact $ratios 16]
 set divided [div_measure::inside $out_rises [lindex $start_falls $index] [lindex $start_rises $index]]
 if {[llength $divided] < 2} {
@@ -276,6 +277,7 @@ if {[llength $divided] < 2} {
 }
 set power [measure::average_power $times $current $vdd [lindex $divided 0] [lindex $divided end]]
 
+# figures
 spice::figure miscounts $miscounts %d
 spice::figure restart_latency_minus_n_worst [div_measure::worst_offset $offsets] %d
 spice::figure restart_in_aperture $apertures %d

@@ -29,7 +29,8 @@ proc simulate {dir top args} {
 compile $dir logic_bench [concat $sources [list $root/benches/logic/logic_bench.sv]]
 compile $dir reset_test [concat $sources [list $root/benches/logic/reset_test.sv]]
 
-set bench_log [simulate $dir logic_bench +tables=$root/tests/cases/plant_tt.txt]
+set bench_log [simulate $dir logic_bench +tables=$root/tests/cases/plant_tt.txt \
+    +second=$root/tests/cases/plant_ss.txt +second_name=ss]
 set reset_log [simulate $dir reset_test]
 
 foreach line [split $bench_log "\n"] {

@@ -9,7 +9,7 @@ set dir [dict get $corner dir]
 dict set corner run_dir $dir
 dict set corner max_step 6.25p
 
-# the reference run, against which the early edges were chosen
+# reference run on request
 if {[info exists ::env(LOOP_REFERENCE)]} {
     if {$::env(LOOP_REFERENCE) ne "1"} {
         error "LOOP_REFERENCE is \"$::env(LOOP_REFERENCE)\", expected 1 or unset"
@@ -17,6 +17,7 @@ if {[info exists ::env(LOOP_REFERENCE)]} {
     set loop::early_period $loop::reference_early_period
 }
 
+# ring and detector fits
 set includes [list [dict get $corner header] [dict get $corner netlist] [spice::cell_library] $root/analog/euclase_pll.sp]
 dict set corner top [loop::top_instance]
 dict set corner ring_prefix xpll.
@@ -26,6 +27,7 @@ set ring [loop::fit_ring $corner $includes]
 set step [loop::tdc_step $corner $includes]
 lassign [loop::gain_register [dict get $ring lsb_relative] $step] k gain
 
+# closed loop
 set logic [loop::logic_ports]
 dict set logic vvp [loop::compile_logic $root $dir loop_harness {}]
 dict set logic plusargs [loop::presets $ring $gain]

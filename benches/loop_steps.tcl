@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib tdc_decode.tcl]
 source [file join [file dirname [info script]] lib loop.tcl]
 
-# each step puts more blocks on transistors; the rest stay behavioural
+# blocks on transistors per step
 set steps {
     behavioural {}
     detector {ref_buffer pfd tdc}
@@ -16,6 +16,7 @@ if {[llength $argv] != 1 || ![dict exists $steps [lindex $argv 0]]} {
     puts stderr "usage: tclsh benches/loop_steps.tcl [join [dict keys $steps] |]"
     exit 2
 }
+# run folder and kit header
 set step_name [lindex $argv 0]
 set transistors [dict get $steps $step_name]
 
@@ -24,12 +25,13 @@ set dir [file normalize build/loop_steps/$step_name]
 file mkdir $dir
 set corner [dict create corner tt vdd 1.8 temp 27 run_dir $dir max_step 6.25p ring_prefix ""]
 
-# the kit's netlists need ngspice's hspice-compatible parsing, read from the home .spiceinit
+# HOME is the run folder, because the kit needs the hsa parsing that ngspice reads
+# from the .spiceinit there
 spice::write_file $dir/.spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
 set env(HOME) $dir
 spice::write_file $dir/header.spice ".lib [spice::setting PDK_ROOT]/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n"
 
-# behavioural stand-ins share the blocks' ports
+# transistor or behavioural cells
 set cells ""
 foreach block $blocks {
     if {$block in $transistors} {
@@ -49,7 +51,7 @@ set includes [list $dir/header.spice $dir/cells.spice [spice::cell_library]]
 set behavioural_divider [expr {"divider" ni $transistors}]
 set behavioural_detector [expr {"tdc" ni $transistors}]
 
-# harness outputs stand in for the behavioural blocks through their own bridges
+# behavioural outputs from the harness
 set top [loop::top_flat $root]
 if {$behavioural_divider} {
     set top [string map {" div_clk vddd vss divider" " div_clk_unused vddd vss divider"} $top]
@@ -64,6 +66,7 @@ if {$behavioural_detector} {
 }
 dict set corner top $top
 
+# ring and detector fits
 if {"ring" in $transistors} {
     set ring [loop::fit_ring $corner $includes]
 } else {
@@ -74,6 +77,7 @@ if {!$behavioural_detector} {
 }
 lassign [loop::gain_register [dict get $ring lsb_relative] $step] k gain
 
+# logic and closed loop
 set logic [dict create \
     inputs "ref_clk div_in div_clk tdc_sign [loop::bus q 23 0]" \
     outputs "[dict get [loop::logic_ports] outputs] div_clk_model tdc_sign_model [loop::bus q_model 23 0]"]

@@ -31,15 +31,20 @@ set edge 300e-12
 set first_edge 5e-9
 set warmup 2
 set taps 24
-# a sign is not judged below this error, where the arbiter may go either way
+# signs are not judged below 2 ps, where the arbiter may go either way
 set deadband_ps 2.0
-# the far errors leave 1 ns to the next reference edge
+# far error magnitude
 set far_ps [expr {round(($period - 1e-9) * 1e12)}]
+# only the far errors bring a pair within the detector's blind time (up to 2.3 ns) of its
+# neighbour, so a cycle 1 ns inside them must keep its edges
+set absorbed_bound_ps [expr {$far_ps - 1000}]
+# the capture comes half a period after the reference edge, and a word settles within
+# 2.6 ns of the later input edge at ss, so only larger positive errors may read stale
+set stale_bound_ps [expr {round(($period / 2 - 3e-9) * 1e12)}]
 
-# error sweep, ps
-# each magnitude is read as a pair, negative then positive, so the sign flips every
-# cycle, and small and large magnitudes alternate so that a stale word reads far off.
-# The two far errors leave 1 ns to the next pair, so each stands behind a zero.
+# error sweep in ps
+# each magnitude is read negative then positive, and small and large magnitudes
+# alternate so that a stale word reads far off
 if {![info exists env(TDC_SWEEP)] || $env(TDC_SWEEP) eq ""} {
     set sweep signoff
 } else {
@@ -74,7 +79,7 @@ while {[llength $magnitudes] > 0} {
 }
 set applied [concat [lrepeat $warmup 100] $errors]
 
-# no pair may start within 1 ns of the later edge of the pair before it
+# pairs at least 1 ns apart
 foreach e [lrange $applied 0 end-1] next [lrange $applied 1 end] {
     set gap [expr {$period * 1e12 + min(0, $next) - max(0, $e)}]
     if {$gap < 999.0} {
@@ -83,8 +88,8 @@ foreach e [lrange $applied 0 end-1] next [lrange $applied 1 end] {
 }
 
 # reference and divided sources
-# a divided pulse is cut to half the time to the next divided edge, since far errors
-# bring two divided edges within 1 ns
+# divided pulses are cut to half the gap to the next divided edge, which a far error
+# brings within 1 ns
 proc pulse {start width} {
     global edge vdd
     set high [expr {$start + $width}]
@@ -106,6 +111,7 @@ for {set cycle 0} {$cycle < $count} {incr cycle} {
 }
 set stop_time [expr {$first_edge + $count * $period}]
 
+# tap nodes and saved vectors
 set qs {}
 for {set k 0} {$k < $taps} {incr k} {
     lappend qs q$k
@@ -113,6 +119,7 @@ for {set k 0} {$k < $taps} {incr k} {
 set nodes [concat ref div start stop $qs sign_out xtdc.sign_clock xtdc.sign_b xpfd.reset_b xpfd.up xpfd.down]
 set vectors [concat [lmap node $nodes {string cat v($node)}] i(vcore) i(vbuffer)]
 
+# deck and run
 set deck [file join $dir tdc.cir]
 set data [file join $dir tdc.dat]
 set log [file join $dir tdc.log]
@@ -168,8 +175,8 @@ if {[catch {spice::run $deck $log} sim_seconds]} {
     fail $sim_seconds
 }
 
-# crossings after the start-up; stop can start near mid-rail from the operating
-# point (ff) and rise before any input edge
+# start-up crossings are dropped, because stop can sit near mid-rail at the ff
+# operating point and rise before any input moves
 proc edges {name edge {level 0.5}} {
     global columns nodes time vdd first_edge
     set values [lindex $columns [expr {[lsearch -exact $nodes $name] + 1}]]
@@ -209,7 +216,7 @@ if {[catch {
     }
     set transitions [lsort -real $transitions]
 
-    # one stop edge a cycle, paired by the cycle's own window
+    # stop edge of each cycle
     set stops {}
     set captures {}
     set true_errors {}
@@ -257,7 +264,7 @@ if {[catch {
         }
     }
 
-    # a cycle that lost an input edge pairs edges of other cycles, so it is left out
+    # a cycle that lost an input edge pairs other cycles' edges and is left out
     set ref_absorbed [tdc_measure::absorbed $ref_rises [edges xpfd.up rise]]
     set div_absorbed [tdc_measure::absorbed $div_rises [edges xpfd.down rise]]
     set absorbed [expr [join [concat $ref_absorbed $div_absorbed] +]]
@@ -268,6 +275,18 @@ if {[catch {
         }
     }
 
+    # a lost edge also shifts the next cycle's pairing, so each cycle stands at the larger
+    # of its own and the previous error
+    set reach {}
+    set previous 0.0
+    foreach error $true_errors {
+        lappend reach [expr {max(abs($error), abs($previous))}]
+        set previous $error
+    }
+    set lost [lmap ref $ref_absorbed div $div_absorbed {expr {$ref + $div}}]
+    set absorbed_inside [tdc_measure::count_below $reach $lost $absorbed_bound_ps]
+
+    # step fit
     set fit_intervals {}
     set fit_codes {}
     foreach cycle $swept {
@@ -278,15 +297,17 @@ if {[catch {
     }
     lassign [tdc_measure::fit_step $fit_intervals $fit_codes $taps] step offset
 
-    # range over every kept cycle, signs over fresh words
+    # range and signs
     set judged_errors {}
     set decoded {}
     set sign_applied {}
     set sign_values {}
     set sign_stops {}
     set stale_count 0
+    set judged_stale {}
     foreach cycle $swept {
         lappend judged_errors [lindex $true_errors $cycle]
+        lappend judged_stale [lindex $flags $cycle]
         if {[lindex $flags $cycle]} {
             lappend decoded stale
             incr stale_count
@@ -299,17 +320,19 @@ if {[catch {
             lappend sign_stops [lindex $stops $cycle]
         }
     }
+    set stale_inside [tdc_measure::count_below $judged_errors $judged_stale $stale_bound_ps]
     set range_positive [tdc_measure::side_range $judged_errors $decoded $step 1]
     set range_negative [tdc_measure::side_range $judged_errors $decoded $step -1]
     set wrong [tdc_decode::sign_errors $sign_applied $sign_values $deadband_ps]
 
-    # sign flop timing over every stop edge of the sweep, setup over judged signs
+    # sign flop timing
     set all_stops [lsearch -all -inline -not -exact [lrange $stops $warmup end] {}]
     set clocks [edges xtdc.sign_clock rise]
     set changes [lsort -real [concat [edges xtdc.sign_b rise] [edges xtdc.sign_b fall]]]
     set margin [tdc_measure::sign_margin $all_stops $clocks [edges xpfd.reset_b fall] $changes $inputs]
     set setup [tdc_measure::sign_setup $sign_stops $clocks $changes $inputs]
 
+    # supply power
     set from [expr {[lindex $ref_rises $warmup] - 1e-9}]
     set to [expr {[lindex $ref_rises end] + $period - 1e-9}]
     set core_power [measure::average_power $time $core_current $vdd $from $to]
@@ -318,6 +341,7 @@ if {[catch {
     fail "measure failed: $message"
 }
 
+# codes table
 set table [open [file join $dir tdc_codes.txt] w]
 puts $table "applied_ps true_ps interval_ps code sign stale absorbed"
 for {set cycle $warmup} {$cycle < $count} {incr cycle} {
@@ -330,6 +354,7 @@ for {set cycle $warmup} {$cycle < $count} {incr cycle} {
 }
 close $table
 
+# figures
 puts "range_ps = [format %.1f [expr {min($range_positive, $range_negative)}]]"
 puts "range_positive_ps = [format %.1f $range_positive]"
 puts "range_negative_ps = [format %.1f $range_negative]"
@@ -339,7 +364,11 @@ puts "sign_deadband_ps = $deadband_ps"
 puts "sign_margin_ps = [format %.1f [expr {$margin * 1e12}]]"
 puts "sign_setup_ps = [format %.1f [expr {$setup * 1e12}]]"
 puts "stale_captures = $stale_count"
+puts "stale_inside = $stale_inside"
+puts "stale_bound_ps = $stale_bound_ps"
 puts "absorbed_edges = $absorbed"
+puts "absorbed_inside = $absorbed_inside"
+puts "absorbed_bound_ps = $absorbed_bound_ps"
 puts "step_ps = [format %.2f $step]"
 puts "offset_codes = [format %.2f $offset]"
 puts "settle_ps = [format %.1f [expr {$settle * 1e12}]]"

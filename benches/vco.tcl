@@ -8,9 +8,8 @@ set vdd [dict get $corner vdd]
 file mkdir $dir
 
 # staircase timing
-# a band change moves the common mode, and the first code of a sweep waits for it
 # band windows hold four fine-0 periods of the typical band table (280 MHz to 1.3 GHz)
-# until this corner's extremes are read, and of their fit after that
+# until this corner's extremes are read, then of their fit
 set edge 200e-12
 set band_settle 5e-9
 set band_flip_settle 3e-9
@@ -32,7 +31,7 @@ proc bits {value width} {
     return $result
 }
 
-# control levels for one code, in port order band0..5 ft0..14 fb0..3
+# control levels in port order
 proc code_levels {band fine} {
     set levels [bits $band 6]
     set units [expr {$fine >> 4}]
@@ -50,14 +49,14 @@ proc control_names {} {
     return $names
 }
 
-# segments are {band fine start measure_from end}
+# segment {band fine start measure_from end}
 proc add_segment {segments_var band fine settle window} {
     upvar $segments_var segments
     set start [expr {[llength $segments] ? [lindex $segments end 4] : 0.0}]
     lappend segments [list $band $fine $start [expr {$start + $settle}] [expr {$start + $settle + $window}]]
 }
 
-# each control line is a pwl source behind 1 kohm with 200 ps edges
+# pwl control sources
 proc control_sources {segments vdd edge} {
     set names [control_names]
     set first [lindex $segments 0]
@@ -88,6 +87,7 @@ proc control_sources {segments vdd edge} {
     return $text
 }
 
+# staircase deck
 proc bench_deck {corner segments edge name max_step vectors options} {
     set vdd [dict get $corner vdd]
     set dir [dict get $corner dir]
@@ -97,7 +97,7 @@ proc bench_deck {corner segments edge name max_step vectors options} {
     append deck ".include [dict get $corner header]\n"
     append deck ".include [dict get $corner netlist]\n"
 
-    # separate supplies so the ring's own power can be read
+    # own supply for ring power
     append deck "vring vdda 0 $vdd\n"
     append deck "vbias vddbias 0 $vdd\n"
     append deck "vbuffer vddbuffer 0 $vdd\n"
@@ -105,7 +105,7 @@ proc bench_deck {corner segments edge name max_step vectors options} {
     append deck "xbias vf0 vf1 vf2 vf4 vf8 vf16 vddbias 0 var_bias\n"
     append deck [control_sources $segments $vdd $edge]
 
-    # every ring node carries one positive and one negative phase-buffer input and one divider-buffer input
+    # ring loads of the top
     foreach pair {{s1p s1n} {s2p s2n} {s3p s3n} {s1n s1p} {s2n s2p} {s3n s3p}} phase {0 1 2 3 4 5} {
         append deck "xphase$phase $pair phase$phase vddbuffer 0 phase_buffer\n"
         append deck "cphase$phase phase$phase 0 218f\n"
@@ -115,9 +115,9 @@ proc bench_deck {corner segments edge name max_step vectors options} {
     append deck "xdummy2 s2p s2n vddbuffer 0 div_buffer_dummy\n"
     append deck "xdummy3 s3p s3n vddbuffer 0 div_buffer_dummy\n"
 
-    # start-up kick: the balanced operating point never leaves by itself in a noiseless run
+    # kick the ring, which never leaves its balanced operating point in a noiseless run
     append deck ".ic v(s1p)=[expr {$vdd - 0.2}] v(s1n)=[expr {$vdd - 0.7}]\n"
-    # no device bypass: in a test sweep it read the 800 MHz band 2.7 MHz low with uneven steps
+    # no device bypass, which read the 800 MHz band 2.7 MHz low with uneven steps
     append deck ".option method=trap klu $options\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "save [join $vectors { }]\n"
@@ -127,7 +127,7 @@ proc bench_deck {corner segments edge name max_step vectors options} {
     return $deck
 }
 
-# the supply current is saved only where the ring power is read
+# one staircase run
 proc run_staircase {corner segments edge name max_step {current 0} {options {}}} {
     set dir [dict get $corner dir]
     set vectors {v(s1p) v(s1n)}
@@ -143,7 +143,7 @@ proc run_staircase {corner segments edge name max_step {current 0} {options {}}}
     return [list $seconds $times $positive $difference $current]
 }
 
-# frequency, common mode and single-ended swing of s1p in each measured window
+# frequency, common mode, swing
 proc evaluate {run segments {estimator measure::frequency}} {
     lassign $run seconds times positive difference current
     set results {}
@@ -163,9 +163,8 @@ proc evaluate {run segments {estimator measure::frequency}} {
     return $results
 }
 
-# a band change of four bits or more kicks the varactor rails through the common mode and
-# waits 3 ns a flipped bit. The full-scale fine change between the halves of a band sweep
-# kicks them hardest and keeps a sweep's wait, since 12 ns read it 0.1 MHz low.
+# a band change of four bits or more kicks the varactor rails through the common mode,
+# so it waits 3 ns a flipped bit
 proc band_step_settle {from to} {
     global band_settle band_flip_settle
     set flipped [expr {$from ^ $to}]
@@ -182,7 +181,9 @@ proc band_window {band} {
     return [expr {max($window_min, $window_periods * [band_period $band])}]
 }
 
-# the listed bands at fine 0 in the order given, then at fine 255 coming back
+# fine 0 out, 255 back
+# the turn to fine 255 kicks the rails hardest and waits a whole sweep's settle,
+# since 12 ns read its band 0.1 MHz low
 proc band_segments {bands} {
     global sweep_settle
     set segments {}
@@ -201,7 +202,7 @@ proc band_segments {bands} {
     return $segments
 }
 
-# band table rows are {f_low f_high cm_low swing_low cm_high swing_high}, by band
+# band table rows
 proc read_bands {table_var segments name max_step} {
     upvar $table_var table
     global corner edge
@@ -227,14 +228,13 @@ proc read_bands {table_var segments name max_step} {
     return [lindex $run 0]
 }
 
-# the whole table at both fine ends is read only on request (make vco-table); sign-off
-# reads the extreme bands and the bands around those that hold 400 and 800 MHz
+# VCO_TABLE=full reads every band, sign-off the extremes and the bands near 400 and 800 MHz
 set full_table [expr {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) eq "full"}]
 if {[info exists env(VCO_TABLE)] && !$full_table} {
     error "VCO_TABLE is \"$env(VCO_TABLE)\", expected full or unset"
 }
-# the extremes run at the step of the original bench, the other runs at 50 steps in a
-# period of the fastest band they read
+# the extremes keep the original bench's 20 ps step, other runs take 50 steps a period
+# of their fastest band
 set band_max_step 20e-12
 set steps_per_period 50
 set table [dict create]
@@ -244,7 +244,7 @@ if {$full_table} {
     for {set band 0} {$band < 64} {incr band} { lappend all $band }
     set wall [read_bands table [band_segments $all] bands $band_max_step]
 } else {
-    # extremes first, then a range predicted from them
+    # extremes, then predicted range
     set segments {}
     add_segment segments 0 255 $sweep_settle [band_window 0]
     add_segment segments 63 0 $sweep_settle [band_window 63]
@@ -260,7 +260,7 @@ if {$full_table} {
     set first [expr {max(0, int(floor($predicted800)) - 3)}]
     set last [expr {min(63, int(ceil($predicted400)) + 3)}]
 
-    # runs of at most ten bands and of even length, so that the slower ones take longer steps
+    # runs of up to ten bands
     set count [expr {$last - $first + 1}]
     set size [expr {int(ceil($count / ceil($count / 10.0)))}]
     set chunk 0
@@ -271,8 +271,8 @@ if {$full_table} {
         set wall [expr {$wall + [read_bands table [band_segments $range] bands[incr chunk] $max_step]}]
     }
 
-    # the table rises by up to a band step at some band carries, so two bands on each
-    # side must miss the frequency before the bands beyond them are left unread
+    # widen until two bands on each side miss the frequency, because the table rises by
+    # up to a band step at some band carries
     set extension 0
     while 1 {
         lassign [vco_measure::bands_chosen $table $first $last] band800 band400
@@ -294,6 +294,7 @@ if {$full_table} {
     }
 }
 
+# band table file
 set channel [open $dir/vco_band_table.txt w]
 puts $channel "# corner [dict get $corner corner], schematic with wire estimates"
 puts $channel "# band fmin_mhz fmax_mhz cm_v swing_v (fine 0) cm_v swing_v (fine 255)"
@@ -307,6 +308,7 @@ foreach band [lsort -integer [dict keys $table]] {
 }
 close $channel
 
+# fine direction and chosen bands
 foreach band [dict keys $table] {
     lassign [dict get $table $band] f_low f_high
     if {$f_low ne {} && $f_high ne {} && $f_high < $f_low} {
@@ -320,10 +322,7 @@ if {$band800 eq {} || $band400 eq {}} {
     error "no band holds [expr {$band800 eq {} ? 800 : 400}] MHz"
 }
 
-# fine sweep: every binary transition at the bottom and top thermometer counts, and every
-# thermometer carry; binary and thermometer units sit on separate control lines, so this
-# set holds every step of the array whose size can differ from its neighbours
-# each code is read over whole pairs of periods, since the ring's period alternates slightly
+# every distinct fine step
 set fine_window_min 6e-9
 set fine_window_periods 4.0
 set codes {}
@@ -331,12 +330,12 @@ for {set code 0} {$code <= 16} {incr code} { lappend codes $code }
 for {set group 2} {$group <= 14} {incr group} { lappend codes [expr {16 * $group - 1}] [expr {16 * $group}] }
 for {set code 239} {$code <= 255} {incr code} { lappend codes $code }
 
-# a jump between groups still lags by about 1.5 % of its 15 codes after 8 ns, and the carry
-# read next is compared against that lag, so jumps and carries keep the 8 ns of the runs that
-# judged the rows. A one-code rise inside a group lags alike at every code and waits 4 ns.
+# jumps and carries wait 8 ns, because a jump still lags about 1.5 % of its 15 codes
+# then and the carry read next is compared against that lag
 set fine_settle 8e-9
 set fine_step_settle 4e-9
 
+# fine staircase segments
 proc fine_segments {band codes f_slowest} {
     global fine_window_min fine_window_periods sweep_settle fine_settle fine_step_settle
     set window [expr {max($fine_window_min, $fine_window_periods / $f_slowest)}]
@@ -354,8 +353,8 @@ proc fine_segments {band codes f_slowest} {
     return $segments
 }
 
-# steps of 200 kHz need the tighter tolerance: at the default one a test sweep of the
-# 800 MHz band read its binary steps up to 18 kHz off, against 10 kHz of margin at ss
+# reltol is tightened, because the default read the 800 MHz band's binary steps up to
+# 18 kHz off, against 10 kHz of margin at ss
 set fine_options reltol=5e-4
 set fine_results {}
 set fine_segments {}
@@ -369,7 +368,7 @@ foreach band [list $band800 $band400] name {fine800 fine400} current {1 0} {
     lappend fine_results {*}$results
     lappend fine_segments {*}$segments
 
-    # ring power, common mode and swing in the window nearest 800 MHz
+    # keep the 800 MHz run
     if {$current} {
         set run800 $run
         set results800 $results
@@ -377,6 +376,7 @@ foreach band [list $band800 $band400] name {fine800 fine400} current {1 0} {
     }
 }
 
+# fine codes file
 set channel [open $dir/vco_fine_codes.txt w]
 puts $channel "# corner [dict get $corner corner], schematic with wire estimates"
 puts $channel "# band code f_mhz"
@@ -393,7 +393,7 @@ foreach result $fine_results {
 }
 lassign [vco_measure::fine_steps $sweeps] step_max monotonic
 
-# the fine code for 800 MHz, interpolated between measured codes, and the local gain
+# fine code at 800 MHz
 set fine800 {}
 set points [dict get $sweeps $band800]
 foreach earlier [lrange $points 0 end-1] later [lrange $points 1 end] {
@@ -409,6 +409,7 @@ if {$fine800 eq {}} {
     error "band $band800 sweep does not reach 800 MHz"
 }
 
+# power at the nearest code
 foreach result $results800 {
     lassign $result band code frequency cm swing from to
     if {$code == $code_near} {
@@ -419,13 +420,14 @@ foreach result $results800 {
     }
 }
 
-# overlap over the adjacent pairs from band800 to band400
+# overlap from band800 to band400
 set held {}
 for {set band $band800} {$band <= $band400} {incr band} {
     lappend held [lrange [dict get $table $band] 0 1]
 }
 lassign [measure::overlap_worst $held] overlap worst
 
+# frequency span
 set f_all {}
 dict for {band row} $table {
     foreach value [lrange $row 0 1] {
@@ -436,6 +438,7 @@ dict for {band row} $table {
 }
 set f_all [lsort -real $f_all]
 
+# figures
 spice::figure fmin_mhz [expr {[lindex $f_all 0] / 1e6}]
 spice::figure fmax_mhz [expr {[lindex $f_all end] / 1e6}]
 spice::figure overlap_min_pct $overlap

@@ -44,12 +44,12 @@ Findings on the first plan
      - A 1050 MHz top band at tt falls below 800 MHz at ss after any extraction loss above 9%.
      - serious
      - Top band 1.3 GHz and bottom 280 MHz at tt in schematic with wire estimates; divider and its buffer to 1.1 times the top band.
-     - vco bench band table and band_high (exists, schematic); the extracted check waits for the ring layout (pending); div bench divider_ratios (exists).
+     - vco bench band table and band_high (exists, schematic); the extracted check waits for the ring layout (pending). The div bench runs the divider at the ring's top band only, not at 1.1 times it, so the margin of the fix is not run.
    * - DR7
      - A fine range sized at 800 MHz leaves 17% overlap in the bottom band at tt, because node capacitance grows across the bank.
      - serious
      - Fine range of 1.6 band steps in the lowest band that holds 400 MHz at ss, and overlap judged over the pairs that hold 400 to 800 MHz.
-     - vco bench band_overlap and fine_step (exists).
+     - vco bench band_overlap and fine_step (exist). band_overlap fails at ff (10.9 % in the sign-off run of commit 22f9ca8) and stands in signoff/pending.
    * - DR8
      - A search window of 32 cycles resolves 3.1% against a 2% band step, so the search can end 4.5% fast.
      - minor
@@ -74,12 +74,12 @@ Findings on the first plan
      - One fine LSB (0.13 to 0.22 fF) is below the smallest varactor and must match the unit within 1/15.
      - minor
      - Binary bits use the unit device over 1/16 to 8/16 of its control swing.
-     - vco bench fine_monotonic and fine_step (exists at every corner).
+     - vco bench fine_monotonic and fine_step (exist at every corner). fine_monotonic fails at tt and ff in the sign-off run of commit 22f9ca8 and stands in signoff/pending.
    * - DR13
      - 640 separate transients of the oscillator take about 16 minutes a corner.
      - minor
      - Codes swept as a staircase inside one transient.
-     - vco bench run time, recorded in the README (exists).
+     - vco bench run time, recorded in the README. The vco bench took 15.0 to 21.7 CPU minutes a corner in the sign-off run of commit 22f9ca8 against a share of 8, which stands in signoff/pending (ci_bench_budget).
 
 Findings on the first loop
 --------------------------
@@ -235,3 +235,84 @@ These cases were found by reading the plan. Each was checked against the design 
      - serious
      - An accepted change of ndiv clears lock, restarts the divider and runs the sequence again from its start (settle, unless skipped). An equal or refused value changes nothing.
      - Case in tests/rtl/pi_filter_tb.sv, and the logic bench's cases changing N 16 to 8 and 8 to 16 in track and during search (exist).
+
+Findings on the logic landing
+-----------------------------
+
+The logic, its tests and its records were reviewed at commit 72bbe19 (rows LG and RC), and the changed logic plan again (rows CL). The cases named below are those of the logic bench, run on the tt and ss plant tables typed in from the sign-off run of commit 22f9ca8. `make logic-against` runs the same bench on the logic of commit 72bbe19 and lists each case's verdict on both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LG1
+     - Locked at 800 MHz, the detector word held at 1 tap late keeps lock for 200,000 cycles while the loop hops 14 bands. Nothing checks frequency in track, and each hop clears the rail count.
+     - serious
+     - The cycle counter runs in track over windows of 1,000 reference cycles (CL4). A count outside 999 to 1,001 clears lock and sets lost_lock, and lock then waits for a good count.
+     - Cases "detector frozen at 0 taps", "at 1 tap late", "at 12 taps late" and "at the smallest early code": lock low within two windows and not claimed again in 8,000 cycles. All four miss on the logic of commit 72bbe19.
+   * - LG2
+     - With the ring scaled by 0.9825 at N = 16 the loop settles at fine 53 with the phase at -294 ps, the step down moves 53 of about 146 codes, pitch_down reads 105 and track starts saturated.
+     - serious
+     - The pitch state starts each step from a phase within 2 steps, makes up a clamped move by a fine offset during the four cycles before it, and reads each direction four times, repeating small steps over several cycles.
+     - Cases "pitch with the ring scaled by 0.9825" and "pitch over 50 ring scales from 0.97 to 1.03": each pitch within 7 codes, no saturation. The sweep misses on the logic of commit 72bbe19. The single case misses there on the plant table of the sign-off run of commit bea801c, but passes on the regenerated table.
+   * - LG3
+     - A ring scaled by 0.985 locks at band 24, fine 39, and a drift of +3e-6 a cycle runs the fine code to 0 with no hop, because the hop arms only inside 48 to 207.
+     - serious
+     - The hop is armed on entry to track, and fires and rearms on the fine code.
+     - Cases "hop from fine 36", "44", "212" and "220" with drift toward the near rail: a hop and no lost_lock. All four miss on the logic of commit 72bbe19.
+   * - LG4
+     - A 27 to 125 °C ramp over 20 µs at tt drops the stored pitch to 120 against about 147, and the next hop saturates and sets lost_lock.
+     - margin
+     - The pitch is read 128 cycles after the hop less the slope before it, at most 8 codes from the pitch used, and not read when that slope is still bending.
+     - Case "27 to 125 C in 20 us and back" on the tt and ss tables: no lost_lock, pitches within 7 codes. Both miss on the logic of commit 72bbe19.
+   * - LG5
+     - Deleting the integrator move of recentre, or the divided-clock term of the filter's run, leaves the logic bench without a failure, because the recentre cases never entered recentre and the stopped-clock check allowed 2 codes.
+     - test quality
+     - Recentre cases preset at their target and checked to run or skip recentre with no saturation after it, and the stopped-clock case checks the integrator exactly.
+     - Deliberate-bug patches in tests/rtl/bench_mutants, each caught by `make mutants` (part of `make test`).
+   * - CL1
+     - A direction that falls back to P0 keeps an error of 10 to 60 codes against a hop tolerance of 7 at ff, and its first hop loses lock.
+     - serious
+     - A saturated step is taken again as one block, then with its move shifted by 13 TDC steps of phase, and a third saturation fails calibration, so track never starts on an unmeasured pitch.
+     - Cases "pitch 40 codes above nominal at K = 0.45" and "below": pitches within 7 codes and the first hop keeps lock. The case above misses on the logic of commit 72bbe19, the case below passes there.
+   * - CL2
+     - A hop down refines the down pitch, which is next used on the pair below, while the reverse hop uses the pitch state's value.
+     - serious
+     - Pitches are kept for the eight band pairs around the calibrated band, each read after a hop over it and seeding its unread neighbour, bounded to 32 to 191.
+     - The ramp cases of LG4, out and back.
+   * - CL4
+     - A 64-cycle window with ±1 of synchroniser ambiguity leaves its limits only after 1.6 to 3.1 % of slip, so a word frozen at the smallest code keeps lock for 220 to 440 µs.
+     - serious
+     - W = 1,000 with limits W ± 1.
+     - The frozen-detector cases of LG1.
+   * - CL5
+     - With skip_settle, an ndiv write in track carries the track count into the first search window, and the search lands 16 to 32 bands off.
+     - margin
+     - The counter's enable stays low for at least four cycles at every start. With skip_settle, settle lasts four cycles.
+     - Case "N 16 to 8 in track with skip_settle": the search lands in the band a clean search finds. It misses on the logic of commit 72bbe19, whose counter does not run in track.
+   * - RC1
+     - A tclsh stub that exits 127 makes tools/planted.sh print "caught" and exit 0.
+     - serious
+     - A catch needs tcltest's failure line for the case that the patch names and adds.
+     - Run by hand on a copy with the stub, which now fails `make planted`. It is not repeated in CI.
+   * - RC2
+     - Absorbed edges, stale captures and sign samples of the tdc bench, and the logic bench's check count, gate nothing.
+     - margin
+     - Rows of the project's own configuration: tdc_absorbed_inside and tdc_stale_inside at 0, tdc_sign_samples at least 54, logic_checks at least 220.
+     - tdc and logic benches in every sign-off run.
+   * - RC3
+     - DR6, DR7, DR12 and DR13 claimed coverage where the row fails or the case is absent.
+     - honesty
+     - Those rows now say what fails and where it is listed.
+     - This table.
+   * - RC4
+     - Notes gave figures with no run, a note named a path of the machine, the plant table did not name its generator, and the plots did not name their commit.
+     - honesty
+     - Each note names its run or says that it was not recorded. The plant tables open with a line naming tools/plant_tables.tcl and their run, and each plot's title names its run.
+     - doc/notes, tests/cases/plant_tt.txt and plant_ss.txt, doc/plots.
+

@@ -52,6 +52,8 @@ module euclase_logic (
     logic signed [11:0] adjust_quarters;
     logic signed [7:0] offset;
     logic              count_enable;
+    logic              frequency_error;
+    logic              frequency_good;
     logic [9:0]        count;
     logic              div_lost;
     logic              ref_lost;
@@ -150,6 +152,8 @@ module euclase_logic (
         .offset(offset),
         .band(band),
         .count_enable(count_enable),
+        .frequency_error(frequency_error),
+        .frequency_good(frequency_good),
         .gain_used(gain_used)
     );
 
@@ -206,6 +210,8 @@ module euclase_logic (
         .tracking(tracking),
         .in_track(in_track),
         .clock_lost(div_lost || ref_lost_seen),
+        .frequency_error(frequency_error),
+        .frequency_good(frequency_good),
         .magnitude(magnitude),
         .saturated(saturated),
         .fine(fine),

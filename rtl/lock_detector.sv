@@ -7,6 +7,8 @@ module lock_detector (
     input  logic              tracking,
     input  logic              in_track,
     input  logic              clock_lost,
+    input  logic              frequency_error,
+    input  logic              frequency_good,
     input  logic [5:0]        magnitude,
     input  logic              saturated,
     input  logic [7:0]        fine,
@@ -22,6 +24,7 @@ module lock_detector (
     logic [5:0] window_next;
     logic [1:0] saturated_count;
     logic [3:0] rail_count;
+    logic       frequency_hold;
 
     // |e| <= 1.5 steps
     assign in_window = (magnitude <= 6'd3);
@@ -38,7 +41,7 @@ module lock_detector (
     // four saturated cycles or sixteen at a rail, or a clock missing
     assign loss = (tracking && ((saturated && saturated_count == 2'd3)
                                 || (at_rail && rail_count == 4'd15)))
-                  || (in_track && clock_lost);
+                  || (in_track && (clock_lost || frequency_error));
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -47,11 +50,18 @@ module lock_detector (
             rail_count <= 4'd0;
             lock <= 1'b0;
             lost_lock <= 1'b0;
+            frequency_hold <= 1'b0;
         end else begin
             if (restart)
                 lost_lock <= 1'b0;
             else if (loss && lock)
                 lost_lock <= 1'b1;
+
+            // after a bad count, lock waits for a good one
+            if (restart || frequency_good)
+                frequency_hold <= 1'b0;
+            else if (in_track && frequency_error)
+                frequency_hold <= 1'b1;
 
             if (!tracking || loss) begin
                 window_count <= 6'd0;
@@ -62,7 +72,7 @@ module lock_detector (
                 window_count <= window_next;
                 saturated_count <= saturated ? saturated_count + 2'd1 : 2'd0;
                 rail_count <= at_rail ? rail_count + 4'd1 : 4'd0;
-                if (window_next >= lock_count)
+                if (window_next >= lock_count && !frequency_hold)
                     lock <= 1'b1;
             end
         end

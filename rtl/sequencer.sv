@@ -43,6 +43,8 @@ module sequencer
     output logic signed [7:0]   offset,
     output logic [5:0]          band,
     output logic                count_enable,
+    output logic                frequency_error,
+    output logic                frequency_good,
     output logic [7:0]          gain_used
 );
 
@@ -50,15 +52,18 @@ module sequencer
     localparam int PITCH_NOMINAL = 144;
     localparam int CODES_PER_COUNT = 88;
     localparam int SEARCH_WINDOW = 64;
+    localparam int TRACK_WINDOW = 1000;
     localparam int WALKS = 3;
+    localparam int PITCH_LOW = 32;
+    localparam int PITCH_HIGH = 191;
 
     typedef enum logic [2:0] {
         PART_PLUS,
         PART_MINUS,
         PART_GAP,
+        PART_CENTRE,
         PART_HOME,
-        PART_DOWN,
-        PART_UP,
+        PART_STEP,
         PART_END
     } part_t;
 
@@ -69,6 +74,7 @@ module sequencer
     logic signed [7:0]  error;
     logic signed [7:0]  moved;
     logic               moved_far;
+    logic               moved_some;
     logic               near;
 
     logic [4:0]         settle_count;
@@ -105,14 +111,33 @@ module sequencer
     logic [7:0]         pitch_down;
     logic [7:0]         pitch_up;
 
+    // pitches of the eight band pairs around the calibrated band; pair p lies between bands p and p + 1
+    logic [7:0]         pitch_table [0:7];
+    logic [7:0]         pitch_measured;
+    logic signed [6:0]  table_base;
+    logic               table_set;
+
     logic [5:0]         band_code;
     logic [5:0]         band_home;
     logic               stepped_down;
     logic               stepped_up;
     logic               armed;
-    logic [6:0]         hop_timer;
+    logic [7:0]         hop_timer;
     logic               hop_down;
     logic [7:0]         hop_from;
+    logic signed [8:0]  hop_slope;
+    logic signed [6:0]  hop_pair;
+    logic signed [8:0]  slope_before;
+    logic signed [9:0]  slope_bend;
+    logic               slope_steady;
+    logic               hop_steady;
+
+    logic               was_track;
+    logic               track_first;
+    logic [9:0]         window_cycle;
+    logic [5:0]         slope_timer;
+    logic [7:0]         snapshot [0:2];
+    logic [1:0]         snapshots;
 
     logic [19:0]        dividend;
     logic [15:0]        divisor;
@@ -131,14 +156,40 @@ module sequencer
     logic signed [11:0] measured_up;
     logic [7:0]         pitch_new_down;
     logic [7:0]         pitch_new_up;
-    logic [1:0]         segment;
-    logic signed [8:0]  sum_down;
-    logic signed [8:0]  sum_up;
-    logic [7:0]         move_down;
-    logic [7:0]         move_up;
-    logic [7:0]         moved_down;
-    logic [7:0]         moved_up;
+    logic [2:0]         segment;
+    logic               segment_down;
+    logic [1:0]         centred;
+    logic [1:0]         retries;
+    logic [8:0]         nominal_down;
+    logic [8:0]         nominal_up;
+    logic [8:0]         nominal;
+    logic [7:0]         room;
+    logic [7:0]         move;
+    logic [7:0]         segment_move;
+    logic [1:0]         segment_log;
+    logic               short_retry;
+    logic [7:0]         first_step_down;
+    logic [7:0]         first_step_up;
+    logic [7:0]         first_step;
+    logic [7:0]         step_size;
+    logic [7:0]         shortfall;
+    logic [5:0]         bias;
+    logic [5:0]         segment_bias;
+    logic               biased;
+    logic [3:0]         blocks;
+    logic [5:0]         span;
+    logic [6:0]         segment_end;
+    logic [2:0]         block_cycle;
+    logic [3:0]         blocks_done;
+    logic [9:0]         sum_down;
+    logic [9:0]         sum_up;
+    logic signed [26:0] shift;
+    logic signed [11:0] measured;
+    logic [8:0]         retry_shift;
+    logic signed [10:0] refined;
     logic [7:0]         pitch_refined;
+    logic [7:0]         hop_pitch;
+    logic signed [11:0] refined_step;
 
     function automatic logic signed [11:0] quarters(input logic signed [9:0] codes);
         return {codes, 2'b00};
@@ -153,11 +204,13 @@ module sequencer
     assign near = (magnitude <= 6'd8);
     assign moved = error - reference;
     assign moved_far = (moved >= 8'sd24) || (moved <= -8'sd24);
+    assign moved_some = (moved >= 8'sd8) || (moved <= -8'sd8);
 
     assign restarting = start || realign || !valid;
     assign acquire = (state == ACQUIRE);
     assign pull_in = pulling && state == TRACK;
-    assign run = (state == ACQUIRE || state == TRACK) && !open_loop && valid && !div_lost;
+    assign run = (state == ACQUIRE || state == TRACK || (state == PITCH && part == PART_CENTRE))
+                 && !open_loop && valid && !div_lost;
     assign in_track = (state == TRACK) && !cal_fail;
     assign tracking = run && in_track;
 
@@ -199,22 +252,71 @@ module sequencer
     assign correction = (quotient > 20'd800) ? (slope_total[17] ? -12'sd800 : 12'sd800)
                         : (slope_total[17] ? -$signed({2'b00, quotient[9:0]}) : $signed({2'b00, quotient[9:0]}));
 
-    // a neighbour's pitch from the move and the mean phase step of its two one-cycle steps against
-    // the home slope, (s - s0) / 2K codes with s in Q8 half steps a cycle and K = 8 / G
-    assign shift_down = ($signed({sum_down, 7'd0}) - slope_home) * $signed({1'b0, gain_used});
-    assign shift_up = ($signed({sum_up, 7'd0}) - slope_home) * $signed({1'b0, gain_used});
-    assign measured_down = $signed({4'd0, moved_down}) - 12'(shift_down >>> 12);
-    assign measured_up = $signed({4'd0, moved_up}) + 12'(shift_up >>> 12);
+    // a segment's pitch from its move and its phase step over 2^n cycles against the home slope,
+    // (s - s0) / 2K codes with s in Q8 half steps a cycle and K = 8 / G
+    assign shift = ($signed({moved, 8'd0}) - slope_home * $signed({1'b0, span})) * $signed({1'b0, gain_used});
+    assign measured = segment_down ? $signed({4'd0, segment_move}) + $signed({4'd0, segment_bias, 2'b00})
+                                     - 12'(shift >>> (12 + segment_log))
+                                   : $signed({4'd0, segment_move}) + $signed({4'd0, segment_bias, 2'b00})
+                                     + 12'(shift >>> (12 + segment_log));
 
-    // each pitch step moves the integrator by P0 or as far as its rail allows
-    assign move_down = (integrator_code < 8'(PITCH_NOMINAL)) ? integrator_code : 8'(PITCH_NOMINAL);
-    assign move_up = (8'd255 - integrator_code < 8'(PITCH_NOMINAL)) ? 8'd255 - integrator_code : 8'(PITCH_NOMINAL);
-    assign pitch_new_down = (measured_down < 12'sd32) ? 8'd32
-                            : (measured_down > 12'sd223) ? 8'd223 : measured_down[7:0];
-    assign pitch_new_up = (measured_up < 12'sd32) ? 8'd32
-                          : (measured_up > 12'sd223) ? 8'd223 : measured_up[7:0];
+    // the second step each way lasts as long as its first step's phase allows, about 16 steps
+    assign first_step = segment_down ? first_step_down : first_step_up;
+    assign step_size = moved[7] ? -moved : moved;
 
-    assign pitch_refined = hop_down ? hop_from - integrator_code : integrator_code - hop_from;
+    // a move clamped at the rail is made up by an offset of the other sign for the four cycles
+    // before the step, so the phase step stays small and its reading hardly depends on K
+    assign shortfall = (nominal > {1'b0, move}) ? nominal[7:0] - move : 8'd0;
+    assign bias = ((shortfall + 8'd3) >> 2 > {2'b00, room}) ? room[5:0] : 6'((shortfall + 8'd3) >> 2);
+    // a biased step repeats as 2^n blocks of four offset cycles and one step cycle
+    assign biased = (segment_bias != 6'd0);
+    assign blocks = 4'(1 << segment_log);
+    assign span = biased ? {blocks, 2'b00} + {2'b00, blocks} : {2'b00, blocks};
+    assign segment_end = {1'b0, span} + 7'd2;
+
+    // a step moves the integrator by its direction's nominal pitch or as far as the rail allows
+    assign segment_down = !segment[0];
+    assign nominal = segment_down ? nominal_down : nominal_up;
+    assign room = segment_down ? integrator_code : 8'd255 - integrator_code;
+    assign move = ({1'b0, room} < nominal) ? room : nominal[7:0];
+
+    // a step that saturates is taken again with its move shifted by 13 TDC steps of phase
+    assign retry_shift = ({1'b0, gain_used} * 9'd13) >> 3 > 9'd64 ? 9'd64 : ({1'b0, gain_used} * 9'd13) >> 3;
+
+    // the table's entry for a pair, the nearest held one outside it
+    function automatic logic [2:0] pair_index(input logic signed [6:0] pair, input logic signed [6:0] base);
+        logic signed [6:0] offset_in;
+        offset_in = pair - base;
+        return (offset_in < 0) ? 3'd0 : (offset_in > 7'sd7) ? 3'd7 : offset_in[2:0];
+    endfunction
+
+    function automatic logic pair_held(input logic signed [6:0] pair, input logic signed [6:0] base);
+        return (pair - base >= 0) && (pair - base <= 7'sd7);
+    endfunction
+
+    function automatic logic [7:0] bounded(input logic signed [11:0] value);
+        return (value < 12'sd32) ? 8'd32 : (value > 12'(PITCH_HIGH)) ? 8'(PITCH_HIGH) : value[7:0];
+    endfunction
+
+    assign pitch_down = pitch_table[pair_index($signed({1'b0, band_code}) - 7'sd1, table_base)];
+    assign pitch_up = pitch_table[pair_index($signed({1'b0, band_code}), table_base)];
+
+    // a hop's pitch from the integrator 128 cycles on, less the drift it carried before the hop
+    assign refined = hop_down ? $signed({3'd0, hop_from}) - $signed({3'd0, integrator_code}) + hop_slope
+                              : $signed({3'd0, integrator_code}) - $signed({3'd0, hop_from}) - hop_slope;
+    // a refinement moves the pitch used by 8 codes at most, since the loop is still settling from
+    // the hop's own phase transient when it is read
+    assign refined_step = 12'(refined) - $signed({4'd0, hop_pitch});
+    assign pitch_refined = bounded((refined_step > 12'sd8) ? $signed({4'd0, hop_pitch}) + 12'sd8
+                                   : (refined_step < -12'sd8) ? $signed({4'd0, hop_pitch}) - 12'sd8
+                                   : 12'(refined));
+
+    assign track_first = (state == TRACK) && !was_track;
+    assign slope_before = $signed({1'b0, snapshot[0]}) - $signed({1'b0, snapshot[2]});
+
+    // a slope whose two halves differ by over 4 codes is still bending, so the hop after it is not read
+    assign slope_bend = $signed({2'b00, snapshot[0]}) - 10'sd2 * $signed({2'b00, snapshot[1]}) + $signed({2'b00, snapshot[2]});
+    assign slope_steady = (snapshots == 2'd3) && slope_bend >= -10'sd4 && slope_bend <= 10'sd4;
 
     // a band is kept while it runs at least as fast as the target; the last count sets the fine
     // code, one pitch lower if its band was not kept
@@ -240,12 +342,24 @@ module sequencer
             band_home <= 6'd32;
             stepped_down <= 1'b0;
             stepped_up <= 1'b0;
-            moved_down <= 8'd0;
-            moved_up <= 8'd0;
-            segment <= 2'd0;
-            sum_down <= 9'sd0;
-            sum_up <= 9'sd0;
+            segment <= 3'd0;
+            centred <= 2'd0;
+            retries <= 2'd0;
+            nominal_down <= 9'(PITCH_NOMINAL);
+            nominal_up <= 9'(PITCH_NOMINAL);
+            segment_move <= 8'd0;
+            segment_log <= 2'd0;
+            segment_bias <= 6'd0;
+            block_cycle <= 3'd0;
+            blocks_done <= 4'd0;
+            short_retry <= 1'b0;
+            first_step_down <= 8'd0;
+            first_step_up <= 8'd0;
+            sum_down <= 10'd0;
+            sum_up <= 10'd0;
             count_enable <= 1'b0;
+            frequency_error <= 1'b0;
+            frequency_good <= 1'b0;
             gain_used <= 8'h35;
             settle_count <= 5'd0;
             search_bit <= 3'd5;
@@ -273,12 +387,25 @@ module sequencer
             pairs <= 4'd0;
             tries <= 5'd0;
             slope_sum <= 20'd0;
-            pitch_down <= 8'(PITCH_NOMINAL);
-            pitch_up <= 8'(PITCH_NOMINAL);
+            for (int k = 0; k < 8; k++)
+                pitch_table[k] <= 8'(PITCH_NOMINAL);
+            pitch_measured <= 8'd0;
+            table_base <= 7'sd28;
+            table_set <= 1'b0;
             armed <= 1'b0;
-            hop_timer <= 7'd0;
+            hop_timer <= 8'd0;
             hop_down <= 1'b0;
             hop_from <= 8'd0;
+            hop_pitch <= 8'(PITCH_NOMINAL);
+            hop_steady <= 1'b0;
+            hop_slope <= 9'sd0;
+            hop_pair <= 7'sd0;
+            was_track <= 1'b0;
+            window_cycle <= 10'd0;
+            slope_timer <= 6'd0;
+            for (int k = 0; k < 3; k++)
+                snapshot[k] <= 8'd0;
+            snapshots <= 2'd0;
         end else begin
             enable_previous <= enable;
             div_start <= start || realign;
@@ -288,6 +415,9 @@ module sequencer
             load <= 1'b0;
             adjust <= 1'b0;
             adjust_quarters <= 12'sd0;
+            frequency_error <= 1'b0;
+            frequency_good <= 1'b0;
+            was_track <= (state == TRACK) && enable && !start;
 
             // the results of the restart edge and the two after it are stale or unanswered
             if (start || realign)
@@ -308,8 +438,10 @@ module sequencer
                 walks <= 2'd0;
                 normalised <= 1'b0;
                 gain_used <= gain_preset;
-                pitch_down <= 8'(PITCH_NOMINAL);
-                pitch_up <= 8'(PITCH_NOMINAL);
+                for (int k = 0; k < 8; k++)
+                    pitch_table[k] <= 8'(PITCH_NOMINAL);
+                pitch_measured <= 8'd0;
+                table_set <= 1'b0;
                 offset <= 8'sd0;
                 count_enable <= 1'b0;
                 pending <= 1'b0;
@@ -322,16 +454,14 @@ module sequencer
                 hop_timer <= 7'd0;
                 band_code <= (skip_search || band_override) ? band_preset : 6'd32;
                 load <= 1'b1;
+                // the counter's enable stays low four cycles before a search, so no track count leaks in
                 if (!skip_settle) begin
                     state <= SETTLE;
                     load_value <= {8'd128, 8'd0};
                 end else if (!(skip_search || band_override)) begin
-                    state <= SEARCH;
+                    state <= SETTLE;
+                    settle_count <= 5'd16;
                     load_value <= {8'd128, 8'd0};
-                    band_found <= 6'd0;
-                    search_bit <= 3'd5;
-                    search_cycle <= 7'd0;
-                    count_enable <= 1'b1;
                 end else begin
                     state <= skip_acquire ? TRACK : ACQUIRE;
                     pulling <= skip_acquire;
@@ -520,15 +650,25 @@ module sequencer
                                     gain_used <= quotient[7:0];
                                     normalised <= 1'b1;
                                     state <= PITCH;
-                                    part <= PART_HOME;
+                                    part <= PART_CENTRE;
                                     cycle <= 7'd0;
+                                    centred <= 2'd0;
+                                    retries <= 2'd0;
+                                    band_home <= band_code;
+                                    stepped_down <= (band_code != 6'd0);
+                                    stepped_up <= (band_code != 6'd63);
+                                    segment <= (band_code != 6'd0) ? 3'd0 : 3'd1;
+                                    nominal_down <= 9'(PITCH_NOMINAL);
+                                    nominal_up <= 9'(PITCH_NOMINAL);
+                                    sum_down <= 10'd0;
+                                    sum_up <= 10'd0;
                                 end
                             end
                         endcase
                     end
 
-                    // the home slope, then one-cycle band steps down, up, down and up, each with the
-                    // integrator moved by P0 or as far as its rail allows, and then moved back
+                    // eight band steps, down and up in turn, each from a phase near zero and a fresh home
+                    // slope; the integrator moves by the nominal pitch or to its rail and back
                     PITCH: begin
                         cycle <= cycle + 7'd1;
                         if (pending && cycle == 7'd1) begin
@@ -536,72 +676,135 @@ module sequencer
                             slope_home <= slope;
                         end
                         case (part)
-                            PART_HOME:
-                                if (cycle == 7'd1)
-                                    reference <= error;
-                                else if (cycle >= 7'd2 && (moved_far || cycle == 7'd9)) begin
-                                    pending <= 1'b1;
-                                    pending_cycles <= cycle + 7'd1;
+                            // the loop runs until the phase is within two steps for two cycles
+                            PART_CENTRE: begin
+                                centred <= (run && magnitude <= 6'd4) ? ((centred == 2'd2) ? centred : centred + 2'd1) : 2'd0;
+                                if (centred == 2'd2) begin
+                                    part <= PART_HOME;
                                     cycle <= 7'd0;
-                                    part <= PART_DOWN;
-                                    segment <= 2'd0;
-                                    band_home <= band_code;
-                                    stepped_down <= (band_code != 6'd0);
-                                    stepped_up <= (band_code != 6'd63);
-                                    moved_down <= (band_code != 6'd0) ? move_down : 8'd0;
-                                    moved_up <= (band_code != 6'd63) ? move_up : 8'd0;
-                                    sum_down <= 9'sd0;
-                                    sum_up <= 9'sd0;
-                                end
-                            PART_DOWN:
-                                case (cycle)
-                                    7'd0: begin
-                                        if (segment != 2'd0) begin
-                                            if (segment[0])
-                                                sum_down <= sum_down + moved;
-                                            else
-                                                sum_up <= sum_up + moved;
-                                        end
-                                        adjust <= 1'b1;
-                                        if (!segment[0] && stepped_down) begin
-                                            band_code <= band_home - 6'd1;
-                                            adjust_quarters <= quarters(-$signed({2'b00, moved_down}));
-                                        end else if (segment[0] && stepped_up) begin
-                                            band_code <= band_home + 6'd1;
-                                            adjust_quarters <= quarters($signed({2'b00, moved_up}));
-                                        end
-                                    end
-                                    7'd1: begin
-                                        band_code <= band_home;
-                                        adjust <= 1'b1;
-                                        if (!segment[0] && stepped_down)
-                                            adjust_quarters <= quarters($signed({2'b00, moved_down}));
-                                        else if (segment[0] && stepped_up)
-                                            adjust_quarters <= quarters(-$signed({2'b00, moved_up}));
-                                    end
-                                    default: begin
-                                        reference <= error;
-                                        cycle <= 7'd0;
-                                        segment <= segment + 2'd1;
-                                        if (segment == 2'd3)
-                                            part <= PART_END;
-                                    end
-                                endcase
-                            default:
-                                if (cycle == 7'd0)
-                                    sum_up <= sum_up + moved;
-                                else begin
-                                    pitch_down <= stepped_down ? pitch_new_down : 8'(PITCH_NOMINAL);
-                                    pitch_up <= stepped_up ? pitch_new_up : 8'(PITCH_NOMINAL);
+                                end else if (cycle == 7'd127) begin
+                                    cal_fail <= 1'b1;
                                     state <= TRACK;
                                     track_count <= 8'd0;
                                 end
+                            end
+
+                            PART_HOME:
+                                if (cycle == 7'd1)
+                                    reference <= error;
+                                else if (cycle >= 7'd2 && (moved_some || cycle == 7'd9)) begin
+                                    pending <= 1'b1;
+                                    pending_cycles <= cycle + 7'd1;
+                                    cycle <= 7'd0;
+                                    part <= PART_STEP;
+                                    segment_move <= move;
+                                    segment_bias <= bias;
+                                    block_cycle <= 3'd0;
+                                    blocks_done <= 4'd0;
+                                    segment_log <= (segment < 3'd2 || short_retry) ? 2'd0
+                                                   : (first_step <= 8'd2) ? 2'd3
+                                                   : (first_step <= 8'd6) ? 2'd2
+                                                   : (first_step <= 8'd14) ? 2'd1 : 2'd0;
+                                end
+
+                            // a clamped down step runs the ring fast, so the offset before it runs it slow, and the reverse going up
+                            PART_STEP: begin
+                                if (biased) begin
+                                    block_cycle <= (block_cycle == 3'd4) ? 3'd0 : block_cycle + 3'd1;
+                                    if (block_cycle == 3'd4)
+                                        blocks_done <= blocks_done + 4'd1;
+                                    if (block_cycle == 3'd0 && blocks_done != 4'd0) begin
+                                        adjust <= 1'b1;
+                                        band_code <= band_home;
+                                        adjust_quarters <= quarters(segment_down ? $signed({2'b00, segment_move})
+                                                                                 : -$signed({2'b00, segment_move}));
+                                    end
+                                    if (block_cycle == 3'd0 && blocks_done != blocks)
+                                        offset <= segment_down ? -$signed({2'b00, segment_bias}) : $signed({2'b00, segment_bias});
+                                    if (block_cycle == 3'd4 && blocks_done != blocks) begin
+                                        offset <= 8'sd0;
+                                        adjust <= 1'b1;
+                                        band_code <= segment_down ? band_home - 6'd1 : band_home + 6'd1;
+                                        adjust_quarters <= quarters(segment_down ? -$signed({2'b00, segment_move})
+                                                                                 : $signed({2'b00, segment_move}));
+                                    end
+                                end else begin
+                                    if (cycle == 7'd0) begin
+                                        adjust <= 1'b1;
+                                        band_code <= segment_down ? band_home - 6'd1 : band_home + 6'd1;
+                                        adjust_quarters <= quarters(segment_down ? -$signed({2'b00, segment_move})
+                                                                                 : $signed({2'b00, segment_move}));
+                                    end
+                                    if (cycle == 7'(blocks)) begin
+                                        adjust <= 1'b1;
+                                        band_code <= band_home;
+                                        adjust_quarters <= quarters(segment_down ? $signed({2'b00, segment_move})
+                                                                                 : -$signed({2'b00, segment_move}));
+                                    end
+                                end
+                                if (cycle == 7'd2)
+                                    reference <= error;
+                                if (cycle == segment_end) begin
+                                    cycle <= 7'd0;
+                                    centred <= 2'd0;
+                                    part <= PART_CENTRE;
+                                    short_retry <= 1'b0;
+                                    if (saturated || reference >= 8'sd47 || reference <= -8'sd47) begin
+                                        // a positive step means a pitch below the move going down, above it going up
+                                        retries <= retries + 2'd1;
+                                        if (segment_log != 2'd0)
+                                            short_retry <= 1'b1;
+                                        else if (retries == 2'd2) begin
+                                            cal_fail <= 1'b1;
+                                            state <= TRACK;
+                                            track_count <= 8'd0;
+                                        end else if (segment_down)
+                                            nominal_down <= late ? nominal_down - retry_shift : nominal_down + retry_shift;
+                                        else
+                                            nominal_up <= late ? nominal_up + retry_shift : nominal_up - retry_shift;
+                                    end else begin
+                                        retries <= 2'd0;
+                                        if (segment < 3'd2) begin
+                                            if (segment_down)
+                                                first_step_down <= step_size;
+                                            else
+                                                first_step_up <= step_size;
+                                        end
+                                        // later steps move by the estimate so far, so their phase steps stay small
+                                        if (segment_down) begin
+                                            sum_down <= sum_down + {2'd0, bounded(measured)};
+                                            nominal_down <= {1'b0, bounded(measured)};
+                                        end else begin
+                                            sum_up <= sum_up + {2'd0, bounded(measured)};
+                                            nominal_up <= {1'b0, bounded(measured)};
+                                        end
+                                        segment <= segment + ((stepped_down && stepped_up) ? 3'd1 : 3'd2);
+                                        if (segment == 3'd7 || (segment == 3'd6 && !stepped_up))
+                                            part <= PART_END;
+                                    end
+                                end
+                            end
+
+                            default: begin
+                                table_base <= $signed({1'b0, band_home}) - 7'sd4;
+                                table_set <= 1'b1;
+                                pitch_measured <= {3'b000, stepped_up, stepped_down, 3'b000};
+                                for (int k = 0; k < 8; k++)
+                                    if (k < 4)
+                                        pitch_table[k] <= stepped_down ? sum_down[9:2] : 8'(PITCH_NOMINAL);
+                                    else
+                                        pitch_table[k] <= stepped_up ? sum_up[9:2] : 8'(PITCH_NOMINAL);
+                                state <= TRACK;
+                                track_count <= 8'd0;
+                            end
                         endcase
                     end
 
                     TRACK: begin
-                        if (loss)
+                        if (loss) begin
                             state <= ACQUIRE;
+                            count_enable <= 1'b0;
+                        end
                         acquire_count <= 4'd0;
                         walk_count <= 4'd0;
 
@@ -617,35 +820,91 @@ module sequencer
                         if (!lock && track_count == 8'd254 && run)
                             cal_fail <= 1'b1;
 
-                        // band hop 16 codes from a rail, rearmed 32 codes inside that
-                        if (hop_timer != 7'd0) begin
-                            hop_timer <= hop_timer - 7'd1;
-                            if (hop_timer == 7'd1) begin
-                                if (hop_down)
-                                    pitch_down <= (pitch_refined < 8'd32) ? 8'd32 : (pitch_refined > 8'd223) ? 8'd223 : pitch_refined;
+                        // divided cycles over W reference cycles, read four cycles after the window
+                        if (track_first) begin
+                            window_cycle <= 10'd1;
+                            count_enable <= 1'b0;
+                        end else if (!loss) begin
+                            window_cycle <= window_cycle + 10'd1;
+                            if (window_cycle == 10'd3)
+                                count_enable <= 1'b1;
+                            else if (window_cycle == 10'(TRACK_WINDOW + 3))
+                                count_enable <= 1'b0;
+                            else if (window_cycle == 10'(TRACK_WINDOW + 7)) begin
+                                window_cycle <= 10'd0;
+                                if (count >= 10'(TRACK_WINDOW - 1) && count <= 10'(TRACK_WINDOW + 1))
+                                    frequency_good <= 1'b1;
                                 else
-                                    pitch_up <= (pitch_refined < 8'd32) ? 8'd32 : (pitch_refined > 8'd223) ? 8'd223 : pitch_refined;
+                                    frequency_error <= 1'b1;
                             end
                         end
-                        if (integrator_code >= 8'd48 && integrator_code <= 8'd207)
+
+                        // integrator every 64 cycles for its slope over 128, restarted at entry and after each hop
+                        if (track_first || hop_timer == 8'd1) begin
+                            slope_timer <= 6'd0;
+                            snapshot[0] <= integrator_code;
+                            snapshots <= 2'd1;
+                        end else if (hop_timer == 8'd0) begin
+                            slope_timer <= slope_timer + 6'd1;
+                            if (slope_timer == 6'd63) begin
+                                snapshot[0] <= integrator_code;
+                                snapshot[1] <= snapshot[0];
+                                snapshot[2] <= snapshot[1];
+                                snapshots <= (snapshots == 2'd3) ? snapshots : snapshots + 2'd1;
+                            end
+                        end
+
+                        // a preset entry has no measured pitch, so the table centres on its band
+                        if (track_first && !table_set) begin
+                            table_base <= $signed({1'b0, band_code}) - 7'sd4;
+                            table_set <= 1'b1;
+                        end
+
+                        // the pitch of the pair just crossed, and its unmeasured neighbour beyond it
+                        if (hop_timer != 8'd0) begin
+                            hop_timer <= hop_timer - 8'd1;
+                            if (hop_timer == 8'd1 && hop_steady && pair_held(hop_pair, table_base)) begin
+                                pitch_table[pair_index(hop_pair, table_base)] <= pitch_refined;
+                                pitch_measured[pair_index(hop_pair, table_base)] <= 1'b1;
+                                if (hop_down && pair_held(hop_pair - 7'sd1, table_base)
+                                    && !pitch_measured[pair_index(hop_pair - 7'sd1, table_base)])
+                                    pitch_table[pair_index(hop_pair - 7'sd1, table_base)] <= pitch_refined;
+                                if (!hop_down && pair_held(hop_pair + 7'sd1, table_base)
+                                    && !pitch_measured[pair_index(hop_pair + 7'sd1, table_base)])
+                                    pitch_table[pair_index(hop_pair + 7'sd1, table_base)] <= pitch_refined;
+                            end
+                        end
+
+                        // band hop 16 codes from a rail, armed on entry and rearmed 32 codes inside that. The
+                        // fine code decides, since a proportional term pinned at the rail would leave a phase
+                        // transient that the pitch read 128 cycles later still carries
+                        if (track_first || (fine >= 8'd48 && fine <= 8'd207))
                             armed <= 1'b1;
-                        if (run && armed && !loss) begin
-                            if (integrator_code > 8'd239 && band_code != 6'd0) begin
+                        if (run && armed && !loss && !track_first) begin
+                            if (fine > 8'd239 && band_code != 6'd0) begin
                                 armed <= 1'b0;
                                 band_code <= band_code - 6'd1;
                                 adjust <= 1'b1;
                                 adjust_quarters <= quarters(-$signed({2'b00, pitch_down}));
                                 hop_down <= 1'b1;
+                                hop_pitch <= pitch_down;
                                 hop_from <= integrator_code;
-                                hop_timer <= 7'd64;
-                            end else if (integrator_code < 8'd16 && band_code != 6'd63) begin
+                                hop_pair <= $signed({1'b0, band_code}) - 7'sd1;
+                                hop_slope <= slope_before;
+                                hop_steady <= slope_steady;
+                                hop_timer <= 8'd128;
+                            end else if (fine < 8'd16 && band_code != 6'd63) begin
                                 armed <= 1'b0;
                                 band_code <= band_code + 6'd1;
                                 adjust <= 1'b1;
                                 adjust_quarters <= quarters($signed({2'b00, pitch_up}));
                                 hop_down <= 1'b0;
+                                hop_pitch <= pitch_up;
                                 hop_from <= integrator_code;
-                                hop_timer <= 7'd64;
+                                hop_pair <= $signed({1'b0, band_code});
+                                hop_slope <= slope_before;
+                                hop_steady <= slope_steady;
+                                hop_timer <= 8'd128;
                             end
                         end
                     end

@@ -104,6 +104,41 @@ test stale-garbled {a garbled capture fails} -body {
     tdc_measure::stale {1 21} {10 abc} {1.5}
 } -returnCodes error -match glob -result {stale: captures: "abc" is not a finite number}
 
+# counts below a bound
+
+test count-known {counts at errors below the bound} -body {
+    tdc_measure::count_below {3 19000 0 17000 18500} {1 2 1 0 1} 18000
+} -match near -result 2
+
+test count-both-orders {a count follows its own error in either order} -body {
+    list [tdc_measure::count_below {5 20000} {1 0} 18000] [tdc_measure::count_below {20000 5} {0 1} 18000] \
+        [tdc_measure::count_below {5 20000} {0 1} 18000] [tdc_measure::count_below {20000 5} {1 0} 18000]
+} -match near -result {1 1 0 0}
+
+test count-signed {negative errors lie below a positive bound} -body {
+    tdc_measure::count_below {-12000 12000 6999 7000} {1 1 1 1} 7000
+} -match near -result 2
+
+test count-empty {no errors fail} -body {
+    tdc_measure::count_below {} {} 18000
+} -returnCodes error -result {count_below: 0 errors against 0 counts}
+
+test count-ragged {ragged lists fail} -body {
+    tdc_measure::count_below {1 2} {1} 18000
+} -returnCodes error -result {count_below: 2 errors against 1 counts}
+
+test count-garbled-error {a garbled error fails} -body {
+    tdc_measure::count_below {1 abc} {1 0} 18000
+} -returnCodes error -match glob -result {count_below: errors: "abc" is not a finite number}
+
+test count-garbled-count {a negative count fails} -body {
+    tdc_measure::count_below {1 2} {1 -1} 18000
+} -returnCodes error -result {count_below: count "-1" is not a whole number}
+
+test count-missing-bound {a missing bound fails} -body {
+    tdc_measure::count_below {1 2} {1 0} {}
+} -returnCodes error -match glob -result {count_below: bound: "" is not a finite number}
+
 # step against the interval
 
 test fit-known {a 25 ps line fits 25 ps with half a code of offset} -body {

@@ -2,7 +2,7 @@
 set -euo pipefail
 
 # debian packages the benches and tests use, and any a target adds
-packages=(make tcl8.6 tcllib patch git "$@")
+packages=(make tcl8.6 patch git "$@")
 missing=()
 for package in "${packages[@]}"; do
     dpkg -s "$package" >/dev/null 2>&1 || missing+=("$package")

@@ -28,6 +28,28 @@ proc latest {bench corner file} {
     return [require [expr {$best eq {} ? "$root/build/signoff/euclase.sim.$bench/spec/$bench/$corner/$file" : $best}]]
 }
 
+# the run's recorded commit, else the checkout's own, for a title
+proc run_label {path} {
+    global root
+    set run [file dirname [file dirname [file dirname [file dirname $path]]]]
+    set report [file join $run report.json]
+    if {[file isfile $report]} {
+        set channel [open $report]
+        set text [read $channel]
+        close $channel
+        if {[regexp {"commit"\s*:\s*"([0-9a-fA-F]{7,40})"} $text -> commit]} {
+            set commit [string range $commit 0 6]
+        }
+    }
+    if {![info exists commit] && [catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        error "plots: $run records no commit and $root is not a git checkout"
+    }
+    if {[file tail $run] eq "euclase"} {
+        return "sign-off run of commit $commit"
+    }
+    return "bench run of commit $commit"
+}
+
 proc gnuplot {script} {
     global work
     spice::write_file $work/plot.gp $script
@@ -38,7 +60,7 @@ proc gnuplot {script} {
 set table [latest vco tt vco_band_table.txt]
 gnuplot "set terminal pngcairo size 720,420 font ',10'
 set output '$out/band_table_tt.png'
-set title 'Band table at tt, fine code 0 and 255 (schematic, vco bench)'
+set title 'Band table at tt, fine code 0 and 255 (schematic, vco bench, [run_label $table])'
 set xlabel 'band code'
 set ylabel 'frequency (MHz)'
 set grid
@@ -51,7 +73,7 @@ plot '$table' using 1:2 with linespoints pt 7 ps 0.5 title 'fine 0', \\
 
 # lock transient of the transistor loop at tt
 set errors [latest loop tt phase_error.txt]
-set columns [measure::read_columns [latest loop tt loop_codes.data] 24]
+set columns [measure::read_columns [require [file join [file dirname $errors] loop_codes.data]] 24]
 set times [lindex $columns 0]
 set columns [lrange $columns 1 end]
 set lines {}
@@ -72,9 +94,9 @@ for {set index 0} {$index < [llength $times]} {incr index $stride} {
 }
 spice::write_file $work/fine_code.txt "[join $lines \n]\n"
 set first_edge [loop::edge_time $loop::natural_edge]
-gnuplot "set terminal pngcairo size 720,520 font ',10'
+gnuplot "set terminal pngcairo size 800,520 font ',10'
 set output '$out/lock_transient_tt.png'
-set multiplot layout 2,1 title 'Closed loop on transistors at tt, 800 MHz, 200 ps start (schematic, loop bench)'
+set multiplot layout 2,1 title 'Closed loop on transistors at tt, 800 MHz, 200 ps start (schematic, loop bench, [run_label $errors])'
 set grid
 set xrange \[0:41\]
 set ylabel 'phase error (ps)'

@@ -2,6 +2,7 @@ package provide div_measure 1.0
 
 namespace eval div_measure {}
 
+# edge times in rising order
 proc div_measure::edge_list {edges where} {
     set result {}
     set previous {}
@@ -16,7 +17,7 @@ proc div_measure::edge_list {edges where} {
     return $result
 }
 
-# edges in the half-open window (from, to]
+# edges in (from, to]
 proc div_measure::inside {edges from to} {
     set result {}
     foreach edge $edges {
@@ -27,7 +28,7 @@ proc div_measure::inside {edges from to} {
     return $result
 }
 
-# clk edges in each period between consecutive divided edges
+# clk edges per divided period
 proc div_measure::period_counts {clock_edges divided_edges} {
     set counts {}
     foreach earlier [lrange $divided_edges 0 end-1] later [lrange $divided_edges 1 end] {
@@ -36,10 +37,9 @@ proc div_measure::period_counts {clock_edges divided_edges} {
     return $counts
 }
 
-# One restart, from the fall of start to the end of its window. The first divided edge must come
-# exactly ratio clk edges after start falls, and every whole period after it must hold ratio edges;
-# fewer than periods whole periods count as wrong too. A start that falls less than window before
-# a clk edge can miss that edge in the synchroniser, so ratio + 1 is accepted there alone.
+# one restart's latency and periods
+# ratio + 1 is accepted only when start falls within window of a clk edge, which the
+# synchroniser can then miss
 proc div_measure::restart {clock_edges divided_edges ratio fall until periods window} {
     set clock_edges [edge_list $clock_edges "restart: clk edge"]
     set divided_edges [edge_list $divided_edges "restart: divided edge"]
@@ -89,7 +89,7 @@ proc div_measure::restart {clock_edges divided_edges ratio fall until periods wi
         margin $margin aperture $aperture]
 }
 
-# the offset farthest from zero, the earlier one on a tie
+# farthest offset from zero
 proc div_measure::worst_offset {offsets} {
     if {![llength $offsets]} {
         error "worst_offset: no latency offsets"
@@ -106,7 +106,7 @@ proc div_measure::worst_offset {offsets} {
     return $worst
 }
 
-# largest distance from a control-bit edge to the nearest rise of start
+# worst control bit skew
 proc div_measure::control_skew {start_rises bit_edges} {
     set start_rises [edge_list $start_rises "control_skew: start rise"]
     if {![llength $start_rises]} {

@@ -11,19 +11,21 @@ namespace eval loop {
     variable run_cycles 40
     variable first_edge 5e-9
 
-    # the harness writes ctrl on edge 11, div_start falls on edge 13 and the first divided edge meets edge 14
+    # the harness writes ctrl on edge 11 and div_start falls on 13, so the first divided
+    # edge meets edge 14
     variable natural_edge 14
 
-    # the edges before ctrl is written only reset the logic and write its registers, so they
-    # come every 5 ns; the reference run keeps 20 ns (doc/notes/loop-early-edges.md)
+    # edges before ctrl only reset the logic and write its registers, so they come every
+    # 5 ns, and the reference run keeps 20 ns
     variable early_edges 11
     variable early_period 5e-9
     variable reference_early_period 20e-9
 
-    # nominal detector steps, used where the detector is behavioural
+    # behavioural detector steps
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
 }
 
+# time of a reference edge
 proc loop::edge_time {edge} {
     variable first_edge
     variable reference_period
@@ -43,6 +45,7 @@ proc loop::bits {value width} {
     return $result
 }
 
+# bus node names
 proc loop::bus {prefix first last} {
     set names {}
     if {$first > $last} {
@@ -57,7 +60,7 @@ proc loop::bus {prefix first last} {
     return [join $names " "]
 }
 
-# ring controls held by sources behind 1 kohm
+# ring code sources
 proc loop::code_sources {band fine vdd} {
     set lines {}
     foreach bit [bits $band 6] index {0 1 2 3 4 5} {
@@ -74,6 +77,7 @@ proc loop::code_sources {band fine vdd} {
     return [join $lines "\n"]
 }
 
+# phase loads
 proc loop::phase_loads {vdd} {
     set lines [list "vload vload 0 $vdd"]
     for {set phase 0} {$phase < 6} {incr phase} {
@@ -85,7 +89,7 @@ proc loop::phase_loads {vdd} {
     return [join $lines "\n"]
 }
 
-# the whole analog top with the codes held and the reference quiet, so the ring sees its real loads
+# ring fit deck
 proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     set vdd [dict get $corner vdd]
     set deck "ring fit band $band fine $fine\n"
@@ -125,7 +129,7 @@ proc loop::ring_frequency {corner includes band fine {from 12e-9} {to 30e-9}} {
     return [measure::frequency $times $values [expr {[dict get $corner vdd] / 2.0}] $from $to]
 }
 
-# band holding the target near mid code, then the local fine gain
+# band and fine code fit
 proc loop::fit_ring {corner includes} {
     variable target_hz
     set low 0
@@ -163,8 +167,8 @@ proc loop::fit_ring {corner includes} {
         error "no fine code reaches [expr {$target_hz / 1e6}] MHz in band $band"
     }
 
-    # the varactors bend, so the secant estimate is corrected at the code itself, measured
-    # once the ring's bias has settled (within 5 ppm by 40 ns at ss, the slowest corner)
+    # the varactors bend, so the secant estimate is corrected at the code itself once the
+    # bias has settled (within 5 ppm by 40 ns at ss, the slowest corner)
     for {set pass 0} {$pass < 2} {incr pass} {
         set frequency [ring_frequency $corner $includes $band $fine 40e-9 60e-9]
         set measured $fine
@@ -175,15 +179,14 @@ proc loop::fit_ring {corner includes} {
         set fine [expr {min(255, max(0, $fine + $correction))}]
     }
 
-    # the fraction byte comes from the last code actually measured
+    # fraction from measured code
     set exact [expr {min(255.0, max(0.0, $measured + ($target_hz - $frequency) / $slope))}]
     lassign [fine_fraction $exact] fine fraction
     return [dict create band $band fine $fine fraction $fraction exact $exact lsb_hz $slope \
         lsb_relative [expr {$slope / $target_hz}]]
 }
 
-# of the two bands that bracket the target at mid code, the one whose mid-code frequency
-# lies nearer, so that its fine code needs no walk
+# nearer of two bracketing bands
 proc loop::closer_band {frequencies band target_hz} {
     if {![dict exists $frequencies $band] || ![dict exists $frequencies [expr {$band + 1}]]} {
         return $band
@@ -196,7 +199,7 @@ proc loop::closer_band {frequencies band target_hz} {
     return [expr {log($above / $target_hz) <= log($target_hz / $below) ? $band : $band + 1}]
 }
 
-# a fractional fine code as the whole code and the fraction byte that the logic loads below it
+# whole code and fraction byte
 proc loop::fine_fraction {exact} {
     if {![string is double -strict $exact] || $exact < 0 || $exact > 255} {
         error "fine_fraction: code $exact is outside 0 to 255"
@@ -210,6 +213,7 @@ proc loop::fine_fraction {exact} {
     return [list $fine $fraction]
 }
 
+# loop gain normalisation
 proc loop::gain_register {lsb_relative step} {
     variable reference_period
     set k [expr {$lsb_relative * $reference_period / $step}]
@@ -229,7 +233,7 @@ proc loop::compile_logic {root dir top extra} {
     return $dir/$top
 }
 
-# one pulse rising at start, high for half the period, with 300 ps edges
+# one pulse, 300 ps edges
 proc loop::pulse_points {start vdd {period {}}} {
     variable reference_period
     if {$period eq {}} {
@@ -246,7 +250,7 @@ proc loop::reference_sources {vdd} {
     variable early_edges
     variable early_period
 
-    # edges up to the first comparison after the divider restart, the rest placed by the run
+    # early reference edges
     set points [list 0 0]
     for {set edge 0} {$edge <= $natural_edge} {incr edge} {
         set width [expr {$edge < $early_edges ? $early_period : $reference_period}]
@@ -258,7 +262,8 @@ proc loop::reference_sources {vdd} {
     return [join $lines "\n"]
 }
 
-# the logic in one d_cosim instance; the first node of a bracket is the vector's MSB
+# logic in one d_cosim instance
+# the first node of a bracket is the vector's most significant bit
 proc loop::logic_bridges {logic vdd} {
     set inputs [dict get $logic inputs]
     set outputs [dict get $logic outputs]
@@ -270,7 +275,7 @@ proc loop::logic_bridges {logic vdd} {
     foreach name $outputs {
         lappend digital_out d_$name
     }
-    # ngspice lowercases the deck, quoted strings too, so d_cosim would load no logic at all
+    # ngspice lowercases the whole deck, so a path with capitals would load no logic
     if {[dict get $logic vvp] ne [string tolower [dict get $logic vvp]]} {
         error "the logic's path [dict get $logic vvp] has capitals, which ngspice lowercases; run from a lowercase path"
     }
@@ -287,6 +292,7 @@ proc loop::logic_bridges {logic vdd} {
         ".model logic_dac dac_bridge out_low=0 out_high=$vdd t_rise=50p t_fall=50p"] "\n"]
 }
 
+# logic ports
 proc loop::logic_ports {} {
     return [dict create \
         inputs "ref_clk div_clk tdc_sign [bus q 23 0]" \
@@ -297,7 +303,7 @@ proc loop::top_instance {} {
     return "xpll ref_in [bus phase 0 5] ref_clk div_clk [bus band 0 5] [bus ft 0 14] [bus fb 0 3] [bus n 0 4] div_start [bus q 0 23] tdc_sign vdda vddd 0 euclase_pll"
 }
 
-# the top's body at deck level, so that a harness can reach its inner nets
+# top body at deck level
 proc loop::top_flat {root} {
     set text [spice::read_file $root/analog/euclase_pll.sp]
     if {![regexp {(?s)\.subckt euclase_pll[^\n]*(?:\n\+[^\n]*)*\n(.*)\.ends euclase_pll} $text -> body]} {
@@ -306,8 +312,8 @@ proc loop::top_flat {root} {
     return "vground vss 0 0\n$body"
 }
 
-# the top without its reference path and detector, which carry no load of the ring's,
-# so that the ring fits run about 2.9 times faster than on the whole top at the same step
+# top without reference and detector
+# neither loads the ring, and the fits run about 2.9 times faster without them
 proc loop::fit_top {root} {
     set kept {}
     set dropping 0
@@ -332,6 +338,7 @@ proc loop::fit_top {root} {
     return [join $kept "\n"]
 }
 
+# closed loop deck
 proc loop::closed_deck {corner includes top ring_prefix logic} {
     variable first_edge
     variable reference_period
@@ -361,12 +368,11 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck "option method=trap rshunt=1e12 klu\n"
     append deck "save v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start) [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
-    # the operating point fails at ss and falls back to a pseudo-transient that runs for many
-    # minutes, so every run starts from initial conditions and settles well before track
-    # a nanosecond past the last window, so that no window ends on the last sample's rounding
+    # uic, because the ss operating point falls back to a pseudo-transient of many minutes
+    # 1 ns past the last window, so that no window ends on the last sample's rounding
     append deck "tran 2p [expr {$end_time + 1e-9}] 0 [dict get $corner max_step] uic\n"
 
-    # shift the later reference edges so that the first comparison in track sees the set error
+    # place the later reference edges
     set count [expr {$compare_edge + 1}]
     append deck "meas tran tref when v(ref_clk)=[expr {$vdd / 2}] rise=$count\n"
     append deck "meas tran tdiv when v(div_clk)=[expr {$vdd / 2}] rise=1 from=[expr {$compare_time - 5e-9}]\n"
@@ -414,13 +420,13 @@ proc loop::high_throughout {times values level from to} {
     return 1
 }
 
-# the last given number of reference periods up to end_time
+# window of the last cycles
 proc loop::last_cycles {end_time cycles} {
     variable reference_period
     return [list [expr {$end_time - $cycles * $reference_period}] $end_time]
 }
 
-# reference edges from the first comparison in track to the end of the run
+# tracked reference edges
 proc loop::tracked_edges {ref_edges compare_time end_time} {
     variable reference_period
     set tracked {}
@@ -436,6 +442,7 @@ proc loop::tracked_edges {ref_edges compare_time end_time} {
     return $tracked
 }
 
+# lock held to the end
 proc loop::lock_held {times lock vdd end_time} {
     lassign [last_cycles $end_time 10] from to
     return [high_throughout $times $lock [expr {0.8 * $vdd}] $from $to]
@@ -464,7 +471,7 @@ proc loop::worst_error {edges errors end_time} {
     return $worst
 }
 
-# phase0 frequency over the last ten cycles and its period's relative error
+# settled frequency and period error
 proc loop::settled_frequency {times phase vdd end_time} {
     variable target_hz
     lassign [last_cycles $end_time 10] from to
@@ -472,11 +479,12 @@ proc loop::settled_frequency {times phase vdd end_time} {
     return [list $frequency [expr {abs(1.0 / $frequency - 1.0 / $target_hz) * $target_hz}]]
 }
 
+# lock verdict
 proc loop::is_locked {lock_held worst_error period_error step} {
     return [expr {$lock_held && $worst_error <= 1.5 * $step && $period_error <= 1e-3}]
 }
 
-# cycles from the first comparison in track to the first rise of lock after it, -1 if none
+# lock cycle, -1 if none
 proc loop::lock_cycle {times lock vdd compare_time} {
     variable reference_period
     foreach edge [measure::crossings $times $lock [expr {$vdd / 2.0}] rise] {
@@ -498,6 +506,7 @@ proc loop::supply_power {times analog digital vdd end_time} {
         + [measure::average_power $times $digital $vdd $from $to]}]
 }
 
+# closed loop figures
 proc loop::evaluate {corner compare_time end_time step} {
     variable reference_period
     set dir [dict get $corner run_dir]
@@ -533,7 +542,7 @@ proc loop::evaluate {corner compare_time end_time step} {
         lock_cycle $cycle frequency $frequency]
 }
 
-# the restart must fall where the reference edges were placed around it
+# restart placement check
 proc loop::check_restart {corner log} {
     variable first_edge
     variable reference_period
@@ -551,7 +560,7 @@ proc loop::check_restart {corner log} {
     return $natural
 }
 
-# detector step from a short staircase of known errors through the real reference path
+# detector step from a staircase
 proc loop::tdc_step {corner includes} {
     variable reference_period
     variable first_edge
@@ -607,13 +616,14 @@ proc loop::tdc_step {corner includes} {
     return $step
 }
 
+# logic presets
 proc loop::presets {ring gain} {
     variable ratio
     return [list band [dict get $ring band] fine [dict get $ring fine] fraction [dict get $ring fraction] \
         gain $gain bw 8 lock_count 16 ndiv $ratio ctrl 157]
 }
 
-# writes and runs the closed loop, then prints the figures both loop scripts share
+# closed loop run and figures
 proc loop::run_closed {corner includes top ring_prefix logic step gain} {
     set dir [dict get $corner run_dir]
     lassign [closed_deck $corner $includes $top $ring_prefix $logic] deck compare_time end_time

@@ -2,6 +2,7 @@ package provide measure 1.0
 
 namespace eval measure {}
 
+# finite number or error
 proc measure::number {text where} {
     if {![string is double -strict $text] || [catch {expr {double($text)}} value]
             || !($value < Inf && $value > -Inf)} {
@@ -10,6 +11,7 @@ proc measure::number {text where} {
     return $value
 }
 
+# columns of a wrdata file
 proc measure::read_columns {path ncols} {
     if {![string is integer -strict $ncols] || $ncols < 1} {
         error "read_columns: column count \"$ncols\" is not a positive integer"
@@ -44,6 +46,7 @@ proc measure::read_columns {path ncols} {
     return $columns
 }
 
+# interpolated level crossings
 proc measure::crossings {times values level edge} {
     if {$edge ni {rise fall}} {
         error "crossings: edge \"$edge\" is not rise or fall"
@@ -82,7 +85,7 @@ proc measure::periods {edges} {
     return $result
 }
 
-# rising crossings inside the window, at least three of them
+# rising crossings in a window
 proc measure::rising_inside {caller times values level from to} {
     if {$from >= $to} {
         error "$caller: window \[$from, $to\] is empty"
@@ -104,8 +107,8 @@ proc measure::frequency {times values level from to} {
     return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
-# whole pairs of periods ending at the last rising crossing, so a period-to-period
-# alternation cancels and the earliest, least settled period is the one left out
+# whole pairs of periods up to the last crossing, so that the ring's period-to-period
+# alternation cancels and the least settled period is left out
 proc measure::frequency_even {times values level from to} {
     set inside [rising_inside frequency_even $times $values $level $from $to]
     if {[llength $inside] % 2 == 0} {
@@ -114,6 +117,7 @@ proc measure::frequency_even {times values level from to} {
     return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
+# peak-to-peak period in a window
 proc measure::period_pp {edges from to} {
     set inside {}
     foreach edge $edges {
@@ -129,6 +133,7 @@ proc measure::period_pp {edges from to} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
+# phase error per reference edge
 proc measure::phase_errors {ref_edges div_edges} {
     if {[llength $ref_edges] < 2} {
         error "phase_errors: [llength $ref_edges] reference edges, need at least 2"
@@ -156,6 +161,7 @@ proc measure::phase_errors {ref_edges div_edges} {
     return $result
 }
 
+# least overlap of adjacent bands
 proc measure::overlap_worst {bands} {
     if {[llength $bands] < 2} {
         error "overlap: [llength $bands] bands, need at least 2"
@@ -196,7 +202,7 @@ proc measure::overlap_min {bands} {
     return [lindex [overlap_worst $bands] 0]
 }
 
-# linear interpolation at a time inside the data, by bisection since the benches read long runs
+# interpolated sample by bisection
 proc measure::sample_at {times values time} {
     set low 0
     set high [expr {[llength $times] - 1}]
@@ -220,6 +226,7 @@ proc measure::sample_at {times values time} {
     return [expr {$v0 + ([lindex $values $high] - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# average supply power
 proc measure::average_power {times currents volts from to} {
     if {[llength $times] != [llength $currents]} {
         error "average_power: [llength $times] times against [llength $currents] currents"

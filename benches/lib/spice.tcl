@@ -9,6 +9,7 @@ proc spice::setting {name} {
     return $::env($name)
 }
 
+# corner from the sign-off variables
 proc spice::corner {} {
     set corner [dict create]
     foreach name {HEADER NETLIST DIR CORNER VDD TEMP} {
@@ -30,7 +31,7 @@ proc spice::read_file {path} {
     return $text
 }
 
-# the first sign of a failed run in an ngspice log, or an empty string for a clean one
+# first failure in a log
 proc spice::log_failure {text} {
     if {[string trim $text] eq ""} {
         return "empty log"
@@ -53,22 +54,22 @@ proc spice::log_failure {text} {
         }
     }
 
-    # a stop and resume in the control block leaves "doAnalyses: pause requested", which is
-    # the only analysis message a clean run prints
+    # a stop and resume leaves "doAnalyses: pause requested", the one analysis message
+    # of a clean run
     foreach line [regexp -all -inline -line -- {^.*doAnalyses.*$} $text] {
         if {![regexp {doAnalyses: pause requested\s*$} $line]} {
             return $line
         }
     }
 
-    # a run killed part way leaves no closing note
+    # killed run, no closing note
     if {![regexp -line -- {^(Note: Simulation executed from \.control section|ngspice-\S+ done)\s*$} $text]} {
         return "no closing note, the log is cut short"
     }
     return ""
 }
 
-# ngspice exits 0 after many errors in a .control block, so the log is read too
+# the log is read too, because ngspice exits 0 after many errors in a .control block
 proc spice::run {deck log} {
     set started [clock milliseconds]
     set failed [catch {exec ngspice -b $deck >& $log} message]
@@ -87,7 +88,7 @@ proc spice::run {deck log} {
     return $seconds
 }
 
-# a .meas or print line "name = value" from the log; a measure that failed is an error
+# measured value from a log
 proc spice::measured {log name} {
     set text [read_file $log]
     if {![regexp -line -- "^$name\\s+=\\s+(\\S+)" $text -> value]
@@ -102,7 +103,7 @@ proc spice::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
 
-# kit standard cells, for loads and detector flip-flops
+# kit standard cells
 proc spice::cell_library {} {
     set path [file join [setting PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     if {![file isfile $path]} {
@@ -111,8 +112,9 @@ proc spice::cell_library {} {
     return $path
 }
 
-# user and system time of every finished child (ngspice, iverilog), from the kernel's own
-# account of this process, so that a run shared with other jobs still reports its cost
+# cpu time of finished children
+# read from the kernel's account of this process, so that a run sharing the machine
+# still reports its own cost
 proc spice::child_cpu_seconds {{stat {}} {ticks {}}} {
     if {$stat eq {}} {
         set stat [read_file /proc/self/stat]
@@ -125,7 +127,7 @@ proc spice::child_cpu_seconds {{stat {}} {ticks {}}} {
         error "child_cpu_seconds: no command field in \"$stat\""
     }
     set fields [string trim [string range $stat [expr {$close + 1}] end]]
-    # fields after the command start at the state, the third field of the record
+    # the state, the record's third field, is field 0 here
     set children_user [lindex $fields 13]
     set children_system [lindex $fields 14]
     if {![string is integer -strict $children_user] || ![string is integer -strict $children_system]

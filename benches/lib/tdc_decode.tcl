@@ -2,6 +2,7 @@ package provide tdc_decode 1.0
 
 namespace eval tdc_decode {}
 
+# equal lists of numbers
 proc tdc_decode::check_lists {where args} {
     set length [llength [lindex $args 0]]
     if {$length == 0} {
@@ -20,7 +21,7 @@ proc tdc_decode::check_lists {where args} {
     return $length
 }
 
-# voltages to one bit each; a level inside the middle band is a failed sample
+# levels to bits
 proc tdc_decode::bits {volts vdd} {
     check_lists bits $volts
     set result {}
@@ -36,6 +37,7 @@ proc tdc_decode::bits {volts vdd} {
     return $result
 }
 
+# thermometer count
 proc tdc_decode::code {bits width} {
     if {[llength $bits] != $width} {
         error "code: [llength $bits] bits, expected $width"
@@ -50,9 +52,7 @@ proc tdc_decode::code {bits width} {
     return $ones
 }
 
-# least-squares line of code against |error| over the unsaturated samples;
-# returns {step offset}, step in the unit of the errors, offset in codes
-# least-squares line through the points as {slope intercept}, for the step fits
+# least-squares line as {slope intercept}
 proc tdc_decode::line_fit {where xs ys} {
     set n [llength $xs]
     if {$n < 3} {
@@ -79,6 +79,7 @@ proc tdc_decode::line_fit {where xs ys} {
     return [list $slope [expr {($sy - $slope * $sx) / $n}]]
 }
 
+# step and offset against error
 proc tdc_decode::fit_step {errors codes saturation} {
     check_lists fit_step $errors $codes
     set xs {}
@@ -93,8 +94,7 @@ proc tdc_decode::fit_step {errors codes saturation} {
     return [list [expr {1.0 / $slope}] $offset]
 }
 
-# signs are 1 for a reference edge first (positive error); errors under the
-# dead band are not judged
+# wrong signs beyond dead band
 proc tdc_decode::sign_errors {errors signs deadband} {
     check_lists sign_errors $errors $signs
     set wrong 0
@@ -112,8 +112,7 @@ proc tdc_decode::sign_errors {errors signs deadband} {
     return $wrong
 }
 
-# mid-rise decode, sign x (taps - 1/2) x step with taps 0 read as 1; sign 1 is a
-# reference edge first
+# mid-rise decode
 proc tdc_decode::decode {taps sign step} {
     if {![string is integer -strict $taps] || $taps < 0} {
         error "decode: taps \"$taps\" is not a count"

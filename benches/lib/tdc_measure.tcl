@@ -2,6 +2,7 @@ package provide tdc_measure 1.0
 
 namespace eval tdc_measure {}
 
+# list of numbers
 proc tdc_measure::numbers {where list} {
     foreach value $list {
         measure::number $value $where
@@ -9,7 +10,7 @@ proc tdc_measure::numbers {where list} {
     return [llength $list]
 }
 
-# times must rise, or a pairing below would take the wrong edge
+# times in rising order
 proc tdc_measure::rising {where list} {
     numbers $where $list
     set previous {}
@@ -22,7 +23,7 @@ proc tdc_measure::rising {where list} {
     return [llength $list]
 }
 
-# first time inside (after, before), or empty
+# first time in (after, before)
 proc tdc_measure::first_after {times after {before {}}} {
     foreach time $times {
         if {$time > $after && ($before eq {} || $time < $before)} {
@@ -35,6 +36,7 @@ proc tdc_measure::first_after {times after {before {}}} {
     return {}
 }
 
+# last time in (after, before)
 proc tdc_measure::last_before {times before {after {}}} {
     set found {}
     foreach time $times {
@@ -48,8 +50,7 @@ proc tdc_measure::last_before {times before {after {}}} {
     return $found
 }
 
-# an input edge is absorbed when its detector flop does not rise before the next input
-# edge; one flag for each input edge
+# absorbed input edges
 proc tdc_measure::absorbed {inputs responses} {
     rising "absorbed: inputs" $inputs
     rising "absorbed: responses" $responses
@@ -65,8 +66,9 @@ proc tdc_measure::absorbed {inputs responses} {
     return $flags
 }
 
-# a word is stale when the capture comes before its stop edge (an empty stop is a cycle
-# that had none), or when an output still moves between the capture and the next stop edge
+# stale words
+# a word is stale when its stop edge is missing or follows the capture, or when an output
+# still moves between the capture and the next stop edge
 proc tdc_measure::stale {stops captures transitions} {
     if {[llength $stops] == 0 || [llength $stops] != [llength $captures]} {
         error "stale: [llength $stops] stop edges against [llength $captures] captures"
@@ -87,9 +89,29 @@ proc tdc_measure::stale {stops captures transitions} {
     return $flags
 }
 
-# least-squares line of code against the start-to-stop interval, over codes 2 up to one
-# short of saturation; the wide first code is left out because the sampling skew sets it.
-# returns {step offset}, offset in codes at zero interval
+# sum of counts at errors below a bound
+proc tdc_measure::count_below {errors counts bound} {
+    if {[llength $errors] == 0 || [llength $errors] != [llength $counts]} {
+        error "count_below: [llength $errors] errors against [llength $counts] counts"
+    }
+    numbers "count_below: errors" $errors
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 0} {
+            error "count_below: count \"$count\" is not a whole number"
+        }
+    }
+    set bound [measure::number $bound "count_below: bound"]
+    set total 0
+    foreach error $errors count $counts {
+        if {$error < $bound} {
+            incr total $count
+        }
+    }
+    return $total
+}
+
+# step and offset from intervals
+# the wide first code is left out, because the sampling skew sets it
 proc tdc_measure::fit_step {intervals codes saturation} {
     if {[llength $intervals] == 0 || [llength $intervals] != [llength $codes]} {
         error "fit_step: [llength $intervals] intervals against [llength $codes] codes"
@@ -108,8 +130,8 @@ proc tdc_measure::fit_step {intervals codes saturation} {
     return [list [expr {1.0 / $slope}] $offset]
 }
 
-# per side, the largest |error| up to which every decoded error lies within one step of the
-# true one; a stale word fails there, and a zero error counts on both sides
+# range on one side
+# a stale word ends the range, and a zero error counts on both sides
 proc tdc_measure::side_range {errors decoded step side} {
     if {[llength $errors] == 0 || [llength $errors] != [llength $decoded]} {
         error "side_range: [llength $errors] errors against [llength $decoded] decoded"
@@ -142,13 +164,12 @@ proc tdc_measure::side_range {errors decoded step side} {
     return $range
 }
 
+# range of both sides
 proc tdc_measure::range {errors decoded step} {
     return [expr {min([side_range $errors $decoded $step 1], [side_range $errors $decoded $step -1])}]
 }
 
-# worst time from the sign flop's clock edge to the first change of its data input after
-# the detector's reset is asserted, over stop edges whose reset changes the input before
-# the next input edge; a change ahead of the clock gives a negative margin
+# sign flop reset margin
 proc tdc_measure::sign_margin {stops clocks resets changes inputs} {
     foreach name {stops clocks resets changes inputs} {
         rising "sign_margin: $name" [set $name]
@@ -181,8 +202,7 @@ proc tdc_measure::sign_margin {stops clocks resets changes inputs} {
     return $worst
 }
 
-# worst time from the last change of the sign flop's data input to its clock edge, counted
-# from the first input edge of each cycle
+# sign flop setup
 proc tdc_measure::sign_setup {stops clocks changes inputs} {
     foreach name {stops clocks changes inputs} {
         rising "sign_setup: $name" [set $name]

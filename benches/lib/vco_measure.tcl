@@ -2,8 +2,7 @@ package provide vco_measure 1.0
 
 namespace eval vco_measure {}
 
-# the fastest band that holds 800 MHz and the slowest that holds 400 MHz, among first to last;
-# table maps a band to {f_low f_high ...}, and an empty result means no band holds it
+# bands holding 800 and 400 MHz
 proc vco_measure::bands_chosen {table first last {upper 800e6} {lower 400e6}} {
     if {$first > $last} {
         error "bands_chosen: band range $first to $last is empty"
@@ -27,8 +26,8 @@ proc vco_measure::bands_chosen {table first last {upper 800e6} {lower 400e6}} {
     return [list $band800 $band400]
 }
 
-# fine-0 frequency against band as {f_bottom slope}, log-linear through the extremes (band 0
-# at fine 255, band 63 at fine 0) less a typical fine range
+# log-linear band fit
+# the extremes are read at opposite fine ends, so a typical fine range is taken off
 proc vco_measure::band_fit {f_top f_bottom {fine_range 1.07}} {
     set f_top [measure::number $f_top "band_fit: band 0 fine 255"]
     set f_bottom [measure::number $f_bottom "band_fit: band 63 fine 0"]
@@ -39,12 +38,13 @@ proc vco_measure::band_fit {f_top f_bottom {fine_range 1.07}} {
     return [list $f_bottom [expr {(log($f_top / $f_bottom) - log($fine_range)) / 63.0}]]
 }
 
+# fitted fine-0 frequency
 proc vco_measure::fit_frequency {fit band} {
     lassign $fit f_bottom slope
     return [expr {$f_bottom * exp($slope * (63 - $band))}]
 }
 
-# the band, as a fraction, whose fitted fine-0 frequency is the one given
+# fractional band of a frequency
 proc vco_measure::fit_band {fit frequency} {
     lassign $fit f_bottom slope
     set frequency [measure::number $frequency "fit_band: frequency"]
@@ -54,9 +54,9 @@ proc vco_measure::fit_band {fit frequency} {
     return [expr {63 - log($frequency / $f_bottom) / $slope}]
 }
 
-# wait before a fine code is read, short for a rise of one code inside a thermometer group,
-# which switches binary lines only and lags alike at every code of the staircase, and long
-# for a carry, a jump between groups or a fall
+# wait before a fine code
+# a one-code rise inside a group switches binary lines only and lags alike at every code,
+# so it takes the short wait
 proc vco_measure::fine_settle {previous code short long} {
     foreach value [list $previous $code] {
         if {![string is integer -strict $value] || $value < 0 || $value > 255} {
@@ -69,8 +69,7 @@ proc vco_measure::fine_settle {previous code short long} {
     return $long
 }
 
-# largest step and monotonicity over the consecutive codes of each sweep;
-# sweeps maps a band to {{code frequency} ...} in code order
+# largest step and monotonicity
 proc vco_measure::fine_steps {sweeps} {
     set step_max 0.0
     set monotonic 1

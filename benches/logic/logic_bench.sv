@@ -48,6 +48,13 @@ module logic_bench;
     int  saturated_cycles = 0;
     int  taps_now = 1;
     logic trace = 1'b0;
+    string table_name = "tt";
+
+    // a detector word held while the divided clock runs
+    logic frozen = 1'b0;
+    int  frozen_taps = 1;
+    logic frozen_late = 1'b1;
+    int  pitch_saturated = 0;
 
     // preset entry as the transistor loop bench runs it
     int  ref_half = PERIOD / 2;
@@ -89,6 +96,10 @@ module logic_bench;
         if (file == 0)
             $fatal(1, "logic_bench: no plant table %s", path);
         while ($fscanf(file, "%s", key) == 1) begin
+            if (key.substr(0, 0) == "#") begin
+                void'($fgets(key, file));
+                continue;
+            end
             if (key == "band") begin
                 if ($fscanf(file, "%d %f", index, value) != 2 || index < 0 || index > 63)
                     $fatal(1, "logic_bench: garbled band line in %s", path);
@@ -162,11 +173,17 @@ module logic_bench;
                 count = 1;
             if (count > 24)
                 count = 24;
+            if (frozen) begin
+                count = frozen_taps;
+                measured = frozen_late ? 1.0 : -1.0;
+            end
             taps_now = count;
             tdc_sign = measured > 0.0;
             tdc_q = (25'd1 << count) - 25'd1;
             if (count == 24)
                 saturated_cycles++;
+            if (count == 24 && dut.state == PITCH)
+                pitch_saturated++;
             phase += div_n / ring_frequency() - REFERENCE;
 
             // a slip by a whole cycle keeps the detector's sign, as a tri-state detector does
@@ -193,7 +210,7 @@ module logic_bench;
     endtask
 
     task automatic begin_case(input string name);
-        case_name = name;
+        case_name = {table_name, ": ", name};
         case_failures = 0;
         $display("case %s", name);
     endtask
@@ -233,8 +250,17 @@ module logic_bench;
         return dut.cal_fail;
     endfunction
 
+    // band pitch in codes from band b to its neighbour at the fine code, as the plant has it
+    function automatic real true_pitch(input int from, input int to, input real code);
+        real x;
+        x = 1.0 / lsb + code - 128.0;
+        return from > to ? x * (1.0 - band_frequency[from] / band_frequency[to])
+                         : x * (band_frequency[from] / band_frequency[to] - 1.0);
+    endfunction
+
     // plant back to the table, logic reset
     task automatic reset_all();
+        frozen = 1'b0;
         lsb = lsb_table;
         step = step_table;
         scale = 1.0;
@@ -274,6 +300,14 @@ module logic_bench;
         read_tables(path);
         trace = $test$plusargs("trace");
         run_cases();
+
+        // a second corner's plant for lock and the temperature ramp
+        if ($value$plusargs("second=%s", path)) begin
+            if (!$value$plusargs("second_name=%s", table_name))
+                $fatal(1, "logic_bench: plusarg +second_name= missing");
+            read_tables(path);
+            run_second_cases();
+        end
         $display("checks = %0d", checks);
         foreach (misses[k])
             $display("miss %s", misses[k]);

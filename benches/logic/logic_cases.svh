@@ -85,6 +85,201 @@
         start_error_pending = 1'b0;
     endtask
 
+    // the detector word held at one value while the divided clock runs on
+    task automatic frozen_detector(input int taps, input logic late_word);
+        int taken;
+        int claimed = 0;
+        int low_after = -1;
+        logic flagged;
+        lock_here(16, taken);
+        check("locked", taken > 0);
+        tick(100);
+        frozen_taps = taps;
+        frozen_late = late_word;
+        frozen = 1'b1;
+        for (int k = 0; k < 2016 && lock; k++) begin
+            tick();
+            low_after = k + 1;
+        end
+        check($sformatf("lock low within two 1008-cycle windows (after %0d)", low_after), !lock);
+        flagged = lost_lock;
+        check("lost_lock set", flagged);
+        for (int k = 0; k < 8000; k++) begin
+            tick();
+            claimed += lock;
+        end
+        check($sformatf("lock never claimed again in 8000 cycles (%0d high)", claimed), claimed == 0);
+        frozen = 1'b0;
+    endtask
+
+    // calibration from reset with N = 16, read as the pitch state hands over to track
+    task automatic pitch_run(input real ring_scale, input real lsb_factor, input real k_wanted,
+                             output real down_error, output real up_error, output int saturated,
+                             output logic reached);
+        int home;
+        int preset_gain;
+        real code;
+        reset_all();
+        scale = ring_scale;
+        lsb = lsb_table * lsb_factor;
+        if (k_wanted > 0.0) begin
+            step = lsb * REFERENCE / k_wanted;
+            preset_gain = $rtoi(8.0 / k_wanted + 0.5);
+            write_register(GAIN, preset_gain[7:0]);
+        end
+        start_full(16);
+        pitch_saturated = 0;
+        reached = 1'b0;
+        for (int k = 0; k < 1500 && !cal_fail(); k++) begin
+            tick();
+            if (state() == TRACK) begin
+                reached = 1'b1;
+                break;
+            end
+        end
+        home = band;
+        code = dut.integrator_code;
+        down_error = dut.control.pitch_down - true_pitch(home, home - 1, 240.0);
+        up_error = dut.control.pitch_up - true_pitch(home, home + 1, 15.0);
+        saturated = pitch_saturated;
+        if (trace || $test$plusargs("pitch_trace"))
+            $display("pitch scale %0.4f lsb x%0.3f band %0d code %0.0f down %0d (%+0.1f) up %0d (%+0.1f) saturated %0d",
+                     ring_scale, lsb_factor, home, code, dut.control.pitch_down, down_error,
+                     dut.control.pitch_up, up_error, saturated);
+    endtask
+
+    // a step 40 codes off P0 at K = 0.45 saturates the line once by design and is taken again
+    // with a shifted move, so such a case judges the pitch and the first hop instead
+    task automatic pitch_case(input real ring_scale, input real lsb_factor, input real k_wanted,
+                              input logic saturation_allowed);
+        real down_error;
+        real up_error;
+        int saturated;
+        int taken;
+        logic reached;
+        pitch_run(ring_scale, lsb_factor, k_wanted, down_error, up_error, saturated, reached);
+        check("track reached without cal_fail", reached && !cal_fail());
+        check($sformatf("pitch down within 7 codes (%+0.1f)", down_error), down_error >= -7.0 && down_error <= 7.0);
+        check($sformatf("pitch up within 7 codes (%+0.1f)", up_error), up_error >= -7.0 && up_error <= 7.0);
+        if (!saturation_allowed)
+            check($sformatf("no saturation in the pitch state (%0d cycles)", saturated), saturated == 0);
+        wait_lock(300, taken);
+        check($sformatf("locked after the pitch state (took %0d)", taken), taken > 0);
+        if (saturation_allowed) begin
+            int last_band;
+            int lost = 0;
+            last_band = band;
+            saturated_cycles = 0;
+            for (int k = 0; k < 20000 && band == last_band; k++) begin
+                tick();
+                drift -= 3e-6;
+                lost += !lock;
+            end
+            check($sformatf("band hopped from %0d (now %0d)", last_band, band), band != last_band);
+            for (int k = 0; k < 300; k++) begin
+                tick();
+                lost += !lock;
+            end
+            check($sformatf("lock kept through the first hop (%0d cycles low)", lost), lost == 0);
+            check($sformatf("never saturated in track (%0d cycles)", saturated_cycles), saturated_cycles == 0);
+        end
+    endtask
+
+    // preset entry beside a hop trigger, with drift toward the near rail
+    task automatic hop_from_preset(input int target, input real rate);
+        int taken;
+        int last_band;
+        int lost = 0;
+        reset_all();
+        write_register(BAND, 8'd19);
+        write_register(FINE, target[7:0]);
+        scale = 800e6 / (band_frequency[19] * (1.0 + lsb * (target - 128)));
+        write_register(NDIV, 8'd16);
+        write_register(CTRL, 8'h1d);
+        wait_lock(600, taken);
+        check($sformatf("locked at fine %0d (took %0d, fine %0d)", target, taken, fine_code()), taken > 0);
+        last_band = band;
+        saturated_cycles = 0;
+        for (int k = 0; k < 12000 && band == last_band && !lost_lock; k++) begin
+            tick();
+            drift += rate;
+            lost += !lock;
+        end
+        check($sformatf("band hopped from %0d (now %0d)", last_band, band), band != last_band);
+        for (int k = 0; k < 300; k++) begin
+            tick();
+            drift += rate;
+            lost += !lock;
+        end
+        check($sformatf("lock kept through the hop (%0d cycles low)", lost), lost == 0);
+        check("no lost_lock", !lost_lock);
+        check($sformatf("never saturated (%0d cycles)", saturated_cycles), saturated_cycles == 0);
+    endtask
+
+    // 27 to 125 C over 1000 cycles (20 us) and back; the tt ring runs 6.42 % slower hot
+    task automatic temperature_ramp();
+        real hot = 748.6 / 799.95 - 1.0;
+        int taken;
+        int last_band;
+        int hops = 0;
+        real down_error;
+        real up_error;
+        string leg_name;
+        lock_here(16, taken);
+        check("locked", taken > 0);
+        last_band = band;
+        saturated_cycles = 0;
+        for (int leg = 0; leg < 2; leg++) begin
+            for (int k = 1; k <= 1200; k++) begin
+                drift = k > 1000 ? (leg == 0 ? hot : 0.0)
+                      : leg == 0 ? hot * k / 1000.0 : hot * (1.0 - k / 1000.0);
+                tick();
+                if (band != last_band) begin
+                    hops++;
+                    last_band = band;
+                end
+            end
+            leg_name = leg == 0 ? "hot" : "back";
+            down_error = dut.control.pitch_down - true_pitch(band, band - 1, 240.0);
+            up_error = dut.control.pitch_up - true_pitch(band, band + 1, 15.0);
+            check($sformatf("%s: pitch down within 7 codes (%+0.1f, band %0d)", leg_name, down_error, band),
+                  down_error >= -7.0 && down_error <= 7.0);
+            check($sformatf("%s: pitch up within 7 codes (%+0.1f, band %0d)", leg_name, up_error, band),
+                  up_error >= -7.0 && up_error <= 7.0);
+        end
+        check($sformatf("hops out and back (%0d)", hops), hops >= 4);
+        check("no lost_lock", !lost_lock);
+        check("locked at the end", lock);
+        if (trace)
+            $display("ramp saturated cycles %0d", saturated_cycles);
+    endtask
+
+    // the band a search from settle finds at N, as acquire starts
+    task automatic searched_band(input logic [7:0] ctrl, input int ratio, output int found);
+        found = -1;
+        for (int k = 0; k < 1000; k++) begin
+            tick();
+            if (state() == ACQUIRE) begin
+                found = band;
+                break;
+            end
+        end
+    endtask
+
+    task automatic run_second_cases();
+        begin_case("lock from reset at 800 MHz");
+        lock_from_reset(16);
+        end_case();
+
+        begin_case("lock from reset at 400 MHz");
+        lock_from_reset(8);
+        end_case();
+
+        begin_case("27 to 125 C in 20 us and back");
+        temperature_ramp();
+        end_case();
+    endtask
+
     task automatic run_cases();
         int taken;
         int changes;
@@ -99,6 +294,7 @@
         real residual;
         logic [7:0] value;
         logic [7:0] status;
+        logic [25:0] held;
 
         // step, LSB, gain and fine preset of the transistor loop bench at each corner
         begin_case("preset entry into track from a 200 ps error");
@@ -182,9 +378,13 @@
         tick(7);
         check("lock cleared within 7 cycles", !lock);
         check("lost_lock set", lost_lock);
+        held = dut.filter.integrator;
         tick(25);
         moved = fine_code() - start_fine;
         check($sformatf("fine held while stopped (moved %0d)", moved), moved >= -2 && moved <= 2);
+        check($sformatf("integrator held exactly while stopped (moved %0d 2^-18 codes)",
+                        $signed({1'b0, dut.filter.integrator}) - $signed({1'b0, held})),
+              dut.filter.integrator == held);
         check("no lock while stopped", !lock);
         div_running = 1'b1;
         wait_lock(800, taken);
@@ -338,22 +538,42 @@
         check($sformatf("never saturated (%0d cycles)", saturated_cycles), saturated_cycles == 0);
         end_case();
 
+        // the fine preset sits at the target, so acquire ends beside the window edge
         begin_case("recentre targets beside each window edge");
         foreach (recentre_codes[index]) begin
             int target;
             int expected_band;
+            int recentred;
+            int after;
             target = recentre_codes[index];
             reset_all();
             write_register(BAND, 8'd19);
-            write_register(FINE, 8'd128);
+            write_register(FINE, target[7:0]);
             scale = 800e6 / (band_frequency[19] * (1.0 + lsb * (target - 128)));
             write_register(NDIV, 8'd16);
             write_register(CTRL, 8'h1d);
-            wait_lock(1400, taken);
+            recentred = 0;
+            after = 0;
+            taken = -1;
+            for (int k = 0; k < 1400; k++) begin
+                tick();
+                if (state() == RECENTRE)
+                    recentred++;
+                if (recentred != 0 && taps_now == 24)
+                    after++;
+                if (lock) begin
+                    taken = k + 1;
+                    break;
+                end
+            end
             expected_band = target < 32 ? 20 : target > 223 ? 18 : 19;
             check($sformatf("locked with a target of %0d (took %0d)", target, taken), taken > 0);
             check($sformatf("band %0d for a target of %0d, expected %0d", band, target, expected_band),
                   band == expected_band);
+            check($sformatf("recentre %s for a target of %0d (%0d cycles)",
+                            expected_band == 19 ? "skipped" : "ran", target, recentred),
+                  (expected_band == 19) == (recentred == 0));
+            check($sformatf("no saturation after the recentre (%0d cycles)", after), after == 0);
         end
         end_case();
 
@@ -377,6 +597,116 @@
         check($sformatf("lock kept (%0d cycles low)", lost), lost == 0);
         check("no lost_lock", !lost_lock);
         check($sformatf("never saturated (%0d cycles)", saturated_cycles), saturated_cycles == 0);
+        end_case();
+
+        begin_case("detector frozen at 0 taps");
+        frozen_detector(0, 1'b1);
+        end_case();
+
+        begin_case("detector frozen at 1 tap late");
+        frozen_detector(1, 1'b1);
+        end_case();
+
+        begin_case("detector frozen at 12 taps late");
+        frozen_detector(12, 1'b1);
+        end_case();
+
+        begin_case("detector frozen at the smallest early code");
+        frozen_detector(1, 1'b0);
+        end_case();
+
+        begin_case("pitch with the ring scaled by 0.9825");
+        pitch_case(0.9825, 1.0, 0.0, 1'b0);
+        end_case();
+
+        begin_case("pitch over 50 ring scales from 0.97 to 1.03");
+        begin
+            int outside = 0;
+            int saturated_runs = 0;
+            int unreached = 0;
+            real worst = 0.0;
+            for (int run = 0; run < 50; run++) begin
+                real down_error;
+                real up_error;
+                int saturated;
+                logic reached;
+                pitch_run(0.97 + 0.06 * run / 49.0, 1.0, 0.0, down_error, up_error, saturated, reached);
+                unreached += !reached || cal_fail();
+                saturated_runs += saturated != 0;
+                if (down_error < 0.0)
+                    down_error = -down_error;
+                if (up_error < 0.0)
+                    up_error = -up_error;
+                outside += down_error > 7.0 || up_error > 7.0;
+                worst = down_error > worst ? down_error : worst;
+                worst = up_error > worst ? up_error : worst;
+            end
+            check($sformatf("every run reached track (%0d did not)", unreached), unreached == 0);
+            check($sformatf("every pitch within 7 codes (%0d runs outside, worst %0.1f)", outside, worst), outside == 0);
+            check($sformatf("no saturation in the pitch state (%0d runs)", saturated_runs), saturated_runs == 0);
+        end
+        end_case();
+
+        // K of the fast corner, where a pitch error moves the phase most
+        begin_case("pitch 40 codes above nominal at K = 0.45");
+        pitch_case(1.0, 150.0 / 184.0, 0.45, 1'b1);
+        end_case();
+
+        begin_case("pitch 40 codes below nominal at K = 0.45");
+        pitch_case(1.0, 150.0 / 104.0, 0.45, 1'b1);
+        end_case();
+
+        begin_case("hop from fine 36 with the ring speeding up");
+        hop_from_preset(36, 3e-6);
+        end_case();
+
+        begin_case("hop from fine 44 with the ring speeding up");
+        hop_from_preset(44, 3e-6);
+        end_case();
+
+        begin_case("hop from fine 212 with the ring slowing down");
+        hop_from_preset(212, -3e-6);
+        end_case();
+
+        begin_case("hop from fine 220 with the ring slowing down");
+        hop_from_preset(220, -3e-6);
+        end_case();
+
+        begin_case("27 to 125 C in 20 us and back");
+        temperature_ramp();
+        end_case();
+
+        begin_case("N 16 to 8 in track with skip_settle");
+        begin
+            int expected;
+            int found;
+            int waited;
+            reset_all();
+            write_register(NDIV, 8'd8);
+            write_register(CTRL, 8'h05);
+            searched_band(8'h05, 8, expected);
+            reset_all();
+            write_register(NDIV, 8'd16);
+            write_register(CTRL, 8'h05);
+            wait_lock(1250, taken);
+            check($sformatf("locked at 16 (took %0d)", taken), taken > 0);
+            waited = -1;
+            for (int k = 0; k < 1100; k++) begin
+                tick();
+                if (dut.count_enable) begin
+                    waited = k;
+                    break;
+                end
+            end
+            check("cycle counter running in track", waited >= 0);
+            tick(500);
+            write_register(NDIV, 8'd8);
+            searched_band(8'h05, 8, found);
+            check($sformatf("search lands in band %0d, expected %0d", found, expected),
+                  found >= expected - 1 && found <= expected + 1);
+            wait_lock(1250, taken);
+            check($sformatf("locked at 8 (took %0d)", taken), taken > 0);
+        end
         end_case();
 
         begin_case("bad register writes");

@@ -122,8 +122,10 @@ module pi_filter_tb;
         tdc_q = (24'd1 << taps) - 24'd1;
     endtask
 
-    // preset entry into track; three TDC results are discarded after the divider restart
+    // preset entry into track; three TDC results are discarded after the divider restart. A preset
+    // beside a rail starts in the end band on that side, where the hop armed on entry cannot move it
     task automatic start_preset(input int preset);
+        write_register(BAND, preset >= 224 ? 8'd0 : preset < 32 ? 8'd63 : 8'd32);
         write_register(FINE, preset[7:0]);
         write_register(CTRL, 8'h00);
         write_register(CTRL, START_TRACK);

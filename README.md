@@ -39,7 +39,7 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 | failed checks of the logic bench, of 123 (event-driven, no corner) | 0 | | | 0 | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (doc/notes/ring-bench-fine-kick.md). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (doc/notes/tdc-dead-time.md).
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
 
 CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 93.3 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 225 s. Every figure of the results table is the same as in the run of commit 9f1d817, while every bench took 1.4 to 1.5 times the CPU of that run. The loop, tdc and div decks did not change between the two runs, so the simulation host was slower in this one, for a cause not traced.
 
@@ -52,7 +52,7 @@ CPU minutes of each bench (user and system time of its simulator runs, printed a
 | logic | 0.1 | | | 0.1 | |
 | all | | | | 319.1 | 117 |
 
-The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (doc/notes/loop-run-time.md). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, doc/notes/loop-early-edges.md). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The next cut of its cost is given in the ci_bench_budget row.
+The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (design note "Loop bench run time"). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, design note "Loop bench: faster early reference edges, a larger step and bypass"). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The next cut of its cost is given in the ci_bench_budget row.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
@@ -72,12 +72,21 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make loop` | the main job: the closed loop on transistors at tt (fits the ring and detector, then 40 reference cycles from a 200 ps phase error) |
 | `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
+| `make vco`, `make tdc`, `make div` | one block bench at tt |
+| `make vco-table` | reads the whole band table at both fine ends at every corner |
+| `make tdc-full CORNER=ss` | runs the detector's full 10 ps staircase at one corner |
+| `make loop-reference CORNER=ss` | runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen |
+| `make loop-steps` | runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring) |
+| `make mutants`, `make planted` | run the logic's unit tests against copies with each of the nine logic mutants of tests/rtl/mutants applied, the logic bench with each of tests/rtl/bench_mutants (which must make the case the patch names miss), and the unit tests with the planted failing case of tests/planted, and fail unless each is caught (`make test` runs both within the unit tests) |
+| `make logic-against REV=72bbe19` | runs the current logic bench on the logic of another commit and lists each case's verdict beside the current logic's |
+| `make plots` | redraws the plots in doc/plots from the latest runs |
+| `tclsh benches/buffer_check.tcl` | a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench |
 
-Both install the Debian packages they use. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. `make vco`, `make tdc` and `make div` run one block bench at tt. `make vco-table` reads the whole band table at both fine ends at every corner, `make tdc-full CORNER=ss` runs the detector's full 10 ps staircase at one corner, and `make loop-reference CORNER=ss` runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen. CI reads fewer points. The whole band table was last read in the sign-off run of commit bea801c, before the changes of doc/notes/vco-bench-cut2.md, and the detector's full staircase at tt on 2026-12-22 (doc/notes/tdc-bench-cut.md). The unit tests also run against copies with the nine logic mutants of tests/rtl/mutants and the planted failing case of tests/planted applied, and fail unless each is caught (`make mutants`, `make planted`). `make loop-steps` runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring), and `make plots` redraws the plots in doc/plots from the latest runs. benches/buffer_check.tcl is a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench.
+Every make target in the table except `make mutants`, `make planted` and `make logic-against` installs the Debian packages it uses. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. CI reads fewer points than `make vco-table` and `make tdc-full`. The whole band table was last read in the sign-off run of commit bea801c, before the changes of the design note "Oscillator bench: second cut, and the waits that hold the rest", and the detector's full staircase at tt on 2026-12-22 (design note "Detector bench: fewer readings and a looser step").
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with ngspice's ivlng shim), Yosys with read_slang, tclsh 8.6 with tcllib, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff` judges the project. Its verdict is the last line of `signoff run`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with ngspice's ivlng shim), Yosys with read_slang, tclsh 8.6, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff` judges the project. Its verdict is the last line of `signoff run`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 The div bench feeds the divider from the ring at band 0 and fine code 255, through div_buffer, with every ring node loaded by its phase buffer or a div_buffer dummy as in the top. The bench stops if the netlist lacks the ring, its delay stage, var_bias, phase_buffer, div_buffer, its dummy or the divider. No ideal clock stands in for the ring.
 
-N and start switch together on reference edges 20 ns apart, because the logic takes an accepted ndiv write on one edge, where its register flops change N and the sequencer raises div_start, and drops div_start on the next edge. Each bit and start come from a source behind 1 kΩ and a 10 fF route estimate with a 100 ps edge. The restarts run through N = 8, 16, 9, 15, 10, 14, 11, 13 and 12, so N steps up and down by 1 to 8 and every N is restarted once. start is high from time zero, so the first restart also holds the divider while the ring starts (doc/notes/div-operating-point.md).
+N and start switch together on reference edges 20 ns apart, because the logic takes an accepted ndiv write on one edge, where its register flops change N and the sequencer raises div_start, and drops div_start on the next edge. Each bit and start come from a source behind 1 kΩ and a 10 fF route estimate with a 100 ps edge. The restarts run through N = 8, 16, 9, 15, 10, 14, 11, 13 and 12, so N steps up and down by 1 to 8 and every N is restarted once. start is high from time zero, so the first restart also holds the divider while the ring starts (note "Divider bench: operating point with start low").
 
 Each restart runs for as many whole reference cycles as its first divided edge, one whole period and 1.5 ns need at the corner's sizing frequency (1.35, 1.1 and 1.75 GHz at tt, ss and ff, about 0.9 of the top band). Every whole period that fits before the next restart is counted. The bench stops if the clk is slower than the sizing frequency.
 
@@ -31,7 +31,7 @@ The time step is set by truncation error rather than by the largest step. At tt 
 
 These runs still had start low at time zero. The cut settings read the ring about 0.9 % slower, and the restart phases move with the clock, so the slips fall on other restarts. Every period count is the same in both. The reference run at ss was stopped in its operating point, so the step is checked at tt and ff only.
 
-CPU, user and system from /usr/bin/time, in `signoff sim` runs on 2026-12-23 with seven to ten other simulations sharing the eight-core machine:
+CPU, user and system from GNU time, in `signoff sim` runs of the div bench on 2026-12-23 with seven to ten other simulations sharing the eight-core machine:
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -40,7 +40,7 @@ CPU, user and system from /usr/bin/time, in `signoff sim` runs on 2026-12-23 wit
 | restarts, cut settings, start low at time zero | 155 s | 124 s | 221 s |
 | restarts, cut settings, start high at time zero | 149 s | 104 s | 252 s |
 
-With start high at time zero, the cut runs on commit 4e0d9ef read the clk at 1508.4, 1192.0 and 1892.1 MHz at tt, ss and ff, with every restart and period right and no slip.
+With start high at time zero, the cut runs on commit 4e0d9ef read the clk at 1508.4, 1192.0 and 1892.1 MHz at tt, ss and ff, with every restart and period right and no slip. The commits of the other runs in this note, the 30 ns slices and the flip-flop version included, are not recorded. They came before commit 81ef330, which added this note.
 
 The old bench took 4.5, 4.2 and 6.2 CPU minutes in the sign-off run of commit 86fb82c. A first version drove N and start from kit flip-flops on a reference clock and took 177 s at tt, so the sources replaced them.
 

@@ -11,4 +11,4 @@ Alpha is now held in Q3.11 (Q4.11 with the acquisition doubling), rho in Q0.18 (
 | 2 | 371 | 0.064 · 2^(1/2) | 358 | 0.064²/3 · 2 |
 | 3 | 441 | 0.064 · 2^(3/4) | 506 | 0.064²/3 · 2^(3/2) |
 
-Over every bw setting and G from 1.5 to 25 the largest error against A·G and R·G is 0.94% on alpha and 1.33% on rho (both at the lowest settings), and 0.20% and 0.10% at bw = 8. At the reset values (G = 0x35, bw = 8) alpha is 868/2048 and rho is 2372/2^18 per half step.
+Over every bw setting and G from 1.5 to 25 the largest error against A·G and R·G is 0.94% on alpha and 1.33% on rho (both at the lowest settings), and 0.20% and 0.10% at bw = 8. At the reset values (G = 0x35, bw = 8) alpha is 868/2048 and rho is 2372/2^18 per half step. These errors and values are computed from the formats, not taken from a simulation run.

@@ -40,4 +40,4 @@ The pull-in ended after six to eight cycles in every run.
 
 The following runs used copies of the case that the bench does not keep. A sweep of the residual from -0.6 to +0.6 LSB in steps of 0.1 at every corner, with five jitter seeds, passed every run. The largest error was 94% of the allowance (ff, -0.6 LSB), because a residual above the proportional correction of one half step parks the error near the first code's edge at 1.2 steps until the integrator has taken it up. With the early edges 20 ns apart (one seed) the previous logic did not fall back to acquire, and it failed at ss with -0.6 LSB and at ff with -0.3 to -0.6 and +0.1 LSB. This logic passed every one of those runs. With residuals of ±3, ±6 and ±10 LSB and 300 cycles, both logics held lock over the last ten cycles without cal_fail.
 
-The logic's unit tests give the pull-in's codes at e = +5 and +1 half steps, the held integrator, its end after 16 cycles, and a preset entry made while div_lost is set. The previous logic fails 44 of those checks. On transistors this logic locks at cycles 22, 20.96 and 21.97 at tt, ss and ff (doc/notes/logic-mid-rise-lock.md).
+The logic's unit tests give the pull-in's codes at e = +5 and +1 half steps, the held integrator, its end after 16 cycles, and a preset entry made while div_lost is set. The previous logic fails 44 of those checks. The logic bench runs above are not recorded. They came before commit 2753225, which added this note. On transistors this logic locks at cycles 22, 20.96 and 21.97 at tt, ss and ff (note "Mid-rise decode in the transistor loop").

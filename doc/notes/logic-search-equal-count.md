@@ -4,4 +4,4 @@ The first logic bench run at 800 MHz searched down to band 25, which counted 64 
 
 Cause: the count resolves 1.6%, so a band that reads exactly 64 runs at or just above the target. Keeping only counts above 64 chose the faster neighbour, a whole band step away.
 
-Fix: a band is kept when its count is at least 64. The last count then presets the fine code from the band that reads at or above the target. In the logic bench (benches/logic/logic_bench.sv, Icarus, tt plant tables) the search now ends on band 25 and lock comes 686 cycles after enable.
+Fix: a band is kept when its count is at least 64. The last count then presets the fine code from the band that reads at or above the target. In the logic bench (benches/logic/logic_bench.sv, Icarus, with the tt plant tables typed in from the sign-off run of commit bea801c) the search now ends on band 25 and lock comes 686 cycles after enable. The runs are not recorded. They came before commit 5c9a8d4, which added this note.

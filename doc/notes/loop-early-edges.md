@@ -13,7 +13,7 @@ The first eleven reference edges only reset the logic and write its registers, s
 
 Lock cycles agree within 0.02 cycles and period deviations within 0.02 ps. The ss and ff runs took 60.6 and 76.3 CPU minutes with about nine runs sharing the eight-core machine, 3535 and 4484 s of it in the closed-loop transient.
 
-Earlier runs at ss with 5 ns spacing did not lock (worst errors of 440.7 and 63.1 ps), but those also fitted the ring at 25 ps, which alone left the loop unlocked at tt and ss (doc/notes/loop-step.md).
+Earlier runs at ss with 5 ns spacing did not lock (worst errors of 440.7 and 63.1 ps), but those also fitted the ring at 25 ps, which alone left the loop unlocked at tt and ss (note "Loop bench: step, bypass and solver"). The commits of those two runs are not recorded.
 
 ## Bypass
 
@@ -21,7 +21,7 @@ With `bypass=1` in the closed-loop deck as well as the 5 ns spacing, the loop di
 
 ## Step
 
-A largest step of 25 ps did not lock at tt (worst error 92.9 ps, period deviation 1.30 ps against 0.83 ps), and its closed-loop transient took as long as at 6.25 ps, because the ring and detector edges, not the step limit, set the step in the closed deck. ngspice also reduces trtol to 1 for XSPICE devices, which is why a larger trtol changed nothing. The loop keeps 6.25 ps.
+A largest step of 25 ps did not lock at tt (worst error 92.9 ps, period deviation 1.30 ps against 0.83 ps), and its closed-loop transient took as long as at 6.25 ps, because the ring and detector edges, not the step limit, set the step in the closed deck. ngspice also reduces trtol to 1 for XSPICE devices, which is why a larger trtol changed nothing. The loop keeps 6.25 ps. The commit of the 25 ps run is not recorded.
 
 ## With the mid-rise logic
 

@@ -7,3 +7,5 @@ The tail now has a switched segment for each band bit, with three times the cond
 The first fine step after a band change read -140 to -180 kHz. With every thermometer unit switching at once, the whole varactor ladder is kicked by about 15 mV. The ladder's taps move together, so its six decoupling capacitors recover against the two end resistors with a time constant near 13 ns. The ladder now runs at half the resistance, and the tap capacitors are a quarter of their old size, for a recovery near 2.5 ns. The tap voltages are unchanged within 2 mV at every corner.
 
 Still open: the ratio of a binary unit to a thermometer unit moves with the corner. Binary bits read about 5 % strong in the 400 MHz band at tt and about 20 % weak at ss, so thermometer carries step -7 kHz at tt and up to 770 kHz at ss. At ff, bits 0 to 2 lose still more weight at the slow end, so the bit-3 carries at codes 47 and 55 step 4.3 % against a fine range of 4.7 %.
+
+Run not recorded. The runs came before commit 1362995, which added this note.

@@ -7,3 +7,5 @@ The band sweep now runs every band at fine 0 from band 0 to 63, then every band 
 The fine sweep read each code over seven periods starting 1.5 ns after the change, so a carry, which swaps 31 LSBs of varactors, was read partly during the kick. Each code now waits 8 ns, three time constants, and is read over whole pairs of periods ending at the window's end (measure::frequency_even), since the ring's period alternates by about 0.04 ps from one period to the next at tt. With settled readings the largest step at ss fell from 770 kHz to 490 kHz, and every carry in the 400 MHz band at tt reads 5 to 16 kHz down where the averaged readings had most of them up.
 
 In the loop the fine code moves a few codes a reference cycle, so the rails settle well inside the 20 ns cycle.
+
+Run not recorded. The runs came before commit da0cdcb, which added this note.

@@ -6,4 +6,4 @@ The fine errors near zero all fall in the wide first code, so the sign-off sweep
 
 At ff the operating point left the stop node at 0.916 V, just under half the supply, and it crossed upward about 60 ps after the start before any input had moved. The bench counted 50 stop edges for 49 cycles and failed. Stop crossings before the first reference edge at 5 ns are now ignored, since the warm-up cycles come after it.
 
-CPU, user and system, in `signoff sim` runs of the new bench on 2026-12-22 with other runs sharing the machine: 126 s at tt, 146 s at ss and 152 s at ff, with the range at 650, 850 and 500 ps and no wrong sign at any corner.
+CPU, user and system, in `signoff sim` runs of the new bench on 2026-12-22 with other runs sharing the machine: 126 s at tt, 146 s at ss and 152 s at ff, with the range at 650, 850 and 500 ps and no wrong sign at any corner. The commit of these runs, the `make tdc-full` run included, is not recorded. They came before commit 2b5b6ea, which added this note.

@@ -11,7 +11,7 @@ The bench now takes fewer points in four places:
 
 ## Results
 
-Reference and new runs are `signoff sim` runs at tt, ss and ff on 2026-12-23, schematic with wire estimates. The machine was shared with loop runs and its speed per time point varied by more than 40 % between runs, so CPU seconds are given beside the time points of all ngspice runs of the bench.
+Reference and new runs are `signoff sim` runs at tt, ss and ff on 2026-12-23, schematic with wire estimates. The machine was shared with loop runs and its speed per time point varied by more than 40 % between runs, so CPU seconds are given beside the time points of all ngspice runs of the bench. The commits of these runs, and of the runs in the sections below, are not recorded. Every figure of the new runs in the second table equals that of the sign-off run of commit 22f9ca8.
 
 | corner | time points, reference | time points, new | cpu_seconds, reference | cpu_seconds, new |
 |---|---|---|---|---|
