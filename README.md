@@ -19,7 +19,7 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every figure comes from the schematic with junction areas and estimated wire loads. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 22f9ca8 (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit b6a428b (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -35,22 +35,27 @@ Every figure comes from the schematic with junction areas and estimated wire loa
 | TDC step, and range over which the decoded error stays within one step | 28.1 ps, ±671 ps | 36.0 ps, ±862 ps | 21.2 ps, ±491 ps | range 280 ps | tdc |
 | TDC wrong signs, errors of 2 ps to 19 ns in both signs | 0 of 55 | 0 of 55 | 0 of 55 | 0 | tdc |
 | TDC sign flop margin before the detector's reset | 635.7 ps | 846.4 ps | 486.4 ps | 150 ps | tdc |
+| TDC edges lost, and words stale, away from the far errors | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
+| TDC fresh sign words | 55 | 55 | 55 | 54 (own row) | tdc |
 | divider miscounts, nine restarts through N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
-| failed checks of the logic bench, of 123 (event-driven, no corner) | 0 | | | 0 | logic |
+| failed checks of the logic bench, of 220 over the tt and ss plant tables (no corner) | 0 | | | 0, and 220 checks (own row) | logic |
+| lock from reset at 800 and 400 MHz in the logic bench's plant, reference cycles | 950, 938 | 1019, 989 | | 1250 (25 µs) | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
 
 The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
 
-CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 93.3 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 225 s. Every figure of the results table is the same as in the run of commit 9f1d817, while every bench took 1.4 to 1.5 times the CPU of that run. The loop, tdc and div decks did not change between the two runs, so the simulation host was slower in this one, for a cause not traced.
+The logic bench's plant tables are typed in from the vco and tdc benches of the sign-off run of commit 22f9ca8 by tools/plant_tables.tcl. Lock from reset there includes a pitch state of about 300 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K"). The loop rows equal those of the run of commit 22f9ca8. The preset entries of the logic bench give the same codes cycle by cycle on the logic of both commits.
+
+CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 94.9 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 219 s.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop | 77.0 | 71.9 | 88.8 | 237.8 | 75 |
-| vco | 19.9 | 15.0 | 21.7 | 56.6 | 24 |
-| tdc | 4.3 | 4.0 | 5.2 | 13.5 | 12 |
-| div | 3.8 | 3.1 | 4.2 | 11.1 | 6 |
-| logic | 0.1 | | | 0.1 | |
-| all | | | | 319.1 | 117 |
+| loop | 76.1 | 74.8 | 89.7 | 240.6 | 75 |
+| vco | 19.0 | 15.3 | 21.9 | 56.1 | 24 |
+| tdc | 4.1 | 4.7 | 4.9 | 13.7 | 12 |
+| div | 4.1 | 2.4 | 4.4 | 10.8 | 6 |
+| logic | 0.3 | | | 0.3 | 2 |
+| all | | | | 321.5 | 119 |
 
 The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (design note "Loop bench run time"). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, design note "Loop bench: faster early reference edges, a larger step and bypass"). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The next cut of its cost is given in the ci_bench_budget row.
 
