@@ -150,12 +150,6 @@ module sequencer
     logic [17:0]        total_magnitude;
     logic [23:0]        correction_magnitude;
     logic signed [11:0] correction;
-    logic signed [26:0] shift_down;
-    logic signed [26:0] shift_up;
-    logic signed [11:0] measured_down;
-    logic signed [11:0] measured_up;
-    logic [7:0]         pitch_new_down;
-    logic [7:0]         pitch_new_up;
     logic [2:0]         segment;
     logic               segment_down;
     logic [1:0]         centred;

@@ -255,7 +255,7 @@
     endtask
 
     // the band a search from settle finds at N, as acquire starts
-    task automatic searched_band(input logic [7:0] ctrl, input int ratio, output int found);
+    task automatic searched_band(output int found);
         found = -1;
         for (int k = 0; k < 1000; k++) begin
             tick();
@@ -684,7 +684,7 @@
             reset_all();
             write_register(NDIV, 8'd8);
             write_register(CTRL, 8'h05);
-            searched_band(8'h05, 8, expected);
+            searched_band(expected);
             reset_all();
             write_register(NDIV, 8'd16);
             write_register(CTRL, 8'h05);
@@ -701,7 +701,7 @@
             check("cycle counter running in track", waited >= 0);
             tick(500);
             write_register(NDIV, 8'd8);
-            searched_band(8'h05, 8, found);
+            searched_band(found);
             check($sformatf("search lands in band %0d, expected %0d", found, expected),
                   found >= expected - 1 && found <= expected + 1);
             wait_lock(1250, taken);
