@@ -19,7 +19,7 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit b6a428b (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit ed1761b (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -46,16 +46,16 @@ The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the sch
 
 The logic bench's plant tables are typed in from the vco and tdc benches of the sign-off run of commit 22f9ca8 by tools/plant_tables.tcl. Lock from reset there includes a pitch state of about 300 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K"). The loop rows equal those of the run of commit 22f9ca8. The preset entries of the logic bench give the same codes cycle by cycle on the logic of both commits.
 
-CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 94.9 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 219 s.
+CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 99.0 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 260 s.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop | 76.1 | 74.8 | 89.7 | 240.6 | 75 |
-| vco | 19.0 | 15.3 | 21.9 | 56.1 | 24 |
-| tdc | 4.1 | 4.7 | 4.9 | 13.7 | 12 |
-| div | 4.1 | 2.4 | 4.4 | 10.8 | 6 |
+| loop | 78.2 | 75.0 | 93.2 | 246.4 | 75 |
+| vco | 17.0 | 13.5 | 19.9 | 50.4 | 24 |
+| tdc | 4.5 | 4.0 | 4.3 | 12.9 | 12 |
+| div | 2.8 | 2.3 | 3.9 | 9.0 | 6 |
 | logic | 0.3 | | | 0.3 | 2 |
-| all | | | | 321.5 | 119 |
+| all | | | | 319.0 | 119 |
 
 The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (design note "Loop bench run time"). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, design note "Loop bench: faster early reference edges, a larger step and bypass"). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The next cut of its cost is given in the ci_bench_budget row.
 
