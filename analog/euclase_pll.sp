@@ -11,21 +11,24 @@ xref ref_in ref_clk vddd vss ref_buffer
 * oscillator and bias
 xring s1p s1n s2p s2n s3p s3n band0 band1 band2 band3 band4 band5
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3
-+ vf0 vf1 vf2 vf4 vf8 vf16 vdda vss ring
-xbias vf0 vf1 vf2 vf4 vf8 vf16 vdda vss var_bias
++ vf0 vf4 vf6 vf10 vf12 vf16 vdda vss ring
+xbias vf0 vf4 vf6 vf10 vf12 vf16 vdda vss var_bias
+
+* buffers, one bias line for all nine amplifiers
+xbufbias nbias vdda vss buffer_bias
 
 * phases, each ring node on one positive and one negative input
-xphase0 s1p s1n phase0 vdda vss phase_buffer
-xphase1 s2p s2n phase1 vdda vss phase_buffer
-xphase2 s3p s3n phase2 vdda vss phase_buffer
-xphase3 s1n s1p phase3 vdda vss phase_buffer
-xphase4 s2n s2p phase4 vdda vss phase_buffer
-xphase5 s3n s3p phase5 vdda vss phase_buffer
+xphase0 s1p s1n phase0 nbias vdda vss phase_buffer
+xphase1 s2p s2n phase1 nbias vdda vss phase_buffer
+xphase2 s3p s3n phase2 nbias vdda vss phase_buffer
+xphase3 s1n s1p phase3 nbias vdda vss phase_buffer
+xphase4 s2n s2p phase4 nbias vdda vss phase_buffer
+xphase5 s3n s3p phase5 nbias vdda vss phase_buffer
 
 * divider path, dummies keep the ring nodes equally loaded
-xdivbuf s1p s1n div_in vdda vss div_buffer
-xdummy2 s2p s2n vdda vss div_buffer_dummy
-xdummy3 s3p s3n vdda vss div_buffer_dummy
+xdivbuf s1p s1n div_in nbias vdda vss div_buffer
+xdummy2 s2p s2n nbias vdda vss div_buffer_dummy
+xdummy3 s3p s3n nbias vdda vss div_buffer_dummy
 xdiv div_in n0 n1 n2 n3 n4 div_start div_clk vddd vss divider
 
 * detector

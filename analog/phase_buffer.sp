@@ -1,5 +1,5 @@
-.subckt phase_buffer inp inn out vdda vss
-xamplifier inp inn stage vdda vss buffer_amplifier
+.subckt phase_buffer inp inn out bias vdda vss
+xamplifier inp inn stage bias vdda vss buffer_amplifier
 
 * output driver
 xn1 drive1 stage vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the amplifier

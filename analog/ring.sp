@@ -9,130 +9,141 @@ xrt1 tail vss vss sky130_fd_pr__res_high_po w=1.41 l=2.82
 * tail segments
 * each follows its load segment at three times the conductance, so the swing and the
 * common mode hold across the bank and the varactor window stays on the same c-v part
-xrts0 tail sts0 vss sky130_fd_pr__res_high_po w=0.35 l=16.2 $ with its switch, three times load segment 0
+xrts0 tail sts0 vss sky130_fd_pr__res_high_po w=0.35 l=25.312 $ with its switch, three times load segment 0
 xmts0 sts0 e0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xrts1 tail sts1 vss sky130_fd_pr__res_high_po w=0.35 l=11.25 $ with its switch, three times load segment 1
+xrts1 tail sts1 vss sky130_fd_pr__res_high_po w=0.35 l=13.158 $ with its switch, three times load segment 1
 xmts1 sts1 e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrts2 tail sts2 vss sky130_fd_pr__res_high_po w=0.35 l=6.26 $ with its switch, three times load segment 2
-xmts2 sts2 e2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08
-xrts3 tail sts3 vss sky130_fd_pr__res_high_po w=0.69 l=6.23 $ with its switch, three times load segment 3
-xmts3 sts3 e3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrts4 tail sts4 vss sky130_fd_pr__res_high_po w=0.69 l=2.86 $ with its switch, three times load segment 4
-xmts4 sts4 e4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrts5 tail sts5 vss sky130_fd_pr__res_high_po w=1.41 l=2.74 $ with its switch, three times load segment 5
-xmts5 sts5 e5 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ on-resistance near a tenth of its segment
+xrts2 tail sts2 vss sky130_fd_pr__res_high_po w=0.35 l=6.497 $ with its switch, three times load segment 2
+xmts2 sts2 e2 vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.209 as=0.209 pd=2.02 ps=2.02
+xrts3 tail sts3 vss sky130_fd_pr__res_high_po w=0.69 l=6.114 $ with its switch, three times load segment 3
+xmts3 sts3 e3 vss vss sky130_fd_pr__nfet_01v8 w=1.53 l=0.15 ad=0.444 as=0.444 pd=3.64 ps=3.64
+xrts4 tail sts4 vss sky130_fd_pr__res_high_po w=0.69 l=2.832 $ with its switch, three times load segment 4
+xmts4 sts4 e4 vss vss sky130_fd_pr__nfet_01v8 w=3.03 l=0.15 ad=0.879 as=0.879 pd=6.64 ps=6.64
+xrts5 tail sts5 vss sky130_fd_pr__res_high_po w=1.41 l=2.927 $ with its switch, three times load segment 5
+xmts5 sts5 e5 vss vss sky130_fd_pr__nfet_01v8 w=5.62 l=0.15 ad=1.63 as=1.63 pd=11.82 ps=11.82
 
-* fixed drain loads and top-band capacitance
+* fixed drain loads
 xrlp vdda outp vss sky130_fd_pr__res_high_po w=1.41 l=4.26 $ load left with every band bit set
 xrln vdda outn vss sky130_fd_pr__res_high_po w=1.41 l=4.26
-xcfp outp vss sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66 $ sets the top band with the devices, smaller to make room for the larger varactors
-xcfn outn vss sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
 
 * band bank on outp
-* bits 0 to 2 lose weight toward the slow end of the bank while bits 3 to 5 hold theirs,
-* so the bits are sized for even carries over the bands that hold 400 to 800 mhz, not binary
-xrsp0 outp spp0 vss sky130_fd_pr__res_high_po w=0.35 l=52.3 $ near 1 g with its switch, fitted with the other bits over the bank
+* each bit scales its load segment, tail segment, capacitor and switches together
+xrsp0 outp spp0 vss sky130_fd_pr__res_high_po w=0.35 l=81.719 $ load segment, fitted with the other bits over the bank
 xmsp0 spp0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ on-resistance near a tenth of its segment
-xrsp1 outp spp1 vss sky130_fd_pr__res_high_po w=0.35 l=36.7 $ near 2 g with its switch, fitted over the bank
-xmsp1 spp1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xrsp2 outp spp2 vss sky130_fd_pr__res_high_po w=0.35 l=20.6 $ near 4 g with its switch, fitted over the bank
-xmsp2 spp2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.06 l=0.15 ad=0.307 as=0.307 pd=2.7 ps=2.7
-xrsp3 outp spp3 vss sky130_fd_pr__res_high_po w=0.35 l=10.49 $ conductance 8 g with its switch
-xmsp3 spp3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsp4 outp spp4 vss sky130_fd_pr__res_high_po w=0.35 l=4.86 $ near 16 g with its switch, fitted over the bank
-xmsp4 spp4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsp5 outp spp5 vss sky130_fd_pr__res_high_po w=0.69 l=4.51 $ near 32 g with its switch, fitted over the bank
-xmsp5 spp5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcbp0 outp bpp0 sky130_fd_pr__cap_mim_m3_1 w=2.235 l=2.235 $ near 1 c, scaled with its segment
+xcbp0 outp bpp0 sky130_fd_pr__cap_mim_m3_1 w=1.788 l=1.788 $ near 1 c, with its segment
 xmbp0 bpp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ on-resistance times capacitance near 15 ps
-xmup0 bpp0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps the open bottom plate at vdda; minimum
-xcbp1 outp bpp1 sky130_fd_pr__cap_mim_m3_1 w=2.762 l=2.762 $ near 2 c, scaled with its segment
-xmbp1 bpp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66 ps=2.66
-xmup1 bpp1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbp2 outp bpp2 sky130_fd_pr__cap_mim_m3_1 w=3.704 l=3.704 $ near 4 c, scaled with its segment
-xmbp2 bpp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.519 as=0.519 pd=4.16 ps=4.16
-xmup2 bpp2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbp3 outp bpp3 sky130_fd_pr__cap_mim_m3_1 w=5.142 l=5.142 $ 8 c
-xmbp3 bpp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmup3 bpp3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbp4 outp bpp4 sky130_fd_pr__cap_mim_m3_1 w=7.37 l=7.37 $ near 16 c, scaled with its segment
-xmbp4 bpp4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xmup4 bpp4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbp5 outp bpp5 sky130_fd_pr__cap_mim_m3_1 w=10.796 l=10.796 $ near 32 c, scaled with its segment
-xmbp5 bpp5 b5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xmup5 bpp5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrkp0 bpp0 kpp0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.153 $ r c near 3.5 ns, so an off capacitor leaves the node from 400 mhz up
+xmup0 kpp0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; the keeper sets the resistance
+xrsp1 outp spp1 vss sky130_fd_pr__res_high_po w=0.35 l=42.924 $ load segment, fitted with the other bits over the bank
+xmsp1 spp1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62
+xcbp1 outp bpp1 sky130_fd_pr__cap_mim_m3_1 w=2.554 l=2.554 $ near 2 c
+xmbp1 bpp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.258 as=0.258 pd=2.36 ps=2.36 $ on-resistance times capacitance near 15 ps
+xrkp1 bpp1 kpp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.335
+xmup1 kpp1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsp2 outp spp2 vss sky130_fd_pr__res_high_po w=0.35 l=21.378 $ load segment, binary
+xmsp2 spp2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 ad=0.296 as=0.296 pd=2.62 ps=2.62
+xcbp2 outp bpp2 sky130_fd_pr__cap_mim_m3_1 w=3.636 l=3.636 $ 4 c
+xmbp2 bpp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.499 as=0.499 pd=4.02 ps=4.02 $ on-resistance times capacitance near 15 ps
+xrkp2 bpp2 kpp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.917
+xmup2 kpp2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsp3 outp spp3 vss sky130_fd_pr__res_high_po w=0.35 l=10.294 $ load segment, binary
+xmsp3 spp3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 ad=0.592 as=0.592 pd=4.66 ps=4.66
+xcbp3 outp bpp3 sky130_fd_pr__cap_mim_m3_1 w=5.191 l=5.191 $ 8 c
+xmbp3 bpp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.992 as=0.992 pd=7.42 ps=7.42 $ on-resistance times capacitance near 15 ps
+xrkp3 bpp3 kpp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.782
+xmup3 kpp3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsp4 outp spp4 vss sky130_fd_pr__res_high_po w=0.35 l=4.812 $ load segment, binary
+xmsp4 spp4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=4.04 l=0.15 ad=1.172 as=1.172 pd=8.66 ps=8.66
+xcbp4 outp bpp4 sky130_fd_pr__cap_mim_m3_1 w=7.407 l=7.407 $ 16 c
+xmbp4 bpp4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.79 l=0.15 ad=1.969 as=1.969 pd=14.16 ps=14.16 $ on-resistance times capacitance near 15 ps
+xrkp4 bpp4 kpp4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.303
+xmup4 kpp4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsp5 outp spp5 vss sky130_fd_pr__res_high_po w=0.69 l=4.818 $ load segment, fitted with the other bits over the bank
+xmsp5 spp5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=7.49 l=0.15 ad=2.172 as=2.172 pd=15.56 ps=15.56
+xcbp5 outp bpp5 sky130_fd_pr__cap_mim_m3_1 w=10.445 l=10.445 $ near 32 c, 6 % under binary, since its carry stepped up
+xmbp5 bpp5 b5 vss vss sky130_fd_pr__nfet_01v8 w=12.58 l=0.15 ad=3.648 as=3.648 pd=25.74 ps=25.74 $ on-resistance times capacitance near 15 ps
+xrkp5 bpp5 kpp5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.154
+xmup5 kpp5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * band bank on outn
-xrsn0 outn spn0 vss sky130_fd_pr__res_high_po w=0.35 l=52.3
+xrsn0 outn spn0 vss sky130_fd_pr__res_high_po w=0.35 l=81.719
 xmsn0 spn0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsn1 outn spn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.7
-xmsn1 spn1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.61 l=0.15 ad=0.177 as=0.177 pd=1.8 ps=1.8
-xrsn2 outn spn2 vss sky130_fd_pr__res_high_po w=0.35 l=20.6
-xmsn2 spn2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.06 l=0.15 ad=0.307 as=0.307 pd=2.7 ps=2.7
-xrsn3 outn spn3 vss sky130_fd_pr__res_high_po w=0.35 l=10.49
-xmsn3 spn3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsn4 outn spn4 vss sky130_fd_pr__res_high_po w=0.35 l=4.86
-xmsn4 spn4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsn5 outn spn5 vss sky130_fd_pr__res_high_po w=0.69 l=4.51
-xmsn5 spn5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcbn0 outn bpn0 sky130_fd_pr__cap_mim_m3_1 w=2.235 l=2.235
+xcbn0 outn bpn0 sky130_fd_pr__cap_mim_m3_1 w=1.788 l=1.788
 xmbn0 bpn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmun0 bpn0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbn1 outn bpn1 sky130_fd_pr__cap_mim_m3_1 w=2.762 l=2.762
-xmbn1 bpn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.302 as=0.302 pd=2.66 ps=2.66
-xmun1 bpn1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbn2 outn bpn2 sky130_fd_pr__cap_mim_m3_1 w=3.704 l=3.704
-xmbn2 bpn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.519 as=0.519 pd=4.16 ps=4.16
-xmun2 bpn2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbn3 outn bpn3 sky130_fd_pr__cap_mim_m3_1 w=5.142 l=5.142
-xmbn3 bpn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmun3 bpn3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbn4 outn bpn4 sky130_fd_pr__cap_mim_m3_1 w=7.37 l=7.37
-xmbn4 bpn4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xmun4 bpn4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbn5 outn bpn5 sky130_fd_pr__cap_mim_m3_1 w=10.796 l=10.796
-xmbn5 bpn5 b5 vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xmun5 bpn5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrkn0 bpn0 kpn0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.153
+xmun0 kpn0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsn1 outn spn1 vss sky130_fd_pr__res_high_po w=0.35 l=42.924
+xmsn1 spn1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62
+xcbn1 outn bpn1 sky130_fd_pr__cap_mim_m3_1 w=2.554 l=2.554
+xmbn1 bpn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.258 as=0.258 pd=2.36 ps=2.36
+xrkn1 bpn1 kpn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.335
+xmun1 kpn1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsn2 outn spn2 vss sky130_fd_pr__res_high_po w=0.35 l=21.378
+xmsn2 spn2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 ad=0.296 as=0.296 pd=2.62 ps=2.62
+xcbn2 outn bpn2 sky130_fd_pr__cap_mim_m3_1 w=3.636 l=3.636
+xmbn2 bpn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.499 as=0.499 pd=4.02 ps=4.02
+xrkn2 bpn2 kpn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.917
+xmun2 kpn2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsn3 outn spn3 vss sky130_fd_pr__res_high_po w=0.35 l=10.294
+xmsn3 spn3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 ad=0.592 as=0.592 pd=4.66 ps=4.66
+xcbn3 outn bpn3 sky130_fd_pr__cap_mim_m3_1 w=5.191 l=5.191
+xmbn3 bpn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.992 as=0.992 pd=7.42 ps=7.42
+xrkn3 bpn3 kpn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.782
+xmun3 kpn3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsn4 outn spn4 vss sky130_fd_pr__res_high_po w=0.35 l=4.812
+xmsn4 spn4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=4.04 l=0.15 ad=1.172 as=1.172 pd=8.66 ps=8.66
+xcbn4 outn bpn4 sky130_fd_pr__cap_mim_m3_1 w=7.407 l=7.407
+xmbn4 bpn4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.79 l=0.15 ad=1.969 as=1.969 pd=14.16 ps=14.16
+xrkn4 bpn4 kpn4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.303
+xmun4 kpn4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrsn5 outn spn5 vss sky130_fd_pr__res_high_po w=0.69 l=4.818
+xmsn5 spn5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=7.49 l=0.15 ad=2.172 as=2.172 pd=15.56 ps=15.56
+xcbn5 outn bpn5 sky130_fd_pr__cap_mim_m3_1 w=10.445 l=10.445
+xmbn5 bpn5 b5 vss vss sky130_fd_pr__nfet_01v8 w=12.58 l=0.15 ad=3.648 as=3.648 pd=25.74 ps=25.74
+xrkn5 bpn5 kpn5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.154
+xmun5 kpn5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fine varactor units, gates on the outputs
-xvp0 c0 outp c0 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ unit worth 16 lsb; fine range of 1.6 band steps in the slowest band holding 400 mhz at ss
-xvn0 c0 outn c0 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp1 c1 outp c1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn1 c1 outn c1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp2 c2 outp c2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn2 c2 outn c2 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp3 c3 outp c3 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn3 c3 outn c3 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp4 c4 outp c4 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn4 c4 outn c4 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp5 c5 outp c5 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn5 c5 outn c5 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp6 c6 outp c6 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn6 c6 outn c6 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp7 c7 outp c7 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn7 c7 outn c7 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp8 c8 outp c8 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn8 c8 outn c8 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp9 c9 outp c9 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn9 c9 outn c9 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp10 c10 outp c10 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn10 c10 outn c10 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp11 c11 outp c11 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn11 c11 outn c11 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp12 c12 outp c12 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn12 c12 outn c12 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp13 c13 outp c13 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn13 c13 outn c13 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp14 c14 outp c14 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvn14 c14 outn c14 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xvp15 d0 outp d0 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9 $ binary unit, 5 % below the thermometer unit: binary bits read about 10 % strong at tt
-xvn15 d0 outn d0 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9
-xvp16 d1 outp d1 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9
-xvn16 d1 outn d1 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9
-xvp17 d2 outp d2 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9
-xvn17 d2 outn d2 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9
-xvp18 d3 outp d3 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9
-xvn18 d3 outn d3 vss sky130_fd_pr__nfet_01v8 w=2.66 l=0.3 ad=0.771 as=0.771 pd=5.9 ps=5.9
+* fine varactors, gates on the outputs
+* every finger is 0.7/0.3 and a device of m fingers, so each keeps one finger's bin and
+* threshold shift at every corner and the units track the binary bits
+xvp0 c0 outp c0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4 $ unit of four fingers, 16 lsb; fine range of 1.6 band steps in the slowest band holding 400 mhz at ss
+xvn0 c0 outn c0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp1 c1 outp c1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn1 c1 outn c1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp2 c2 outp c2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn2 c2 outn c2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp3 c3 outp c3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn3 c3 outn c3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp4 c4 outp c4 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn4 c4 outn c4 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp5 c5 outp c5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn5 c5 outn c5 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp6 c6 outp c6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn6 c6 outn c6 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp7 c7 outp c7 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn7 c7 outn c7 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp8 c8 outp c8 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn8 c8 outn c8 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp9 c9 outp c9 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn9 c9 outn c9 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp10 c10 outp c10 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn10 c10 outn c10 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp11 c11 outp c11 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn11 c11 outn c11 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp12 c12 outp c12 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn12 c12 outn c12 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp13 c13 outp c13 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn13 c13 outn c13 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp14 c14 outp c14 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvn14 c14 outn c14 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=4
+xvp15 d3 outp d3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=2 $ two fingers over the whole window
+xvn15 d3 outn d3 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=2
+xvp16 d2 outp d2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one finger over the whole window
+xvn16 d2 outn d2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xvp17 d1 outp d1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one finger over the middle half of the window
+xvn17 d1 outn d1 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xvp18 d0 outp d0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ one finger over the middle quarter of the window
+xvn18 d0 outn d0 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * wire estimates
 cwp outp vss 20f
@@ -140,7 +151,7 @@ cwn outn vss 20f
 cwt tail vss 5f
 .ends delay_stage
 
-.subckt ring s1p s1n s2p s2n s3p s3n band0 band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 vf0 vf1 vf2 vf4 vf8 vf16 vdda vss
+.subckt ring s1p s1n s2p s2n s3p s3n band0 band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 vf0 vf4 vf6 vf10 vf12 vf16 vdda vss
 
 * stages, third stage crossed
 x1 s3n s3p s1p s1n bt0 bt1 bt2 bt3 bt4 bt5 bb0 bb1 bb2 bb3 bb4 bb5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vdda vss delay_stage
@@ -284,29 +295,29 @@ xfin15 fx15 fb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 xfip15 fx15 fb0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn15 fy15 fx15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xftp15 fy15 fx15 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhn15 d0 fy15 vf1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhp15 d0 fx15 vf1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfln15 d0 fx15 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhn15 d0 fy15 vf10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhp15 d0 fx15 vf10 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfln15 d0 fx15 vf6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfin16 fx16 fb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip16 fx16 fb1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn16 fy16 fx16 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xftp16 fy16 fx16 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhn16 d1 fy16 vf2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhp16 d1 fx16 vf2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfln16 d1 fx16 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhn16 d1 fy16 vf12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhp16 d1 fx16 vf12 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfln16 d1 fx16 vf4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfin17 fx17 fb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip17 fx17 fb2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn17 fy17 fx17 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xftp17 fy17 fx17 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhn17 d2 fy17 vf4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhp17 d2 fx17 vf4 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhn17 d2 fy17 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhp17 d2 fx17 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln17 d2 fx17 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfin18 fx18 fb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip18 fx18 fb3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn18 fy18 fx18 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xftp18 fy18 fx18 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhn18 d3 fy18 vf8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xfhp18 d3 fx18 vf8 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhn18 d3 fy18 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xfhp18 d3 fx18 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln18 d3 fx18 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * wire estimates

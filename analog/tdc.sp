@@ -14,22 +14,21 @@ xmlatp op on xp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xmlatn on op xn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch gain, fast regeneration
 xmlpp op on vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ latch restore
 xmlpn on op vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ latch restore
+* xp and xn are not precharged, they charge through the latch pair to a threshold
+* below vddd
 xmprep op clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, minimum
 xmpren on clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, minimum
-xmprexp xp clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, clears memory
-xmprexn xn clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ precharge, clears memory
 
 * holding latch
-xmsp1 set op vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand pull-up
-xmsp2 set reset vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand pull-up
-xmsn1 set op sx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
+* q is taken from the set nand itself and drives the logic
+xmsp1 q op vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand pull-up
+xmsp2 q reset vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand pull-up
+xmsn1 q op sx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
 xmsn2 sx reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
 xmrp1 reset on vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand pull-up
-xmrp2 reset set vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand pull-up
+xmrp2 reset q vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand pull-up
 xmrn1 reset on rx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
-xmrn2 rx set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
-xmqp q reset vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output drive to the logic
-xmqn q reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output drive to the logic
+xmrn2 rx q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
 
 cwop op vss 0.5f $ wire estimate
 cwon on vss 0.5f $ wire estimate
@@ -50,7 +49,7 @@ xmcopyclkn1 copy_clk_b start vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 xmcopyclkp2 copy_clk copy_clk_b vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the clock driver
 xmcopyclkn2 copy_clk copy_clk_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter of the clock driver
 xmcopyloadn vss copy_clk vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ quarter of the spine gate load, less the copy below
-xmcopyloadp vddd copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ quarter of the spine gate load, less the copy below
+xmcopyloadp vddd copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ quarter of the spine gate load, less the copy below
 cwcopyclk copy_clk vss 7.5f $ wire estimate, quarter of the clock spine
 xmcopytail copy_tail copy_clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as a tap comparator
 xmcopyinp copy_xp vddd copy_tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a tap input, follows the comparators over corners without overshoot, held high
@@ -61,8 +60,6 @@ xmcopylpp copy_op copy_on vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xmcopylpn copy_on copy_op vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as a tap comparator
 xmcopyprep copy_op copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
 xmcopypren copy_on copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
-xmcopyprexp copy_xp copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
-xmcopyprexn copy_xn copy_clk vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as a tap comparator
 cwcopyop copy_op vss 0.5f $ wire estimate
 cwcopyon copy_on vss 0.5f $ wire estimate
 xmcopyonloadp vddd copy_on vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holding latch gate load
@@ -88,10 +85,10 @@ xmsplitn2 split_2 split_1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 
 xmsplitp3 launch_b split_2 vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ copy of the clock driver
 xmsplitn3 launch_b split_2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ copy of the clock driver
 xmlaunchloadn vss launch vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145 $ gate load of the 24 comparator tails
-xmlaunchloadp vddd launch vddd vddd sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.7 as=11.7 pd=81.2 ps=81.2 $ gate load of the 96 precharge devices
+xmlaunchloadp vddd launch vddd vddd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.85 as=5.85 pd=40.9 ps=40.9 $ gate load of the 48 precharge devices
 cwlaunch launch vss 30f $ wire estimate, copy of the clock spine
 xmlaunchbloadn vss launch_b vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=145 ps=145 $ gate load of the 24 comparator tails
-xmlaunchbloadp vddd launch_b vddd vddd sky130_fd_pr__pfet_01v8 w=40.32 l=0.15 ad=11.7 as=11.7 pd=81.2 ps=81.2 $ gate load of the 96 precharge devices
+xmlaunchbloadp vddd launch_b vddd vddd sky130_fd_pr__pfet_01v8 w=20.16 l=0.15 ad=5.85 as=5.85 pd=40.9 ps=40.9 $ gate load of the 48 precharge devices
 cwlaunchb launch_b vss 30f $ wire estimate, copy of the clock spine
 xmtiep1 launch_b launch vddd vddd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.6 ps=14.6 $ cross-coupled pair pulls launch and launch_b together
 xmtien1 launch_b launch vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross-coupled pair

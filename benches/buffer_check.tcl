@@ -287,9 +287,10 @@ proc power {columns index source frequency} {
 proc buffer_set {frequency} {
     global vdd
     set lines [ring_sources $frequency 1.2 0.4]
-    foreach source {vpb vdb vdm vload} {
+    foreach source {vpb vdb vdm vload vbb} {
         lappend lines "v$source $source 0 $vdd"
     }
+    lappend lines "xbb nbias vbb 0 buffer_bias"
     set vectors {}
     for {set j 0} {$j < 6} {incr j} {
         set stage [expr {$j % 3 + 1}]
@@ -299,18 +300,18 @@ proc buffer_set {frequency} {
             set positive s${stage}n; set negative s${stage}p
         }
         lappend lines [pin pb${j}p $positive] [pin pb${j}n $negative]
-        lappend lines "xpb$j pb${j}p pb${j}n out$j vpb 0 phase_buffer"
+        lappend lines "xpb$j pb${j}p pb${j}n out$j nbias vpb 0 phase_buffer"
         lappend lines {*}[phase_loads out$j]
         lappend vectors pb${j}p pb${j}n out$j
     }
     lappend lines [pin dbp s1p] [pin dbn s1n]
-    lappend lines "xdb dbp dbn div_out vdb 0 div_buffer"
+    lappend lines "xdb dbp dbn div_out nbias vdb 0 div_buffer"
     lappend lines "xdivider_clock div_out 0 0 vload vload divider_clock sky130_fd_sc_hd__inv_4"
     lappend lines "cw_div_out div_out 0 10f"
     lappend vectors dbp dbn div_out
     foreach stage {2 3} {
         lappend lines [pin dm${stage}p s${stage}p] [pin dm${stage}n s${stage}n]
-        lappend lines "xdm$stage dm${stage}p dm${stage}n vdm 0 div_buffer_dummy"
+        lappend lines "xdm$stage dm${stage}p dm${stage}n nbias vdm 0 div_buffer_dummy"
         lappend vectors dm${stage}p dm${stage}n
     }
 
@@ -391,7 +392,7 @@ set cm_low 0.5
 set cm_high 1.8
 set ramp_start 4e-9
 set ramp_stop 64e-9
-set lines [list "vpb vpb 0 $vdd" "vload vload 0 $vdd" \
+set lines [list "vpb vpb 0 $vdd" "vload vload 0 $vdd" "vbb vbb 0 $vdd" "xbb nbias vbb 0 buffer_bias" \
     "vcm cm 0 pwl(0 $cm_low $ramp_start $cm_low $ramp_stop $cm_high)"]
 set amplitudes {0.25 0.4 0.8}
 set vectors {}
@@ -400,7 +401,7 @@ foreach amplitude $amplitudes {
     lappend lines "vsp$tag srcp$tag cm sin(0 $amplitude $frequency)"
     lappend lines "vsn$tag srcn$tag cm sin(0 [expr {-$amplitude}] $frequency)"
     lappend lines "rsp$tag srcp$tag inp$tag $source_resistance" "rsn$tag srcn$tag inn$tag $source_resistance"
-    lappend lines "xpb$tag inp$tag inn$tag out$tag vpb 0 phase_buffer"
+    lappend lines "xpb$tag inp$tag inn$tag out$tag nbias vpb 0 phase_buffer"
     lappend lines {*}[phase_loads out$tag]
     lappend vectors v(out$tag)
 }

@@ -9,7 +9,7 @@ file mkdir $dir
 
 # cells behind the divider
 set netlist_text [spice::read_file [dict get $corner netlist]]
-foreach cell {ring delay_stage var_bias phase_buffer div_buffer div_buffer_dummy divider} {
+foreach cell {ring delay_stage var_bias buffer_bias phase_buffer div_buffer div_buffer_dummy divider} {
     if {![regexp -line -- "^\\.subckt\\s+$cell\\s" $netlist_text]} {
         error "the netlist [dict get $corner netlist] holds no $cell, and the divider is only tested behind the ring"
     }
@@ -25,7 +25,7 @@ set tail 1.5e-9
 
 # restarts are spaced for a clk at the corner's sizing frequency (about 0.9 of the top
 # band), and a slower clk stops the bench
-set sizing_frequencies {tt 1.35e9 ss 1.1e9 ff 1.75e9}
+set sizing_frequencies {tt 1.0e9 ss 0.82e9 ff 1.23e9}
 if {![dict exists $sizing_frequencies [dict get $corner corner]]} {
     error "no sizing frequency for corner [dict get $corner corner]"
 }
@@ -121,18 +121,19 @@ proc ring_source {vdd} {
         append ports " fb$k"
         append text "rfb$k fb$k vdda 1k\n"
     }
-    append text "xring $ports vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 ring\n"
-    append text "xbias vf0 vf1 vf2 vf4 vf8 vf16 vdda 0 var_bias\n"
+    append text "xring $ports vf0 vf4 vf6 vf10 vf12 vf16 vdda 0 ring\n"
+    append text "xbias vf0 vf4 vf6 vf10 vf12 vf16 vdda 0 var_bias\n"
+    append text "xbufbias nbias vdda 0 buffer_bias\n"
     foreach pair {{s1p s1n} {s2p s2n} {s3p s3n} {s1n s1p} {s2n s2p} {s3n s3p}} phase {0 1 2 3 4 5} {
-        append text "xphase$phase $pair phase$phase vdda 0 phase_buffer\n"
+        append text "xphase$phase $pair phase$phase nbias vdda 0 phase_buffer\n"
         for {set k 0} {$k < 4} {incr k} {
             append text "xphaseload${phase}_$k phase$phase 0 0 vdda vdda phase${phase}_$k sky130_fd_sc_hd__inv_2\n"
         }
         append text "cwphase$phase phase$phase 0 200f\n"
     }
-    append text "xdivider_buffer s1p s1n clk vdda 0 div_buffer\n"
-    append text "xdummy2 s2p s2n vdda 0 div_buffer_dummy\n"
-    append text "xdummy3 s3p s3n vdda 0 div_buffer_dummy\n"
+    append text "xdivider_buffer s1p s1n clk nbias vdda 0 div_buffer\n"
+    append text "xdummy2 s2p s2n nbias vdda 0 div_buffer_dummy\n"
+    append text "xdummy3 s3p s3n nbias vdda 0 div_buffer_dummy\n"
     append text "cwclk clk 0 10f\n"
 
     # kick the ring, which never leaves its balanced operating point in a noiseless run

@@ -7,10 +7,10 @@ source [file join [file dirname [info script]] lib loop.tcl]
 set steps {
     behavioural {}
     detector {ref_buffer pfd tdc}
-    divider {ref_buffer pfd tdc buffer_amplifier phase_buffer div_buffer divider}
-    ring {ref_buffer pfd tdc buffer_amplifier phase_buffer div_buffer divider ring var_bias}
+    divider {ref_buffer pfd tdc buffer_bias buffer_amplifier phase_buffer div_buffer divider}
+    ring {ref_buffer pfd tdc buffer_bias buffer_amplifier phase_buffer div_buffer divider ring var_bias}
 }
-set blocks {ref_buffer pfd tdc buffer_amplifier phase_buffer div_buffer divider ring var_bias}
+set blocks {ref_buffer pfd tdc buffer_bias buffer_amplifier phase_buffer div_buffer divider ring var_bias}
 
 if {[llength $argv] != 1 || ![dict exists $steps [lindex $argv 0]]} {
     puts stderr "usage: tclsh benches/loop_steps.tcl [join [dict keys $steps] |]"

@@ -92,7 +92,7 @@ proc bench_deck {corner segments edge name max_step vectors options} {
     set vdd [dict get $corner vdd]
     set dir [dict get $corner dir]
     set stop [lindex $segments end 4]
-    set ports "s1p s1n s2p s2n s3p s3n [join [control_names] { }] vf0 vf1 vf2 vf4 vf8 vf16"
+    set ports "s1p s1n s2p s2n s3p s3n [join [control_names] { }] vf0 vf4 vf6 vf10 vf12 vf16"
     set deck "vco bench $name\n"
     append deck ".include [dict get $corner header]\n"
     append deck ".include [dict get $corner netlist]\n"
@@ -102,26 +102,30 @@ proc bench_deck {corner segments edge name max_step vectors options} {
     append deck "vbias vddbias 0 $vdd\n"
     append deck "vbuffer vddbuffer 0 $vdd\n"
     append deck "xring $ports vdda 0 ring\n"
-    append deck "xbias vf0 vf1 vf2 vf4 vf8 vf16 vddbias 0 var_bias\n"
+    append deck "xbias vf0 vf4 vf6 vf10 vf12 vf16 vddbias 0 var_bias\n"
+    append deck "xbufbias nbias vddbuffer 0 buffer_bias\n"
     append deck [control_sources $segments $vdd $edge]
 
     # ring loads of the top
     foreach pair {{s1p s1n} {s2p s2n} {s3p s3n} {s1n s1p} {s2n s2p} {s3n s3p}} phase {0 1 2 3 4 5} {
-        append deck "xphase$phase $pair phase$phase vddbuffer 0 phase_buffer\n"
+        append deck "xphase$phase $pair phase$phase nbias vddbuffer 0 phase_buffer\n"
         append deck "cphase$phase phase$phase 0 218f\n"
     }
-    append deck "xdivider_buffer s1p s1n divider_clock vddbuffer 0 div_buffer\n"
+    append deck "xdivider_buffer s1p s1n divider_clock nbias vddbuffer 0 div_buffer\n"
     append deck "cdivider divider_clock 0 20f\n"
-    append deck "xdummy2 s2p s2n vddbuffer 0 div_buffer_dummy\n"
-    append deck "xdummy3 s3p s3n vddbuffer 0 div_buffer_dummy\n"
+    append deck "xdummy2 s2p s2n nbias vddbuffer 0 div_buffer_dummy\n"
+    append deck "xdummy3 s3p s3n nbias vddbuffer 0 div_buffer_dummy\n"
 
     # kick the ring, which never leaves its balanced operating point in a noiseless run
     append deck ".ic v(s1p)=[expr {$vdd - 0.2}] v(s1n)=[expr {$vdd - 0.7}]\n"
     # no device bypass, which read the 800 MHz band 2.7 MHz low with uneven steps
     append deck ".option method=trap klu $options\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "save [join $vectors { }]\n"
+    append deck "save [join $vectors { }] v(vf0) v(vf4) v(vf6) v(vf10) v(vf12) v(vf16)\n"
     append deck "tran 5p $stop 0 $max_step\n"
+    foreach tap {vf0 vf4 vf6 vf10 vf12 vf16} {
+        append deck "meas tran tap_$tap find v($tap) at=[expr {$stop - 1e-10}]\n"
+    }
     append deck "wrdata $dir/vco_$name.data [join $vectors { }]\n"
     append deck ".endc\n.end\n"
     return $deck
@@ -176,9 +180,10 @@ proc band_step_settle {from to} {
     return [expr {$count >= 4 ? $count * $band_flip_settle : $band_settle}]
 }
 
+# the middle bands run up to a fifth slower than the log-linear fit of the extremes
 proc band_window {band} {
     global window_min window_periods
-    return [expr {max($window_min, $window_periods * [band_period $band])}]
+    return [expr {max($window_min, 1.25 * $window_periods * [band_period $band])}]
 }
 
 # fine 0 out, 255 back
@@ -292,6 +297,12 @@ if {$full_table} {
         set more_max_step [expr {1.0 / ($steps_per_period * $f_top * exp(-$slope * [lindex $more 0]))}]
         set wall [expr {$wall + [read_bands table [band_segments $more] bands_more$extension $more_max_step]}]
     }
+}
+
+# varactor taps at the end of the first run
+set taps {}
+foreach tap {vf0 vf4 vf6 vf10 vf12 vf16} {
+    lappend taps $tap [spice::measured $dir/vco_[expr {$full_table ? "bands" : "ends"}].log tap_$tap]
 }
 
 # band table file
@@ -469,6 +480,9 @@ foreach band {0 63} fine {255 0} {
     lassign [dict get $table $band] f_low f_high cm_low swing_low cm_high swing_high
     spice::figure [format cm_band%02d_v $band] [expr {$fine ? $cm_high : $cm_low}] %.3f
     spice::figure [format swing_band%02d_v $band] [expr {$fine ? $swing_high : $swing_low}] %.3f
+}
+foreach {tap volts} $taps {
+    spice::figure ${tap}_v $volts %.4f
 }
 spice::figure wall_seconds $wall %.0f
 spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

@@ -44,12 +44,12 @@ Findings on the first plan
      - A 1050 MHz top band at tt falls below 800 MHz at ss after any extraction loss above 9%.
      - serious
      - Top band 1.3 GHz and bottom 280 MHz at tt in schematic with wire estimates; divider and its buffer to 1.1 times the top band.
-     - vco bench band table and band_high (exists, schematic); the extracted check waits for the ring layout (pending). The div bench runs the divider at the ring's top band only, not at 1.1 times it, so the margin of the fix is not run.
+     - vco bench band table and band_high (exists, schematic); the extracted check waits for the ring layout (pending). The fix is not met now: the phase buffers' larger input pair (AN3) took the top band to 1120 MHz at tt and 917.7 MHz at ss, so an extraction loss above 12.8 % puts it under 800 MHz at ss. The div bench runs the divider at the ring's top band only, not at 1.1 times it, so the margin of the fix is not run.
    * - DR7
      - A fine range sized at 800 MHz leaves 17% overlap in the bottom band at tt, because node capacitance grows across the bank.
      - serious
      - Fine range of 1.6 band steps in the lowest band that holds 400 MHz at ss, and overlap judged over the pairs that hold 400 to 800 MHz.
-     - vco bench band_overlap and fine_step (exist). band_overlap fails at ff (10.9 % in the sign-off run of commit 22f9ca8) and stands in signoff/pending.
+     - vco bench band_overlap and fine_step at every corner (exist). band_overlap failed at ff (10.9 % in the sign-off run of commit 22f9ca8) until the keepers of FL1 went in (AN1).
    * - DR8
      - A search window of 32 cycles resolves 3.1% against a 2% band step, so the search can end 4.5% fast.
      - minor
@@ -74,12 +74,12 @@ Findings on the first plan
      - One fine LSB (0.13 to 0.22 fF) is below the smallest varactor and must match the unit within 1/15.
      - minor
      - Binary bits use the unit device over 1/16 to 8/16 of its control swing.
-     - vco bench fine_monotonic and fine_step (exist at every corner). fine_monotonic fails at tt and ff in the sign-off run of commit 22f9ca8 and stands in signoff/pending.
+     - vco bench fine_monotonic and fine_step (exist at every corner). fine_monotonic failed at tt and ff in the sign-off run of commit 22f9ca8, and the fix was replaced by FL3's finger array (AN1).
    * - DR13
      - 640 separate transients of the oscillator take about 16 minutes a corner.
      - minor
      - Codes swept as a staircase inside one transient.
-     - vco bench run time, recorded in the README. The vco bench took 15.0 to 21.7 CPU minutes a corner in the sign-off run of commit 22f9ca8 against a share of 8, which stands in signoff/pending (ci_bench_budget).
+     - vco bench run time, recorded in the README. The staircase is in, but the vco bench took 15.0 to 21.7 CPU minutes a corner in the sign-off run of commit 22f9ca8 against a share of 8, and more with the keeper ring (CT1), which stands in signoff/pending (ci_bench_budget).
 
 Findings on the first loop
 --------------------------
@@ -99,7 +99,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - An off band capacitor's bottom plate is held at vdda only through 8 to 12 kΩ, so at 400 MHz only 6 to 61% of bits 0 to 3 switch at tt, and the slow-end overlap falls to 11% at ff.
      - serious
      - Keeper resistor in series with each pull-up, R·C near 3.5 ns, and the bits refitted.
-     - band_overlap at every corner. Not built yet: a first cut lifted the slowest band at ff above 400 MHz and was not kept (signoff/pending band_keepers, band_overlap).
+     - band_overlap at every corner in the vco bench (exists, AN1).
    * - FL2
      - A band held from 27 °C drifts by about 405 LSB over -40 to 125 °C, more than any fine range.
      - serious
@@ -109,12 +109,12 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The ratio of the four binary varactors to a thermometer unit moves from 0.93 at ss to 1.14 at ff, so no single size is monotonic and under 500 kHz at every corner.
      - serious
      - Four-finger units, bits 3 and 2 as whole fingers over the full swing, bits 1 and 0 on fractional swing.
-     - fine_monotonic and fine_step at every corner. Not built yet (signoff/pending fine_array_fingers, fine_monotonic).
+     - fine_monotonic and fine_step at every corner in the vco bench (exists, AN1). Bits 1 and 0 moved to the middle of the window.
    * - FL4
      - Per-buffer bias and small amplifiers give 3.29° worst phase error over 30 tt samples before any ring mismatch.
      - margin
      - One shared bias and about four times the amplifier area.
-     - phases bench. Not built yet (signoff/pending phase_spacing).
+     - Built (AN3). The phases bench is not built yet (signoff/pending phase_spacing).
    * - FL5
      - The line reads one tap for every error below 1.2 steps at ff, so e = sign × (taps + ½) decodes +2 ps as +32 ps and doubles the limit cycle.
      - serious
@@ -316,3 +316,48 @@ The logic, its tests and its records were reviewed at commit 72bbe19 (rows LG an
      - Each note names its run or says that it was not recorded. The plant tables open with a line naming tools/plant_tables.tcl and their run, and each plot's title names its run.
      - doc/notes, tests/cases/plant_tt.txt and plant_ss.txt, doc/plots.
 
+
+Findings on the analog blocks and the loop's cost
+-------------------------------------------------
+
+The analog netlists, the pending rows and the cost of the closed-loop deck were reviewed with the logic at commit 72bbe19 (rows AN and CT), and a 16-tap line was worked through the changed logic plan (row CL3). Runs named "working tree" are `signoff sim` runs on the circuits of the commit that added these rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AN1
+     - analog/ring.sp held bare pull-ups on the off capacitors and 2.8/0.3 units with fractional-swing binary bits. Overlap was 10.9 % at ff and the fine code not monotonic at tt and ff, and the keeper and finger attempts that met overlap stood only on an uncommitted copy.
+     - serious
+     - The keepers and refitted bits are in the ring, bit 5 refitted again on the committed netlist, the units are four-finger instances (m=4), and bits 1 and 0 swing over the middle half and quarter of the window through new taps vf4, vf6, vf10 and vf12 of var_bias, the ring, the top and every bench.
+     - vco bench at every corner: band_overlap 47.73, 45.13 and 47.92 %, fine_monotonic met, largest fine step 319.9, 375.6 and 266.5 kHz at tt, ss and ff (working tree, doc/notes/ring-band-keepers.md and ring-fine-fingers.md). The closed loop on this ring locked at ff but not at tt and ss, because the ring fit reads the ring before var_bias has settled (doc/notes/loop-fit-bias-start.md).
+   * - AN2
+     - var_bias was a divider from vdda, with no temperature term and a window that scaled with the supply.
+     - serious
+     - A threshold-referenced and a ptat current, each set by an xhigh_po resistor, mirrored into the res_high_po ladder, so the taps rise about 1 mV/K.
+     - vco bench prints the taps at its corner (figures vf0_v to vf16_v). Taps at -40, 27 and 125 °C and at 1.71 and 1.89 V by hand op runs in doc/notes/var-bias-reference.md: 0.72 and 0.95 mV/K at tt, 0.22 V/V against the divider's 0.295. The band hops over temperature are not rerun (signoff/pending temperature_hold).
+   * - AN3
+     - Each phase buffer built its own bias with a 12/0.3 input pair, and the input tail had 55 mV over its saturation voltage at ss.
+     - serious
+     - One buffer_bias for the nine amplifiers, input pair and loads at four times the area, a 20/1 input tail with 166 mV of headroom at ss. The buffers' gates replaced the ring's fixed capacitor, and the band table was read with them.
+     - vco, div and loop benches load the ring with the new buffers (working tree, doc/notes/buffers-shared-bias.md). The second stage keeps the first cut's sizes, because at four times the area it was too slow at ss. The phases bench that judges the spacing is not built yet (signoff/pending phase_spacing). The top band lost the margin of DR6.
+   * - AN4
+     - pending's best figures for band_overlap and fine_monotonic came from a netlist no commit held, one from a bench copy with 6 ns windows, and the review text gave a first cut's slowest band at ff as above 400 MHz where the note gave 398.4, 388.2 and 391.6 MHz.
+     - honesty
+     - Figures from committed netlists, each naming its run. The copies' attempts stay in the notes as history with their commits not recorded.
+     - doc/notes/ring-band-keepers.md, ring-fine-fingers.md and vco-bench-windows.md. band_overlap and fine_monotonic are met and have left signoff/pending.
+   * - CT1
+     - 20 ns of the tt closed-loop deck took 3306 points at the 6.25 ps step, 3.46 iterations a point and 19 to 21 ms a point, and no solver setting halved it. The PFD and TDC took about 60 % of every point.
+     - serious
+     - Leaner sense-amp flops on the 24 taps, the run trimmed to its 40 cycles with the shortest preamble, fingers as one instance with m, and one try of a 12.5 ps step.
+     - The acct table of the new deck in doc/notes/loop-cost-per-point.md, and the CPU table in the README from the sign-off run. The loop is still over 30 CPU minutes a corner (signoff/pending loop_two_run_form, ci_bench_budget).
+   * - CL3
+     - A 16-tap line breaks normalisation (its 12-code halves peak at 13.5 to 20.5 codes), acquisition at ff (390 cycles against 182) and the hop margin (7 codes to 4 at K = 0.45).
+     - serious
+     - The line keeps 24 taps, and the detector's cost is cut in its flops.
+     - tdc bench at every corner with 24 taps (tdc_range 671, 862 and 491 ps at tt, ss and ff, working tree, doc/notes/tdc-lean-latch.md).

@@ -83,7 +83,7 @@ proc phase_rises {phase_hz count moves} {
 }
 
 set compare_time [loop::edge_time $loop::natural_edge]
-set end_time [expr {$compare_time + ($loop::run_cycles + 1) * $loop::reference_period + 2e-9}]
+set end_time [expr {$compare_time + $loop::run_cycles * $loop::reference_period + 2e-9}]
 set settled [concat {200e-12 150e-12 100e-12 50e-12} [lrepeat 37 5e-12]]
 set early_lock [loop::edge_time [expr {$loop::natural_edge + 20}]]
 set defaults [dict create errors $settled phase_hz 800e6 moves {} lock [list $early_lock] \
@@ -95,7 +95,7 @@ proc write_run {dir run} {
     set run [dict merge $::defaults $run]
     set vdd 1.8
     set period $loop::reference_period
-    set count [expr {$loop::natural_edge + 1 + $loop::run_cycles + 1}]
+    set count [expr {$loop::natural_edge + $loop::run_cycles + 1}]
     set errors [dict get $run errors]
     set ref {}
     set div {}
@@ -164,12 +164,12 @@ test early-error {the same error early counts the same} -body {
 } -result {0 40.0}
 
 test worst-first-or-last {the worst error is found first or last in the window} -body {
-    list [figures [dict create errors [lreplace $settled 31 31 30e-12]] error_ps] \
-        [figures [dict create errors [lreplace $settled 40 40 30e-12]] error_ps]
+    list [figures [dict create errors [lreplace $settled 30 30 30e-12]] error_ps] \
+        [figures [dict create errors [lreplace $settled 39 39 30e-12]] error_ps]
 } -result {30.0 30.0}
 
 test error-before-window {an error just before the last ten cycles is not counted} -body {
-    figures [dict create errors [lreplace $settled 30 30 60e-12]] locked error_ps
+    figures [dict create errors [lreplace $settled 29 29 60e-12]] locked error_ps
 } -result {1 5.0}
 
 test lock-late {lock rising inside the last ten cycles is no lock} -body {
@@ -370,20 +370,20 @@ test edge-time {early edges at their own spacing, then the reference period} -se
     set saved $loop::early_period
     set loop::early_period 5e-9
 } -body {
-    list [format %.1f [expr {[loop::edge_time 0] * 1e9}]] [format %.1f [expr {[loop::edge_time 11] * 1e9}]] \
-        [format %.1f [expr {[loop::edge_time 14] * 1e9}]]
+    list [format %.1f [expr {[loop::edge_time 0] * 1e9}]] [format %.1f [expr {[loop::edge_time 9] * 1e9}]] \
+        [format %.1f [expr {[loop::edge_time 12] * 1e9}]]
 } -cleanup {
     set loop::early_period $saved
-} -result {5.0 60.0 120.0}
+} -result {5.0 50.0 110.0}
 
 test edge-time-uniform {at the reference spacing every edge is 20 ns on} -setup {
     set saved $loop::early_period
     set loop::early_period 20e-9
 } -body {
-    format %.1f [expr {[loop::edge_time 14] * 1e9}]
+    format %.1f [expr {[loop::edge_time 12] * 1e9}]
 } -cleanup {
     set loop::early_period $saved
-} -result 285.0
+} -result 245.0
 
 test logic-path-lowercase {the logic's path reaches the deck as written} -body {
     set logic [dict create inputs "ref_clk div_clk" outputs "lock" vvp /tmp/run/loop_harness plusargs {band 23}]
@@ -417,7 +417,7 @@ test fit_top-1 {the ring, buffers and divider stay, the reference path and detec
     set top [loop::fit_top [file join $here ..]]
     list [regexp -line {^xring } $top] [regexp -line {^xdiv } $top] [regexp -line {^xphase5 } $top] \
         [regexp -line {^xtdc } $top] [regexp -line {^xpfd } $top] [regexp -line {^xref } $top] \
-        [regexp -line {^\+ tdc_sign} $top] [regexp -line {^\+ vf0 vf1} $top]
+        [regexp -line {^\+ tdc_sign} $top] [regexp -line {^\+ vf0 vf4} $top]
 } -result {1 1 1 0 0 0 0 1}
 
 test fit_top-2 {a top without the ring fails} -setup {

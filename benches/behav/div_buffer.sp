@@ -1,11 +1,11 @@
-.subckt div_buffer inp inn out vdda vss
+.subckt div_buffer inp inn out bias vdda vss
 bout o 0 v = 0.9 * (1 + tanh(40 * (v(inp) - v(inn))))
 rout o out 200
 cin inp vss 5f
 cinn inn vss 5f
 .ends div_buffer
 
-.subckt div_buffer_dummy inp inn vdda vss
+.subckt div_buffer_dummy inp inn bias vdda vss
 cin inp vss 5f
 cinn inn vss 5f
 .ends div_buffer_dummy

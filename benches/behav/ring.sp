@@ -1,6 +1,6 @@
 .subckt ring s1p s1n s2p s2n s3p s3n band0 band1 band2 band3 band4 band5
 + ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3
-+ vf0 vf1 vf2 vf4 vf8 vf16 vdda vss
++ vf0 vf4 vf6 vf10 vf12 vf16 vdda vss
 
 * codes from the control levels
 bband band 0 v = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4) + 32*v(band5)) / {vdd}

@@ -56,27 +56,36 @@ module loop_harness
         #1 rst_n = 1'b0;
     end
 
+    // registers left at their reset value are not written, so the preamble is as short as
+    // the plusargs allow; fine clears fraction, and ctrl goes last
+    int writes = 0;
+
+    task automatic add_write(input logic [2:0] address, input logic [7:0] value);
+        addresses[writes] = address;
+        values[writes] = value;
+        writes++;
+    endtask
+
+    function automatic bit given(input string name);
+        int value;
+        return $value$plusargs({name, "=%d"}, value);
+    endfunction
+
     initial begin
-        addresses[0] = BAND;
-        addresses[1] = FINE;
-        addresses[2] = FRACTION;
-        addresses[3] = GAIN;
-        addresses[4] = BW;
-        addresses[5] = LOCK_COUNT;
-        addresses[6] = NDIV;
-        addresses[7] = CTRL;
-        values[0] = setting("band");
-        values[1] = setting("fine");
-        values[2] = optional_setting("fraction");
-        values[3] = setting("gain");
-        values[4] = setting("bw");
-        values[5] = setting("lock_count");
-        values[6] = setting("ndiv");
-        values[7] = setting("ctrl");
+        add_write(BAND, setting("band"));
+        add_write(FINE, setting("fine"));
+        if (given("fraction"))
+            add_write(FRACTION, optional_setting("fraction"));
+        add_write(GAIN, setting("gain"));
+        if (given("bw"))
+            add_write(BW, optional_setting("bw"));
+        if (given("lock_count"))
+            add_write(LOCK_COUNT, optional_setting("lock_count"));
+        add_write(NDIV, setting("ndiv"));
+        add_write(CTRL, setting("ctrl"));
     end
 
-    // reset for one reference cycle, two more for the synchroniser, then one write a cycle, so
-    // that ctrl is still written on edge 11 with the fraction added
+    // reset for one reference cycle, two more for the synchroniser, then one write a cycle
     always @(posedge ref_clk)
         if (step < 4'd1) begin
             rst_n <= 1'b0;
@@ -84,7 +93,7 @@ module loop_harness
         end else if (step < 4'd3) begin
             rst_n <= 1'b1;
             step <= step + 4'd1;
-        end else if (step < 4'd11) begin
+        end else if (step < 4'd3 + 4'(writes)) begin
             reg_we <= 1'b1;
             reg_addr <= addresses[step - 4'd3];
             reg_wdata <= values[step - 4'd3];
@@ -94,6 +103,6 @@ module loop_harness
             reg_addr <= STATUS;
         end
 
-    assign state = (step == 4'd11 && !reg_we) ? reg_rdata[7:4] : 4'd0;
+    assign state = (step == 4'd3 + 4'(writes) && !reg_we) ? reg_rdata[7:4] : 4'd0;
 
 endmodule

@@ -11,13 +11,13 @@ namespace eval loop {
     variable run_cycles 40
     variable first_edge 5e-9
 
-    # the harness writes ctrl on edge 11 and div_start falls on 13, so the first divided
-    # edge meets edge 14
-    variable natural_edge 14
+    # bw and lock_count keep their reset values and are not written, so the harness
+    # writes ctrl on edge 9 and div_start falls on 11, and the first divided edge meets edge 12
+    variable natural_edge 12
 
     # edges before ctrl only reset the logic and write its registers, so they come every
     # 5 ns, and the reference run keeps 20 ns
-    variable early_edges 11
+    variable early_edges 9
     variable early_period 5e-9
     variable reference_early_period 20e-9
 
@@ -351,7 +351,7 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     set compare_edge $natural_edge
     set compare_time [edge_time $compare_edge]
     set stop_time [expr {$compare_time + 3e-9}]
-    set end_time [expr {[edge_time [expr {$compare_edge + 1 + $run_cycles}]] + 2e-9}]
+    set end_time [expr {[edge_time [expr {$compare_edge + $run_cycles}]] + 2e-9}]
 
     set deck "euclase closed loop\n"
     foreach path $includes {
@@ -620,7 +620,7 @@ proc loop::tdc_step {corner includes} {
 proc loop::presets {ring gain} {
     variable ratio
     return [list band [dict get $ring band] fine [dict get $ring fine] fraction [dict get $ring fraction] \
-        gain $gain bw 8 lock_count 16 ndiv $ratio ctrl 157]
+        gain $gain ndiv $ratio ctrl 157]
 }
 
 # closed loop run and figures

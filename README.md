@@ -12,9 +12,9 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
                   (TSPC 2/3 chain, ÷8..16)                         │ band[5:0], fine[7:0]
                         ▲                                          ▼
                     div_buffer ◄── s1 ── ring (3 stages, band bank, fine array) ◄── var_bias
-                                           │ s1p..s3n
-                                           ▼
-                                   6 × phase_buffer ─► phase[0..5] ─► lanes
+                        ▲                  │ s1p..s3n                          (resistor-referenced
+                        │ nbias            ▼                                    varactor taps)
+                   buffer_bias ──► 6 × phase_buffer ─► phase[0..5] ─► lanes
 ```
 
 ## Results
@@ -97,7 +97,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with ng
 
 | folder | contents |
 |---|---|
-| analog/ | one subcircuit a file: ring (with delay_stage), var_bias, buffer_amplifier, phase_buffer, div_buffer, divider, pfd, tdc, ref_buffer, and the top euclase_pll |
+| analog/ | one subcircuit a file: ring (with delay_stage), var_bias, buffer_bias, buffer_amplifier, phase_buffer, div_buffer, divider, pfd, tdc, ref_buffer, and the top euclase_pll |
 | rtl/ | the logic: TDC capture, loop gain, PI filter, lock detector, clock monitor, divided-clock counter, sequencer, register block |
 | benches/ | Tcl benches (vco, tdc, div, loop, logic), their libraries in benches/lib, the d_cosim harnesses in benches/cosim, the logic bench and reset test in benches/logic, and the behavioural blocks of the loop steps in benches/behav |
 | signoff/ | the configuration, the locked limits and the pending list |

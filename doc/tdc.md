@@ -4,7 +4,7 @@
 
 The reference and the divided clock each pass through a ref_buffer, two CMOS inverters that square the pad edge. The detector is a tri-state pair of kit dfrtp_1 flops with D tied high. Their outputs are tapered through three inverters, and a transistor-level nand and nor of the inverted outputs give start (the earlier edge) and stop (the later edge). Stop, delayed through a clkdlybuf4s50_1 and inverted, resets both flops. A cross-coupled pair of nand2_1 cells grants the earlier of the two flop outputs, and sign is that grant buffered. It is 1 when the reference edge came first.
 
-Start launches two matched 24-tap inverter lines in antiphase. Stop, buffered like the launch, clocks 24 StrongARM comparators. Comparator k compares tap k of one line with tap k of the other and drives an SR latch, so q[k] is 1 when the edge had passed tap k at the stop edge. Beyond the last tap every q reads 1. The comparators precharge when stop falls, and the latches hold the result until the next stop edge.
+Start launches two matched 24-tap inverter lines in antiphase. Stop, buffered like the launch, clocks 24 StrongARM comparators. Comparator k compares tap k of one line with tap k of the other and drives an SR latch of two nand gates, so q[k] is 1 when the edge had passed tap k at the stop edge. Beyond the last tap every q reads 1. The comparators precharge only their outputs when stop falls, and their internal nodes recharge through the latch pair to a threshold below the supply. The latches hold the result until the next stop edge, and q[k] is the output of the set nand, with no buffer to the logic. A flop is 17 transistors.
 
 Sign is taken by a dfxtp_1 clocked by stop itself through two small inverters, ahead of the skew line and the comparators. The detector's reset clears the arbiter, and with it sign, 0.5 to 0.9 ns after stop, so the flop must take sign well before then. A gate load equal to the clock inverter sits on start to keep start and stop matched.
 
@@ -46,21 +46,21 @@ A cycle with an absorbed edge pairs edges of other cycles, so it is left out of 
 
 ## Results
 
-Schematic with wire estimates, benches/tdc.tcl as above, one `signoff sim` run a corner (62 reference cycles at 50 MHz).
+Schematic with wire estimates, benches/tdc.tcl as above, one `signoff sim` run a corner on the working tree of 2026-12-24 (62 reference cycles at 50 MHz). The CPU times were taken on a shared machine and are not comparable with those of the sign-off run.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| step_ps | 28.08 | 35.96 | 21.19 |
-| offset_codes, at zero interval | 0.65 | 0.28 | 0.24 |
-| range_ps, positive and negative | 671.9, 671.1 | 862.5, 862.3 | 491.5, 491.2 |
+| step_ps | 27.60 | 35.91 | 20.67 |
+| offset_codes, at zero interval | 0.58 | 0.47 | 0.36 |
+| range_ps, positive and negative | 671.6, 671.1 | 862.1, 862.3 | 491.3, 491.1 |
 | sign_errors (55 samples) | 0 | 0 | 0 |
-| sign_margin_ps | 635.7 | 846.4 | 486.4 |
-| sign_setup_ps | 128.1 | 115.2 | 74.7 |
+| sign_margin_ps | 636.1 | 846.8 | 486.3 |
+| sign_setup_ps | 128.1 | 115.3 | 74.7 |
 | stale_captures | 2 | 2 | 2 |
 | absorbed_edges | 4 | 4 | 4 |
-| settle_ps, worst | 1356 | 1928 | 831 |
-| tdc_power_mw, detector and converter | 0.404 | 0.376 | 0.436 |
-| cpu_seconds | 180 | 166 | 173 |
+| settle_ps, worst | 1404 | 2045 | 902 |
+| tdc_power_mw, detector and converter | 0.387 | 0.360 | 0.417 |
+| cpu_seconds | 218 | 194 | 234 |
 
 The stale words are those at +12 and +17 ns. The four absorbed edges come from the ±19 ns errors at every corner. The divided edge at -19 ns falls in the reset of the zero ahead of it, its reference edge then pairs with the divided edge at +19 ns, and both edges of the zero behind that fall in the next reset. The setup slack is set by the ±2 ps errors. For 10 ps edges the kit's Liberty gives dfxtp_1 a negative setup time in its ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60 libraries, so 74.7 ps at ff is ample.
 

@@ -1,0 +1,17 @@
+# Loop bench: ring fit read before the varactor bias settles
+
+With the resistor-referenced var_bias, the closed loop locked at ff but not at tt or ss in the loop bench (`signoff sim` on the circuits of the commit that added this note, 2026-12-24). At tt lock came at cycle 37 and the worst error over the last ten cycles was 42.0 ps, at ss lock never came and the error held between 60 and 135 ps, and at ff lock came at cycle 21.98 with 4.7 ps.
+
+| corner | run | locked | lock cycle | worst error, last 10 cycles | period deviation | fine preset | code where the loop settled |
+|---|---|---|---|---|---|---|---|
+| tt | 5 ns early edges, 6.25 ps | no | 37 | 42.03 ps | 0.466 ps | 165.73 | 167 to 168 |
+| tt | 20 ns early edges (`make loop-reference`) | no | 37 | 42.07 ps | 0.467 ps | 165.73 | |
+| tt | 5 ns early edges, 12.5 ps largest step | yes | 21 | 28.4 ps | 1.142 ps | 166.83 | 167 to 169 |
+| ss | 5 ns early edges, 6.25 ps | no | none | 123.7 ps | 0.678 ps | 169.09 | 172 to 175 |
+| ff | 5 ns early edges, 6.25 ps | yes | 21.98 | 4.73 ps | 0.444 ps | 162.17 | |
+
+The detector is not the cause. A copy of the tdc bench with errors of +10 to +130 ps and -10 to -60 ps, each held for three cycles, read every word with the right sign and taps rising with the error, at tt and ss, with the lean flops and with the previous ones alike (by hand without signoff's hsa compatibility mode, 2026-12-24).
+
+The fit is. The band search and the secant of the fine slope read the ring between 12 and 30 ns, and var_bias, started from zero by the deck's uic, is not settled then. Its taps sit about 6 mV high at 30 ns, and the ring at band 14 and fine code 175 runs at 811.8 MHz between 12 and 30 ns against 801.6 MHz from 40 ns on (the fit deck rerun to 200 ns with the signoff environment). The secant over codes 96 to 160 read 175 kHz a code where the settled slope near the preset is about 216 kHz, so the preset came 1.8 codes low at tt and K read about 20 % low. The divider that var_bias replaced settled in well under a nanosecond. The fit must read after the bias has settled, or the decks must start var_bias at its operating point.
+
+The 12.5 ps step locked at cycle 21 against 37 for the reference, so it does not match it and is not kept.
