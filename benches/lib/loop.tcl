@@ -114,7 +114,10 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     return $deck
 }
 
-proc loop::ring_frequency {corner includes band fine {from 12e-9} {to 30e-9}} {
+# var_bias starts from zero in these uic decks and holds its taps about 6 mV high until
+# 30 ns, which reads the ring 1.3 % fast and its fine slope 20 % low, so every reading
+# starts at 40 ns
+proc loop::ring_frequency {corner includes band fine {from 40e-9} {to 58e-9}} {
     set dir [dict get $corner run_dir]
     set name ring_b${band}_f$fine
     set top [dict get $corner top]

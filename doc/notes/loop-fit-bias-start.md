@@ -15,3 +15,13 @@ The detector is not the cause. A copy of the tdc bench with errors of +10 to +13
 The fit is. The band search and the secant of the fine slope read the ring between 12 and 30 ns, and var_bias, started from zero by the deck's uic, is not settled then. Its taps sit about 6 mV high at 30 ns, and the ring at band 14 and fine code 175 runs at 811.8 MHz between 12 and 30 ns against 801.6 MHz from 40 ns on (the fit deck rerun to 200 ns with the signoff environment). The secant over codes 96 to 160 read 175 kHz a code where the settled slope near the preset is about 216 kHz, so the preset came 1.8 codes low at tt and K read about 20 % low. The divider that var_bias replaced settled in well under a nanosecond. The fit must read after the bias has settled, or the decks must start var_bias at its operating point.
 
 The 12.5 ps step locked at cycle 21 against 37 for the reference, so it does not match it and is not kept.
+
+Every ring reading of the fit now starts at 40 ns, where the band search and the secant read from 12 ns before. The fit alone on the same circuits (`signoff sim` of a copy of the loop bench stopped after the fit, 2026-12-24) then gave these presets, against the codes where the loop had settled.
+
+| corner | band, fine preset, slope before | band, fine preset, slope now | code where the loop had settled |
+|---|---|---|---|
+| tt | 14, 165.73, 175.1 kHz | 14, 166.96, 197.0 kHz | 167 to 168 |
+| ss | 5, 169.09, 169.3 kHz | 4, 91.16, 202.6 kHz | 172 to 175 (band 5) |
+| ff | 25, 162.17, 183.7 kHz | 25, 162.28, 190.8 kHz | locked |
+
+The ring fits read twice as long as before, and the closed loop on the new fit has not been run at every corner yet. Starting var_bias at its operating point in the fit decks would restore the shorter readings.
