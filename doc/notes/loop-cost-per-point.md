@@ -16,3 +16,5 @@ The first 20 ns of the tt closed-loop deck were run with `rusage all`, one threa
 On the deck of commit 72bbe19 the same variants gave 9191 equations, 3306 points, 3.46 iterations a point and 18.7 to 20.6 ms a point as committed, and 7.7 ms with the pfd and tdc removed (design review, CT1). The detector still takes about 40 % of every point. Its sense-amp flops lost 4 of 21 devices each (note "Cross-coupled holding latch held stalled comparators"), and the tdc subckt 98 of 854 devices. Reading each circuit also took 62 s with the detector and 11 s without it, once a run.
 
 The run itself is 40 reference cycles after the restart, where it was 41, and bw and lock_count keep their reset values and are not written, so the first divided edge meets edge 12 instead of 14 and the closed-loop transient ends at 913 ns instead of 943 ns.
+
+The trimmed run at tt matched the reference run with 20 ns early edges (`make loop-reference`) on the same circuits, lock at cycle 37 in both and period deviations of 0.466 and 0.467 ps. One run with a 12.5 ps largest step at ngspice's own trtol locked at cycle 21 with 1.142 ps of period deviation, so it does not match the reference and the step stays at 6.25 ps. Its closed-loop transient took 4551 s against 5114 s on the busy machine. Both tt runs came before the fit change of note "Loop bench: ring fit read before the varactor bias settles".
