@@ -116,7 +116,7 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
 
 # var_bias starts from zero in these uic decks and holds its taps about 6 mV high until
 # 30 ns, which reads the ring 1.3 % fast and its fine slope 20 % low, so every reading
-# starts at 40 ns
+# starts at 40 ns; the band keepers' nodes settle more slowly still (see fit_ring)
 proc loop::ring_frequency {corner includes band fine {from 40e-9} {to 58e-9}} {
     set dir [dict get $corner run_dir]
     set name ring_b${band}_f$fine
@@ -170,10 +170,12 @@ proc loop::fit_ring {corner includes} {
         error "no fine code reaches [expr {$target_hz / 1e6}] MHz in band $band"
     }
 
-    # the varactors bend, so the secant estimate is corrected at the code itself once the
-    # bias has settled (within 5 ppm by 40 ns at ss, the slowest corner)
+    # the varactors bend, so the secant estimate is corrected at the code itself; the off
+    # capacitors' keeper nodes and var_bias reach their levels slowly, and at ss the ring
+    # still runs 0.25 MHz (1.2 codes) fast from 40 to 58 ns and 12 kHz fast from 60 to
+    # 78 ns, so the code is read from 62 to 80 ns
     for {set pass 0} {$pass < 2} {incr pass} {
-        set frequency [ring_frequency $corner $includes $band $fine 40e-9 60e-9]
+        set frequency [ring_frequency $corner $includes $band $fine 62e-9 80e-9]
         set measured $fine
         set correction [expr {round(($target_hz - $frequency) / $slope)}]
         if {$correction == 0} {

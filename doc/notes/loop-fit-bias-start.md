@@ -26,4 +26,19 @@ Every ring reading of the fit now starts at 40 ns, where the band search and the
 
 The ring fits read twice as long as before, and the closed loop on the new fit has not been run at every corner yet. Starting var_bias at its operating point in the fit decks would restore the shorter readings.
 
-With the fit reading from 40 ns, the closed loop at ss asserted lock at cycle 21.95 but still held the phase 40 to 58 ps late with the fine code dithering, so the worst error over the last ten cycles was 57.6 ps against 54 ps allowed and the loop is not locked (`signoff sim`, 2026-12-24). A second cause of a standing phase offset remains, and the runs at tt and ff with this fit were not finished.
+With the fit reading from 40 ns, the closed loop at ss asserted lock at cycle 21.95 but still held the phase 40 to 58 ps late with the fine code dithering, so the worst error over the last ten cycles was 57.6 ps against 54 ps allowed and the loop is not locked (`signoff sim`, 2026-12-24). The runs at tt and ff with this fit were not finished.
+
+The offset is the preset again. In that ss run the code sat at 92 while the phase fell behind by 1.8 ps a cycle and at 93 while it gained 3.3 ps a cycle, so the ring needed code 92.35, 1.2 codes above the preset of 91.16. The phase never crossed zero, so the detector's sign stayed late and the dither between 92 and 93 followed the tap count (one tap or two, 36 ps a tap at ss) through the proportional path, while the integrator had gained too little in 20 cycles to move the code. The loop bench's phase error is measured where the detector sees it; the tdc bench on the same circuits read the right sign at ±2 ps at tt and ss (`signoff sim`, 2026-12-24).
+
+The fit deck at band 4 and code 91, rerun to 130 ns with the signoff environment (2026-12-24), shows why the preset came low:
+
+| window | ss | tt (band 14, code 167) |
+|---|---|---|
+| 40 to 58 ns | 799.994 MHz | 800.015 MHz |
+| 60 to 78 ns | 799.760 MHz | 799.953 MHz |
+| 70 to 88 ns | 799.751 MHz | 799.951 MHz |
+| 100 to 128 ns | 799.748 MHz | 799.952 MHz |
+
+The ring still settles after var_bias has. The bottom plates of the off capacitors start at zero in the uic deck and charge through their keepers and switch junctions; at ss they pass 1.6 V only after 30 ns and rise on towards 1.77 V, pumped above vdda by the swing, past 40 ns. Starting var_bias alone at its operating point (an `.ic` on every node of a separate operating point of var_bias) made it worse: the p-channel bodies left at zero pulled the taps down to 0.16 V at 10 ns, and the ring read 743 MHz at 10 ns and 799.18 MHz from 40 to 58 ns. An operating point of the whole fit deck fails in ngspice (gmin and source stepping both fail and the pseudo-transient ran for more than four minutes), so the decks stay uic.
+
+So the fine corrections, the last readings of the fit that set the preset, now read from 62 to 80 ns, within about 10 kHz (0.05 code) at ss, and the band search and secant keep 40 to 58 ns, where the drift is common to both ends of the secant. With the settled 799.748 MHz at code 91 and 202.6 kHz a code, the correction moves the ss preset to about 92.24.
