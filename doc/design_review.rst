@@ -154,7 +154,7 @@ The first loop that locked on transistors was reviewed, and the changed plan was
      - The benches needed about 465 CPU minutes where CI has 120 minutes and a machine may have two cores.
      - serious
      - KLU in the loop, vco and div decks, a larger step in the loop bench only where it matches a 6.25 ps run, the vco and tdc benches cut to fewer readings, jobs equal to cores and loop rows first.
-     - CPU table in the README from the CI run (exists). Partly built: KLU, the fewer readings, early reference edges 5 ns apart and fewer, shorter ring fits are in. Bypass, larger loop steps and trtol 7 with 12.5 or 25 ps steps were tried and left the loop unlocked (doc/notes/loop-early-edges.md, doc/notes/loop-run-time.md). The loop and vco benches are still over their shares, so the budget is not met (signoff/pending ci_bench_budget).
+     - CPU table in the README from the CI run (exists). Partly built: KLU, the fewer readings, early reference edges 5 ns apart and fewer, shorter ring fits are in. Bypass, larger loop steps and trtol 7 with 12.5 or 25 ps steps were tried and left the loop unlocked (doc/notes/loop-early-edges.md, doc/notes/loop-run-time.md). Lean detector flops and the trimmed run followed (CT1), but the final ring costs more a point, and in the sign-off run of commit 0ff4dff the whole took 390.6 CPU minutes. The loop and vco benches are still over their shares, so the budget is not met (signoff/pending ci_bench_budget).
    * - FL13
      - Ten cycles in lock can't carry the period deviation over the last 20 of 40 cycles.
      - serious
@@ -320,7 +320,7 @@ The logic, its tests and its records were reviewed at commit 72bbe19 (rows LG an
 Findings on the analog blocks and the loop's cost
 -------------------------------------------------
 
-The analog netlists, the pending rows and the cost of the closed-loop deck were reviewed with the logic at commit 72bbe19 (rows AN and CT), and a 16-tap line was worked through the changed logic plan (row CL3). Runs named "working tree" are `signoff sim` runs on the circuits of the commit that added these rows.
+The analog netlists, the pending rows and the cost of the closed-loop deck were reviewed with the logic at commit 72bbe19 (rows AN and CT), and a 16-tap line was worked through the changed logic plan (row CL3). Runs named "working tree" are `signoff sim` runs on the circuits of the commit that added these rows; "sign-off run" is the `signoff run` of commit 0ff4dff on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ The analog netlists, the pending rows and the cost of the closed-loop deck were 
      - analog/ring.sp held bare pull-ups on the off capacitors and 2.8/0.3 units with fractional-swing binary bits. Overlap was 10.9 % at ff and the fine code not monotonic at tt and ff, and the keeper and finger attempts that met overlap stood only on an uncommitted copy.
      - serious
      - The keepers and refitted bits are in the ring, bit 5 refitted again on the committed netlist, the units are four-finger instances (m=4), and bits 1 and 0 swing over the middle half and quarter of the window through new taps vf4, vf6, vf10 and vf12 of var_bias, the ring, the top and every bench.
-     - vco bench at every corner: band_overlap 47.73, 45.13 and 47.92 %, fine_monotonic met, largest fine step 319.9, 375.6 and 266.5 kHz at tt, ss and ff (working tree, doc/notes/ring-band-keepers.md and ring-fine-fingers.md). The closed loop on this ring locked at ff but not at tt and ss, because the ring fit reads the ring before var_bias has settled (doc/notes/loop-fit-bias-start.md).
+     - vco bench at every corner: band_overlap 47.73, 45.13 and 47.92 %, fine_monotonic met, largest fine step 319.9, 375.6 and 266.5 kHz at tt, ss and ff (working tree and sign-off run alike, doc/notes/ring-band-keepers.md and ring-fine-fingers.md). The closed loop on this ring locks at every corner in the sign-off run (lock at cycles 21, 20.95 and 21.98, worst errors 5.56, 9.22 and 4.75 ps over the last ten cycles), once the fit reads its preset after the keeper nodes and var_bias have settled (doc/notes/loop-fit-bias-start.md).
    * - AN2
      - var_bias was a divider from vdda, with no temperature term and a window that scaled with the supply.
      - serious
@@ -344,8 +344,8 @@ The analog netlists, the pending rows and the cost of the closed-loop deck were 
    * - AN3
      - Each phase buffer built its own bias with a 12/0.3 input pair, and the input tail had 55 mV over its saturation voltage at ss.
      - serious
-     - One buffer_bias for the nine amplifiers, input pair and loads at four times the area, a 20/1 input tail with 166 mV of headroom at ss. The buffers' gates replaced the ring's fixed capacitor, and the band table was read with them.
-     - vco, div and loop benches load the ring with the new buffers (working tree, doc/notes/buffers-shared-bias.md). The second stage keeps the first cut's sizes, because at four times the area it was too slow at ss. The phases bench that judges the spacing is not built yet (signoff/pending phase_spacing). The top band lost the margin of DR6.
+     - One buffer_bias for the nine amplifiers, input pair and loads at four times the area, a 20/1 input tail with 239 mV of headroom at ss (hand op deck, doc/notes/buffers-shared-bias.md). The buffers' gates replaced the ring's fixed capacitor, and the band table was read with them.
+     - vco, div and loop benches load the ring with the new buffers (sign-off run, doc/notes/buffers-shared-bias.md); the tails carry 15 % less than the first cut's at tt and the reference resistor is not trimmed yet. The second stage keeps the first cut's sizes, because at four times the area it was too slow at ss. The phases bench that judges the spacing is not built yet (signoff/pending phase_spacing). The top band lost the margin of DR6.
    * - AN4
      - pending's best figures for band_overlap and fine_monotonic came from a netlist no commit held, one from a bench copy with 6 ns windows, and the review text gave a first cut's slowest band at ff as above 400 MHz where the note gave 398.4, 388.2 and 391.6 MHz.
      - honesty
@@ -355,9 +355,9 @@ The analog netlists, the pending rows and the cost of the closed-loop deck were 
      - 20 ns of the tt closed-loop deck took 3306 points at the 6.25 ps step, 3.46 iterations a point and 19 to 21 ms a point, and no solver setting halved it. The PFD and TDC took about 60 % of every point.
      - serious
      - Leaner sense-amp flops on the 24 taps, the run trimmed to its 40 cycles with the shortest preamble, fingers as one instance with m, and one try of a 12.5 ps step.
-     - The acct table of the new deck in doc/notes/loop-cost-per-point.md, and the CPU table in the README from the sign-off run. The loop is still over 30 CPU minutes a corner (signoff/pending loop_two_run_form, ci_bench_budget).
+     - The acct table of the new deck in doc/notes/loop-cost-per-point.md, and the CPU table in the README from the sign-off run: the loop bench took 92.9, 92.3 and 109.0 CPU minutes at tt, ss and ff and the whole run 390.6, more than before, because the final ring's keeper resistors and the fit's longer readings cost more than the cut saved. Not met: signoff/pending loop_two_run_form and ci_bench_budget, with the three attempts.
    * - CL3
      - A 16-tap line breaks normalisation (its 12-code halves peak at 13.5 to 20.5 codes), acquisition at ff (390 cycles against 182) and the hop margin (7 codes to 4 at K = 0.45).
      - serious
      - The line keeps 24 taps, and the detector's cost is cut in its flops.
-     - tdc bench at every corner with 24 taps (tdc_range 671, 862 and 491 ps at tt, ss and ff, working tree, doc/notes/tdc-lean-latch.md).
+     - tdc bench at every corner with 24 taps (tdc_range 671.1, 862.1 and 491.1 ps at tt, ss and ff, sign-off run, doc/notes/tdc-lean-latch.md).

@@ -19,22 +19,23 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit ed1761b (the `make test` run on a clean clone with an empty HOME, on an eight-core machine), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 0ff4dff (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 19 of 31 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | closed loop on transistors locks | yes | yes | yes | 1 | loop |
-| lock asserted, cycles after the 200 ps start | 22 | 20.96 | 21.97 | | loop |
-| worst phase error, last 10 of 40 cycles | 7.97 ps | 9.22 ps | 8.31 ps | 1.5 TDC steps | loop |
-| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.38 ps | 0.31 ps | 0.51 ps | 30 ps | loop |
-| supply power at 800 MHz, phases loaded, logic not included | 21.4 mW | 17.4 mW | 26.0 mW | 32 mW at tt | loop |
-| lowest and highest band | 304.2 to 1523 MHz | 232.8 to 1202 MHz | 396.5 to 1909 MHz | below 400, above 800 MHz | vco |
-| least overlap of adjacent bands, 400 to 800 MHz | 41.3 % | 37.6 % | 10.9 % | 25 % | vco |
-| largest fine step | 286.0 kHz | 484.4 kHz | 340.0 kHz | 500 kHz | vco |
-| fine code monotonic | no | yes | no | yes | vco |
-| TDC step, and range over which the decoded error stays within one step | 28.1 ps, ±671 ps | 36.0 ps, ±862 ps | 21.2 ps, ±491 ps | range 280 ps | tdc |
+| lock asserted, cycles after the 200 ps start | 21 | 20.95 | 21.98 | | loop |
+| worst phase error, last 10 of 40 cycles | 5.56 ps | 9.22 ps | 4.75 ps | 1.5 TDC steps | loop |
+| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.47 ps | 0.35 ps | 0.45 ps | 30 ps | loop |
+| supply power at 800 MHz, phases loaded, logic not included | 20.2 mW | 16.7 mW | 24.6 mW | 32 mW at tt | loop |
+| lowest and highest band | 290.4 to 1120 MHz | 226.7 to 917.7 MHz | 371.6 to 1366 MHz | below 400, above 800 MHz | vco |
+| least overlap of adjacent bands, 400 to 800 MHz | 47.73 % | 45.13 % | 47.92 % | 25 % | vco |
+| largest fine step | 319.9 kHz | 375.6 kHz | 266.5 kHz | 500 kHz | vco |
+| fine code monotonic | yes | yes | yes | yes | vco |
+| varactor taps vf0 and vf16 | 0.534, 0.789 V | 0.576, 0.844 V | 0.529, 0.786 V | | vco |
+| TDC step, and range over which the decoded error stays within one step | 27.6 ps, ±671 ps | 35.9 ps, ±862 ps | 20.7 ps, ±491 ps | range 280 ps | tdc |
 | TDC wrong signs, errors of 2 ps to 19 ns in both signs | 0 of 55 | 0 of 55 | 0 of 55 | 0 | tdc |
-| TDC sign flop margin before the detector's reset | 635.7 ps | 846.4 ps | 486.4 ps | 150 ps | tdc |
+| TDC sign flop margin before the detector's reset | 636.1 ps | 846.8 ps | 486.3 ps | 150 ps | tdc |
 | TDC edges lost, and words stale, away from the far errors | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
 | TDC fresh sign words | 55 | 55 | 55 | 54 (own row) | tdc |
 | divider miscounts, nine restarts through N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
@@ -42,22 +43,24 @@ Every analog figure comes from the schematic with junction areas and estimated w
 | lock from reset at 800 and 400 MHz in the logic bench's plant, reference cycles | 950, 938 | 1019, 989 | | 1250 (25 µs) | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 304 MHz to 1.52 GHz. The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
+The ring is the final one: keepers on the off capacitors' bottom plates, four-finger fine units as one kit instance each, bits 1 and 0 on the middle taps of var_bias, which is referenced to kit resistors (design notes "Ring: band capacitors left on the node when off", "Ring: fine array built from one finger size", "Ring: varactor fingers as one instance with m", "Varactor bias: a resistor-referenced current into the ladder"). The phase and divider buffers share one bias (design note "Buffers: one bias line and a larger input pair"), and the detector's sense-amp flops are the lean ones (design note "Cross-coupled holding latch held stalled comparators"). The loop fit reads the preset after the off capacitors' keeper nodes have settled; read earlier, it left the ss loop 45 ps late (design note "Loop bench: ring fit read before the varactor bias settles").
 
-The logic bench's plant tables are typed in from the vco and tdc benches of the sign-off run of commit 22f9ca8 by tools/plant_tables.tcl. Lock from reset there includes a pitch state of about 300 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K"). The loop rows equal those of the run of commit 22f9ca8. The preset entries of the logic bench give the same codes cycle by cycle on the logic of both commits.
+The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 290 MHz to 1.12 GHz, and the top band at ss, 917.7 MHz, keeps less than DR6's margin for extraction (design review AN3). The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
 
-CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 99.0 minutes of wall time, of which the fault runs (the tdc bench at three corners and the logic bench) took 260 s.
+The logic bench's plant tables are typed in from the vco and tdc benches of the sign-off run of commit 22f9ca8 by tools/plant_tables.tcl, so they describe the first-cut ring, not the final one. Lock from reset there includes a pitch state of about 300 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K").
+
+CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 113.6 minutes of wall time and 403 CPU minutes, of which the fault runs (the tdc bench at three corners and the logic bench) took 204 s of wall time.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop | 78.2 | 75.0 | 93.2 | 246.4 | 75 |
-| vco | 17.0 | 13.5 | 19.9 | 50.4 | 24 |
-| tdc | 4.5 | 4.0 | 4.3 | 12.9 | 12 |
-| div | 2.8 | 2.3 | 3.9 | 9.0 | 6 |
+| loop | 92.9 | 92.3 | 109.0 | 294.2 | 75 |
+| vco | 25.1 | 19.9 | 29.7 | 74.7 | 24 |
+| tdc | 2.7 | 2.9 | 2.5 | 8.1 | 12 |
+| div | 3.8 | 3.4 | 6.2 | 13.3 | 6 |
 | logic | 0.3 | | | 0.3 | 2 |
-| all | | | | 319.0 | 119 |
+| all | | | | 390.6 | 119 |
 
-The loop bench runs at the 6.25 ps step of its reference, since larger steps, and trtol 7 with 12.5 or 25 ps steps, left the loop unlocked at tt (design note "Loop bench run time"). Its first eleven reference edges come 5 ns apart. That setting was checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which on commit 75ddcad locked at cycles 21.96, 20.97 and 22 with period deviations of 0.379, 0.309 and 0.524 ps at tt, ss and ff (`signoff sim` runs, design note "Loop bench: faster early reference edges, a larger step and bypass"). The loop bench is still well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine. The next cut of its cost is given in the ci_bench_budget row.
+Of the loop bench's minutes, the 40-cycle closed-loop transient took 75.2, 72.0 and 89.9 at tt, ss and ff, and the ring and detector fits the rest. The final ring's keeper resistors and the longer fit readings (design note "Loop bench: ring fit read before the varactor bias settles") cost more than the lean flops and the trimmed run saved (design note "Loop bench: cost of a time point"), so the loop bench takes more CPU time than in the run of commit ed1761b (78.2, 75.0 and 93.2 minutes), and the vco bench too (17.0, 13.5 and 19.9). The loop bench runs at the 6.25 ps step of its reference: larger steps, trtol 7 with 12.5 or 25 ps steps, and one 12.5 ps step at ngspice's own trtol each failed to match the reference run (design notes "Loop bench run time" and "Loop bench: cost of a time point"). Its first nine reference edges come 5 ns apart, checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which matched the trimmed run at tt on the circuits of commit 932e9fb (lock at cycle 37 in both before the fit was corrected, period deviations 0.466 and 0.467 ps). The loop bench is well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, and the whole run over its 120 and the 180 of the plan, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 

@@ -18,3 +18,5 @@ On the deck of commit 72bbe19 the same variants gave 9191 equations, 3306 points
 The run itself is 40 reference cycles after the restart, where it was 41, and bw and lock_count keep their reset values and are not written, so the first divided edge meets edge 12 instead of 14 and the closed-loop transient ends at 913 ns instead of 943 ns.
 
 The trimmed run at tt matched the reference run with 20 ns early edges (`make loop-reference`) on the same circuits, lock at cycle 37 in both and period deviations of 0.466 and 0.467 ps. One run with a 12.5 ps largest step at ngspice's own trtol locked at cycle 21 with 1.142 ps of period deviation, so it does not match the reference and the step stays at 6.25 ps. Its closed-loop transient took 4551 s against 5114 s on the busy machine. Both tt runs came before the fit change of note "Loop bench: ring fit read before the varactor bias settles".
+
+In the sign-off run of commit 0ff4dff the loop bench took 92.9, 92.3 and 109.0 CPU minutes at tt, ss and ff, of which the closed-loop transient took 75.2, 72.0 and 89.9, against 78.2, 75.0 and 93.2 minutes for the whole bench on the first-cut ring in the run of commit ed1761b. The final ring's keepers, xhigh_po expression resistors, cost more a point than the lean flops and the trimmed run saved, and the fit's preset corrections now read to 80 ns.

@@ -42,3 +42,5 @@ The fit deck at band 4 and code 91, rerun to 130 ns with the signoff environment
 The ring still settles after var_bias has. The bottom plates of the off capacitors start at zero in the uic deck and charge through their keepers and switch junctions; at ss they pass 1.6 V only after 30 ns and rise on towards 1.77 V, pumped above vdda by the swing, past 40 ns. Starting var_bias alone at its operating point (an `.ic` on every node of a separate operating point of var_bias) made it worse: the p-channel bodies left at zero pulled the taps down to 0.16 V at 10 ns, and the ring read 743 MHz at 10 ns and 799.18 MHz from 40 to 58 ns. An operating point of the whole fit deck fails in ngspice (gmin and source stepping both fail and the pseudo-transient ran for more than four minutes), so the decks stay uic.
 
 So the fine corrections, the last readings of the fit that set the preset, now read from 62 to 80 ns, within about 10 kHz (0.05 code) at ss, and the band search and secant keep 40 to 58 ns, where the drift is common to both ends of the secant. With the settled 799.748 MHz at code 91 and 202.6 kHz a code, the correction moves the ss preset to about 92.24.
+
+With this fit the sign-off run of commit 0ff4dff (`make test` on a clean clone, 2026-12-24) set presets of 167.24 at tt (band 14), 92.32 at ss (band 4) and 162.32 at ff (band 25), and the loop locked at every corner: lock at cycles 21, 20.95 and 21.98, worst errors over the last ten cycles 5.56, 9.22 and 4.75 ps, period deviations 0.47, 0.35 and 0.45 ps. The fit with its tdc step took 17.7, 20.3 and 19.2 CPU minutes of the loop bench at tt, ss and ff.
