@@ -115,8 +115,9 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
 }
 
 # var_bias starts from zero in these uic decks and holds its taps about 6 mV high until
-# 30 ns, which reads the ring 1.3 % fast and its fine slope 20 % low, so every reading
-# starts at 40 ns; the band keepers' nodes settle more slowly still (see fit_ring)
+# 30 ns, which reads the ring 1.3 % fast and its fine slope 20 % low, so the band search
+# and the secant read from 40 ns; the off capacitors' keeper nodes settle more slowly
+# still, so the corrections that set the preset read later (see fit_ring)
 proc loop::ring_frequency {corner includes band fine {from 40e-9} {to 58e-9}} {
     set dir [dict get $corner run_dir]
     set name ring_b${band}_f$fine

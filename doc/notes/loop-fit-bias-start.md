@@ -24,7 +24,7 @@ Every ring reading of the fit now starts at 40 ns, where the band search and the
 | ss | 5, 169.09, 169.3 kHz | 4, 91.16, 202.6 kHz | 172 to 175 (band 5) |
 | ff | 25, 162.17, 183.7 kHz | 25, 162.28, 190.8 kHz | locked |
 
-The ring fits read twice as long as before, and the closed loop on the new fit has not been run at every corner yet. Starting var_bias at its operating point in the fit decks would restore the shorter readings.
+The ring fits read twice as long as before. Starting var_bias at its operating point in the fit decks, which might have restored the shorter readings, was tried later and failed (below).
 
 With the fit reading from 40 ns, the closed loop at ss asserted lock at cycle 21.95 but still held the phase 40 to 58 ps late with the fine code dithering, so the worst error over the last ten cycles was 57.6 ps against 54 ps allowed and the loop is not locked (`signoff sim`, 2026-12-24). The runs at tt and ff with this fit were not finished.
 
