@@ -5,7 +5,7 @@ BUILD := build
 CORNER := tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps build rtl synth unit planted mutants logic-against signoff test loop loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
+.PHONY: all deps build rtl synth unit planted mutants logic-against signoff test loop loop-full loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
 
 all: build
 
@@ -55,8 +55,11 @@ test: deps build unit
 loop: deps build
 	signoff sim $(CONFIG) loop --corner tt
 
+loop-full: deps build
+	LOOP_FORM=one_run signoff sim $(CONFIG) loop --corner $(CORNER)
+
 loop-reference: deps build
-	LOOP_REFERENCE=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_FORM=one_run LOOP_REFERENCE=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 loop-steps: deps build
 	for step in behavioural detector divider ring; do tclsh benches/loop_steps.tcl $$step || exit 1; done

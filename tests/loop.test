@@ -465,6 +465,168 @@ test closer-4 {bands that do not bracket the target fail} -body {
     loop::closer_band {22 790e6 23 770e6} 22 800e6
 } -returnCodes error -match glob -result {*do not bracket*}
 
+# divided counts
+proc edge_train {first period count} {
+    set edges {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend edges [expr {$first + $index * $period}]
+    }
+    return $edges
+}
+
+# divided edges 0.4 ns after every given count of phase0 edges
+proc divided_after {phase counts} {
+    set edges {}
+    set index 0
+    foreach count $counts {
+        incr index $count
+        lappend edges [expr {[lindex $phase $index] + 0.4e-9}]
+    }
+    return $edges
+}
+
+test counts-exact {sixteen phase0 edges in every divided cycle} -body {
+    set phase [edge_train 1e-9 1.25e-9 400]
+    set counts [loop::divided_counts $phase [divided_after $phase [lrepeat 22 16]] 0 500e-9]
+    list [llength $counts] [lsort -unique $counts] [loop::count_errors $counts 16 20]
+} -result {21 16 0}
+
+test counts-seventeen-fifteen {a divider counting 17 then 15 keeps the mean period and misses every cycle} -body {
+    set phase [edge_train 1e-9 1.25e-9 400]
+    set counts [loop::divided_counts $phase [divided_after $phase [concat {*}[lrepeat 11 {17 15}]]] 0 500e-9]
+    list [lrange $counts 0 3] [loop::count_errors $counts 16 20]
+} -result {{15 17 15 17} 21}
+
+test counts-one-wrong {one cycle of 17 among sixteens is one error} -body {
+    set phase [edge_train 1e-9 1.25e-9 400]
+    set counts [loop::divided_counts $phase [divided_after $phase [concat [lrepeat 10 16] 17 [lrepeat 11 16]]] 0 500e-9]
+    loop::count_errors $counts 16 20
+} -result 1
+
+test counts-window {cycles outside the window are not counted} -body {
+    set phase [edge_train 1e-9 1.25e-9 400]
+    llength [loop::divided_counts $phase [divided_after $phase [lrepeat 22 16]] 100e-9 300e-9]
+} -result 9
+
+test counts-too-few {fewer divided cycles than the run's fail} -body {
+    loop::count_errors [lrepeat 19 16] 16 20
+} -returnCodes error -match glob -result {*19 divided cycles, need 20}
+
+test counts-garbled {a text edge, a text count or no divided edge fail} -body {
+    list [catch {loop::divided_counts {1e-9 x} {0 1 2} 0 10} first] $first \
+        [catch {loop::count_errors [concat [lrepeat 19 16] 16.5] 16 20} second] $second \
+        [catch {loop::divided_counts {1e-9} {} 0 10} third] $third
+} -match glob -result {1 {*"x" is not a finite number} 1 {*"16.5" is not a whole number} 1 {*0 divided edges*}}
+
+# fine code lines: the code before 100 ns, after 120.5 ns and after 140.5 ns
+proc code_columns {codes} {
+    set times {0 120.4e-9 120.6e-9 140.4e-9 140.6e-9 200e-9}
+    set columns [list $times]
+    set held [list [lindex $codes 0] [lindex $codes 0] [lindex $codes 1] [lindex $codes 1] [lindex $codes 2] [lindex $codes 2]]
+    for {set unit 0} {$unit < 15} {incr unit} {
+        lappend columns [lmap code $held {expr {($code >> 4) > $unit ? 1.8 : 0.0}}]
+    }
+    foreach bit {0 1 2 3} {
+        lappend columns [lmap code $held {expr {($code >> $bit) & 1 ? 1.8 : 0.0}}]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend columns [lrepeat 6 0.0]
+    }
+    return $columns
+}
+
+set code_edges {100e-9 118e-9 138e-9 158e-9}
+
+test fine-code-levels {thermometer units and binary bits read as one code} -body {
+    set columns [code_columns {167 5 240}]
+    list [loop::fine_code_at $columns 1.8 50e-9] [loop::fine_code_at $columns 1.8 130e-9] [loop::fine_code_at $columns 1.8 150e-9]
+} -result {167 5 240}
+
+test correction-late {a late first edge raising the code is right} -body {
+    set moves [loop::correction_moves [code_columns {100 106 108}] 1.8 101e-9 $code_edges {200e-12}]
+    list $moves [loop::correction_right $moves 200e-12]
+} -result {{6 8} 1}
+
+test correction-inverted {an inverted correction of a late edge is wrong} -body {
+    set moves [loop::correction_moves [code_columns {100 94 92}] 1.8 101e-9 $code_edges {200e-12}]
+    list $moves [loop::correction_right $moves 200e-12]
+} -result {{-6 -8} 0}
+
+test correction-early {an early first edge lowering the code is right, raising it is wrong} -body {
+    list [loop::correction_right {-6 -8} -200e-12] [loop::correction_right {6 8} -200e-12]
+} -result {1 0}
+
+test correction-second-word {a second word that undoes the first is wrong, in both orders} -body {
+    list [loop::correction_right {6 0} 200e-12] [loop::correction_right {0 6} 200e-12]
+} -result {0 0}
+
+test correction-garbled {a zero first error, too few edges or a text move fail} -body {
+    list [catch {loop::correction_moves [code_columns {100 106 108}] 1.8 101e-9 $code_edges {0}} first] $first \
+        [catch {loop::correction_moves [code_columns {100 106 108}] 1.8 101e-9 {100e-9 117.5e-9} {200e-12}} second] $second \
+        [catch {loop::correction_right {6 x} 200e-12} third] $third
+} -match glob -result {1 {*first error is zero*} 1 {*need three tracked edges*} 1 {*"x" is not a finite number}}
+
+# integrator log
+file mkdir $scratch
+test integrator-read {ps times and 18 fraction bits read as seconds and codes} -body {
+    set path $scratch/integrator.txt
+    spice::write_file $path "120000 43843584 167\n140000 44040192 168\n"
+    lmap value [loop::read_integrator $path] {format %.6g $value}
+} -result {1.2e-07 167.25 167 1.4e-07 168 168}
+
+test integrator-missing {a missing or garbled log fails} -body {
+    spice::write_file $scratch/integrator_bad.txt "120000 43843174.5 167\n"
+    list [catch {loop::read_integrator $scratch/none.txt} first] $first \
+        [catch {loop::read_integrator $scratch/integrator_bad.txt} second] $second
+} -match glob -result {1 {*no file*} 1 {*line 1 is not three whole numbers*}}
+
+test cycles-log {each tracked edge gets its error and integrator} -body {
+    loop::write_cycles $scratch/cycles.txt {120e-9 167.25 167 140e-9 168.0 168} {120.2e-9 139.8e-9} {200e-12 150e-12} 100e-9
+    spice::read_file $scratch/cycles.txt
+} -result "# cycle error_ps integrator fine\n1.01 200.00 167.2500 167\n1.99 150.00 168.0000 168\n"
+
+test cycles-log-gap {a tracked edge without an integrator sample fails} -body {
+    loop::write_cycles $scratch/cycles.txt {120e-9 167.25 167} {120.1e-9 160e-9} {200e-12 150e-12} 100e-9
+} -returnCodes error -match glob -result {*no integrator sample*}
+
+# fit helpers
+test fine-curve {the second-order term of a known parabola, points in either order} -body {
+    proc parabola {code} {expr {800e6 + 2e5 * ($code - 128) + 150.0 * ($code - 128) ** 2}}
+    list [format %.1f [loop::fine_curve [list 96 [parabola 96] 160 [parabola 160] 190 [parabola 190]]]] \
+        [format %.1f [loop::fine_curve [list 96 [parabola 96] 160 [parabola 160] 60 [parabola 60]]]]
+} -result {150.0 150.0}
+
+test fine-curve-near {a code beside a secant end says nothing of the bend} -body {
+    loop::fine_curve {96 790e6 160 802e6 100 791e6}
+} -result 0.0
+
+test fine-curve-garbled {a missing pair or a text value fails} -body {
+    list [catch {loop::fine_curve {96 1 160 2}} first] [catch {loop::fine_curve {96 1 160 x 130 2}} second]
+} -result {1 1}
+
+test divider-delay {the divided edge's delay after the phase0 edge before it} -body {
+    set phase [edge_train 1e-9 1.25e-9 100]
+    set divided [list [expr {[lindex $phase 32] + 0.4e-9}] [expr {[lindex $phase 48] + 0.4e-9}]]
+    format %.3f [expr {1e9 * [loop::divider_delay $phase $divided 0 1e-6]}]
+} -result 0.400
+
+test divider-delay-none {no divided edge in the window fails} -body {
+    loop::divider_delay {1e-9 2e-9} {5e-9} 10e-9 20e-9
+} -returnCodes error -match glob -result {*no divided edge*}
+
+test form-two-run {the two-run form writes lock_count and so meets one edge later} -setup {
+    loop::use_form two_run
+} -body {
+    list $loop::natural_edge $loop::early_edges $loop::run_cycles \
+        [loop::presets {band 14 fine 167 fraction 61} 45]
+} -cleanup {
+    loop::use_form one_run
+} -result {13 10 20 {band 14 fine 167 fraction 61 gain 45 lock_count 4 ndiv 16 ctrl 157}}
+
+test form-unknown {an unknown form fails} -body {
+    loop::use_form three_run
+} -returnCodes error -match glob -result {*neither one_run nor two_run*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

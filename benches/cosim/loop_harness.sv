@@ -105,4 +105,22 @@ module loop_harness
 
     assign state = (step == 4'd3 + 4'(writes) && !reg_we) ? reg_rdata[7:4] : 4'd0;
 
+    // integrator with its 18 fraction bits at every reference edge, so a run's state can
+    // be read exactly where the fine code alone is off by up to a code
+    string integrator_path;
+    int integrator_log = 0;
+
+    initial
+        if ($value$plusargs("integrator_log%s", integrator_path)) begin
+            integrator_log = $fopen(integrator_path, "w");
+            if (integrator_log == 0)
+                $fatal(1, "loop_harness: cannot write %s", integrator_path);
+        end
+
+    always @(posedge ref_clk)
+        if (integrator_log != 0) begin
+            $fdisplay(integrator_log, "%0d %0d %0d", $time, dut.filter.integrator, dut.filter.fine);
+            $fflush(integrator_log);
+        end
+
 endmodule

@@ -23,6 +23,44 @@ namespace eval loop {
 
     # behavioural detector steps
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
+
+    # band holding 800 MHz near mid code, and the ratio of adjacent bands, from the sign-off
+    # run of commit 0ff4dff (presets 167.24, 92.32 and 162.32; bands 290.4 to 1120,
+    # 226.7 to 917.7 and 371.6 to 1366 MHz)
+    variable nominal_band {tt 14 ss 4 ff 25}
+    variable nominal_fine {tt 167 ss 92 ff 162}
+    variable nominal_band_ratio {tt 1.0217 ss 1.0224 ff 1.0209}
+
+    # written only where a form sets it
+    variable lock_count {}
+    variable settling_cycles 40
+}
+
+# one run of 40 cycles on transistors, or the settling run beside 20 transistor cycles
+# lock_count is written in the two-run form, one register more, so every edge after the
+# writes comes one reference edge later
+proc loop::use_form {form} {
+    variable run_cycles
+    variable natural_edge
+    variable early_edges
+    variable lock_count
+    switch -- $form {
+        one_run {
+            set run_cycles 40
+            set natural_edge 12
+            set early_edges 9
+            set lock_count {}
+        }
+        two_run {
+            set run_cycles 20
+            set natural_edge 13
+            set early_edges 10
+            set lock_count 4
+        }
+        default {
+            error "loop form \"$form\" is neither one_run nor two_run"
+        }
+    }
 }
 
 # time of a reference edge
@@ -90,7 +128,7 @@ proc loop::phase_loads {vdd} {
 }
 
 # ring fit deck
-proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
+proc loop::ring_deck {corner includes top ring_prefix band fine stop {vectors {v(phase0)}}} {
     set vdd [dict get $corner vdd]
     set deck "ring fit band $band fine $fine\n"
     foreach path $includes {
@@ -107,35 +145,87 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop} {
     append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap rshunt=1e12 klu\n"
-    append deck "save v(phase0)\n"
+    append deck "save $vectors\n"
     append deck "tran 2p $stop 0 [dict get $corner max_step] uic\n"
-    append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data v(phase0)\n"
+    append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data $vectors\n"
     append deck ".endc\n.end\n"
     return $deck
 }
 
 # var_bias starts from zero in these uic decks and holds its taps about 6 mV high until
-# 30 ns, which reads the ring 1.3 % fast and its fine slope 20 % low, so the band search
-# and the secant read from 40 ns; the off capacitors' keeper nodes settle more slowly
-# still, so the corrections that set the preset read later (see fit_ring)
+# 30 ns, and the off capacitors' keeper nodes settle later still (at ss the ring runs 1.2
+# codes fast from 40 to 58 ns), so every reading of the preset's fit is taken from 62 to
+# 74 ns; the band search of an unlisted corner reads from 40 ns
 proc loop::ring_frequency {corner includes band fine {from 40e-9} {to 58e-9}} {
     set dir [dict get $corner run_dir]
     set name ring_b${band}_f$fine
-    set top [dict get $corner top]
-    set prefix [dict get $corner ring_prefix]
-    if {[dict exists $corner fit_top]} {
-        set top [dict get $corner fit_top]
-        set prefix ""
-    }
+    lassign [fit_deck_top $corner] top prefix
     spice::write_file $dir/$name.cir [ring_deck $corner $includes $top $prefix $band $fine $to]
     spice::run $dir/$name.cir $dir/$name.log
     lassign [measure::read_columns $dir/$name.data 2] times values
     return [measure::frequency $times $values [expr {[dict get $corner vdd] / 2.0}] $from $to]
 }
 
-# band and fine code fit
-proc loop::fit_ring {corner includes} {
+proc loop::fit_deck_top {corner} {
+    if {[dict exists $corner fit_top]} {
+        return [list [dict get $corner fit_top] ""]
+    }
+    return [list [dict get $corner top] [dict get $corner ring_prefix]]
+}
+
+# codes read side by side, {band fine ...}; frequencies, and the divider's delay after
+# phase0 in the last run
+proc loop::ring_frequencies {corner includes codes {from 62e-9} {to 74e-9}} {
+    set dir [dict get $corner run_dir]
+    lassign [fit_deck_top $corner] top prefix
+    set runs {}
+    set names {}
+    foreach {band fine} $codes {
+        set name ring_b${band}_f$fine
+        spice::write_file $dir/$name.cir [ring_deck $corner $includes $top $prefix $band $fine $to {v(phase0) v(div_clk)}]
+        lappend runs [list $dir/$name.cir $dir/$name.log]
+        lappend names $name
+    }
+    set cpu [spice::run_together $runs]
+    set frequencies {}
+    set middle [expr {[dict get $corner vdd] / 2.0}]
+    foreach name $names {
+        lassign [measure::read_columns $dir/$name.data 3] times phase divided
+        lappend frequencies [measure::frequency $times $phase $middle $from $to]
+    }
+    set delay [divider_delay [measure::crossings $times $phase $middle rise] \
+        [measure::crossings $times $divided $middle rise] 40e-9 $to]
+    return [list $frequencies $delay [tcl::mathop::+ {*}$cpu]]
+}
+
+# divided edge after the phase0 edge before it, mean over a window
+proc loop::divider_delay {phase_edges divided_edges from to} {
+    set delays {}
+    foreach divided $divided_edges {
+        set divided [measure::number $divided "divider_delay: divided edge"]
+        if {$divided < $from || $divided > $to} {
+            continue
+        }
+        set index [lsearch -sorted -real -bisect $phase_edges $divided]
+        if {$index < 0} {
+            error "divider_delay: no phase0 edge before the divided edge at $divided"
+        }
+        lappend delays [expr {$divided - [lindex $phase_edges $index]}]
+    }
+    if {[llength $delays] == 0} {
+        error "divider_delay: no divided edge in \[$from, $to\]"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
+# band of the corner's nominal table, or a search where the corner has none
+proc loop::first_band {corner includes} {
+    variable nominal_band
     variable target_hz
+    set name [dict get $corner corner]
+    if {[dict exists $nominal_band $name]} {
+        return [dict get $nominal_band $name]
+    }
     set low 0
     set high 63
     set frequencies [dict create]
@@ -149,16 +239,37 @@ proc loop::fit_ring {corner includes} {
             set high [expr {$band - 1}]
         }
     }
-    set band [closer_band $frequencies $low $target_hz]
+    return [closer_band $frequencies $low $target_hz]
+}
+
+# secant codes 80 apart around the corner's nominal code, so the code read after them
+# lies between them and shows the bend
+proc loop::secant_codes {corner} {
+    variable nominal_fine
+    set centre 128
+    if {[dict exists $nominal_fine [dict get $corner corner]]} {
+        set centre [dict get $nominal_fine [dict get $corner corner]]
+    }
+    set low [expr {min(max(0, $centre - 40), 175)}]
+    return [list $low [expr {$low + 80}]]
+}
+
+# band and fine code fit
+proc loop::fit_ring {corner includes} {
+    variable target_hz
+    set band [first_band $corner $includes]
+    lassign [secant_codes $corner] low high
+    set cpu 0.0
 
     for {set walk 0} {$walk < 3} {incr walk} {
-        set f_low [ring_frequency $corner $includes $band 96]
-        set f_high [ring_frequency $corner $includes $band 160]
-        set slope [expr {($f_high - $f_low) / 64.0}]
+        lassign [ring_frequencies $corner $includes [list $band $low $band $high]] readings delay seconds
+        lassign $readings f_low f_high
+        set cpu [expr {$cpu + $seconds}]
+        set slope [expr {($f_high - $f_low) / double($high - $low)}]
         if {$slope <= 0} {
             error "fine code does not raise the frequency in band $band ($f_low to $f_high Hz)"
         }
-        set fine [expr {round(96 + ($target_hz - $f_low) / $slope)}]
+        set fine [expr {round($low + ($target_hz - $f_low) / $slope)}]
         if {$fine < 40 && $band < 63} {
             incr band
         } elseif {$fine > 215 && $band > 0} {
@@ -166,30 +277,48 @@ proc loop::fit_ring {corner includes} {
         } else {
             break
         }
+        lassign {88 168} low high
     }
     if {$fine < 0 || $fine > 255} {
         error "no fine code reaches [expr {$target_hz / 1e6}] MHz in band $band"
     }
 
-    # the varactors bend, so the secant estimate is corrected at the code itself; the off
-    # capacitors' keeper nodes and var_bias reach their levels slowly, and at ss the ring
-    # still runs 0.25 MHz (1.2 codes) fast from 40 to 58 ns and 12 kHz fast from 60 to
-    # 78 ns, so the code is read from 62 to 80 ns
-    for {set pass 0} {$pass < 2} {incr pass} {
-        set frequency [ring_frequency $corner $includes $band $fine 62e-9 80e-9]
-        set measured $fine
-        set correction [expr {round(($target_hz - $frequency) / $slope)}]
-        if {$correction == 0} {
-            break
-        }
-        set fine [expr {min(255, max(0, $fine + $correction))}]
+    # the varactors bend, so the code itself is read, and a parabola through the three
+    # readings gives the slope there
+    lassign [ring_frequencies $corner $includes [list $band $fine]] readings delay seconds
+    set frequency [lindex $readings 0]
+    set cpu [expr {$cpu + $seconds}]
+    lassign [fine_curve [list $low $f_low $high $f_high $fine $frequency]] bend
+    set local [expr {$slope + $bend * (2 * $fine - $low - $high)}]
+    if {$local <= 0} {
+        error "fine code does not raise the frequency at code $fine in band $band"
     }
+    set exact [expr {min(255.0, max(0.0, $fine + ($target_hz - $frequency) / $local))}]
+    lassign [fine_fraction $exact] whole fraction
+    return [dict create band $band fine $whole fraction $fraction exact $exact lsb_hz $local \
+        lsb_relative [expr {$local / $target_hz}] measured $fine f_measured $frequency bend $bend \
+        divider_delay $delay cpu_seconds $cpu]
+}
 
-    # fraction from measured code
-    set exact [expr {min(255.0, max(0.0, $measured + ($target_hz - $frequency) / $slope))}]
-    lassign [fine_fraction $exact] fine fraction
-    return [dict create band $band fine $fine fraction $fraction exact $exact lsb_hz $slope \
-        lsb_relative [expr {$slope / $target_hz}]]
+# second-order term of the parabola through {code frequency ...}; zero when the read code
+# lies within 8 codes of a secant end, where it says nothing of the bend
+proc loop::fine_curve {points} {
+    if {[llength $points] != 6} {
+        error "fine_curve: need three code and frequency pairs, got \"$points\""
+    }
+    foreach value $points {
+        measure::number $value "fine_curve"
+    }
+    lassign $points c0 f0 c1 f1 c2 f2
+    if {$c1 - $c0 < 16} {
+        error "fine_curve: secant codes $c0 and $c1 are too close"
+    }
+    if {abs($c2 - $c0) < 8 || abs($c2 - $c1) < 8} {
+        return 0.0
+    }
+    set first [expr {($f1 - $f0) / double($c1 - $c0)}]
+    set second [expr {($f2 - $f0) / double($c2 - $c0)}]
+    return [expr {($second - $first) / double($c2 - $c1)}]
 }
 
 # nearer of two bracketing bands
@@ -286,8 +415,14 @@ proc loop::logic_bridges {logic vdd} {
         error "the logic's path [dict get $logic vvp] has capitals, which ngspice lowercases; run from a lowercase path"
     }
     set arguments [list "\"[dict get $logic vvp]\""]
+    # ngspice reads name=/path in a model line as an expression, so a path follows its
+    # name without the equals sign
     foreach {name value} [dict get $logic plusargs] {
-        lappend arguments "\"+$name=$value\""
+        if {[string match /* $value]} {
+            lappend arguments "\"+$name$value\""
+        } else {
+            lappend arguments "\"+$name=$value\""
+        }
     }
     return [join [list \
         "alogic_in \[$inputs\] \[$digital_in\] logic_adc" \
@@ -345,19 +480,24 @@ proc loop::fit_top {root} {
 }
 
 # closed loop deck
-proc loop::closed_deck {corner includes top ring_prefix logic} {
+# options: name of the run's files, cycles, ring (0 for the settling run, which has no ring
+# node to start and no phase0), max_step
+proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
     variable first_edge
     variable reference_period
     variable natural_edge
     variable run_cycles
     variable initial_error
 
+    set options [dict merge [dict create name loop cycles $run_cycles ring 1 max_step [dict get $corner max_step]] $options]
+    set name [dict get $options name]
+    set ring [dict get $options ring]
     set vdd [dict get $corner vdd]
     set dir [dict get $corner run_dir]
     set compare_edge $natural_edge
     set compare_time [edge_time $compare_edge]
     set stop_time [expr {$compare_time + 3e-9}]
-    set end_time [expr {[edge_time [expr {$compare_edge + $run_cycles}]] + 2e-9}]
+    set end_time [expr {[edge_time [expr {$compare_edge + [dict get $options cycles]}]] + 2e-9}]
 
     set deck "euclase closed loop\n"
     foreach path $includes {
@@ -366,17 +506,24 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck "vdda vdda 0 $vdd\nvddd vddd 0 $vdd\n"
     append deck [reference_sources $vdd] "\n"
     append deck $top "\n"
-    append deck [phase_loads $vdd] "\n"
+    if {$ring} {
+        append deck [phase_loads $vdd] "\n"
+    }
     append deck [logic_bridges $logic $vdd] "\n"
-    append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
+    if {$ring} {
+        append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
+        set clocks "v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start)"
+    } else {
+        set clocks "v(ref_clk) v(div_clk) v(lock) v(lost_lock) v(div_start)"
+    }
 
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap rshunt=1e12 klu\n"
-    append deck "save v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start) [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
+    append deck "save $clocks [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
     # uic, because the ss operating point falls back to a pseudo-transient of many minutes
     # 1 ns past the last window, so that no window ends on the last sample's rounding
-    append deck "tran 2p [expr {$end_time + 1e-9}] 0 [dict get $corner max_step] uic\n"
+    append deck "tran 2p [expr {$end_time + 1e-9}] 0 [dict get $options max_step] uic\n"
 
     # place the later reference edges
     set count [expr {$compare_edge + 1}]
@@ -388,9 +535,9 @@ proc loop::closed_deck {corner includes top ring_prefix logic} {
     append deck "set delay = \"\$&delay\"\n"
     append deck "alter @vlate\[pulse\] = \[ 0 $vdd \$delay 300p 300p [expr {$reference_period / 2 - 300e-12}] $reference_period \]\n"
     append deck "resume\n"
-    append deck "wrdata $dir/loop_clocks.data v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start)\n"
-    append deck "wrdata $dir/loop_codes.data [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3]\n"
-    append deck "wrdata $dir/loop_supply.data i(vdda) i(vddd)\n"
+    append deck "wrdata $dir/${name}_clocks.data $clocks\n"
+    append deck "wrdata $dir/${name}_codes.data [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3]\n"
+    append deck "wrdata $dir/${name}_supply.data i(vdda) i(vddd)\n"
     append deck "rusage totaltime\n"
     append deck ".endc\n.end\n"
     return [list $deck $compare_time $end_time]
@@ -513,13 +660,13 @@ proc loop::supply_power {times analog digital vdd end_time} {
 }
 
 # closed loop figures
-proc loop::evaluate {corner compare_time end_time step} {
+proc loop::evaluate {corner compare_time end_time step {name loop}} {
     variable reference_period
     set dir [dict get $corner run_dir]
     set vdd [dict get $corner vdd]
     set middle [expr {$vdd / 2.0}]
 
-    lassign [measure::read_columns $dir/loop_clocks.data 7] times ref div phase lock lost start
+    lassign [measure::read_columns $dir/${name}_clocks.data 7] times ref div phase lock lost start
     set ref_edges [measure::crossings $times $ref $middle rise]
     set div_edges [measure::crossings $times $div $middle rise]
     set phase_edges [measure::crossings $times $phase $middle rise]
@@ -534,18 +681,175 @@ proc loop::evaluate {corner compare_time end_time step} {
     set cycle [lock_cycle $times $lock $vdd $compare_time]
     set period_pp [period_deviation $phase_edges $end_time]
 
-    lassign [measure::read_columns $dir/loop_supply.data 3] supply_times analog digital
+    lassign [measure::read_columns $dir/${name}_supply.data 3] supply_times analog digital
     set power [supply_power $supply_times $analog $digital $vdd $end_time]
+    write_errors $dir/[expr {$name eq "loop" ? "phase_error" : "${name}_phase_error"}].txt $tracked $errors $compare_time
 
+    return [dict create locked $locked lock_held $held worst_error $worst \
+        period_error $period_error period_pp $period_pp power $power errors $errors \
+        lock_cycle $cycle frequency $frequency tracked $tracked div_edges $div_edges phase_edges $phase_edges]
+}
+
+proc loop::write_errors {path tracked errors compare_time} {
+    variable reference_period
     set lines {}
     foreach edge $tracked error $errors {
         lappend lines [format "%.4f %.2f" [expr {($edge - $compare_time) / $reference_period}] [expr {$error * 1e12}]]
     }
-    spice::write_file $dir/phase_error.txt "[join $lines \n]\n"
+    spice::write_file $path "[join $lines \n]\n"
+}
 
-    return [dict create locked $locked lock_held $held worst_error $worst \
-        period_error $period_error period_pp $period_pp power $power errors $errors \
-        lock_cycle $cycle frequency $frequency]
+# settling run figures: lock held and the error over the last ten cycles
+proc loop::evaluate_settling {corner compare_time end_time step} {
+    set dir [dict get $corner run_dir]
+    set vdd [dict get $corner vdd]
+    set middle [expr {$vdd / 2.0}]
+
+    lassign [measure::read_columns $dir/settling_clocks.data 6] times ref div lock lost start
+    set tracked [tracked_edges [measure::crossings $times $ref $middle rise] $compare_time $end_time]
+    set errors [measure::phase_errors $tracked [measure::crossings $times $div $middle rise]]
+    set held [lock_held $times $lock $vdd $end_time]
+    set worst [worst_error $tracked $errors $end_time]
+    write_errors $dir/settling_phase_error.txt $tracked $errors $compare_time
+    return [dict create locked [expr {$held && $worst <= 1.5 * $step}] lock_held $held worst_error $worst \
+        lock_cycle [lock_cycle $times $lock $vdd $compare_time] tracked $tracked errors $errors]
+}
+
+# phase0 edges in each divided cycle that starts and ends inside the window
+proc loop::divided_counts {phase_edges div_edges from to} {
+    set inside {}
+    foreach edge $div_edges {
+        set edge [measure::number $edge "divided_counts: divided edge"]
+        if {$edge >= $from && $edge <= $to} {
+            lappend inside $edge
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "divided_counts: [llength $inside] divided edges in \[$from, $to\], need at least 2"
+    }
+    set phase {}
+    foreach edge $phase_edges {
+        lappend phase [measure::number $edge "divided_counts: phase0 edge"]
+    }
+    set counts {}
+    foreach start [lrange $inside 0 end-1] stop [lrange $inside 1 end] {
+        set count 0
+        foreach edge $phase {
+            if {$edge >= $start && $edge < $stop} {
+                incr count
+            }
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+# divided cycles whose count is not the ratio
+proc loop::count_errors {counts ratio cycles} {
+    if {[llength $counts] < $cycles} {
+        error "count_errors: [llength $counts] divided cycles, need $cycles"
+    }
+    set wrong 0
+    foreach count $counts {
+        if {![string is integer -strict $count]} {
+            error "count_errors: count \"$count\" is not a whole number"
+        }
+        if {$count != $ratio} {
+            incr wrong
+        }
+    }
+    return $wrong
+}
+
+# fine code driven at a time, from the thermometer and binary levels
+proc loop::fine_code_at {columns vdd time} {
+    if {[llength $columns] < 20} {
+        error "fine_code_at: [llength $columns] columns, need time and 19 code lines"
+    }
+    set times [lindex $columns 0]
+    set code 0
+    foreach column [lrange $columns 1 15] {
+        if {[measure::sample_at $times $column $time] > $vdd / 2.0} {
+            incr code 16
+        }
+    }
+    foreach column [lrange $columns 16 19] weight {1 2 4 8} {
+        if {[measure::sample_at $times $column $time] > $vdd / 2.0} {
+            incr code $weight
+        }
+    }
+    return $code
+}
+
+# the fine code after the first and second words against the preset, 1 when both move
+# with the first error's sign (a late divided edge must raise the code)
+# a word is captured on the fall after its edge and drives the code from the next rise
+proc loop::correction_moves {columns vdd compare_time tracked errors} {
+    if {[llength $tracked] < 3 || [llength $errors] < 1} {
+        error "correction_moves: need three tracked edges and the first error"
+    }
+    set first [measure::number [lindex $errors 0] "correction_moves: first error"]
+    if {$first == 0} {
+        error "correction_moves: the first error is zero, so no direction is right"
+    }
+    set preset [fine_code_at $columns $vdd [expr {$compare_time - 1e-9}]]
+    set moves {}
+    foreach edge [lrange $tracked 1 2] {
+        lappend moves [expr {[fine_code_at $columns $vdd [expr {$edge + 3e-9}]] - $preset}]
+    }
+    return $moves
+}
+
+proc loop::correction_right {moves first_error} {
+    set right 1
+    foreach move $moves {
+        if {!([measure::number $move "correction_right: move"] * $first_error > 0)} {
+            set right 0
+        }
+    }
+    return $right
+}
+
+# integrator logged by the harness at each reference rise, as codes with their fraction
+proc loop::read_integrator {path} {
+    if {![file isfile $path]} {
+        error "read_integrator: no file $path"
+    }
+    set samples {}
+    set row 0
+    foreach line [split [string trim [spice::read_file $path]] "\n"] {
+        incr row
+        if {[llength $line] != 3 || ![string is wide -strict [lindex $line 0]]
+                || ![string is wide -strict [lindex $line 1]] || ![string is integer -strict [lindex $line 2]]} {
+            error "read_integrator: $path line $row is not three whole numbers: \"$line\""
+        }
+        lassign $line picoseconds integrator fine
+        lappend samples [expr {$picoseconds * 1e-12}] [expr {$integrator / 262144.0}] $fine
+    }
+    if {[llength $samples] == 0} {
+        error "read_integrator: $path is empty"
+    }
+    return $samples
+}
+
+# error and integrator at each tracked edge
+proc loop::write_cycles {path samples tracked errors compare_time} {
+    variable reference_period
+    set lines [list "# cycle error_ps integrator fine"]
+    foreach edge $tracked error $errors {
+        set found {}
+        foreach {time integrator fine} $samples {
+            if {abs($time - $edge) < 1e-9} {
+                set found [list $integrator $fine]
+            }
+        }
+        if {$found eq {}} {
+            error "write_cycles: no integrator sample within 1 ns of the reference edge at $edge"
+        }
+        lappend lines [format "%.2f %.2f %.4f %d" [expr {($edge - $compare_time) / $reference_period}] \
+            [expr {$error * 1e12}] {*}$found]
+    }
+    spice::write_file $path "[join $lines \n]\n"
 }
 
 # restart placement check
@@ -625,8 +929,13 @@ proc loop::tdc_step {corner includes} {
 # logic presets
 proc loop::presets {ring gain} {
     variable ratio
-    return [list band [dict get $ring band] fine [dict get $ring fine] fraction [dict get $ring fraction] \
-        gain $gain ndiv $ratio ctrl 157]
+    variable lock_count
+    set presets [list band [dict get $ring band] fine [dict get $ring fine] fraction [dict get $ring fraction] \
+        gain $gain]
+    if {$lock_count ne {}} {
+        lappend presets lock_count $lock_count
+    }
+    return [concat $presets [list ndiv $ratio ctrl 157]]
 }
 
 # closed loop run and figures
@@ -637,14 +946,147 @@ proc loop::run_closed {corner includes top ring_prefix logic step gain} {
     set seconds [spice::run $dir/loop.cir $dir/loop.log]
     set natural_error [check_restart $corner $dir/loop.log]
     set result [evaluate $corner $compare_time $end_time $step]
+    set checks [transistor_checks $corner $result $compare_time $end_time loop $logic]
+    set locked [expr {[dict get $result locked] && [dict get $checks count_errors] == 0 && [dict get $checks correction_right]}]
 
-    spice::figure locked [dict get $result locked] %d
+    spice::figure locked $locked %d
     spice::figure lock_cycle [dict get $result lock_cycle]
     spice::figure final_error_ps [expr {[dict get $result worst_error] * 1e12}]
     spice::figure period_pp_ps [expr {[dict get $result period_pp] * 1e12}]
+    spice::figure count_errors [dict get $checks count_errors] %d
+    spice::figure correction_right [dict get $checks correction_right] %d
     spice::figure gain_register $gain %d
     spice::figure tdc_step_ps [expr {$step * 1e12}]
     spice::figure restart_error_ps [expr {$natural_error * 1e12}]
     spice::figure closed_loop_seconds $seconds %.0f
-    return $result
+    return [dict merge $result $checks [dict create locked $locked]]
+}
+
+# count, correction and integrator log of a run with the ring on transistors
+proc loop::transistor_checks {corner result compare_time end_time name logic} {
+    variable ratio
+    variable reference_period
+    variable run_cycles
+    set dir [dict get $corner run_dir]
+    set vdd [dict get $corner vdd]
+    set counts [divided_counts [dict get $result phase_edges] [dict get $result div_edges] \
+        [expr {$compare_time - $reference_period / 2}] $end_time]
+    set wrong [count_errors $counts $ratio $run_cycles]
+    set columns [measure::read_columns $dir/${name}_codes.data 24]
+    set tracked [dict get $result tracked]
+    set errors [dict get $result errors]
+    set moves [correction_moves $columns $vdd $compare_time $tracked $errors]
+    set right [correction_right $moves [lindex $errors 0]]
+    if {[dict exists $logic integrator_log]} {
+        write_cycles $dir/${name}_cycles.txt [read_integrator [dict get $logic integrator_log]] $tracked $errors $compare_time
+    }
+    return [dict create count_errors $wrong counts $counts moves $moves correction_right $right]
+}
+
+# settling run parts
+proc loop::compile_oscillator {root dir} {
+    file mkdir $dir/init
+    if {[catch {exec openvaf $root/model/oscillator.va -o $dir/oscillator.osdi >& $dir/openvaf.log}]} {
+        error "openvaf failed on the oscillator: [spice::read_file $dir/openvaf.log]"
+    }
+    set lines {}
+    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file isfile $::env(SPICE_USERINIT_DIR)/.spiceinit]} {
+        set lines [split [string trim [spice::read_file $::env(SPICE_USERINIT_DIR)/.spiceinit]] "\n"]
+    } else {
+        set lines [list "set num_threads=1" "set ngbehavior=hsa"]
+    }
+    lappend lines "osdi '$dir/oscillator.osdi'"
+    spice::write_file $dir/init/.spiceinit "[join $lines \n]\n"
+    return $dir/init
+}
+
+proc loop::settling_top {} {
+    return [join [list \
+        "xref ref_in ref_clk vddd 0 ref_buffer" \
+        "nosc [bus band 0 5] [bus ft 0 14] [bus fb 0 3] div_clk settling_vco" \
+        "xpfd ref_clk div_clk start stop sign vddd 0 pfd" \
+        "xtdc start stop sign [bus q 0 23] tdc_sign vddd 0 tdc" \
+        "cw_refclk ref_clk 0 30f" "cw_divclk div_clk 0 30f" "cw_start start 0 5f" "cw_stop stop 0 5f"] "\n"]
+}
+
+# oscillator and divider fitted at this corner; the first divided edge at the
+# comparison, which the reference is then moved against
+proc loop::settling_model {corner ring compare_time} {
+    variable ratio
+    variable reference_period
+    variable nominal_band_ratio
+    set band_ratio 1.022
+    if {[dict exists $nominal_band_ratio [dict get $corner corner]]} {
+        set band_ratio [dict get $nominal_band_ratio [dict get $corner corner]]
+    }
+    return [format ".model settling_vco settling_oscillator vdd=%s f_ref=%.6g ratio=%d band_fit=%d band_ratio=%s code_fit=%d f_fit=%.9g slope=%.6g bend=%.6g t_first=%.6g" \
+        [dict get $corner vdd] [expr {1.0 / $reference_period}] $ratio [dict get $ring band] $band_ratio \
+        [dict get $ring measured] [dict get $ring f_measured] [dict get $ring lsb_hz] [dict get $ring bend] \
+        [expr {$compare_time + [dict get $ring divider_delay]}]]
+}
+
+# the settling run and the transistor run side by side
+proc loop::run_two {corner includes root logic ring step gain} {
+    variable settling_cycles
+    set dir [dict get $corner run_dir]
+
+    # settling run
+    set init [compile_oscillator $root $dir]
+    set settling_logic $logic
+    dict set settling_logic plusargs [concat [dict get $logic plusargs] [list integrator_log $dir/settling_integrator.txt]]
+    dict set settling_logic integrator_log $dir/settling_integrator.txt
+    set compare [edge_time [set loop::natural_edge]]
+    set top "[settling_top]\n[settling_model $corner $ring $compare]"
+    lassign [closed_deck $corner $includes $top "" $settling_logic \
+        [dict create name settling cycles $settling_cycles ring 0 max_step 50p]] deck compare_time settling_end
+    spice::write_file $dir/settling.cir $deck
+
+    # transistor run
+    set transistor_logic $logic
+    dict set transistor_logic plusargs [concat [dict get $logic plusargs] [list integrator_log $dir/transistor_integrator.txt]]
+    dict set transistor_logic integrator_log $dir/transistor_integrator.txt
+    lassign [closed_deck $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $transistor_logic \
+        [dict create name transistor]] deck compare_time transistor_end
+    spice::write_file $dir/transistor.cir $deck
+
+    lassign [spice::run_together [list [list $dir/settling.cir $dir/settling.log $init] \
+        [list $dir/transistor.cir $dir/transistor.log]]] settling_cpu transistor_cpu
+
+    # settling figures
+    set settling_natural [check_restart $corner $dir/settling.log]
+    set settling [evaluate_settling $corner $compare_time $settling_end $step]
+    write_cycles $dir/settling_cycles.txt [read_integrator $dir/settling_integrator.txt] \
+        [dict get $settling tracked] [dict get $settling errors] $compare_time
+
+    # transistor figures
+    set transistor_natural [check_restart $corner $dir/transistor.log]
+    set transistor [evaluate $corner $compare_time $transistor_end $step transistor]
+    set checks [transistor_checks $corner $transistor $compare_time $transistor_end transistor $transistor_logic]
+    set transistor_locked [expr {[dict get $transistor locked] && [dict get $checks count_errors] == 0
+        && [dict get $checks correction_right]}]
+
+    set locked [expr {[dict get $settling locked] && $transistor_locked}]
+    spice::figure locked $locked %d
+    spice::figure settling_locked [dict get $settling locked] %d
+    spice::figure settling_lock_held [dict get $settling lock_held] %d
+    spice::figure settling_lock_cycle [dict get $settling lock_cycle]
+    spice::figure settling_final_error_ps [expr {[dict get $settling worst_error] * 1e12}]
+    spice::figure settling_restart_error_ps [expr {$settling_natural * 1e12}]
+    spice::figure settling_cpu_seconds $settling_cpu %.0f
+    spice::figure transistor_locked $transistor_locked %d
+    spice::figure transistor_lock_held [dict get $transistor lock_held] %d
+    spice::figure transistor_lock_cycle [dict get $transistor lock_cycle]
+    spice::figure transistor_final_error_ps [expr {[dict get $transistor worst_error] * 1e12}]
+    spice::figure transistor_period_error_pct [expr {[dict get $transistor period_error] * 100}]
+    spice::figure transistor_count_errors [dict get $checks count_errors] %d
+    spice::figure transistor_correction_right [dict get $checks correction_right] %d
+    lassign [dict get $checks moves] first_move second_move
+    spice::figure transistor_first_move $first_move %d
+    spice::figure transistor_second_move $second_move %d
+    spice::figure transistor_restart_error_ps [expr {$transistor_natural * 1e12}]
+    spice::figure transistor_cpu_seconds $transistor_cpu %.0f
+    spice::figure period_pp_ps [expr {[dict get $transistor period_pp] * 1e12}]
+    spice::figure gain_register $gain %d
+    spice::figure tdc_step_ps [expr {$step * 1e12}]
+    return [dict create settling $settling transistor $transistor checks $checks]
 }

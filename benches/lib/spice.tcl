@@ -74,6 +74,11 @@ proc spice::run {deck log} {
     set started [clock milliseconds]
     set failed [catch {exec ngspice -b $deck >& $log} message]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    check_run $deck $log $failed $message
+    return $seconds
+}
+
+proc spice::check_run {deck log failed message} {
     if {![file exists $log]} {
         error "ngspice left no log for $deck"
     }
@@ -85,7 +90,43 @@ proc spice::run {deck log} {
     if {$failed && ![regexp {Simulation executed} $text]} {
         error "ngspice run $deck failed: $message (see $log)"
     }
-    return $seconds
+}
+
+# runs side by side, each {deck log ?start-up folder?}; cpu seconds of each
+# a run's cpu is read when it is reaped, and runs are reaped in order, so each difference
+# of the children's time holds exactly one run
+proc spice::run_together {runs} {
+    set channels {}
+    set saved [expr {[info exists ::env(SPICE_USERINIT_DIR)] ? $::env(SPICE_USERINIT_DIR) : {}}]
+    foreach run $runs {
+        lassign $run deck log init
+        if {$init ne ""} {
+            set ::env(SPICE_USERINIT_DIR) $init
+        }
+        lappend channels [open |[list sh -c {exec ngspice -b "$1" > "$2" 2>&1} run $deck $log] r]
+        if {$saved ne ""} {
+            set ::env(SPICE_USERINIT_DIR) $saved
+        } else {
+            unset -nocomplain ::env(SPICE_USERINIT_DIR)
+        }
+    }
+    set cpu {}
+    set problems {}
+    set before [child_cpu_seconds]
+    foreach channel $channels run $runs {
+        lassign $run deck log
+        set failed [catch {close $channel} message]
+        set after [child_cpu_seconds]
+        lappend cpu [expr {$after - $before}]
+        set before $after
+        if {[catch {check_run $deck $log $failed $message} problem]} {
+            lappend problems $problem
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems "\n"]
+    }
+    return $cpu
 }
 
 # measured value from a log
