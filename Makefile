@@ -12,7 +12,7 @@ all: build
 deps:
 	@tools/deps.sh
 
-build: rtl synth
+build: rtl synth $(BUILD)/model/oscillator.osdi
 
 rtl: $(BUILD)/rtl/loop_harness
 
@@ -25,6 +25,10 @@ synth: $(BUILD)/rtl/synth.log
 $(BUILD)/rtl/synth.log: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	TMPDIR=/tmp yosys -q -l $@ -p "read_slang $(RTL) --top euclase_logic; synth -top euclase_logic; check -assert; stat"
+
+$(BUILD)/model/oscillator.osdi: model/oscillator.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 unit: rtl
 	for test in tests/*.test; do tclsh $$test || exit 1; done

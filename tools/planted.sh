@@ -24,17 +24,20 @@ for patch in "${patches[@]}"; do
         status=1
         continue
     fi
-    if ! awk -v line="+test $case " 'index($0, line) == 1 {found = 1} END {exit !found}' "$patch"; then
-        echo "planted: $patch does not add the case $case" >&2
-        status=1
-        continue
-    fi
 
     copy=$(mktemp -d)
     git ls-files -z | xargs -0 tar -cf - | tar -xf - -C "$copy"
     log=$copy/planted.log
     if ! (cd "$copy" && patch -p1 --quiet < "$OLDPWD/$patch"); then
         echo "planted: $patch does not apply" >&2
+        status=1
+        rm -rf "$copy"
+        continue
+    fi
+
+    # the case may come with the patch or already be in a test file
+    if ! (cd "$copy" && awk -v line="test $case " 'index($0, line) == 1 {found = 1} END {exit !found}' tests/*.test); then
+        echo "planted: $patch names the case $case, which no test file holds" >&2
         status=1
         rm -rf "$copy"
         continue
