@@ -170,6 +170,34 @@ test run-5 {a non-zero exit without the control block's note fails} -body {
     spice::run $scratch/quit.log $scratch/run.log
 } -returnCodes error -match glob -result {*child process exited abnormally*}
 
+test together-1 {runs side by side give one cpu figure each} -body {
+    set env(FAKE_STATUS) 0
+    set cpu [spice::run_together [list [list $cases/spice_good.log $scratch/one.log] [list $cases/spice_good.log $scratch/two.log]]]
+    list [llength $cpu] [string is double -strict [lindex $cpu 0]] [file exists $scratch/two.log]
+} -result {2 1 1}
+
+test together-2 {a failed run among good ones fails, named} -body {
+    set env(FAKE_STATUS) 0
+    spice::run_together [list [list $cases/spice_good.log $scratch/one.log] [list $cases/spice_aborted.log $scratch/two.log]]
+} -returnCodes error -match glob -result {*spice_aborted.log failed*Timestep too small*}
+
+test together-3 {a start-up folder reaches its own run only} -body {
+    set env(FAKE_STATUS) 0
+    spice::write_file $scratch/bin/ngspice "#!/bin/sh\ncat \"\$2\"\necho init=\$SPICE_USERINIT_DIR\nexit 0\n"
+    set saved_init [expr {[info exists env(SPICE_USERINIT_DIR)] ? $env(SPICE_USERINIT_DIR) : ""}]
+    set env(SPICE_USERINIT_DIR) /signoff/init
+    spice::run_together [list [list $cases/spice_good.log $scratch/one.log $scratch/own] [list $cases/spice_good.log $scratch/two.log]]
+    list [regexp -line {^init=(.*)$} [spice::read_file $scratch/one.log] -> first] $first \
+        [regexp -line {^init=(.*)$} [spice::read_file $scratch/two.log] -> second] $second $env(SPICE_USERINIT_DIR)
+} -cleanup {
+    spice::write_file $scratch/bin/ngspice "#!/bin/sh\ncat \"\$2\"\nexit \${FAKE_STATUS:-0}\n"
+    if {$saved_init eq ""} {unset -nocomplain env(SPICE_USERINIT_DIR)} else {set env(SPICE_USERINIT_DIR) $saved_init}
+} -result [list 1 [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spice-run-[pid]]/own 1 /signoff/init /signoff/init]
+
+test log-9 {a parameter ngspice does not know fails} -body {
+    spice::log_failure "Warning: Model issue on line 3 : .model settling ... unrecognized parameter (ratoi) - ignored\n$good"
+} -match glob -result {*unrecognized parameter*}
+
 set env(PATH) $saved_path
 unset env(FAKE_STATUS)
 file delete -force $scratch

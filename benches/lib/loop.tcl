@@ -29,6 +29,10 @@ namespace eval loop {
     # 226.7 to 917.7 and 371.6 to 1366 MHz)
     variable nominal_band {tt 14 ss 4 ff 25}
     variable nominal_fine {tt 167 ss 92 ff 162}
+
+    # var_bias and the off capacitors' keeper nodes start from zero in the uic fit deck
+    variable fit_settle 62e-9
+    variable fit_window 12e-9
     variable nominal_band_ratio {tt 1.0217 ss 1.0224 ff 1.0209}
 
     # written only where a form sets it
@@ -99,20 +103,35 @@ proc loop::bus {prefix first last} {
 }
 
 # ring code sources
-proc loop::code_sources {band fine vdd} {
+proc loop::code_sources {band fine vdd {switches {}}} {
+    if {[llength $fine] != [llength $switches] + 1} {
+        error "code_sources: [llength $fine] fine codes need [expr {[llength $fine] - 1}] switch times"
+    }
     set lines {}
     foreach bit [bits $band 6] index {0 1 2 3 4 5} {
         lappend lines "vband$index band${index}_s 0 [expr {$bit * $vdd}]" "rband$index band${index}_s band$index 1k"
     }
-    set units [expr {$fine >> 4}]
     for {set index 0} {$index < 15} {incr index} {
-        set level [expr {$index < $units ? $vdd : 0}]
-        lappend lines "vft$index ft${index}_s 0 $level" "rft$index ft${index}_s ft$index 1k"
+        set levels [lmap code $fine {expr {$index < ($code >> 4) ? $vdd : 0}}]
+        lappend lines "vft$index ft${index}_s 0 [staircase $levels $switches]" "rft$index ft${index}_s ft$index 1k"
     }
-    foreach bit [bits [expr {$fine & 15}] 4] index {0 1 2 3} {
-        lappend lines "vfb$index fb${index}_s 0 [expr {$bit * $vdd}]" "rfb$index fb${index}_s fb$index 1k"
+    for {set index 0} {$index < 4} {incr index} {
+        set levels [lmap code $fine {expr {($code >> $index) & 1 ? $vdd : 0}}]
+        lappend lines "vfb$index fb${index}_s 0 [staircase $levels $switches]" "rfb$index fb${index}_s fb$index 1k"
     }
     return [join $lines "\n"]
+}
+
+# a level, or a pwl with 200 ps steps at the switch times
+proc loop::staircase {levels switches} {
+    if {[llength $switches] == 0} {
+        return [lindex $levels 0]
+    }
+    set points [list 0 [lindex $levels 0]]
+    foreach time $switches before [lrange $levels 0 end-1] after [lrange $levels 1 end] {
+        lappend points [expr {$time - 100e-12}] $before [expr {$time + 100e-12}] $after
+    }
+    return "pwl([join $points " "])"
 }
 
 # phase loads
@@ -128,14 +147,14 @@ proc loop::phase_loads {vdd} {
 }
 
 # ring fit deck
-proc loop::ring_deck {corner includes top ring_prefix band fine stop {vectors {v(phase0)}}} {
+proc loop::ring_deck {corner includes top ring_prefix band fine stop {vectors {v(phase0)}} {switches {}}} {
     set vdd [dict get $corner vdd]
     set deck "ring fit band $band fine $fine\n"
     foreach path $includes {
         append deck ".include $path\n"
     }
     append deck "vdda vdda 0 $vdd\nvddd vddd 0 $vdd\n"
-    append deck [code_sources $band $fine $vdd] "\n"
+    append deck [code_sources $band $fine $vdd $switches] "\n"
     foreach bit [bits $loop::ratio 5] index {0 1 2 3 4} {
         append deck "vn$index n$index 0 [expr {$bit * $vdd}]\n"
     }
@@ -147,15 +166,15 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop {vectors {v
     append deck "option method=trap rshunt=1e12 klu\n"
     append deck "save $vectors\n"
     append deck "tran 2p $stop 0 [dict get $corner max_step] uic\n"
-    append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f$fine.data $vectors\n"
+    append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f[join $fine _].data $vectors\n"
     append deck ".endc\n.end\n"
     return $deck
 }
 
 # var_bias starts from zero in these uic decks and holds its taps about 6 mV high until
 # 30 ns, and the off capacitors' keeper nodes settle later still (at ss the ring runs 1.2
-# codes fast from 40 to 58 ns), so every reading of the preset's fit is taken from 62 to
-# 74 ns; the band search of an unlisted corner reads from 40 ns
+# codes fast from 40 to 58 ns), so the preset's fit reads its first code from 62 ns; the
+# band search of an unlisted corner reads from 40 ns
 proc loop::ring_frequency {corner includes band fine {from 40e-9} {to 58e-9}} {
     set dir [dict get $corner run_dir]
     set name ring_b${band}_f$fine
@@ -173,29 +192,31 @@ proc loop::fit_deck_top {corner} {
     return [list [dict get $corner top] [dict get $corner ring_prefix]]
 }
 
-# codes read side by side, {band fine ...}; frequencies, and the divider's delay after
-# phase0 in the last run
-proc loop::ring_frequencies {corner includes codes {from 62e-9} {to 74e-9}} {
+# three codes of one band in one deck: the first read after the bias and keepers settle,
+# each later one 20 ns after its switch, which a fine change of 80 codes needs
+proc loop::ring_staircase {corner includes band codes} {
+    variable fit_settle
+    variable fit_window
     set dir [dict get $corner run_dir]
     lassign [fit_deck_top $corner] top prefix
-    set runs {}
-    set names {}
-    foreach {band fine} $codes {
-        set name ring_b${band}_f$fine
-        spice::write_file $dir/$name.cir [ring_deck $corner $includes $top $prefix $band $fine $to {v(phase0) v(div_clk)}]
-        lappend runs [list $dir/$name.cir $dir/$name.log]
-        lappend names $name
+    set windows [list [list $fit_settle [expr {$fit_settle + $fit_window}]]]
+    set switches {}
+    foreach code [lrange $codes 1 end] {
+        set switch [lindex $windows end 1]
+        lappend switches $switch
+        lappend windows [list [expr {$switch + 20e-9}] [expr {$switch + 20e-9 + $fit_window}]]
     }
-    set cpu [spice::run_together $runs]
-    set frequencies {}
+    set stop [lindex $windows end 1]
+    set name ring_b${band}_f[join $codes _]
+    spice::write_file $dir/$name.cir [ring_deck $corner $includes $top $prefix $band $codes $stop {v(phase0) v(div_clk)} $switches]
+    set cpu [spice::run_together [list [list $dir/$name.cir $dir/$name.log]]]
+
     set middle [expr {[dict get $corner vdd] / 2.0}]
-    foreach name $names {
-        lassign [measure::read_columns $dir/$name.data 3] times phase divided
-        lappend frequencies [measure::frequency $times $phase $middle $from $to]
-    }
+    lassign [measure::read_columns $dir/$name.data 3] times phase divided
+    set frequencies [lmap window $windows {measure::frequency $times $phase $middle {*}$window}]
     set delay [divider_delay [measure::crossings $times $phase $middle rise] \
-        [measure::crossings $times $divided $middle rise] 40e-9 $to]
-    return [list $frequencies $delay [tcl::mathop::+ {*}$cpu]]
+        [measure::crossings $times $divided $middle rise] 40e-9 $stop]
+    return [list $frequencies $delay [lindex $cpu 0]]
 }
 
 # divided edge after the phase0 edge before it, mean over a window
@@ -242,28 +263,28 @@ proc loop::first_band {corner includes} {
     return [closer_band $frequencies $low $target_hz]
 }
 
-# secant codes 80 apart around the corner's nominal code, so the code read after them
-# lies between them and shows the bend
-proc loop::secant_codes {corner} {
+# secant codes 80 apart around the corner's nominal code, and the nominal code between
+# them, so that the parabola through the three readings holds the preset
+proc loop::fit_codes {corner} {
     variable nominal_fine
     set centre 128
     if {[dict exists $nominal_fine [dict get $corner corner]]} {
         set centre [dict get $nominal_fine [dict get $corner corner]]
     }
     set low [expr {min(max(0, $centre - 40), 175)}]
-    return [list $low [expr {$low + 80}]]
+    return [list $low [expr {$low + 80}] $centre]
 }
 
 # band and fine code fit
 proc loop::fit_ring {corner includes} {
     variable target_hz
     set band [first_band $corner $includes]
-    lassign [secant_codes $corner] low high
+    lassign [fit_codes $corner] low high middle
     set cpu 0.0
 
     for {set walk 0} {$walk < 3} {incr walk} {
-        lassign [ring_frequencies $corner $includes [list $band $low $band $high]] readings delay seconds
-        lassign $readings f_low f_high
+        lassign [ring_staircase $corner $includes $band [list $low $high $middle]] readings delay seconds
+        lassign $readings f_low f_high f_middle
         set cpu [expr {$cpu + $seconds}]
         set slope [expr {($f_high - $f_low) / double($high - $low)}]
         if {$slope <= 0} {
@@ -277,27 +298,43 @@ proc loop::fit_ring {corner includes} {
         } else {
             break
         }
-        lassign {88 168} low high
+        lassign {88 168 128} low high middle
     }
     if {$fine < 0 || $fine > 255} {
         error "no fine code reaches [expr {$target_hz / 1e6}] MHz in band $band"
     }
 
-    # the varactors bend, so the code itself is read, and a parabola through the three
-    # readings gives the slope there
-    lassign [ring_frequencies $corner $includes [list $band $fine]] readings delay seconds
-    set frequency [lindex $readings 0]
-    set cpu [expr {$cpu + $seconds}]
-    lassign [fine_curve [list $low $f_low $high $f_high $fine $frequency]] bend
-    set local [expr {$slope + $bend * (2 * $fine - $low - $high)}]
-    if {$local <= 0} {
-        error "fine code does not raise the frequency at code $fine in band $band"
+    # the varactors bend, so the preset solves the parabola through the three readings
+    set bend [fine_curve [list $low $f_low $high $f_high $middle $f_middle]]
+    set exact [parabola_code $low $f_low $slope $bend $low $high $target_hz]
+    set exact [expr {min(255.0, max(0.0, $exact))}]
+    set local [expr {$slope + $bend * (2 * $exact - $low - $high)}]
+    set at_middle [expr {$slope + $bend * (2 * $middle - $low - $high)}]
+    if {$local <= 0 || $at_middle <= 0} {
+        error "fine code does not raise the frequency near code $exact in band $band"
     }
-    set exact [expr {min(255.0, max(0.0, $fine + ($target_hz - $frequency) / $local))}]
     lassign [fine_fraction $exact] whole fraction
     return [dict create band $band fine $whole fraction $fraction exact $exact lsb_hz $local \
-        lsb_relative [expr {$local / $target_hz}] measured $fine f_measured $frequency bend $bend \
-        divider_delay $delay cpu_seconds $cpu]
+        lsb_relative [expr {$local / $target_hz}] measured $middle f_measured $f_middle \
+        slope_measured $at_middle bend $bend divider_delay $delay cpu_seconds $cpu]
+}
+
+# code where f_low + slope (c - low) + bend (c - low)(c - high) meets the target
+proc loop::parabola_code {start f_start slope bend low high target} {
+    set code [expr {$start + ($target - $f_start) / $slope}]
+    for {set step 0} {$step < 20} {incr step} {
+        set frequency [expr {$f_start + $slope * ($code - $low) + $bend * ($code - $low) * ($code - $high)}]
+        set local [expr {$slope + $bend * (2 * $code - $low - $high)}]
+        if {$local <= 0} {
+            error "parabola_code: the fine slope turns at code $code"
+        }
+        set move [expr {($target - $frequency) / $local}]
+        set code [expr {$code + $move}]
+        if {abs($move) < 1e-6} {
+            return $code
+        }
+    }
+    error "parabola_code: no code meets [expr {$target / 1e6}] MHz"
 }
 
 # second-order term of the parabola through {code frequency ...}; zero when the read code
@@ -1021,7 +1058,7 @@ proc loop::settling_model {corner ring compare_time} {
     }
     return [format ".model settling_vco settling_oscillator vdd=%s f_ref=%.6g ratio=%d band_fit=%d band_ratio=%s code_fit=%d f_fit=%.9g slope=%.6g bend=%.6g t_first=%.6g" \
         [dict get $corner vdd] [expr {1.0 / $reference_period}] $ratio [dict get $ring band] $band_ratio \
-        [dict get $ring measured] [dict get $ring f_measured] [dict get $ring lsb_hz] [dict get $ring bend] \
+        [dict get $ring measured] [dict get $ring f_measured] [dict get $ring slope_measured] [dict get $ring bend] \
         [expr {$compare_time + [dict get $ring divider_delay]}]]
 }
 

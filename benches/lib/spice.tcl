@@ -48,6 +48,7 @@ proc spice::log_failure {text} {
         {is not defined}
         {[Uu]nable to open}
         {mismatched XSPICE/co-simulator}
+        {unrecognized parameter}
     } {
         if {[regexp -line -- "^.*$pattern.*$" $text line]} {
             return $line
