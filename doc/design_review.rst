@@ -361,3 +361,43 @@ The analog netlists, the pending rows and the cost of the closed-loop deck were 
      - serious
      - The line keeps 24 taps, and the detector's cost is cut in its flops.
      - tdc bench at every corner with 24 taps (tdc_range 671.1, 862.1 and 491.1 ps at tt, ss and ff, sign-off run, doc/notes/tdc-lean-latch.md).
+
+Findings on the two-run form
+----------------------------
+
+The two-run form of the loop bench was worked through against the specification and the recorded costs before it was built (rows TR). Figures named "sign-off run" come from the `signoff run` of commit SIGNOFF_COMMIT on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR1
+     - With a fine slope fitted at half the ring's, the model and the settling run share the error and agree near 0 %, while the transistor loop from 200 ps differs by 32 % of the step after two cycles.
+     - serious
+     - Agreement is judged against the transistor run from the same start. The settling run's comparison with the model is printed as the detector's alone.
+     - The loop bench prints no agreement figure until the model exists, so model_agreement stays in signoff/pending (loop_model).
+   * - TR2
+     - With lock_count 4 the lock output rises on four words and holds for any error short of saturation, so a ring 1.5 codes off its fit, or an inverted correction, passes.
+     - serious
+     - The transistor run is judged by lock held, the worst error within ±1.5 TDC steps and the mean period within 0.1 % over its last 10 cycles, with the count and correction checks of TR4.
+     - loop::is_locked and loop::transistor_checks, tests/loop.test (lock-held, worst-error, frequency-off, is-locked), and the figures transistor_lock_held, transistor_final_error_ps and transistor_period_error_pct of the sign-off run.
+   * - TR3
+     - The transistor run is 115 ns of preamble plus 400 ns, 41 to 51 CPU minutes, and chained after the fits and the settling run the ff job takes 61 to 74 minutes.
+     - serious
+     - The fit is one staircase deck (design note "Loop fit: three readings in one deck"), and the transistor run starts from the fit's preset side by side with the settling run.
+     - The CPU table of the README from the sign-off run, and signoff/pending ci_bench_budget for what stays over.
+   * - TR4
+     - A divider counting 17 then 15 moves the mean period by about 0.03 %, every mid-rise word is non-zero, and the first word moves the code for only half of the fractions.
+     - moderate
+     - Exactly N rising edges of phase[0] between successive divided edges in every one of the 20 cycles, and the fine code after the first two words moved against the preset with the sign of the 200 ps start.
+     - loop::divided_counts, loop::count_errors and loop::correction_moves, tests/loop.test (counts-*, correction-*) with the planted patches count_off_by_one and correction_sign_inverted, and the figures transistor_count_errors and transistor_correction_right.
+   * - TR5
+     - The harness reads the fine code, not the integrator, so a hand-over of state at cycle 20 is off by up to 1.6 codes at tt, which alone parks the transistor run outside ±1.5 steps.
+     - moderate
+     - Both runs start from the fit's preset with its fraction. The harness logs the integrator with its 18 fraction bits at every reference edge, and the bench writes it beside each cycle's error.
+     - loop::read_integrator and loop::write_cycles, tests/loop.test (integrator-read, integrator-missing, cycles-log), and the files settling_cycles.txt and transistor_cycles.txt of every loop run.

@@ -13,7 +13,7 @@ if ((${#missing[@]})); then
 fi
 
 # tools of the machine image, which no registry serves
-for tool in ngspice iverilog vvp yosys signoff; do
+for tool in ngspice iverilog vvp yosys openvaf signoff; do
     command -v "$tool" >/dev/null || { echo "deps: $tool is not installed; the project needs it" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "deps: PDK_ROOT does not hold sky130A" >&2; exit 1; }

@@ -10,7 +10,7 @@ file mkdir $out $work
 
 proc require {path} {
     if {![file isfile $path]} {
-        error "plots: no $path; run the bench first (make vco, make loop)"
+        error "plots: no $path; run the bench first (make vco, make loop-full)"
     }
     return $path
 }
