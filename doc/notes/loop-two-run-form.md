@@ -13,7 +13,7 @@ The bench fits the 800 MHz preset and the TDC step first (design note "Loop fit:
 
 Both write lock_count, so the first divided edge meets reference edge 13 and the preamble is 130 ns. The reference after edge 13 is moved so that the divided edge is exactly 200 ps late, as in the one-run form.
 
-The settling run's oscillator holds the divided edge's delay against N times the reference on an internal node in nanoseconds, not the absolute phase (design note "Settling run: the behavioural oscillator and divider"). Its frequency is the parabola of the fit, read at the fit's middle code with the slope there and the bend, times the nominal band ratio for any other band. Its first divided edge follows the comparison edge by the delay that the fit reads from phase0 to div_clk. That delay is modulo one ring period, about 1.25 ns at every corner, so the settling run starts about 1 ns off at the comparison edge, and the 200 ps start comes one edge later as in the transistor run.
+The settling run's oscillator holds the divided edge's delay against N times the reference on an internal node in nanoseconds, not the absolute phase (design note "Settling run: the behavioural oscillator and divider"). Its frequency is the parabola of the fit, read at the fit's middle code with the slope there and the bend, times the nominal band ratio for any other band. Its first divided edge follows the comparison edge by the delay that the fit reads from phase0 to div_clk. That delay is modulo one ring period, about 1.25 ns at every corner, so the settling run meets the comparison edge about 1 ns off, as the transistor run does at ss, and in both runs the 200 ps start comes one edge later.
 
 ## Judgement
 
@@ -31,11 +31,13 @@ A word is captured on the fall after its reference edge and drives the code from
 | figure | tt | ss | ff |
 |---|---|---|---|
 | preset, band and fine | 14, 167.23 | 4, 92.26 | 25, 162.30 |
-| settling: lock cycle, worst error over the last 10 of 40 | 25.05, 4.80 ps | 25.05, 11.89 ps | FF_SETTLING |
-| transistor: lock cycle, worst error over the last 10 of 20 | 9.00, 6.29 ps | 8.95, 15.53 ps | FF_TRANSISTOR |
-| transistor: mean period error, count errors, code moves | 0.0023 %, 0, +12 and +12 | 0.0064 %, 0, +10 and +10 | FF_CHECKS |
-| period deviation over the transistor run | 3.98 ps | 3.15 ps | FF_PP |
-| power | 20.21 mW | 16.67 mW | FF_POWER |
-| CPU: fit, settling, transistor | 652, 278, 2641 s | 404, 283, 2579 s | FF_CPU |
+| settling: lock cycle, worst error over the last 10 of 40 | 25.05, 4.80 ps | 25.05, 11.89 ps | 25.05, 5.52 ps |
+| transistor: lock cycle, worst error over the last 10 of 20 | 9.00, 6.29 ps | 8.95, 15.53 ps | 9.98, 4.31 ps |
+| transistor: mean period error, count errors, code moves | 0.0023 %, 0, +12 and +12 | 0.0064 %, 0, +10 and +10 | 0.0036 %, 0, +11 and +11 |
+| period deviation over the transistor run | 3.98 ps | 3.15 ps | 3.42 ps |
+| power | 20.21 mW | 16.67 mW | 24.61 mW |
+| CPU: fit, settling, transistor | 652, 278, 2641 s | 404, 283, 2579 s | 438, 309, 3160 s |
 
 The period deviation over the transistor run is larger than the 0.35 to 0.47 ps of the one-run form's last 20 of 40 cycles, because its window holds the correction of the 200 ps start.
+
+The loop bench at ff took 3906 CPU seconds (65 minutes), over the 60 minutes that one bench job may take, because its transistor run alone took 52.7 minutes. The next cut is the transistor run's preamble of 130 ns, a quarter of its length, which a start from the fit's settled node voltages would remove.
