@@ -365,7 +365,7 @@ The analog netlists, the pending rows and the cost of the closed-loop deck were 
 Findings on the two-run form
 ----------------------------
 
-The two-run form of the loop bench was worked through against the specification and the recorded costs before it was built (rows TR). Figures named "sign-off run" come from the `signoff run` of commit SIGNOFF_COMMIT on a clean clone.
+The two-run form of the loop bench was worked through against the specification and the recorded costs before it was built (rows TR). Figures named "sign-off run" come from the `signoff run` of commit 14e4f9f on a clean clone.
 
 .. list-table::
    :header-rows: 1

@@ -19,15 +19,18 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 0ff4dff (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 19 of 31 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 14e4f9f (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 19 of 31 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| closed loop on transistors locks | yes | yes | yes | 1 | loop |
-| lock asserted, cycles after the 200 ps start | 21 | 20.95 | 21.98 | | loop |
-| worst phase error, last 10 of 40 cycles | 5.56 ps | 9.22 ps | 4.75 ps | 1.5 TDC steps | loop |
-| period deviation, last 20 of 40 cycles (noiseless run, not random jitter) | 0.47 ps | 0.35 ps | 0.45 ps | 30 ps | loop |
-| supply power at 800 MHz, phases loaded, logic not included | 20.2 mW | 16.7 mW | 24.6 mW | 32 mW at tt | loop |
+| closed loop on transistors locks, both runs of the two-run form | yes | yes | yes | 1 | loop |
+| settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 25.05, 4.92 ps | 25.05, 11.89 ps | 25.05, 5.52 ps | 1.5 TDC steps | loop |
+| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles | 9.00, 6.29 ps | 8.95, 15.53 ps | 9.98, 4.31 ps | 1.5 TDC steps | loop |
+| transistor run: mean period error over the last 10 cycles | 0.0023 % | 0.0064 % | 0.0036 % | 0.1 % | loop |
+| transistor run: divided cycles without exactly 16 edges of phase[0], of 20 | 0 | 0 | 0 | 0 | loop |
+| transistor run: fine code after the first and second words, against the preset, from a late start | +12, +12 | +10, +10 | +11, +11 | both up | loop |
+| transistor run: period deviation over its 20 cycles (noiseless run, not random jitter) | 3.98 ps | 3.15 ps | 3.42 ps | 30 ps | loop |
+| transistor run: supply power at 800 MHz, phases loaded, logic not included | 20.2 mW | 16.7 mW | 24.6 mW | 32 mW at tt | loop |
 | lowest and highest band | 290.4 to 1120 MHz | 226.7 to 917.7 MHz | 371.6 to 1366 MHz | below 400, above 800 MHz | vco |
 | least overlap of adjacent bands, 400 to 800 MHz | 47.73 % | 45.13 % | 47.92 % | 25 % | vco |
 | largest fine step | 319.9 kHz | 375.6 kHz | 266.5 kHz | 500 kHz | vco |
@@ -49,18 +52,36 @@ The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the sch
 
 The logic bench's plant tables are typed in from the vco and tdc benches of the sign-off run of commit 22f9ca8 by tools/plant_tables.tcl, so they describe the first-cut ring, not the final one. Lock from reset there includes a pitch state of about 300 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K").
 
-CPU minutes of each bench (user and system time of its simulator runs, printed as cpu_seconds) in the same run, against the shares of the plan. The whole CI run took 113.6 minutes of wall time and 403 CPU minutes, of which the fault runs (the tdc bench at three corners and the logic bench) took 204 s of wall time.
+The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"), then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4. The closed loop counts as locked only if both runs hold lock with the error within ±1.5 TDC steps over their last 10 cycles, and the transistor run also keeps its mean period within 0.1 %, counts exactly 16 edges of phase[0] in every divided cycle and moves the fine code up on its first two words.
+
+The one run of 40 transistor cycles from the same start is `make loop-full`. It was run once at tt on commit c3e2bb0, whose circuits, logic and loop library the commit of the sign-off run keeps.
+
+| figure at tt | one run (`make loop-full`) | two runs (sign-off run) |
+|---|---|---|
+| lock asserted after the 200 ps start, cycles | 21 | 25.05 settling, 9.00 transistor (lock_count 4) |
+| worst phase error over the last 10 cycles | 5.56 ps | 4.92 ps settling, 6.29 ps transistor |
+| period deviation | 0.47 ps over the last 20 of 40 cycles | 3.98 ps over the transistor run's 20 cycles |
+| divided cycles without 16 edges of phase[0] | 0 of 40 | 0 of 20 |
+| supply power | 20.2 mW | 20.2 mW |
+| CPU minutes | 80.9 (fit 6.4, closed loop 74.5) | 56.7 |
+
+The transistor run's period deviation includes the correction of the 200 ps start, which the one run's last 20 of 40 cycles leave out.
+
+CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The whole `.ci/run` took 70.0 minutes of wall time on eight cores, of which the fault runs took 206 s. For its first 35 minutes the machine also ran the one run at tt and another bench's trials, 9 to 11 simulations on eight cores, so these CPU figures are higher than on a machine of its own. In the runs of the loop bench made alone before it at ss and ff, the fit took 6.7 and 7.3 minutes, the settling run 4.7 and 5.2 and the transistor run 43.0 and 52.7.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop | 92.9 | 92.3 | 109.0 | 294.2 | 75 |
-| vco | 25.1 | 19.9 | 29.7 | 74.7 | 24 |
-| tdc | 2.7 | 2.9 | 2.5 | 8.1 | 12 |
-| div | 3.8 | 3.4 | 6.2 | 13.3 | 6 |
-| logic | 0.3 | | | 0.3 | 2 |
-| all | | | | 390.6 | 119 |
+| loop: fit | 8.0 | 7.9 | 8.4 | 24.3 | 3 × 8 |
+| loop: settling run | 6.5 | 6.6 | 6.6 | 19.7 | 3 × 10 |
+| loop: transistor run | 42.3 | 42.6 | 50.2 | 135.1 | 3 × 41 to 51 |
+| loop, whole bench | 56.7 | 57.1 | 65.2 | 179.0 | 3 × 60 |
+| vco | 37.0 | 32.1 | 41.7 | 110.8 | 3 × 10 |
+| tdc | 4.0 | 3.8 | 4.6 | 12.3 | 3 × 3 |
+| div | 6.4 | 5.3 | 8.8 | 20.5 | 3 × 4 |
+| logic | 0.3 | | | 0.3 | 1 |
+| all | | | | 322.9 | about 300 with the model, phases, flow and drawn ring |
 
-Of the loop bench's minutes, the 40-cycle closed-loop transient took 75.2, 72.0 and 89.9 at tt, ss and ff, and the ring and detector fits the rest. The final ring's keeper resistors and the longer fit readings (design note "Loop bench: ring fit read before the varactor bias settles") cost more than the lean flops and the trimmed run saved (design note "Loop bench: cost of a time point"), so the loop bench takes more CPU time than in the run of commit ed1761b (78.2, 75.0 and 93.2 minutes), and the vco bench too (17.0, 13.5 and 19.9). The loop bench runs at the 6.25 ps step of its reference: larger steps, trtol 7 with 12.5 or 25 ps steps, and one 12.5 ps step at ngspice's own trtol each failed to match the reference run (design notes "Loop bench run time" and "Loop bench: cost of a time point"). Its first nine reference edges come 5 ns apart, checked against the reference run with 20 ns spacing (`make loop-reference CORNER=...`), which matched the trimmed run at tt on the circuits of commit 932e9fb (lock at cycle 37 in both before the fit was corrected, period deviations 0.466 and 0.467 ps). The loop bench is well over the 25 CPU minutes a corner of its share and the 30 minutes beyond which the specification's two-run form applies, and the whole run over its 120 and the 180 of the plan, so the budget and the two-run form stand in signoff/pending (ci_bench_budget, loop_two_run_form), and a whole sign-off run needs an eight-core machine.
+The loop bench at ff and the vco bench are over their shares, and signoff/pending says so (ci_bench_budget). A third cut of the vco bench was tried and not kept (design note "Oscillator bench: third cut"). A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a quarter of each is the 130 ns preamble of register writes and settling, so the next cut is to start the transistor run from the fit's settled node voltages. The vco bench's fine staircases, about half of its time points, come after it.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
@@ -78,14 +99,15 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed loop on transistors at tt (fits the ring and detector, then 40 reference cycles from a 200 ps phase error) |
-| `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
+| `make loop` | the main job: the closed loop at tt in the two-run form (fits the ring and detector, then the settling run and the transistor run side by side from a 200 ps phase error) |
+| `make loop-full CORNER=ss` | the one run of 40 transistor cycles from the same start at one corner |
+| `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code, the settling oscillator and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
 | `make vco`, `make tdc`, `make div` | one block bench at tt |
 | `make vco-table` | reads the whole band table at both fine ends at every corner |
 | `make tdc-full CORNER=ss` | runs the detector's full 10 ps staircase at one corner |
-| `make loop-reference CORNER=ss` | runs the closed loop with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen |
+| `make loop-reference CORNER=ss` | runs the one run with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen |
 | `make loop-steps` | runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring) |
-| `make mutants`, `make planted` | run the logic's unit tests against copies with each of the nine logic mutants of tests/rtl/mutants applied, the logic bench with each of tests/rtl/bench_mutants (which must make the case the patch names miss), and the unit tests with the planted failing case of tests/planted, and fail unless each is caught (`make test` runs both within the unit tests) |
+| `make mutants`, `make planted` | run the logic's unit tests against copies with each of the nine logic mutants of tests/rtl/mutants applied, the logic bench with each of tests/rtl/bench_mutants (which must make the case the patch names miss), and the unit tests with each planted case of tests/planted (a failing case, and deliberate bugs in the settling oscillator and the count and correction checks), and fail unless each is caught (`make test` runs both within the unit tests) |
 | `make logic-against REV=72bbe19` | runs the current logic bench on the logic of another commit and lists each case's verdict beside the current logic's |
 | `make plots` | redraws the plots in doc/plots from the latest runs |
 | `tclsh benches/buffer_check.tcl` | a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench |
@@ -94,13 +116,14 @@ Every make target in the table except `make mutants`, `make planted` and `make l
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with ngspice's ivlng shim), Yosys with read_slang, tclsh 8.6, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff` judges the project. Its verdict is the last line of `signoff run`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog 13 (with ngspice's ivlng shim), Yosys with read_slang, tclsh 8.6, the SKY130 kit under $PDK_ROOT, and the sign-off command `signoff`. `signoff` judges the project. Its verdict is the last line of `signoff run`, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | analog/ | one subcircuit a file: ring (with delay_stage), var_bias, buffer_bias, buffer_amplifier, phase_buffer, div_buffer, divider, pfd, tdc, ref_buffer, and the top euclase_pll |
+| model/ | the settling run's oscillator and divider in Verilog-A |
 | rtl/ | the logic: TDC capture, loop gain, PI filter, lock detector, clock monitor, divided-clock counter, sequencer, register block |
 | benches/ | Tcl benches (vco, tdc, div, loop, logic), their libraries in benches/lib, the d_cosim harnesses in benches/cosim, the logic bench and reset test in benches/logic, and the behavioural blocks of the loop steps in benches/behav |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -2,7 +2,7 @@
 
 tools/planted.sh applies each patch in tests/planted to a copy of the project and runs the command named in the patch header. It counted any non-zero exit of that command as a catch. A crash, an error in the test file before the planted case ran, or a missing tclsh (exit 127) therefore passed `make planted` and `make unit` although the planted case never failed.
 
-The patch header now names the case the patch adds (`case: planted-wrong-step`, beside `command:`), and the patch must add a tcltest case of that name. A catch needs a non-zero exit and tcltest's failure line for that case (`==== planted-wrong-step ... FAILED`) in the command's log. A patch without a case line, a log without that line, or a command that passes makes planted.sh exit non-zero, and where the command ran and failed, the last lines of its log are printed.
+The patch header now names the case that must fail (`case: planted-wrong-step`, beside `command:`). The patch either adds a tcltest case of that name or changes product code, in which case a test file of the patched copy must hold the case (tests/planted/oscillator_sign_flipped.patch, count_off_by_one.patch and correction_sign_inverted.patch are of the second kind). A catch needs a non-zero exit and tcltest's failure line for that case (`==== planted-wrong-step ... FAILED`) in the command's log. A patch without a case line, a log without that line, or a command that passes makes planted.sh exit non-zero, and where the command ran and failed, the last lines of its log are printed.
 
 ## Check
 
