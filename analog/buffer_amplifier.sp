@@ -2,8 +2,8 @@
 
 * input stage
 xmt1 tail1 bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.83 of the shared reference; wide, so its vdsat leaves headroom under the pair at ss
-xm1 o1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ four times the first cut's area, for phase sigma under 0.7 degrees
-xm2 o1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to m1
+xm1 o1n inp tail1 vss sky130_fd_pr__nfet_01v8 w=17 l=0.6 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ about 47 ff an input, so the top band clears 1 ghz at ss; its offset is 0.3 ps of delay sigma
+xm2 o1p inn tail1 vss sky130_fd_pr__nfet_01v8 w=17 l=0.6 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ matched to m1
 xr1 vdda o1n vss sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.4 kohm, low for a fast first stage; four times the area
 xr2 vdda o1p vss sky130_fd_pr__res_high_po w=1.41 l=10 $ matched to r1
 
