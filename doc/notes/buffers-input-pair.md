@@ -29,3 +29,13 @@ A larger pair did not improve matching. Kit mismatch (MC_MM_SWITCH set to 1, see
 | falling edge, buffer_bias removed | 5.06 ps | 5.08 ps |
 
 The rows with buffer_bias removed are the sigma of the difference between two phase buffers on the same reference, divided by the square root of two, because the shared reference moves every buffer's delay together and leaves the phase spacing alone. The per-device sensitivities (delay change for a 10 mV gate offset, times the kit's threshold sigma for the device's area) explain the result. The pair contributes 0.25 ps a device at 24/0.6 and 0.30 ps at 17/0.6. The mirror devices m5 and m6 (8/0.15) contribute 1.2 to 2.9 ps, and the first driver inverter (1/0.15 and 5/0.15) 1.3 to 1.7 ps. The first cut's 1.3 degrees of phase sigma therefore came from these devices, and the plan's 1.5 ps of buffer delay sigma is not met by either pair.
+
+## Design failures on the way
+
+Larger mirror devices were tried with the 17/0.6 pair, in the scratch deck above with the ring's waveform at each corner (tt and ss at 800 MHz, ff at 1566 MHz). None was kept, because each moved the resting level of the amplifier output against the first inverter's threshold.
+
+- 16/0.3 (four times the area) gave a duty cycle of 56.6 % at tt and 80.3 % at ff, where the amplifier output swung only from 0.50 to 1.23 V.
+- 12/0.3 gave 63.1 % at tt, and 8/0.3 gave 65.2 % at ss and no clean output at tt.
+- 16/0.15 (twice the area, so about 0.7 times the mirror's share of the sigma) gave 45.2 % at tt, 44.2 % at ss and 41.2 % at ff, and 35 ps more rising delay at tt.
+
+Bringing the delay sigma under 1.5 ps needs the mirror and the first inverter resized together, with the inverter's threshold moved to the new resting level.
