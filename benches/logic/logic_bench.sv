@@ -26,15 +26,19 @@ module logic_bench;
 
     euclase_logic dut (.*);
 
-    // plant tables
-    real band_frequency [0:63];
-    real lsb_table;
+    // plant tables, each band at fine 0 and fine 255
+    real band_low [0:63];
+    real band_high [0:63];
     real step_table;
     int  taps_table;
     real first_code;
 
+    // band nearest 800 MHz at its middle code, and its mean pitch there
+    int  home_band;
+    real home_pitch;
+
     // plant state
-    real lsb;
+    real lsb_factor = 1.0;
     real step;
     real scale = 1.0;
     real drift = 0.0;
@@ -82,8 +86,22 @@ module logic_bench;
         return units * 16 + fine_bin;
     endfunction
 
+    function automatic real band_slope(input int index);
+        return (band_high[index] - band_low[index]) / 255.0;
+    endfunction
+
+    // linear between the band's ends; lsb_factor scales the slope about code 128
+    function automatic real band_frequency(input int index, input real code);
+        return band_low[index] + band_slope(index) * (128.0 + lsb_factor * (code - 128.0));
+    endfunction
+
+    // LSB of the home band relative to its middle frequency
+    function automatic real home_lsb();
+        return lsb_factor * band_slope(home_band) / band_frequency(home_band, 128.0);
+    endfunction
+
     function automatic real ring_frequency();
-        return band_frequency[band] * (1.0 + lsb * (fine_code() - 128)) * scale * (1.0 + drift);
+        return band_frequency(band, fine_code()) * scale * (1.0 + drift);
     endfunction
 
     task automatic read_tables(input string path);
@@ -91,7 +109,12 @@ module logic_bench;
         int index;
         string key;
         real value;
+        real low;
+        real high;
         int found = 0;
+        bit seen [0:63];
+        foreach (seen[k])
+            seen[k] = 1'b0;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "logic_bench: no plant table %s", path);
@@ -101,14 +124,15 @@ module logic_bench;
                 continue;
             end
             if (key == "band") begin
-                if ($fscanf(file, "%d %f", index, value) != 2 || index < 0 || index > 63)
+                if ($fscanf(file, "%d %f %f", index, low, high) != 3 || index < 0 || index > 63
+                    || low <= 0.0 || high <= low)
                     $fatal(1, "logic_bench: garbled band line in %s", path);
-                band_frequency[index] = value;
-                found++;
+                band_low[index] = low;
+                band_high[index] = high;
+                found += !seen[index];
+                seen[index] = 1'b1;
             end else if ($fscanf(file, "%f", value) != 1)
                 $fatal(1, "logic_bench: garbled line %s in %s", key, path);
-            else if (key == "lsb_relative")
-                lsb_table = value;
             else if (key == "tdc_step")
                 step_table = value;
             else if (key == "tdc_taps")
@@ -117,8 +141,17 @@ module logic_bench;
                 first_code = value;
         end
         $fclose(file);
-        if (found != 64 || lsb_table <= 0.0 || step_table <= 0.0 || taps_table != 24 || first_code < 1.0)
+        if (found != 64 || step_table <= 0.0 || taps_table != 24 || first_code < 1.0)
             $fatal(1, "logic_bench: incomplete plant table %s", path);
+
+        lsb_factor = 1.0;
+        home_band = 0;
+        for (int k = 1; k < 64; k++)
+            if ((band_frequency(k, 128.0) - 800e6) ** 2 < (band_frequency(home_band, 128.0) - 800e6) ** 2)
+                home_band = k;
+        if (home_band == 0 || home_band == 63)
+            $fatal(1, "logic_bench: 800 MHz lies in the end band %0d of %s", home_band, path);
+        home_pitch = (true_pitch(home_band, home_band - 1, 128.0) + true_pitch(home_band, home_band + 1, 128.0)) / 2.0;
     endtask
 
     always #(ref_half) if (ref_running) ref_clk = !ref_clk;
@@ -252,16 +285,15 @@ module logic_bench;
 
     // band pitch in codes from band b to its neighbour at the fine code, as the plant has it
     function automatic real true_pitch(input int from, input int to, input real code);
-        real x;
-        x = 1.0 / lsb + code - 128.0;
-        return from > to ? x * (1.0 - band_frequency[from] / band_frequency[to])
-                         : x * (band_frequency[from] / band_frequency[to] - 1.0);
+        real matched;
+        matched = 128.0 + (band_frequency(from, code) - band_frequency(to, 128.0)) / (lsb_factor * band_slope(to));
+        return from > to ? code - matched : matched - code;
     endfunction
 
     // plant back to the table, logic reset
     task automatic reset_all();
         frozen = 1'b0;
-        lsb = lsb_table;
+        lsb_factor = 1.0;
         step = step_table;
         scale = 1.0;
         drift = 0.0;
@@ -297,6 +329,7 @@ module logic_bench;
         string path;
         if (!$value$plusargs("tables=%s", path))
             $fatal(1, "logic_bench: plusarg +tables= missing");
+        void'($value$plusargs("tables_name=%s", table_name));
         read_tables(path);
         trace = $test$plusargs("trace");
         run_cases();

@@ -34,7 +34,7 @@
         real ideal;
         real worst = 0.0;
         int  low = 0;
-        lsb = lsb_hz / 800e6;
+        lsb_factor = lsb_hz / 800e6 * band_frequency(19, 128.0) / band_slope(19);
         step = corner_step;
         drift = 0.0;
         phase = 0.0;
@@ -42,7 +42,7 @@
         div_running = 1'b1;
         divider_restarts = 1'b1;
         ideal = fine + fraction / 256.0 + residual;
-        scale = 800e6 / (band_frequency[19] * (1.0 + lsb * (ideal - 128.0)));
+        scale = 800e6 / band_frequency(19, ideal);
 
         ref_half = 2500;
         rst_n = 1'b0;
@@ -113,7 +113,7 @@
     endtask
 
     // calibration from reset with N = 16, read as the pitch state hands over to track
-    task automatic pitch_run(input real ring_scale, input real lsb_factor, input real k_wanted,
+    task automatic pitch_run(input real ring_scale, input real slope_factor, input real k_wanted,
                              output real down_error, output real up_error, output int saturated,
                              output logic reached);
         int home;
@@ -121,9 +121,9 @@
         real code;
         reset_all();
         scale = ring_scale;
-        lsb = lsb_table * lsb_factor;
+        lsb_factor = slope_factor;
         if (k_wanted > 0.0) begin
-            step = lsb * REFERENCE / k_wanted;
+            step = home_lsb() * REFERENCE / k_wanted;
             preset_gain = $rtoi(8.0 / k_wanted + 0.5);
             write_register(GAIN, preset_gain[7:0]);
         end
@@ -144,20 +144,20 @@
         saturated = pitch_saturated;
         if (trace || $test$plusargs("pitch_trace"))
             $display("pitch scale %0.4f lsb x%0.3f band %0d code %0.0f down %0d (%+0.1f) up %0d (%+0.1f) saturated %0d",
-                     ring_scale, lsb_factor, home, code, dut.control.pitch_down, down_error,
+                     ring_scale, slope_factor, home, code, dut.control.pitch_down, down_error,
                      dut.control.pitch_up, up_error, saturated);
     endtask
 
     // a step 40 codes off P0 at K = 0.45 saturates the line once by design and is taken again
     // with a shifted move, so such a case judges the pitch and the first hop instead
-    task automatic pitch_case(input real ring_scale, input real lsb_factor, input real k_wanted,
+    task automatic pitch_case(input real ring_scale, input real slope_factor, input real k_wanted,
                               input logic saturation_allowed);
         real down_error;
         real up_error;
         int saturated;
         int taken;
         logic reached;
-        pitch_run(ring_scale, lsb_factor, k_wanted, down_error, up_error, saturated, reached);
+        pitch_run(ring_scale, slope_factor, k_wanted, down_error, up_error, saturated, reached);
         check("track reached without cal_fail", reached && !cal_fail());
         check($sformatf("pitch down within 7 codes (%+0.1f)", down_error), down_error >= -7.0 && down_error <= 7.0);
         check($sformatf("pitch up within 7 codes (%+0.1f)", up_error), up_error >= -7.0 && up_error <= 7.0);
@@ -193,7 +193,7 @@
         reset_all();
         write_register(BAND, 8'd19);
         write_register(FINE, target[7:0]);
-        scale = 800e6 / (band_frequency[19] * (1.0 + lsb * (target - 128)));
+        scale = 800e6 / band_frequency(19, target);
         write_register(NDIV, 8'd16);
         write_register(CTRL, 8'h1d);
         wait_lock(600, taken);
@@ -448,7 +448,7 @@
 
         begin_case("railed fine code");
         reset_all();
-        scale = 790e6 / band_frequency[0];
+        scale = 790e6 / band_frequency(0, 128.0);
         start_full(16);
         wait_lock(1400, taken);
         check($sformatf("locked in band 0 (took %0d, band %0d)", taken, band), taken > 0 && band == 0);
@@ -474,14 +474,14 @@
             residual = (index % 2 == 0) ? 3.0 : -3.0;
             begin_case($sformatf("normalisation at K = %0.2f with %0.0f codes of residual", k_true, residual));
             reset_all();
-            step = lsb * REFERENCE / k_true;
+            step = home_lsb() * REFERENCE / k_true;
             preset_gain = $rtoi(8.0 / (k_true * 1.25) + 0.5);
             write_register(GAIN, preset_gain[7:0]);
             start_full(16);
             for (int k = 0; k < 1500 && state() != NORMALISE; k++)
                 tick();
             check("normalisation reached", state() == NORMALISE);
-            scale = scale * (1.0 - residual * lsb);
+            scale = scale * (1.0 - residual * home_lsb());
             saturated_cycles = 0;
             for (int k = 0; k < 800 && state() == NORMALISE; k++)
                 tick();
@@ -499,7 +499,7 @@
         // K = 0.02 needs a gain register of 400, beyond its 255
         begin_case("normalisation with K out of range");
         reset_all();
-        step = lsb * REFERENCE / 0.02;
+        step = home_lsb() * REFERENCE / 0.02;
         write_register(GAIN, 8'd255);
         start_full(16);
         lost = 0;
@@ -515,8 +515,8 @@
 
         begin_case("first hop with the pitch 25% above nominal");
         reset_all();
-        lsb = lsb_table / 1.25;
-        step = lsb * REFERENCE / 0.128;
+        lsb_factor = 1.0 / 1.25;
+        step = home_lsb() * REFERENCE / 0.128;
         write_register(GAIN, 8'd62);
         start_full(16);
         wait_lock(1400, taken);
@@ -549,7 +549,7 @@
             reset_all();
             write_register(BAND, 8'd19);
             write_register(FINE, target[7:0]);
-            scale = 800e6 / (band_frequency[19] * (1.0 + lsb * (target - 128)));
+            scale = 800e6 / band_frequency(19, target);
             write_register(NDIV, 8'd16);
             write_register(CTRL, 8'h1d);
             recentred = 0;
@@ -647,13 +647,14 @@
         end
         end_case();
 
-        // K of the fast corner, where a pitch error moves the phase most
+        // K of the fast corner, where a pitch error moves the phase most. The slope is scaled so
+        // that the home band's mean pitch at its middle code lies 40 codes off P0 (144).
         begin_case("pitch 40 codes above nominal at K = 0.45");
-        pitch_case(1.0, 150.0 / 184.0, 0.45, 1'b1);
+        pitch_case(1.0, home_pitch / 184.0, 0.45, 1'b1);
         end_case();
 
         begin_case("pitch 40 codes below nominal at K = 0.45");
-        pitch_case(1.0, 150.0 / 104.0, 0.45, 1'b1);
+        pitch_case(1.0, home_pitch / 104.0, 0.45, 1'b1);
         end_case();
 
         begin_case("hop from fine 36 with the ring speeding up");
