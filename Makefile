@@ -72,14 +72,15 @@ vco tdc div: deps
 	signoff sim $(CONFIG) $@ --corner tt
 
 vco-table: deps
-	status=0; for corner in tt ss ff; do VCO_TABLE=full signoff sim $(CONFIG) vco --corner $$corner || status=1; done; exit $$status
+	VCO_TABLE=full signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out $(BUILD)/vco-table
+	tclsh tools/record_tables.tcl $(BUILD)/vco-table
 
 tdc-full: deps
 	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner $(CORNER)
 
 plots:
 	tools/deps.sh gnuplot-nox
-	tclsh tools/plots.tcl
+	tclsh tools/plots.tcl $(PLOTS)
 
 clean:
 	rm -rf $(BUILD)

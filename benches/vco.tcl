@@ -88,7 +88,7 @@ proc control_sources {segments vdd edge} {
 }
 
 # staircase deck
-proc bench_deck {corner segments edge name max_step vectors options} {
+proc bench_deck {corner segments edge name max_step vectors options {supplies {}}} {
     set vdd [dict get $corner vdd]
     set dir [dict get $corner dir]
     set stop [lindex $segments end 4]
@@ -98,9 +98,13 @@ proc bench_deck {corner segments edge name max_step vectors options} {
     append deck ".include [dict get $corner netlist]\n"
 
     # own supply for ring power
-    append deck "vring vdda 0 $vdd\n"
-    append deck "vbias vddbias 0 $vdd\n"
-    append deck "vbuffer vddbuffer 0 $vdd\n"
+    foreach {source node} {vring vdda vbias vddbias vbuffer vddbuffer} {
+        if {[dict exists $supplies $source]} {
+            append deck "$source $node 0 pwl([join [dict get $supplies $source] { }])\n"
+        } else {
+            append deck "$source $node 0 $vdd\n"
+        }
+    }
     append deck "xring $ports vdda 0 ring\n"
     append deck "xbias vf0 vf4 vf6 vf10 vf12 vf16 vddbias 0 var_bias\n"
     append deck "xbufbias nbias vddbuffer 0 buffer_bias\n"
@@ -132,19 +136,30 @@ proc bench_deck {corner segments edge name max_step vectors options} {
 }
 
 # one staircase run
-proc run_staircase {corner segments edge name max_step {current 0} {options {}}} {
+# extra vectors come back as a dict after the ring's own
+proc run_staircase {corner segments edge name max_step {current 0} {options {}} {extra {}} {supplies {}}} {
     set dir [dict get $corner dir]
     set vectors {v(s1p) v(s1n)}
     if {$current} {
         lappend vectors i(vring)
     }
+    lappend vectors {*}$extra
     file delete -force $dir/vco_$name.data
-    spice::write_file $dir/vco_$name.cir [bench_deck $corner $segments $edge $name $max_step $vectors $options]
+    spice::write_file $dir/vco_$name.cir [bench_deck $corner $segments $edge $name $max_step $vectors $options $supplies]
     set seconds [spice::run $dir/vco_$name.cir $dir/vco_$name.log]
     set columns [measure::read_columns $dir/vco_$name.data [expr {[llength $vectors] + 1}]]
-    lassign $columns times positive negative current
+    set columns [lassign $columns times positive negative]
+    set wanted $current
+    set current {}
+    if {$wanted} {
+        set columns [lassign $columns current]
+    }
+    set others [dict create]
+    foreach vector $extra values $columns {
+        dict set others $vector $values
+    }
     set difference [lmap p $positive n $negative {expr {$p - $n}}]
-    return [list $seconds $times $positive $difference $current]
+    return [list $seconds $times $positive $difference $current $others]
 }
 
 # frequency, common mode, swing
@@ -208,10 +223,14 @@ proc band_segments {bands} {
 }
 
 # band table rows
-proc read_bands {table_var segments name max_step} {
+proc read_bands {table_var segments name max_step {extra {}} {run_var {}}} {
     upvar $table_var table
     global corner edge
-    set run [run_staircase $corner $segments $edge $name $max_step]
+    set run [run_staircase $corner $segments $edge $name $max_step 0 {} $extra]
+    if {$run_var ne {}} {
+        upvar $run_var kept
+        set kept [list $run $segments]
+    }
     foreach result [evaluate $run $segments] {
         lassign $result band fine frequency cm swing
         dict set readings $band $fine [list $frequency $cm $swing]
@@ -233,6 +252,9 @@ proc read_bands {table_var segments name max_step} {
     return [lindex $run 0]
 }
 
+# bottom plates of stage 1's band bank
+set plates [lmap bit {0 1 2 3 4 5} {format v(xring.x1.bpp%d) $bit}]
+
 # VCO_TABLE=full reads every band, sign-off the extremes and the bands near 400 and 800 MHz
 set full_table [expr {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) eq "full"}]
 if {[info exists env(VCO_TABLE)] && !$full_table} {
@@ -247,13 +269,13 @@ set wall 0.0
 if {$full_table} {
     set all {}
     for {set band 0} {$band < 64} {incr band} { lappend all $band }
-    set wall [read_bands table [band_segments $all] bands $band_max_step]
+    set wall [read_bands table [band_segments $all] bands $band_max_step $plates plate_run]
 } else {
     # extremes, then predicted range
     set segments {}
     add_segment segments 0 255 $sweep_settle [band_window 0]
     add_segment segments 63 0 $sweep_settle [band_window 63]
-    set wall [read_bands table $segments ends $band_max_step]
+    set wall [read_bands table $segments ends $band_max_step $plates plate_run]
     set f_top [lindex [dict get $table 0] 1]
     set f_bottom [lindex [dict get $table 63] 0]
 
@@ -332,6 +354,29 @@ if {$full_table} {
 if {$band800 eq {} || $band400 eq {}} {
     error "no band holds [expr {$band800 eq {} ? 800 : 400}] MHz"
 }
+
+# band steps over the bands holding 400 to 800 MHz
+lassign [vco_measure::band_steps $table $band800 $band400] step_least step_least_band step_greatest step_greatest_band
+
+# plate extremes
+# every plate off in band 0, then every bit turning on
+proc plate_extremes {run segments from} {
+    global plates
+    lassign $run - times - - - others
+    set low Inf
+    set high -Inf
+    foreach plate $plates {
+        if {![dict exists $others $plate]} {
+            error "plate $plate was not saved"
+        }
+        lassign [vco_measure::extremes $times [dict get $others $plate] $from [lindex $segments end 4]] least greatest
+        set low [expr {min($low, $least)}]
+        set high [expr {max($high, $greatest)}]
+    }
+    return [list $low $high]
+}
+lassign $plate_run run segments
+lassign [plate_extremes $run $segments [lindex $segments 0 3]] plate_low plate_high
 
 # every distinct fine step
 set fine_window_min 6e-9
@@ -438,6 +483,109 @@ for {set band $band800} {$band <= $band400} {incr band} {
 }
 lassign [measure::overlap_worst $held] overlap worst
 
+# hops across the carries
+# bit 5's carry, every bit-4 carry and a bit-0 step inside the bands holding 400 to 800 MHz,
+# each way, with the fine code moved by the pitch on the same edge as the logic moves it
+set hop_pairs {}
+foreach band {15 30 31 47} {
+    if {$band >= $band800 && $band + 1 <= $band400} {
+        lappend hop_pairs $band
+    }
+}
+foreach {band name} {31 "bit-5 carry" 30 "bit-0 step"} {
+    if {$band ni $hop_pairs} {
+        error "the $name from band $band lies outside bands $band800 to $band400"
+    }
+}
+if {15 ni $hop_pairs && 47 ni $hop_pairs} {
+    error "no bit-4 carry lies inside bands $band800 to $band400"
+}
+
+# the first hop waits for var_bias and the plates, later pairs for the code change, and
+# the pairs run in band order so that bit 5 changes only between the last two
+set hop_first_settle 60e-9
+set hop_settle 30e-9
+set hop_window 40e-9
+set hop_reference 12e-9
+set segments {}
+set hops {}
+foreach band $hop_pairs {
+    lassign [vco_measure::hop_codes $table $band] code_fast code_slow
+    set slow [expr {$band + 1}]
+    add_segment segments $band $code_fast [expr {[llength $segments] ? $hop_settle : $hop_first_settle}] 0
+    add_segment segments $slow $code_slow [expr {$hop_window + $hop_reference}] 0
+    lappend hops [list $band $code_fast $slow $code_slow [lindex $segments end 2]]
+    add_segment segments $band $code_fast [expr {$hop_window + $hop_reference}] 0
+    lappend hops [list $slow $code_slow $band $code_fast [lindex $segments end 2]]
+}
+set f_fastest [lindex [dict get $table [tcl::mathfunc::min {*}$hop_pairs]] 1]
+set run [run_staircase $corner $segments $edge hops [expr {1.0 / ($steps_per_period * $f_fastest)}] 0 \
+    $fine_options $plates]
+set wall [expr {$wall + [lindex $run 0]}]
+lassign $run - times - difference
+set edges [measure::crossings $times $difference 0.0 rise]
+
+set channel [open $dir/vco_hops.txt w]
+puts $channel "# corner [dict get $corner corner], schematic with wire estimates"
+puts $channel "# from_band from_code to_band to_code hop_ns f_before_mhz f_after_mhz error_ps"
+set hop_worst 0.0
+foreach hop $hops {
+    lassign $hop band_a code_a band_b code_b start
+    set moment [expr {$start + $edge / 2}]
+    set error [vco_measure::hop_error $edges $moment $hop_window $hop_reference]
+    set before [measure::frequency $times $difference 0.0 [expr {$moment - $hop_settle}] $moment]
+    set after [measure::frequency $times $difference 0.0 [expr {$moment + $hop_window}] \
+        [expr {$moment + $hop_window + $hop_reference}]]
+    puts $channel [format "%2d %3d %2d %3d %7.2f %9.3f %9.3f %7.2f" $band_a $code_a $band_b $code_b \
+        [expr {$moment * 1e9}] [expr {$before / 1e6}] [expr {$after / 1e6}] [expr {$error * 1e12}]]
+    spice::figure [format hop_%02d_%02d_ps $band_a $band_b] [expr {$error * 1e12}] %.2f
+    if {abs($error) > abs($hop_worst)} {
+        set hop_worst $error
+    }
+}
+close $channel
+lassign [plate_extremes $run $segments [lindex $hops 0 4]] low high
+set plate_low [expr {min($plate_low, $low)}]
+set plate_high [expr {max($plate_high, $high)}]
+
+# supply pushing at tt
+# each supply 50 mV up in turn at the 800 MHz code, with the phase[0] buffer's delay
+if {[dict get $corner corner] eq "tt"} {
+    set push_step 0.05
+    set push_settle 10e-9
+    set push_window 10e-9
+    set segments {}
+    add_segment segments $band800 $code_near 60e-9 $push_window
+    set supplies [dict create]
+    foreach source {vring vbuffer vbias} {
+        add_segment segments $band800 $code_near $push_settle $push_window
+        lassign [lindex $segments end] - - start - end
+        dict set supplies $source [list 0 $vdd $start $vdd [expr {$start + $edge}] [expr {$vdd + $push_step}] \
+            $end [expr {$vdd + $push_step}] [expr {$end + $edge}] $vdd]
+    }
+    lassign [dict get $table $band800] - f_high
+    set run [run_staircase $corner $segments $edge push [expr {1.0 / ($steps_per_period * $f_high)}] 0 \
+        $fine_options {v(phase0)} $supplies]
+    set wall [expr {$wall + [lindex $run 0]}]
+    lassign $run - times - difference - others
+    set ring_edges [measure::crossings $times $difference 0.0 rise]
+    set pushed {}
+    foreach segment $segments source {nominal vring vbuffer vbias} {
+        lassign $segment - - - from to
+        set level [expr {($source eq "vbuffer" ? $vdd + $push_step : $vdd) / 2}]
+        set phase_edges [measure::crossings $times [dict get $others v(phase0)] $level rise]
+        lappend pushed $source [list [measure::frequency_even $times $difference 0.0 $from $to] \
+            [vco_measure::edge_delay $ring_edges $phase_edges $from $to]]
+    }
+    lassign [dict get $pushed nominal] f_nominal delay_nominal
+    spice::figure phase0_delay_ps [expr {$delay_nominal * 1e12}] %.2f
+    foreach source {vring vbuffer vbias} name {ring buffer bias} {
+        lassign [dict get $pushed $source] frequency delay
+        spice::figure push_${name}_mhz_per_v [expr {($frequency - $f_nominal) / $push_step / 1e6}] %.2f
+        spice::figure push_${name}_delay_ps_per_v [expr {($delay - $delay_nominal) / $push_step * 1e12}] %.2f
+    }
+}
+
 # frequency span
 set f_all {}
 dict for {band row} $table {
@@ -453,6 +601,14 @@ set f_all [lsort -real $f_all]
 spice::figure fmin_mhz [expr {[lindex $f_all 0] / 1e6}]
 spice::figure fmax_mhz [expr {[lindex $f_all end] / 1e6}]
 spice::figure overlap_min_pct $overlap
+spice::figure band_step_min_codes $step_least %.1f
+spice::figure band_step_min_band $step_least_band %d
+spice::figure band_step_max_codes $step_greatest %.1f
+spice::figure band_step_max_band $step_greatest_band %d
+spice::figure hop_error_ps [expr {abs($hop_worst) * 1e12}] %.2f
+spice::figure plate_low_v $plate_low %.3f
+spice::figure plate_high_v $plate_high %.3f
+spice::figure plate_beyond_rail_v [expr {max(0.0, -$plate_low, $plate_high - $vdd)}] %.3f
 spice::figure fine_step_max_khz [expr {$step_max / 1e3}]
 spice::figure fine_monotonic $monotonic %d
 spice::figure band800 $band800 %d

@@ -116,6 +116,114 @@ test fine-settle-4 {a code out of range or garbled fails} -body {
     list [catch {vco_measure::fine_settle 255 256 4e-9 8e-9} first] [catch {vco_measure::fine_settle x 1 4e-9 8e-9} second] $second
 } -match glob -result {1 1 *"x" is not an integer*}
 
+# band 0 to band 1 steps 20 MHz at both ends in a 0.2 MHz lsb; band 5 to band 6 has lsbs of
+# 0.2 and 0.4 MHz and steps 20 MHz at fine 0 and -31 MHz at fine 255
+set steps [dict create 0 {1000e6 1051e6} 1 {980e6 1031e6} 2 {990e6 1041e6} 3 {900e6 951e6} \
+    5 {500e6 551e6} 6 {480e6 582e6}]
+
+test band-steps-1 {an even step reads its codes at both ends} -body {
+    lassign [vco_measure::band_steps $steps 0 1] least least_band greatest greatest_band
+    list [format %.1f $least] $least_band [format %.1f $greatest] $greatest_band
+} -result {100.0 0 100.0 0}
+
+test band-steps-2 {either lsb and either end, so the worst of both signs is kept} -body {
+    lassign [vco_measure::band_steps $steps 5 6] least - greatest
+    list [format %.1f $least] [format %.1f $greatest]
+} -result {-155.0 100.0}
+
+test band-steps-3 {a carry that runs backwards and one too large are found over a range} -body {
+    lassign [vco_measure::band_steps $steps 0 3] least least_band greatest greatest_band
+    list [format %.1f $least] $least_band [format %.1f $greatest] $greatest_band
+} -result {-50.0 1 450.0 2}
+
+test band-steps-4 {the worst pair wins in either order of the range} -body {
+    set forward [dict create 0 {1000e6 1051e6} 1 {990e6 1041e6} 2 {950e6 1001e6}]
+    set backward [dict create 0 {1000e6 1051e6} 1 {960e6 1011e6} 2 {950e6 1001e6}]
+    list [lrange [vco_measure::band_steps $forward 0 2] 0 1] [lrange [vco_measure::band_steps $backward 0 2] 0 1]
+} -match glob -result {{50.0* 0} {50.0* 1}}
+
+test band-steps-5 {a band missing, read at one end, or running the wrong way fails} -body {
+    list [catch {vco_measure::band_steps $steps 3 5} first] $first \
+        [catch {vco_measure::band_steps [dict create 0 {1e9 {}} 1 {9e8 1e9}] 0 1} second] $second \
+        [catch {vco_measure::band_steps [dict create 0 {1e9 9e8} 1 {9e8 1e9}] 0 1} third] $third
+} -match glob -result {1 *band 4 was not read* 1 *band 0 fine 255* 1 *wrong way*}
+
+test band-steps-6 {a range without a pair fails} -body {
+    vco_measure::band_steps $steps 2 2
+} -returnCodes error -match glob -result {*no pair*}
+
+test hop-codes-1 {equal lsbs straddle the middle by the pitch} -body {
+    vco_measure::hop_codes $steps 0
+} -result {78 178}
+
+test hop-codes-2 {unequal lsbs still match in frequency} -body {
+    vco_measure::hop_codes $steps 5
+} -result {137 118}
+
+test hop-codes-3 {a pitch beyond the fine range is clamped to the ends} -body {
+    vco_measure::hop_codes [dict create 0 {1000e6 1051e6} 1 {1080e6 1131e6}] 0
+} -result {255 0}
+
+# edges every 1 ns, the hop at 10.5 ns
+proc hop_edges {stretches {after 1.0}} {
+    set edges {}
+    for {set k 0} {$k <= 10} {incr k} { lappend edges [expr {$k * 1e-9}] }
+    set time 10e-9
+    for {set k 0} {$k < 20} {incr k} {
+        set time [expr {$time + $after * 1e-9 + ($k < [llength $stretches] ? [lindex $stretches $k] : 0.0)}]
+        lappend edges $time
+    }
+    return $edges
+}
+
+test hop-error-1 {one period stretched by 100 ps} -body {
+    format %.1f [expr {[vco_measure::hop_error [hop_edges {100e-12}] 10.5e-9 5e-9 4e-9] * 1e12}]
+} -result {100.0}
+
+test hop-error-2 {two stretched periods double it, and a short one turns its sign} -body {
+    list [format %.1f [expr {[vco_measure::hop_error [hop_edges {100e-12 100e-12}] 10.5e-9 5e-9 4e-9] * 1e12}]] \
+        [format %.1f [expr {[vco_measure::hop_error [hop_edges {-100e-12}] 10.5e-9 5e-9 4e-9] * 1e12}]]
+} -result {200.0 -100.0}
+
+test hop-error-3 {a settled period that differs from the one before costs nothing} -body {
+    format %.3f [expr {[vco_measure::hop_error [hop_edges {} 1.01] 10.5e-9 5e-9 4e-9] * 1e12}]
+} -result {0.000}
+
+test hop-error-4 {a stretch after the window is left out} -body {
+    set edges [hop_edges {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 100e-12}]
+    format %.1f [expr {[vco_measure::hop_error $edges 10.5e-9 5e-9 4e-9] * 1e12}]
+} -result {0.0}
+
+test hop-error-5 {no reference span, no edge before the hop, or garbled edges fail} -body {
+    list [catch {vco_measure::hop_error [hop_edges {}] 10.5e-9 5e-9 0.5e-9} first] $first \
+        [catch {vco_measure::hop_error [hop_edges {}] -1e-9 5e-9 4e-9} second] $second \
+        [catch {vco_measure::hop_error {0 1e-9 x} 0.5e-9 1e-9 1e-9} third] $third \
+        [catch {vco_measure::hop_error {0 2e-9 1e-9} 0.5e-9 1e-9 1e-9} fourth] $fourth
+} -match glob -result {1 *reference span* 1 *no edge before* 1 *not a finite number* 1 *out of order*}
+
+test extremes-1 {least and greatest inside the window only} -body {
+    vco_measure::extremes {0 1 2 3 4} {5.0 -0.3 1.9 2.1 -7} 1 3
+} -result {-0.3 2.1}
+
+test extremes-2 {an empty window or a garbled sample fails} -body {
+    list [catch {vco_measure::extremes {0 1} {1 2} 5 6} first] $first \
+        [catch {vco_measure::extremes {0 1} {1 nan} 0 1} second] $second
+} -match glob -result {1 *no sample* 1 *not a finite number*}
+
+test edge-delay-1 {mean delay to the last earlier edge} -body {
+    format %.3f [vco_measure::edge_delay {0 1 2 3} {0.3 1.3 2.35} 0 3]
+} -result {0.317}
+
+test edge-delay-2 {edges outside the window are left out, and a late edge is not the cause} -body {
+    format %.3f [vco_measure::edge_delay {0 1 2 3} {0.9 1.2 2.2} 1 2.5]
+} -result {0.200}
+
+test edge-delay-3 {no earlier edge, no edge in the window, or a garbled edge fails} -body {
+    list [catch {vco_measure::edge_delay {1 2} {0.5} 0 1} first] $first \
+        [catch {vco_measure::edge_delay {0 1} {0.5} 2 3} second] $second \
+        [catch {vco_measure::edge_delay {0 1} {x} 0 1} third] $third
+} -match glob -result {1 *no cause* 1 *no edge in* 1 *not a finite number*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

@@ -56,20 +56,38 @@ proc gnuplot {script} {
     exec gnuplot $work/plot.gp 2>@ stderr
 }
 
-# band table, from the oscillator bench at tt
-set table [latest vco tt vco_band_table.txt]
-gnuplot "set terminal pngcairo size 720,420 font ',10'
-set output '$out/band_table_tt.png'
-set title 'Band table at tt, fine code 0 and 255 (schematic, vco bench, [run_label $table])'
+# band tables at the three corners, as make vco-table recorded them
+proc recorded_run {path} {
+    set channel [open [require $path]]
+    set first [gets $channel]
+    close $channel
+    if {![regexp {in the (run of commit [0-9a-f]+)} $first -> run]} {
+        error "plots: $path does not name its run in its first line"
+    }
+    return $run
+}
+set runs [lsort -unique [lmap corner {tt ss ff} {recorded_run $root/doc/tables/band_table_$corner.txt}]]
+set series {}
+foreach corner {tt ss ff} colour {#1f77b4 #d62728 #2ca02c} {
+    set path $root/doc/tables/band_table_$corner.txt
+    lappend series "'$path' using 1:2 with lines lw 1.5 lc rgb '$colour' title '$corner fine 0'" \
+        "'$path' using 1:3 with lines lw 1.5 dt 2 lc rgb '$colour' title '$corner fine 255'"
+}
+gnuplot "set terminal pngcairo size 760,460 font ',10'
+set output '$out/band_table.png'
+set title 'Band table at tt, ss and ff, fine code 0 and 255 (schematic with wire estimates, vco bench, [join $runs {, }])'
 set xlabel 'band code'
 set ylabel 'frequency (MHz)'
 set grid
 set key top right
-set arrow from graph 0, first 400 to graph 1, first 400 nohead dt 2
-set arrow from graph 0, first 800 to graph 1, first 800 nohead dt 2
-plot '$table' using 1:2 with linespoints pt 7 ps 0.5 title 'fine 0', \\
-     '' using 1:3 with linespoints pt 7 ps 0.5 title 'fine 255'
+set arrow from graph 0, first 400 to graph 1, first 400 nohead dt 3
+set arrow from graph 0, first 800 to graph 1, first 800 nohead dt 3
+plot [join $series {, }]
 "
+if {[lindex $argv 0] eq "band"} {
+    puts "band table plot written to $out"
+    exit 0
+}
 
 # lock transient of the transistor loop at tt
 set errors [latest loop tt phase_error.txt]

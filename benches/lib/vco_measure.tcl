@@ -104,3 +104,146 @@ proc vco_measure::fine_steps {sweeps} {
     }
     return [list $step_max $monotonic]
 }
+
+# fine ends and lsb of a band
+proc vco_measure::band_ends {table band caller} {
+    if {![dict exists $table $band]} {
+        error "$caller: band $band was not read"
+    }
+    lassign [dict get $table $band] f_low f_high
+    set f_low [measure::number $f_low "$caller: band $band fine 0"]
+    set f_high [measure::number $f_high "$caller: band $band fine 255"]
+    if {$f_high <= $f_low} {
+        error "$caller: band $band fine code runs the wrong way ($f_low to $f_high)"
+    }
+    return [list $f_low $f_high [expr {($f_high - $f_low) / 255.0}]]
+}
+
+# band steps in fine codes
+# each adjacent pair at both fine ends, in the lsb of either band
+proc vco_measure::band_steps {table first last} {
+    if {$first >= $last} {
+        error "band_steps: bands $first to $last hold no pair"
+    }
+    set least Inf
+    set greatest -Inf
+    for {set band $first} {$band < $last} {incr band} {
+        set fast [band_ends $table $band band_steps]
+        set slow [band_ends $table [expr {$band + 1}] band_steps]
+        foreach end {0 1} {
+            set step [expr {[lindex $fast $end] - [lindex $slow $end]}]
+            foreach lsb [list [lindex $fast 2] [lindex $slow 2]] {
+                set codes [expr {$step / $lsb}]
+                if {$codes < $least} {
+                    set least $codes
+                    set least_band $band
+                }
+                if {$codes > $greatest} {
+                    set greatest $codes
+                    set greatest_band $band
+                }
+            }
+        }
+    }
+    return [list $least $least_band $greatest $greatest_band]
+}
+
+# hop codes from band to band + 1
+# the two codes match in frequency on the straight line through each band's fine ends
+# and sit either side of the middle code
+proc vco_measure::hop_codes {table band} {
+    lassign [band_ends $table $band hop_codes] f_fast - lsb_fast
+    lassign [band_ends $table [expr {$band + 1}] hop_codes] f_slow - lsb_slow
+    set offset [expr {($f_fast - $f_slow) / $lsb_slow}]
+    set ratio [expr {$lsb_fast / $lsb_slow}]
+    set from [expr {(255.0 - $offset) / (1.0 + $ratio)}]
+    set to [expr {$offset + $ratio * $from}]
+    set clamp {value {expr {min(255, max(0, round($value)))}}}
+    return [list [apply $clamp $from] [apply $clamp $to]]
+}
+
+# summed time error of a hop
+# edges up to window after the hop against the mean period of whole pairs of periods
+# in the reference span that follows, positive when the ring lags
+proc vco_measure::hop_error {edges hop window reference} {
+    set first {}
+    set last {}
+    set settled {}
+    set previous -Inf
+    set index 0
+    foreach edge $edges {
+        set edge [measure::number $edge "hop_error: edge"]
+        if {$edge <= $previous} {
+            error "hop_error: edges out of order at $edge"
+        }
+        set previous $edge
+        if {$edge <= $hop} {
+            set first [list $index $edge]
+        }
+        if {$edge <= $hop + $window} {
+            set last [list $index $edge]
+        } elseif {$edge <= $hop + $window + $reference} {
+            lappend settled $edge
+        }
+        incr index
+    }
+    if {$first eq {} || [lindex $last 0] <= [lindex $first 0]} {
+        error "hop_error: no edge before the hop at $hop or none after it"
+    }
+    if {[llength $settled] % 2 == 0} {
+        set settled [lrange $settled 1 end]
+    }
+    if {[llength $settled] < 3} {
+        error "hop_error: [llength $settled] edges in the reference span after [expr {$hop + $window}], need at least 3"
+    }
+    set period [expr {([lindex $settled end] - [lindex $settled 0]) / ([llength $settled] - 1)}]
+    set count [expr {[lindex $last 0] - [lindex $first 0]}]
+    return [expr {[lindex $last 1] - [lindex $first 1] - $count * $period}]
+}
+
+# least and greatest sample in a window
+proc vco_measure::extremes {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "extremes: [llength $times] times against [llength $values] values"
+    }
+    set low Inf
+    set high -Inf
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to} {
+            set value [measure::number $value "extremes: value at $time"]
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+    }
+    if {$low == Inf} {
+        error "extremes: no sample in \[$from, $to\]"
+    }
+    return [list $low $high]
+}
+
+# mean delay from each later edge back to the last earlier edge before it
+proc vco_measure::edge_delay {causes effects from to} {
+    set total 0.0
+    set count 0
+    foreach effect $effects {
+        set effect [measure::number $effect "edge_delay: edge"]
+        if {$effect < $from || $effect > $to} {
+            continue
+        }
+        set cause {}
+        foreach edge $causes {
+            if {$edge < $effect} {
+                set cause $edge
+            }
+        }
+        if {$cause eq {}} {
+            error "edge_delay: no cause before the edge at $effect"
+        }
+        set total [expr {$total + $effect - $cause}]
+        incr count
+    }
+    if {!$count} {
+        error "edge_delay: no edge in \[$from, $to\]"
+    }
+    return [expr {$total / $count}]
+}
