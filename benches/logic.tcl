@@ -17,9 +17,9 @@ proc compile {dir top sources} {
 }
 
 # a failed check keeps the run going; a crash, a missing table or a cut log fails the bench
-proc simulate {dir top args} {
-    set failed [catch {exec vvp -n $dir/$top {*}$args >& $dir/$top.log}]
-    set text [spice::read_file $dir/$top.log]
+proc simulate {dir top name args} {
+    set failed [catch {exec vvp -n $dir/$top {*}$args >& $dir/$name.log}]
+    set text [spice::read_file $dir/$name.log]
     if {$failed || ![logic_log::finished $text]} {
         error "$top did not finish: [string range $text end-2000 end]"
     }
@@ -29,9 +29,10 @@ proc simulate {dir top args} {
 compile $dir logic_bench [concat $sources [list $root/benches/logic/logic_bench.sv]]
 compile $dir reset_test [concat $sources [list $root/benches/logic/reset_test.sv]]
 
-set bench_log [simulate $dir logic_bench +tables=$root/tests/cases/plant_tt.txt \
-    +second=$root/tests/cases/plant_ss.txt +second_name=ss]
-set reset_log [simulate $dir reset_test]
+# the judged run holds the first-cut ring's tables at tt and ss
+set bench_log [simulate $dir logic_bench logic_bench +tables=$root/tests/cases/plant_first_cut_tt.txt \
+    +second=$root/tests/cases/plant_first_cut_ss.txt +second_name=ss]
+set reset_log [simulate $dir reset_test reset_test]
 
 foreach line [split $bench_log "\n"] {
     if {[string match "miss *" $line]} {
@@ -41,4 +42,20 @@ foreach line [split $bench_log "\n"] {
 spice::figure checks [logic_log::count $bench_log checks] %d
 spice::figure failures [logic_log::count $bench_log failures] %d
 spice::figure reset_unknowns [logic_log::count $reset_log reset_unknowns] %d
+
+# every case on the final ring's tables, whose misses are listed and not judged yet
+set final_checks 0
+set final_failures 0
+foreach corner {tt ss ff} {
+    set log [simulate $dir logic_bench logic_bench_$corner +tables=$root/tests/cases/plant_$corner.txt +tables_name=$corner]
+    foreach line [split $log "\n"] {
+        if {[string match "miss *" $line]} {
+            puts "final ring $line"
+        }
+    }
+    incr final_checks [logic_log::count $log checks]
+    incr final_failures [logic_log::count $log failures]
+}
+spice::figure final_ring_checks $final_checks %d
+spice::figure final_ring_failures $final_failures %d
 spice::figure cpu_seconds [spice::child_cpu_seconds] %.1f

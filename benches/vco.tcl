@@ -253,7 +253,7 @@ proc read_bands {table_var segments name max_step {extra {}} {run_var {}}} {
 }
 
 # bottom plates of stage 1's band bank
-set plates [lmap bit {0 1 2 3 4 5} {format v(xring.x1.bpp%d) $bit}]
+set plates [concat [lmap bit {0 1 2 3 4 5} {format v(xring.x1.ap%d) $bit}] [lmap bit {0 1 2 3 4 5} {format v(xring.x1.an%d) $bit}]]
 
 # VCO_TABLE=full reads every band, sign-off the extremes and the bands near 400 and 800 MHz
 set full_table [expr {[info exists env(VCO_TABLE)] && $env(VCO_TABLE) eq "full"}]
