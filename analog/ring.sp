@@ -1,4 +1,4 @@
-.subckt delay_stage inp inn outp outn b0 b1 b2 b3 b4 b5 e0 e1 e2 e3 e4 e5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vdda vss
+.subckt delay_stage inp inn outp outn b0 b1 b2 b3 b4 b5 e0 e1 e2 e3 e4 e5 g0 g1 g2 g3 g4 g5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vk vdda vss
 
 * differential pair and tail
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ gain above two at the top band with 1.6 ma; double length for flicker noise
@@ -26,82 +26,67 @@ xmts5 sts5 e5 vss vss sky130_fd_pr__nfet_01v8 w=5.62 l=0.15 ad=1.63 as=1.63 pd=1
 xrlp vdda outp vss sky130_fd_pr__res_high_po w=1.41 l=4.26 $ load left with every band bit set
 xrln vdda outn vss sky130_fd_pr__res_high_po w=1.41 l=4.26
 
-* band bank on outp
-* each bit scales its load segment, tail segment, capacitor and switches together
+* band bank
+* a set bit switches off its load and tail segments and joins the bottom plates of its two
+* capacitors, a virtual ground for the differential mode, so each acts as c to ground.
+* every plate is kept at vk, on or off, so a bit switches no charge into the common mode
 xrsp0 outp spp0 vss sky130_fd_pr__res_high_po w=0.35 l=81.719 $ load segment, fitted with the other bits over the bank
 xmsp0 spp0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ on-resistance near a tenth of its segment
-xcbp0 outp bpp0 sky130_fd_pr__cap_mim_m3_1 w=1.788 l=1.788 $ near 1 c, with its segment
-xmbp0 bpp0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ on-resistance times capacitance near 15 ps
-xrkp0 bpp0 kpp0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.153 $ r c near 3.5 ns, so an off capacitor leaves the node from 400 mhz up
-xmup0 kpp0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; the keeper sets the resistance
+xcbp0 outp ap0 sky130_fd_pr__cap_mim_m3_1 w=1.788 l=1.788 $ near 1 c, with its segment
+xrkp0 ap0 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.153 $ r c near 3.5 ns, so an off capacitor leaves the node from 400 mhz up
 xrsp1 outp spp1 vss sky130_fd_pr__res_high_po w=0.35 l=42.924 $ load segment, fitted with the other bits over the bank
 xmsp1 spp1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62
-xcbp1 outp bpp1 sky130_fd_pr__cap_mim_m3_1 w=2.554 l=2.554 $ near 2 c
-xmbp1 bpp1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.258 as=0.258 pd=2.36 ps=2.36 $ on-resistance times capacitance near 15 ps
-xrkp1 bpp1 kpp1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.335
-xmup1 kpp1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbp1 outp ap1 sky130_fd_pr__cap_mim_m3_1 w=2.554 l=2.554 $ near 2 c
+xrkp1 ap1 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.335
 xrsp2 outp spp2 vss sky130_fd_pr__res_high_po w=0.35 l=21.378 $ load segment, binary
 xmsp2 spp2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 ad=0.296 as=0.296 pd=2.62 ps=2.62
-xcbp2 outp bpp2 sky130_fd_pr__cap_mim_m3_1 w=3.636 l=3.636 $ 4 c
-xmbp2 bpp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.499 as=0.499 pd=4.02 ps=4.02 $ on-resistance times capacitance near 15 ps
-xrkp2 bpp2 kpp2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.917
-xmup2 kpp2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbp2 outp ap2 sky130_fd_pr__cap_mim_m3_1 w=3.636 l=3.636 $ 4 c
+xrkp2 ap2 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.917
 xrsp3 outp spp3 vss sky130_fd_pr__res_high_po w=0.35 l=10.294 $ load segment, binary
 xmsp3 spp3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 ad=0.592 as=0.592 pd=4.66 ps=4.66
-xcbp3 outp bpp3 sky130_fd_pr__cap_mim_m3_1 w=5.191 l=5.191 $ 8 c
-xmbp3 bpp3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.992 as=0.992 pd=7.42 ps=7.42 $ on-resistance times capacitance near 15 ps
-xrkp3 bpp3 kpp3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.782
-xmup3 kpp3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbp3 outp ap3 sky130_fd_pr__cap_mim_m3_1 w=5.191 l=5.191 $ 8 c
+xrkp3 ap3 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.782
 xrsp4 outp spp4 vss sky130_fd_pr__res_high_po w=0.35 l=4.812 $ load segment, binary
 xmsp4 spp4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=4.04 l=0.15 ad=1.172 as=1.172 pd=8.66 ps=8.66
-xcbp4 outp bpp4 sky130_fd_pr__cap_mim_m3_1 w=7.407 l=7.407 $ 16 c
-xmbp4 bpp4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.79 l=0.15 ad=1.969 as=1.969 pd=14.16 ps=14.16 $ on-resistance times capacitance near 15 ps
-xrkp4 bpp4 kpp4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.303
-xmup4 kpp4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbp4 outp ap4 sky130_fd_pr__cap_mim_m3_1 w=7.407 l=7.407 $ 16 c
+xrkp4 ap4 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.303
 xrsp5 outp spp5 vss sky130_fd_pr__res_high_po w=0.69 l=4.818 $ load segment, fitted with the other bits over the bank
 xmsp5 spp5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=7.49 l=0.15 ad=2.172 as=2.172 pd=15.56 ps=15.56
-xcbp5 outp bpp5 sky130_fd_pr__cap_mim_m3_1 w=10.445 l=10.445 $ near 32 c, 6 % under binary, since its carry stepped up
-xmbp5 bpp5 b5 vss vss sky130_fd_pr__nfet_01v8 w=12.58 l=0.15 ad=3.648 as=3.648 pd=25.74 ps=25.74 $ on-resistance times capacitance near 15 ps
-xrkp5 bpp5 kpp5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.154
-xmup5 kpp5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbp5 outp ap5 sky130_fd_pr__cap_mim_m3_1 w=10.445 l=10.445 $ near 32 c, 6 % under binary; with the shared plates its carry steps 83 to 142 codes
+xrkp5 ap5 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.154
 
-* band bank on outn
 xrsn0 outn spn0 vss sky130_fd_pr__res_high_po w=0.35 l=81.719
 xmsn0 spn0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbn0 outn bpn0 sky130_fd_pr__cap_mim_m3_1 w=1.788 l=1.788
-xmbn0 bpn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkn0 bpn0 kpn0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.153
-xmun0 kpn0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbn0 outn an0 sky130_fd_pr__cap_mim_m3_1 w=1.788 l=1.788
+xrkn0 an0 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=74.153
 xrsn1 outn spn1 vss sky130_fd_pr__res_high_po w=0.35 l=42.924
 xmsn1 spn1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=1.62 ps=1.62
-xcbn1 outn bpn1 sky130_fd_pr__cap_mim_m3_1 w=2.554 l=2.554
-xmbn1 bpn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.258 as=0.258 pd=2.36 ps=2.36
-xrkn1 bpn1 kpn1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.335
-xmun1 kpn1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbn1 outn an1 sky130_fd_pr__cap_mim_m3_1 w=2.554 l=2.554
+xrkn1 an1 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.335
 xrsn2 outn spn2 vss sky130_fd_pr__res_high_po w=0.35 l=21.378
 xmsn2 spn2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 ad=0.296 as=0.296 pd=2.62 ps=2.62
-xcbn2 outn bpn2 sky130_fd_pr__cap_mim_m3_1 w=3.636 l=3.636
-xmbn2 bpn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.499 as=0.499 pd=4.02 ps=4.02
-xrkn2 bpn2 kpn2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.917
-xmun2 kpn2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbn2 outn an2 sky130_fd_pr__cap_mim_m3_1 w=3.636 l=3.636
+xrkn2 an2 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=17.917
 xrsn3 outn spn3 vss sky130_fd_pr__res_high_po w=0.35 l=10.294
 xmsn3 spn3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=2.04 l=0.15 ad=0.592 as=0.592 pd=4.66 ps=4.66
-xcbn3 outn bpn3 sky130_fd_pr__cap_mim_m3_1 w=5.191 l=5.191
-xmbn3 bpn3 b3 vss vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.992 as=0.992 pd=7.42 ps=7.42
-xrkn3 bpn3 kpn3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.782
-xmun3 kpn3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbn3 outn an3 sky130_fd_pr__cap_mim_m3_1 w=5.191 l=5.191
+xrkn3 an3 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=8.782
 xrsn4 outn spn4 vss sky130_fd_pr__res_high_po w=0.35 l=4.812
 xmsn4 spn4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=4.04 l=0.15 ad=1.172 as=1.172 pd=8.66 ps=8.66
-xcbn4 outn bpn4 sky130_fd_pr__cap_mim_m3_1 w=7.407 l=7.407
-xmbn4 bpn4 b4 vss vss sky130_fd_pr__nfet_01v8 w=6.79 l=0.15 ad=1.969 as=1.969 pd=14.16 ps=14.16
-xrkn4 bpn4 kpn4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.303
-xmun4 kpn4 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbn4 outn an4 sky130_fd_pr__cap_mim_m3_1 w=7.407 l=7.407
+xrkn4 an4 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=4.303
 xrsn5 outn spn5 vss sky130_fd_pr__res_high_po w=0.69 l=4.818
 xmsn5 spn5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=7.49 l=0.15 ad=2.172 as=2.172 pd=15.56 ps=15.56
-xcbn5 outn bpn5 sky130_fd_pr__cap_mim_m3_1 w=10.445 l=10.445
-xmbn5 bpn5 b5 vss vss sky130_fd_pr__nfet_01v8 w=12.58 l=0.15 ad=3.648 as=3.648 pd=25.74 ps=25.74
-xrkn5 bpn5 kpn5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.154
-xmun5 kpn5 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbn5 outn an5 sky130_fd_pr__cap_mim_m3_1 w=10.445 l=10.445
+xrkn5 an5 vk vss sky130_fd_pr__res_xhigh_po w=0.35 l=2.154
+
+* plate switches
+xmb0 ap0 g0 an0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ width of one former grounded switch: in series with both plates it may have twice the on-resistance, and vk leaves it about half the overdrive
+xmb1 ap1 g1 an1 vss sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.258 as=0.258 pd=2.36 ps=2.36
+xmb2 ap2 g2 an2 vss sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.499 as=0.499 pd=4.02 ps=4.02
+xmb3 ap3 g3 an3 vss sky130_fd_pr__nfet_01v8 w=3.42 l=0.15 ad=0.992 as=0.992 pd=7.42 ps=7.42
+xmb4 ap4 g4 an4 vss sky130_fd_pr__nfet_01v8 w=6.79 l=0.15 ad=1.969 as=1.969 pd=14.16 ps=14.16
+xmb5 ap5 g5 an5 vss sky130_fd_pr__nfet_01v8 w=12.58 l=0.15 ad=3.648 as=3.648 pd=25.74 ps=25.74
 
 * fine varactors, gates on the outputs
 * every finger is 0.7/0.3 and a device of m fingers, so each keeps one finger's bin and
@@ -154,38 +139,75 @@ cwt tail vss 5f
 .subckt ring s1p s1n s2p s2n s3p s3n band0 band1 band2 band3 band4 band5 ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 ft10 ft11 ft12 ft13 ft14 fb0 fb1 fb2 fb3 vf0 vf4 vf6 vf10 vf12 vf16 vdda vss
 
 * stages, third stage crossed
-x1 s3n s3p s1p s1n bt0 bt1 bt2 bt3 bt4 bt5 bb0 bb1 bb2 bb3 bb4 bb5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vdda vss delay_stage
-x2 s1p s1n s2p s2n bt0 bt1 bt2 bt3 bt4 bt5 bb0 bb1 bb2 bb3 bb4 bb5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vdda vss delay_stage
-x3 s2p s2n s3p s3n bt0 bt1 bt2 bt3 bt4 bt5 bb0 bb1 bb2 bb3 bb4 bb5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vdda vss delay_stage
+x1 s3n s3p s1p s1n bt0 bt1 bt2 bt3 bt4 bt5 bb0 bb1 bb2 bb3 bb4 bb5 gt0 gt1 gt2 gt3 gt4 gt5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vk vdda vss delay_stage
+x2 s1p s1n s2p s2n bt0 bt1 bt2 bt3 bt4 bt5 bb0 bb1 bb2 bb3 bb4 bb5 gt0 gt1 gt2 gt3 gt4 gt5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vk vdda vss delay_stage
+x3 s2p s2n s3p s3n bt0 bt1 bt2 bt3 bt4 bt5 bb0 bb1 bb2 bb3 bb4 bb5 gt0 gt1 gt2 gt3 gt4 gt5 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 d0 d1 d2 d3 vk vdda vss delay_stage
+
+* bottom plate level
+xrvt vdda vk vss sky130_fd_pr__res_high_po w=2.82 l=16.4 $ vk near 0.37 vdda: an off plate swings about 0.45 v around it at ff, and one released at a peak stays above -0.2 v
+xrvb vk vss vss sky130_fd_pr__res_high_po w=2.82 l=9.5 $ about 0.7 kohm at vk, which sees every bank capacitor through the keepers; at 7 kohm and at 1.4 kohm vk still moved after a 20 ns start and bent the first fine steps
+xcv vk vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds vk while bits switch; the plate currents of a balanced ring cancel
+
+* plate switch gates
+* a capacitor joins at once and is released late. joining a plate pair that swings with
+* the node throws away its energy and hurries the ring for a few cycles, and during a carry
+* the capacitor still held slows it by as much. the long pull-down sets the corner spread
+xigp0 gt0 bb0 vdda vdda sky130_fd_pr__pfet_01v8 w=7.87 l=0.15 ad=2.282 as=2.282 pd=16.32 ps=16.32 $ fast rise, so a capacitor joins with its load segment
+xign0 rd0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.91 l=1.11 ad=0.264 as=0.264 pd=2.40 ps=2.40 $ shorter delay: in a hop across bit 0 alone nothing joins against it
+xrgd0 gt0 rd0 vss sky130_fd_pr__res_high_po w=0.35 l=7.98
+xcg0 gt0 vss sky130_fd_pr__cap_mim_m3_1 w=6.06 l=6.06 $ pads every gate line to about 85 ff, so the delays follow the resistors
+xigp1 gt1 bb1 vdda vdda sky130_fd_pr__pfet_01v8 w=7.87 l=0.15 ad=2.282 as=2.282 pd=16.32 ps=16.32
+xign1 rd1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.243 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the delay stretches at ss, where the ring recovers its amplitude slowest
+xrgd1 gt1 rd1 vss sky130_fd_pr__res_high_po w=0.35 l=19.44 $ with the nfet, a release 1.9 ns late at ss, 1.1 ns at tt and 0.75 ns at ff
+xcg1 gt1 vss sky130_fd_pr__cap_mim_m3_1 w=5.98 l=5.98
+xigp2 gt2 bb2 vdda vdda sky130_fd_pr__pfet_01v8 w=7.87 l=0.15 ad=2.282 as=2.282 pd=16.32 ps=16.32
+xign2 rd2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.243 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrgd2 gt2 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=19.44
+xcg2 gt2 vss sky130_fd_pr__cap_mim_m3_1 w=5.84 l=5.84
+xigp3 gt3 bb3 vdda vdda sky130_fd_pr__pfet_01v8 w=7.87 l=0.15 ad=2.282 as=2.282 pd=16.32 ps=16.32
+xign3 rd3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.243 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrgd3 gt3 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=19.44
+xcg3 gt3 vss sky130_fd_pr__cap_mim_m3_1 w=5.55 l=5.55
+xigp4 gt4 bb4 vdda vdda sky130_fd_pr__pfet_01v8 w=7.87 l=0.15 ad=2.282 as=2.282 pd=16.32 ps=16.32
+xign4 rd4 bb4 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=1.11 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ near 0.55 of the delay of bits 1 to 3: a carry-in bit released while the bits below join wants less
+xrgd4 gt4 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=11.30
+xcg4 gt4 vss sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
+xigp5 gt5 bb5 vdda vdda sky130_fd_pr__pfet_01v8 w=7.87 l=0.15 ad=2.282 as=2.282 pd=16.32 ps=16.32
+xign5 rd5 bb5 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=1.11 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ near half the delay of bits 1 to 3, from the nfet alone
+xrgd5 gt5 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=0.87
+xcg5 gt5 vss sky130_fd_pr__cap_mim_m3_1 w=3.60 l=3.60
 
 * band bit inputs
-xibn0 bb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum
-xibp0 bb0 band0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xidn0 bt0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives the three stages of switches
-xidp0 bt0 bb0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xibn1 bb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xibp1 bb1 band1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xidn1 bt1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xidp1 bt1 bb1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xibn2 bb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xibp2 bb2 band2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xidn2 bt2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xidp2 bt2 bb2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xibn3 bb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xibp3 bb3 band3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xidn3 bt3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidp3 bt3 bb3 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xibn4 bb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xibp4 bb4 band4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xidn4 bt4 bb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidp4 bt4 bb4 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xibn5 bb5 band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xibp5 bb5 band5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xidn5 bt5 bb5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xidp5 bt5 bb5 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibn0 bb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.69 l=0.15 ad=0.490 as=0.490 pd=3.96 ps=3.96 $ each bit at a fanout near four, so the six bits switch together
+xibp0 bb0 band0 vdda vdda sky130_fd_pr__pfet_01v8 w=3.39 l=0.15 ad=0.983 as=0.983 pd=7.36 ps=7.36
+xidn0 bt0 bb0 vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.165 as=0.165 pd=1.72 ps=1.72 $ drives the load switches only
+xidp0 bt0 bb0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 ad=0.331 as=0.331 pd=2.86 ps=2.86
+xibn1 bb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xibp1 bb1 band1 vdda vdda sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xidn1 bt1 bb1 vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.171 as=0.171 pd=1.76 ps=1.76
+xidp1 bt1 bb1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.19 l=0.15 ad=0.345 as=0.345 pd=2.96 ps=2.96
+xibn2 bb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.81 l=0.15 ad=0.525 as=0.525 pd=4.20 ps=4.20
+xibp2 bb2 band2 vdda vdda sky130_fd_pr__pfet_01v8 w=3.61 l=0.15 ad=1.047 as=1.047 pd=7.80 ps=7.80
+xidn2 bt2 bb2 vss vss sky130_fd_pr__nfet_01v8 w=0.72 l=0.15 ad=0.209 as=0.209 pd=2.02 ps=2.02
+xidp2 bt2 bb2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.418 as=0.418 pd=3.46 ps=3.46
+xibn3 bb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=2.07 l=0.15 ad=0.600 as=0.600 pd=4.72 ps=4.72
+xibp3 bb3 band3 vdda vdda sky130_fd_pr__pfet_01v8 w=4.14 l=0.15 ad=1.201 as=1.201 pd=8.86 ps=8.86
+xidn3 bt3 bb3 vss vss sky130_fd_pr__nfet_01v8 w=0.97 l=0.15 ad=0.281 as=0.281 pd=2.52 ps=2.52
+xidp3 bt3 bb3 vdda vdda sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48
+xibn4 bb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=2.57 l=0.15 ad=0.745 as=0.745 pd=5.72 ps=5.72
+xibp4 bb4 band4 vdda vdda sky130_fd_pr__pfet_01v8 w=5.15 l=0.15 ad=1.494 as=1.494 pd=10.88 ps=10.88
+xidn4 bt4 bb4 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.426 as=0.426 pd=3.52 ps=3.52
+xidp4 bt4 bb4 vdda vdda sky130_fd_pr__pfet_01v8 w=2.95 l=0.15 ad=0.856 as=0.856 pd=6.48 ps=6.48
+xibn5 bb5 band5 vss vss sky130_fd_pr__nfet_01v8 w=3.44 l=0.15 ad=0.998 as=0.998 pd=7.46 ps=7.46
+xibp5 bb5 band5 vdda vdda sky130_fd_pr__pfet_01v8 w=6.87 l=0.15 ad=1.992 as=1.992 pd=14.32 ps=14.32
+xidn5 bt5 bb5 vss vss sky130_fd_pr__nfet_01v8 w=2.34 l=0.15 ad=0.679 as=0.679 pd=5.26 ps=5.26
+xidp5 bt5 bb5 vdda vdda sky130_fd_pr__pfet_01v8 w=4.67 l=0.15 ad=1.354 as=1.354 pd=9.92 ps=9.92
 
 * fine bit inputs and varactor drivers
-* the high side is a transmission gate because the low taps sit near the nfet threshold
+* the high side is a transmission gate because the low taps sit near the nfet threshold.
+* a unit turning on draws its control charge from vf16 and one turning off returns it to
+* vf0; the two return capacitors put the same charge back through fy at the same edge,
+* so the ladder taps do not move together and a fine jump takes effect at once
 xfin0 fx0 ft0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ input inverter, minimum
 xfip0 fx0 ft0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn0 fy0 fx0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -193,6 +215,8 @@ xftp0 fy0 fx0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn0 c0 fy0 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ settles the control node well within a reference cycle
 xfhp0 c0 fx0 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln0 c0 fx0 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh0 fy0 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00 $ near half the unit's control charge over vdda; a fine jump of 84 codes lagged 50 ps without it at ss
+xcfl0 fy0 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin1 fx1 ft1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip1 fx1 ft1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn1 fy1 fx1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -200,6 +224,8 @@ xftp1 fy1 fx1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn1 c1 fy1 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp1 c1 fx1 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln1 c1 fx1 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh1 fy1 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl1 fy1 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin2 fx2 ft2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip2 fx2 ft2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn2 fy2 fx2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -207,6 +233,8 @@ xftp2 fy2 fx2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn2 c2 fy2 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp2 c2 fx2 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln2 c2 fx2 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh2 fy2 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl2 fy2 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin3 fx3 ft3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip3 fx3 ft3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn3 fy3 fx3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -214,6 +242,8 @@ xftp3 fy3 fx3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn3 c3 fy3 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp3 c3 fx3 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln3 c3 fx3 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh3 fy3 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl3 fy3 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin4 fx4 ft4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip4 fx4 ft4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn4 fy4 fx4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -221,6 +251,8 @@ xftp4 fy4 fx4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn4 c4 fy4 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp4 c4 fx4 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln4 c4 fx4 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh4 fy4 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl4 fy4 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin5 fx5 ft5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip5 fx5 ft5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn5 fy5 fx5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -228,6 +260,8 @@ xftp5 fy5 fx5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn5 c5 fy5 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp5 c5 fx5 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln5 c5 fx5 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh5 fy5 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl5 fy5 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin6 fx6 ft6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip6 fx6 ft6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn6 fy6 fx6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -235,6 +269,8 @@ xftp6 fy6 fx6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn6 c6 fy6 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp6 c6 fx6 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln6 c6 fx6 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh6 fy6 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl6 fy6 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin7 fx7 ft7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip7 fx7 ft7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn7 fy7 fx7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -242,6 +278,8 @@ xftp7 fy7 fx7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn7 c7 fy7 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp7 c7 fx7 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln7 c7 fx7 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh7 fy7 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl7 fy7 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin8 fx8 ft8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip8 fx8 ft8 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn8 fy8 fx8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -249,6 +287,8 @@ xftp8 fy8 fx8 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn8 c8 fy8 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp8 c8 fx8 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln8 c8 fx8 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh8 fy8 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl8 fy8 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin9 fx9 ft9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip9 fx9 ft9 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn9 fy9 fx9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -256,6 +296,8 @@ xftp9 fy9 fx9 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 xfhn9 c9 fy9 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp9 c9 fx9 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln9 c9 fx9 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh9 fy9 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl9 fy9 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin10 fx10 ft10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip10 fx10 ft10 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn10 fy10 fx10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -263,6 +305,8 @@ xftp10 fy10 fx10 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xfhn10 c10 fy10 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp10 c10 fx10 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln10 c10 fx10 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh10 fy10 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl10 fy10 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin11 fx11 ft11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip11 fx11 ft11 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn11 fy11 fx11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -270,6 +314,8 @@ xftp11 fy11 fx11 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xfhn11 c11 fy11 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp11 c11 fx11 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln11 c11 fx11 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh11 fy11 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl11 fy11 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin12 fx12 ft12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip12 fx12 ft12 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn12 fy12 fx12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -277,6 +323,8 @@ xftp12 fy12 fx12 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xfhn12 c12 fy12 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp12 c12 fx12 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln12 c12 fx12 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh12 fy12 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl12 fy12 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin13 fx13 ft13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip13 fx13 ft13 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn13 fy13 fx13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -284,6 +332,8 @@ xftp13 fy13 fx13 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xfhn13 c13 fy13 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp13 c13 fx13 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln13 c13 fx13 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh13 fy13 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl13 fy13 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin14 fx14 ft14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip14 fx14 ft14 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn14 fy14 fx14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -291,6 +341,8 @@ xftp14 fy14 fx14 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xfhn14 c14 fy14 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp14 c14 fx14 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln14 c14 fx14 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh14 fy14 vf16 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
+xcfl14 fy14 vf0 sky130_fd_pr__cap_mim_m3_1 w=2.00 l=2.00
 xfin15 fx15 fb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip15 fx15 fb0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn15 fy15 fx15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -312,6 +364,8 @@ xftp17 fy17 fx17 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xfhn17 d2 fy17 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp17 d2 fx17 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln17 d2 fx17 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh17 fy17 vf16 sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
+xcfl17 fy17 vf0 sky130_fd_pr__cap_mim_m3_1 w=1.00 l=1.00
 xfin18 fx18 fb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfip18 fx18 fb3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xftn18 fy18 fx18 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -319,6 +373,8 @@ xftp18 fy18 fx18 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xfhn18 d3 fy18 vf16 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfhp18 d3 fx18 vf16 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xfln18 d3 fx18 vf0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xcfh18 fy18 vf16 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
+xcfl18 fy18 vf0 sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 
 * wire estimates
 cwb0 bt0 vss 10f
@@ -327,6 +383,12 @@ cwb2 bt2 vss 10f
 cwb3 bt3 vss 10f
 cwb4 bt4 vss 10f
 cwb5 bt5 vss 10f
+cwg0 gt0 vss 10f
+cwg1 gt1 vss 10f
+cwg2 gt2 vss 10f
+cwg3 gt3 vss 10f
+cwg4 gt4 vss 10f
+cwg5 gt5 vss 10f
 cwc0 c0 vss 10f
 cwc1 c1 vss 10f
 cwc2 c2 vss 10f
