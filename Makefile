@@ -72,8 +72,9 @@ vco tdc div: deps
 	signoff sim $(CONFIG) $@ --corner tt
 
 vco-table: deps
-	VCO_TABLE=full signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out $(BUILD)/vco-table
-	tclsh tools/record_tables.tcl $(BUILD)/vco-table
+	commit=$$(git rev-parse HEAD) && \
+	VCO_TABLE=full signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out $(BUILD)/vco-table && \
+	tclsh tools/record_tables.tcl $(BUILD)/vco-table $$commit
 
 tdc-full: deps
 	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner $(CORNER)

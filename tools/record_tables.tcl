@@ -1,17 +1,20 @@
 # copies the whole band tables of a vco-table run into doc/tables, naming the commit
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-if {$argc != 1} {
-    error "usage: tclsh tools/record_tables.tcl RUN_FOLDER"
+if {$argc != 2} {
+    error "usage: tclsh tools/record_tables.tcl RUN_FOLDER COMMIT"
 }
-set run [lindex $argv 0]
+lassign $argv run commit
 
-# a recorded table must name the netlist it came from
-set dirty [exec git -C $root status --porcelain -- analog benches signoff]
+# a recorded table must name the netlist and bench it came from
+set dirty [exec git -C $root status --porcelain -- analog benches/vco.tcl benches/lib]
 if {$dirty ne ""} {
-    error "record_tables: analog, benches or signoff has uncommitted changes:\n$dirty"
+    error "record_tables: the circuits or the oscillator bench have uncommitted changes:\n$dirty"
 }
-set commit [exec git -C $root rev-parse --short=7 HEAD]
+if {[catch {exec git -C $root diff --quiet $commit -- analog benches/vco.tcl benches/lib}]} {
+    error "record_tables: the circuits or the oscillator bench changed since commit $commit, where the run started"
+}
+set commit [exec git -C $root rev-parse --short=7 $commit]
 
 foreach corner {tt ss ff} {
     set path $run/spec/vco/$corner/vco_band_table.txt
