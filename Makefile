@@ -71,10 +71,12 @@ loop-steps: deps build
 vco tdc div: deps
 	signoff sim $(CONFIG) $@ --corner tt
 
+# sim judges every row at every corner it is given, so the rows of one corner miss at
+# the others; the recording step checks that each corner's bench ran to its end
 vco-table: deps
 	commit=$$(git rev-parse HEAD) && \
-	VCO_TABLE=full signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out $(BUILD)/vco-table && \
-	tclsh tools/record_tables.tcl $(BUILD)/vco-table $$commit
+	{ VCO_TABLE=full signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out $(BUILD)/vco-table; \
+	tclsh tools/record_tables.tcl $(BUILD)/vco-table $$commit; }
 
 tdc-full: deps
 	TDC_SWEEP=full signoff sim $(CONFIG) tdc --corner $(CORNER)

@@ -17,6 +17,10 @@ if {[catch {exec git -C $root diff --quiet $commit -- analog benches/vco.tcl ben
 set commit [exec git -C $root rev-parse --short=7 $commit]
 
 foreach corner {tt ss ff} {
+    set log $run/spec/vco/$corner/command.log
+    if {![file isfile $log] || ![regexp -line {^cpu_seconds = } [exec cat $log]]} {
+        error "record_tables: the bench at $corner did not reach its last figure ($log)"
+    }
     set path $run/spec/vco/$corner/vco_band_table.txt
     if {![file isfile $path]} {
         error "record_tables: no $path"

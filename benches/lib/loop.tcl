@@ -24,16 +24,15 @@ namespace eval loop {
     # behavioural detector steps
     variable nominal_step {tt 25e-12 ss 40e-12 ff 14e-12}
 
-    # band holding 800 MHz near mid code, and the ratio of adjacent bands, from the sign-off
-    # run of commit 0ff4dff (presets 167.24, 92.32 and 162.32; bands 290.4 to 1120,
-    # 226.7 to 917.7 and 371.6 to 1366 MHz)
-    variable nominal_band {tt 14 ss 4 ff 25}
-    variable nominal_fine {tt 167 ss 92 ff 162}
+    # band holding 800 MHz near mid code, and the ratio of adjacent bands, from the whole
+    # band tables of doc/tables (bands 297.1 to 1292, 233.1 to 1063 and 381.1 to 1575 MHz)
+    variable nominal_band {tt 19 ss 11 ff 29}
+    variable nominal_fine {tt 133 ss 141 ff 121}
 
     # var_bias and the off capacitors' keeper nodes start from zero in the uic fit deck
     variable fit_settle 62e-9
     variable fit_window 12e-9
-    variable nominal_band_ratio {tt 1.0217 ss 1.0224 ff 1.0209}
+    variable nominal_band_ratio {tt 1.022 ss 1.025 ff 1.020}
 
     # written only where a form sets it
     variable lock_count {}
