@@ -425,17 +425,17 @@ The final ring was read and run in short decks at ss and ff, and its sign-off ba
      - Band 32 ran 436.85 MHz and band 31 436.60 MHz at fine 0 at ss, so the bit-5 carry stepped backwards, and 33 codes at tt.
      - serious
      - With the plates kept at vk and joined by one switch (AR3), the bit-5 carry steps forward at every corner with the bit weights of before (design note "Ring: band capacitors on shared bottom plates"). The bank was not refitted.
-     - Own rows vco_band_step_min and vco_band_step_max (every adjacent step of the bands holding 400 to 800 MHz, at both fine ends in the LSB of either band, 40 to 191 codes): 74.4 to 150.0 codes at tt, 59.1 to 176.7 at ss and FF_STEPS at ff in the table run.
+     - Own rows vco_band_step_min and vco_band_step_max (every adjacent step of the bands holding 400 to 800 MHz, at both fine ends in the LSB of either band, 40 to 191 codes): 74.4 to 150.0 codes at tt, 59.1 to 176.7 at ss and 76.1 to 142.3 at ff in the table run.
    * - AR3
      - At ss a hop from band 32 to 31 at fine 128 stretched the first period by 298 ps and summed -118 ps over the next periods (3.3 TDC steps), because the plates of the bits turning on were pulled from vdda to ground through their capacitors. The vco bench's hop case on that ring read -530 ps for 31 to 32 at tt.
      - serious
      - Every plate stays at vk, so a bit moves no charge into the common mode. The plate switches join at once and release late, and the fine drivers return their control charge through small capacitors to the varactor taps (design note "Ring: phase of a band hop").
-     - The vco bench's hop case at every corner (bit-5 carry, each bit-4 carry and a bit-0 step inside the bands holding 400 to 800 MHz, each way, the fine code moved by the pitch on the same edge), judged by own rows vco_hop_typical, vco_hop_slow and vco_hop_fast at one TDC step of the corner: worst 19.3 ps at tt, 35.4 ps at ss and FF_HOP ps at ff in the table run.
+     - The vco bench's hop case at every corner (bit-5 carry, each bit-4 carry and a bit-0 step inside the bands holding 400 to 800 MHz, each way, the fine code moved by the pitch on the same edge), judged by own rows vco_hop_typical, vco_hop_slow and vco_hop_fast at one TDC step of the corner: worst 19.3 ps at tt, 35.4 ps at ss and 11.0 ps at ff in the table run.
    * - AR4
      - At ss in band 0 the plate of bit 5 swung from 1.36 to 2.01 V with vdda at 1.71 V, and a released plate went to -0.28 V.
      - moderate
      - Plates are kept at vk, 0.37 of vdda, so an off or just released plate swings about it inside the rails.
-     - Own row vco_plate_swing (every plate of stage 1 within 0.2 V of the rails over band 0, every band change and every hop): 0.050 to 1.233 V at tt, 0.128 to 1.121 V at ss and FF_PLATES at ff in the table run.
+     - Own row vco_plate_swing (every plate of stage 1 within 0.2 V of the rails over band 0, every band change and every hop): 0.050 to 1.233 V at tt, 0.128 to 1.121 V at ss and 0.031 to 1.294 V at ff in the table run.
    * - AR5
      - 90 mV more on the buffers alone moved phase[0] by 28 ps and the ring by 6 MHz through the buffers' input loading, and no budget held a supply term.
      - moderate
