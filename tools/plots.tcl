@@ -75,7 +75,8 @@ foreach corner {tt ss ff} colour {#1f77b4 #d62728 #2ca02c} {
 }
 gnuplot "set terminal pngcairo size 760,460 font ',10'
 set output '$out/band_table.png'
-set title 'Band table at tt, ss and ff, fine code 0 and 255 (schematic with wire estimates, vco bench, [join $runs {, }])'
+set title 'Band table, fine code 0 and 255 (schematic, make vco-table, [join $runs {, }])'
+set xrange \[0:63\]
 set xlabel 'band code'
 set ylabel 'frequency (MHz)'
 set grid

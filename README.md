@@ -46,11 +46,11 @@ Every analog figure comes from the schematic with junction areas and estimated w
 | lock from reset at 800 and 400 MHz in the logic bench's plant, reference cycles | 950, 938 | 1019, 989 | | 1250 (25 µs) | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
 
-The ring is the final one: keepers on the off capacitors' bottom plates, four-finger fine units as one kit instance each, bits 1 and 0 on the middle taps of var_bias, which is referenced to kit resistors (design notes "Ring: band capacitors left on the node when off", "Ring: fine array built from one finger size", "Ring: varactor fingers as one instance with m", "Varactor bias: a resistor-referenced current into the ladder"). The phase and divider buffers share one bias (design note "Buffers: one bias line and a larger input pair"), and the detector's sense-amp flops are the lean ones (design note "Cross-coupled holding latch held stalled comparators"). The loop fit reads the preset after the off capacitors' keeper nodes have settled; read earlier, it left the ss loop 45 ps late (design note "Loop bench: ring fit read before the varactor bias settles").
+The ring is the one made ready for layout. Each band bit's two capacitors have their bottom plates kept at vk (0.37 of vdda) by res_xhigh_po keepers and joined by one nfet when the bit is set, so a bit switches no charge into the common mode and no plate leaves the rails. The plate switches join at once and release late, and the fine drivers return their control charge to the varactor taps, so a band hop across a carry costs at most one TDC step (design notes "Ring: band capacitors on shared bottom plates", "Ring: phase of a band hop"). The fine units are four-finger kit instances, bits 1 and 0 sit on the middle taps of var_bias, which is referenced to kit resistors (design notes "Ring: fine array built from one finger size", "Ring: varactor fingers as one instance with m", "Varactor bias: a resistor-referenced current into the ladder"). The phase and divider buffers share one bias, and their input pair is 17/0.6, about 47 fF on each ring node where the former pair took 69 fF (design notes "Buffers: one bias line and a larger input pair", "Buffers: lighter input pair"). The detector's sense-amp flops are the lean ones (design note "Cross-coupled holding latch held stalled comparators"). The loop fit reads the preset after var_bias and the plates have settled; read earlier, it left the ss loop 45 ps late (design note "Loop bench: ring fit read before the varactor bias settles").
 
-The plan aimed the band table at 280 MHz to 1.3 GHz at tt (finding DR6); the schematic spans 290 MHz to 1.12 GHz, and the top band at ss, 917.7 MHz, keeps less than DR6's margin for extraction (design review AN3). The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
+The top band at ss reaches 1063 MHz, so a drawn stage has about 25 % in frequency to spend before the 800 MHz band is lost (design review AR1). The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
 
-The logic bench's plant tables are typed in from the vco and tdc benches of the sign-off run of commit 22f9ca8 by tools/plant_tables.tcl, so they describe the first-cut ring, not the final one. Lock from reset there includes a pitch state of about 300 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K").
+The whole band tables at tt, ss and ff were read by `make vco-table` started at commit cd6ff81 and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The judged run of the logic bench still holds the first-cut ring's tables at tt and ss (sign-off run of commit 22f9ca8), in the same form. Every case also runs on the three final tables, and misses 71 of 606 checks there, mostly where the logic's nominal pitch of 144 codes meets the final ring's 59 to 177 codes (hops from a preset, recentre targets, the temperature ramp); those misses are listed by the bench and stand in signoff/pending (logic_final_ring_tables). Lock from reset on the first-cut tables includes a pitch state of about 300 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K").
 
 The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"), then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4. The closed loop counts as locked only if both runs hold lock with the error within ±1.5 TDC steps over their last 10 cycles, and the transistor run also keeps its mean period within 0.1 %, counts exactly 16 edges of phase[0] in every divided cycle and moves the fine code up on its first two words.
 
@@ -85,11 +85,11 @@ The loop bench at ff and the vco bench are over their shares, and signoff/pendin
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
-The two plots below were drawn by `make plots` from the sign-off run of commit 22f9ca8 at tt.
+The band table below is drawn by `make plots` from the tables recorded in doc/tables (the run of `make vco-table` started at commit cd6ff81). The lock transient is still the one-run loop at tt of the sign-off run of commit 22f9ca8, on an earlier ring.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing and the flow are not in the design yet, and stand in signoff/pending.
 
-![band table](doc/plots/band_table_tt.png)
+![band table](doc/plots/band_table.png)
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
@@ -103,16 +103,16 @@ On a fresh machine, from the repository root:
 | `make loop-full CORNER=ss` | the one run of 40 transistor cycles from the same start at one corner |
 | `make test` | what CI runs: builds the logic, runs the unit tests of the measurement code, the settling oscillator and the logic, then `signoff run signoff/euclase.toml` whole, and prints signoff/pending |
 | `make vco`, `make tdc`, `make div` | one block bench at tt |
-| `make vco-table` | reads the whole band table at both fine ends at every corner |
+| `make vco-table` | reads the whole band table at both fine ends, with every other reading of the vco bench, at tt, ss and ff side by side, and records the tables in doc/tables with the commit the run started from |
 | `make tdc-full CORNER=ss` | runs the detector's full 10 ps staircase at one corner |
 | `make loop-reference CORNER=ss` | runs the one run with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen |
 | `make loop-steps` | runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring) |
 | `make mutants`, `make planted` | run the logic's unit tests against copies with each of the nine logic mutants of tests/rtl/mutants applied, the logic bench with each of tests/rtl/bench_mutants (which must make the case the patch names miss), and the unit tests with each planted case of tests/planted (a failing case, and deliberate bugs in the settling oscillator and the count and correction checks), and fail unless each is caught (`make test` runs both within the unit tests) |
 | `make logic-against REV=72bbe19` | runs the current logic bench on the logic of another commit and lists each case's verdict beside the current logic's |
-| `make plots` | redraws the plots in doc/plots from the latest runs |
+| `make plots` | redraws the plots in doc/plots, the band table from doc/tables and the lock transient from the latest loop run (`make plots PLOTS=band` draws the band table alone) |
 | `tclsh benches/buffer_check.tcl` | a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench |
 
-Every make target in the table except `make mutants`, `make planted` and `make logic-against` installs the Debian packages it uses. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. CI reads fewer points than `make vco-table` and `make tdc-full`. The whole band table was last read in the sign-off run of commit bea801c, before the changes of the design note "Oscillator bench: second cut, and the waits that hold the rest", and the detector's full staircase at tt on 2026-12-22 (design note "Detector bench: fewer readings and a looser step").
+Every make target in the table except `make mutants`, `make planted` and `make logic-against` installs the Debian packages it uses. Clone into a path without capitals, because ngspice lowercases the deck and with it the path of the logic that d_cosim loads. CI reads fewer points than `make vco-table` and `make tdc-full`. The whole band table was last read by `make vco-table` started at commit cd6ff81, and the detector's full staircase at tt on 2026-12-22 (design note "Detector bench: fewer readings and a looser step").
 
 ## Tools
 
