@@ -19,32 +19,39 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 14e4f9f (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 19 of 31 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 74af426 (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | closed loop on transistors locks, both runs of the two-run form | yes | yes | yes | 1 | loop |
-| settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 25.05, 4.92 ps | 25.05, 11.89 ps | 25.05, 5.52 ps | 1.5 TDC steps | loop |
-| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles | 9.00, 6.29 ps | 8.95, 15.53 ps | 9.98, 4.31 ps | 1.5 TDC steps | loop |
-| transistor run: mean period error over the last 10 cycles | 0.0023 % | 0.0064 % | 0.0036 % | 0.1 % | loop |
+| settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 25.05, 13.9 ps | 25.05, 8.33 ps | 25.05, 6.32 ps | 1.5 TDC steps | loop |
+| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles | 8.96, 13.0 ps | 8.97, 13.1 ps | 9.96, 4.08 ps | 1.5 TDC steps | loop |
+| transistor run: mean period error over the last 10 cycles | 0.0079 % | 0.0069 % | 0.0023 % | 0.1 % | loop |
 | transistor run: divided cycles without exactly 16 edges of phase[0], of 20 | 0 | 0 | 0 | 0 | loop |
-| transistor run: fine code after the first and second words, against the preset, from a late start | +12, +12 | +10, +10 | +11, +11 | both up | loop |
-| transistor run: period deviation over its 20 cycles (noiseless run, not random jitter) | 3.98 ps | 3.15 ps | 3.42 ps | 30 ps | loop |
-| transistor run: supply power at 800 MHz, phases loaded, logic not included | 20.2 mW | 16.7 mW | 24.6 mW | 32 mW at tt | loop |
-| lowest and highest band | 290.4 to 1120 MHz | 226.7 to 917.7 MHz | 371.6 to 1366 MHz | below 400, above 800 MHz | vco |
-| least overlap of adjacent bands, 400 to 800 MHz | 47.73 % | 45.13 % | 47.92 % | 25 % | vco |
-| largest fine step | 319.9 kHz | 375.6 kHz | 266.5 kHz | 500 kHz | vco |
+| transistor run: fine code after the first and second words, against the preset, from a late start | +11, +10 | +10, +10 | +11, +11 | both up | loop |
+| transistor run: period deviation over its 20 cycles (noiseless run, not random jitter) | 4.43 ps | 3.97 ps | 3.65 ps | 30 ps | loop |
+| transistor run: supply power at 800 MHz, phases loaded, logic not included | 20.9 mW | 17.1 mW | 25.6 mW | 32 mW at tt | loop |
+| lowest and highest band | 297.1 to 1292 MHz | 233.0 to 1063 MHz | 380.7 to 1575 MHz | below 400, above 800 MHz; 1.0 GHz at ss (own row) | vco |
+| least and greatest step between adjacent bands, 400 to 800 MHz, fine codes | 74.6, 148.5 | 58.6, 177.2 | 76.1, 142.4 | 40, 191 (own rows) | vco |
+| least overlap of adjacent bands, 400 to 800 MHz | 43.69 % | 34.13 % | 45.75 % | 25 % | vco |
+| worst summed time error over 40 ns after a band hop with the fine code moved by the pitch | 20.2 ps | 35.99 ps | 11.1 ps | one TDC step: 27.6, 35.9, 20.6 ps (own rows) | vco |
+| band capacitor bottom plates, least and greatest, band 0 and every hop | 0.131, 1.168 V | 0.255, 1.029 V | 0.122, 1.216 V | within 0.2 V of the rails (own row) | vco |
+| largest fine step | 301.4 kHz | 382.5 kHz | 253.7 kHz | 500 kHz | vco |
 | fine code monotonic | yes | yes | yes | yes | vco |
-| varactor taps vf0 and vf16 | 0.534, 0.789 V | 0.576, 0.844 V | 0.529, 0.786 V | | vco |
+| ring power at the 800 MHz code | 8.45 mW | 6.51 mW | 10.7 mW | | vco |
+| varactor taps vf0 and vf16 | 0.534, 0.789 V | 0.576, 0.844 V | 0.528, 0.787 V | | vco |
 | TDC step, and range over which the decoded error stays within one step | 27.6 ps, ±671 ps | 35.9 ps, ±862 ps | 20.7 ps, ±491 ps | range 280 ps | tdc |
 | TDC wrong signs, errors of 2 ps to 19 ns in both signs | 0 of 55 | 0 of 55 | 0 of 55 | 0 | tdc |
 | TDC sign flop margin before the detector's reset | 636.1 ps | 846.8 ps | 486.3 ps | 150 ps | tdc |
 | TDC edges lost, and words stale, away from the far errors | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
 | TDC fresh sign words | 55 | 55 | 55 | 54 (own row) | tdc |
 | divider miscounts, nine restarts through N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
-| failed checks of the logic bench, of 220 over the tt and ss plant tables (no corner) | 0 | | | 0, and 220 checks (own row) | logic |
-| lock from reset at 800 and 400 MHz in the logic bench's plant, reference cycles | 950, 938 | 1019, 989 | | 1250 (25 µs) | logic |
+| failed checks of the logic bench, of 220 over the first-cut tt and ss plant tables (no corner) | 0 | | | 0, and 220 checks (own row) | logic |
+| lock from reset at 800 and 400 MHz in the logic bench's first-cut plant, reference cycles | 950, 938 | 1039, 995 | | 1250 (25 µs) | logic |
+| failed checks of every logic case on the final ring's plant tables (listed, not judged) | 24 of 202 | 22 of 202 | 25 of 202 | | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
+
+The hop at ss meets one TDC step in the run of `make vco-table` (35.40 ps) and misses it by 0.09 ps in the sign-off run, whose hop deck differs only in its time step; it stands in signoff/pending. At tt the oscillator bench also steps each supply by 50 mV at the 800 MHz code: the ring moves 86.7 MHz/V with its own supply, -36.4 MHz/V with the buffers' and 56.4 MHz/V with var_bias's, and the delay of phase[0] behind the ring, 414.9 ps, moves -16.1, -246.3 and -2.3 ps/V.
 
 The ring is the one made ready for layout. Each band bit's two capacitors have their bottom plates kept at vk (0.37 of vdda) by res_xhigh_po keepers and joined by one nfet when the bit is set, so a bit switches no charge into the common mode and no plate leaves the rails. The plate switches join at once and release late, and the fine drivers return their control charge to the varactor taps, so a band hop across a carry costs at most one TDC step (design notes "Ring: band capacitors on shared bottom plates", "Ring: phase of a band hop"). The fine units are four-finger kit instances, bits 1 and 0 sit on the middle taps of var_bias, which is referenced to kit resistors (design notes "Ring: fine array built from one finger size", "Ring: varactor fingers as one instance with m", "Varactor bias: a resistor-referenced current into the ladder"). The phase and divider buffers share one bias, and their input pair is 17/0.6, about 47 fF on each ring node where the former pair took 69 fF (design notes "Buffers: one bias line and a larger input pair", "Buffers: lighter input pair"). The detector's sense-amp flops are the lean ones (design note "Cross-coupled holding latch held stalled comparators"). The loop fit reads the preset after var_bias and the plates have settled; read earlier, it left the ss loop 45 ps late (design note "Loop bench: ring fit read before the varactor bias settles").
 
@@ -54,7 +61,7 @@ The whole band tables at tt, ss and ff were read by `make vco-table` started at 
 
 The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"), then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4. The closed loop counts as locked only if both runs hold lock with the error within ±1.5 TDC steps over their last 10 cycles, and the transistor run also keeps its mean period within 0.1 %, counts exactly 16 edges of phase[0] in every divided cycle and moves the fine code up on its first two words.
 
-The one run of 40 transistor cycles from the same start is `make loop-full`. It was run once at tt on commit c3e2bb0, whose circuits, logic and loop library the commit of the sign-off run keeps.
+The one run of 40 transistor cycles from the same start is `make loop-full`. It was run once at tt on commit c3e2bb0, before the ring and buffers were made ready for layout, so the table compares it with the two runs of the sign-off run of commit 14e4f9f on the same circuits.
 
 | figure at tt | one run (`make loop-full`) | two runs (sign-off run) |
 |---|---|---|
@@ -67,21 +74,21 @@ The one run of 40 transistor cycles from the same start is `make loop-full`. It 
 
 The transistor run's period deviation includes the correction of the 200 ps start, which the one run's last 20 of 40 cycles leave out.
 
-CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The whole `.ci/run` took 70.0 minutes of wall time on eight cores, of which the fault runs took 206 s. For its first 35 minutes the machine also ran the one run at tt and another bench's trials, 9 to 11 simulations on eight cores, so these CPU figures are higher than on a machine of its own. In the runs of the loop bench made alone before it at ss and ff, the fit took 6.7 and 7.3 minutes, the settling run 4.7 and 5.2 and the transistor run 43.0 and 52.7.
+CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 55.9 minutes of wall time on eight cores, of which the spec runs took 49.2 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop: fit | 8.0 | 7.9 | 8.4 | 24.3 | 3 × 8 |
-| loop: settling run | 6.5 | 6.6 | 6.6 | 19.7 | 3 × 10 |
-| loop: transistor run | 42.3 | 42.6 | 50.2 | 135.1 | 3 × 41 to 51 |
-| loop, whole bench | 56.7 | 57.1 | 65.2 | 179.0 | 3 × 60 |
-| vco | 37.0 | 32.1 | 41.7 | 110.8 | 3 × 10 |
-| tdc | 4.0 | 3.8 | 4.6 | 12.3 | 3 × 3 |
-| div | 6.4 | 5.3 | 8.8 | 20.5 | 3 × 4 |
-| logic | 0.3 | | | 0.3 | 1 |
-| all | | | | 322.9 | about 300 with the model, phases, flow and drawn ring |
+| loop: fit | 6.3 | 6.0 | 6.0 | 18.2 | 3 × 8 |
+| loop: settling run | 5.1 | 4.9 | 5.1 | 15.1 | 3 × 10 |
+| loop: transistor run | 34.5 | 33.3 | 41.4 | 109.2 | 3 × 41 to 51 |
+| loop, whole bench | 45.8 | 44.2 | 52.5 | 142.5 | 3 × 60 |
+| vco | 30.1 | 23.9 | 31.8 | 85.8 | 3 × 10 |
+| tdc | 3.5 | 3.4 | 3.6 | 10.5 | 3 × 3 |
+| div | 5.0 | 4.1 | 6.4 | 15.5 | 3 × 4 |
+| logic | 1.2 | | | 1.2 | 1 |
+| all | | | | 255.5 | about 300 with the model, phases, flow and drawn ring |
 
-The loop bench at ff and the vco bench are over their shares, and signoff/pending says so (ci_bench_budget). A third cut of the vco bench was tried and not kept (design note "Oscillator bench: third cut"). A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a quarter of each is the 130 ns preamble of register writes and settling, so the next cut is to start the transistor run from the fit's settled node voltages. The vco bench's fine staircases, about half of its time points, come after it.
+The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables as well as the judged run, which takes it over its one minute. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a quarter of each is the 130 ns preamble of register writes and settling, so the next cut is to start the transistor run from the fit's settled node voltages.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
