@@ -8,7 +8,7 @@ module clock_monitor (
     input  logic restarting,
     output logic div_lost,
     output logic ref_lost,
-    output logic ref_lost_seen
+    output logic ref_gap
 );
 
     logic [1:0] div_gray;
@@ -17,8 +17,10 @@ module clock_monitor (
     logic [1:0] stale_count;
     logic       ref_toggle;
     logic [2:0] toggle_sync;
-    logic [6:0] quiet_count;
-    logic [1:0] lost_sync;
+    logic [4:0] quiet_count;
+    logic       gap;
+    logic [1:0] gap_sync;
+    logic [1:0] ack_sync;
 
     // a single toggle can hide a pair of divided edges, so the count is two-bit Gray
     always_ff @(posedge div_clk or negedge div_reset_n)
@@ -47,35 +49,46 @@ module clock_monitor (
 
     assign div_lost = (stale_count == 2'd3);
 
-    // reference watchdog, counted on div_clk since a stopped reference stops every ref_clk flop
+    // reference watchdog, counted on div_clk since a stopped reference stops every ref_clk flop.
+    // 16 quiet cycles are about 1.1 us at the slowest trial band and three reference cycles at the
+    // fastest, so a gap within one search window is caught
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n)
             ref_toggle <= 1'b0;
         else
             ref_toggle <= !ref_toggle;
 
+    // the gap flag holds until the ref_clk side has seen it, so a gap is never missed there
     always_ff @(posedge div_clk or negedge div_reset_n)
         if (!div_reset_n) begin
             toggle_sync <= 3'b000;
-            quiet_count <= 7'd0;
+            quiet_count <= 5'd0;
             ref_lost <= 1'b0;
+            gap <= 1'b0;
+            ack_sync <= 2'b00;
         end else begin
             toggle_sync <= {toggle_sync[1:0], ref_toggle};
+            ack_sync <= {ack_sync[0], gap_sync[1]};
             if (toggle_sync[2] != toggle_sync[1]) begin
-                quiet_count <= 7'd0;
+                quiet_count <= 5'd0;
                 ref_lost <= 1'b0;
-            end else if (quiet_count == 7'd63)
+            end else if (quiet_count == 5'd15)
                 ref_lost <= 1'b1;
             else
-                quiet_count <= quiet_count + 7'd1;
+                quiet_count <= quiet_count + 5'd1;
+
+            if (quiet_count == 5'd15)
+                gap <= 1'b1;
+            else if (ack_sync[1])
+                gap <= 1'b0;
         end
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n)
-            lost_sync <= 2'b00;
+            gap_sync <= 2'b00;
         else
-            lost_sync <= {lost_sync[0], ref_lost};
+            gap_sync <= {gap_sync[0], gap};
 
-    assign ref_lost_seen = lost_sync[1];
+    assign ref_gap = gap_sync[1];
 
 endmodule

@@ -39,6 +39,7 @@ module euclase_logic (
     logic [7:0]        integrator_code;
     logic [3:0]        state;
     logic              start;
+    logic              user_start;
     logic              cal_fail;
     logic              restarting;
     logic              run;
@@ -57,7 +58,8 @@ module euclase_logic (
     logic [9:0]        count;
     logic              div_lost;
     logic              ref_lost;
-    logic              ref_lost_seen;
+    logic              ref_gap;
+    logic              count_running;
     logic              loss;
     logic              locked;
     logic              lost_flag;
@@ -116,6 +118,10 @@ module euclase_logic (
         .reset_n(reset_n),
         .enable(ctrl[0]),
         .restart(ndiv_changed),
+        .auto_restart(ctrl[1]),
+        .ref_gap(ref_gap),
+        .ratio(div_n),
+        .count_running(count_running),
         .skip_settle(ctrl[2]),
         .skip_search(ctrl[3]),
         .skip_norm(ctrl[4]),
@@ -137,6 +143,7 @@ module euclase_logic (
         .lock(locked),
         .state(state),
         .start(start),
+        .user_start(user_start),
         .div_start(div_start),
         .cal_fail(cal_fail),
         .restarting(restarting),
@@ -158,10 +165,13 @@ module euclase_logic (
     );
 
     cycle_counter counter (
+        .ref_clk(ref_clk),
+        .reset_n(reset_n),
         .div_clk(div_clk),
         .div_reset_n(div_reset_n),
         .enable(count_enable),
-        .count(count)
+        .count(count),
+        .running(count_running)
     );
 
     clock_monitor monitor (
@@ -172,7 +182,7 @@ module euclase_logic (
         .restarting(restarting),
         .div_lost(div_lost),
         .ref_lost(ref_lost),
-        .ref_lost_seen(ref_lost_seen)
+        .ref_gap(ref_gap)
     );
 
     loop_gain gains (
@@ -206,10 +216,10 @@ module euclase_logic (
     lock_detector detector (
         .clock(ref_clk),
         .reset_n(reset_n),
-        .restart(start),
+        .restart(user_start),
         .tracking(tracking),
         .in_track(in_track),
-        .clock_lost(div_lost || ref_lost_seen),
+        .clock_lost(div_lost || ref_gap),
         .frequency_error(frequency_error),
         .frequency_good(frequency_good),
         .magnitude(magnitude),

@@ -7,6 +7,10 @@ module sequencer
     input  logic                reset_n,
     input  logic                enable,
     input  logic                restart,
+    input  logic                auto_restart,
+    input  logic                ref_gap,
+    input  logic [4:0]          ratio,
+    input  logic                count_running,
     input  logic                skip_settle,
     input  logic                skip_search,
     input  logic                skip_norm,
@@ -28,6 +32,7 @@ module sequencer
     input  logic                lock,
     output logic [3:0]          state,
     output logic                start,
+    output logic                user_start,
     output logic                div_start,
     output logic                cal_fail,
     output logic                restarting,
@@ -48,12 +53,12 @@ module sequencer
     output logic [7:0]          gain_used
 );
 
-    // nominal band pitch and fine codes per search count at tt, from the ring's band table
-    localparam int PITCH_NOMINAL = 144;
-    localparam int CODES_PER_COUNT = 88;
     localparam int SEARCH_WINDOW = 64;
     localparam int TRACK_WINDOW = 1000;
     localparam int WALKS = 3;
+    localparam int ACQUIRE_CYCLES = 255;
+    localparam int PITCH_CYCLES = 128;
+    localparam int PITCH_LAST_START = 112;
     localparam int PITCH_LOW = 32;
     localparam int PITCH_HIGH = 191;
 
@@ -68,6 +73,27 @@ module sequencer
     } part_t;
 
     logic               enable_previous;
+    logic               loop_on;
+    logic               hop_check;
+    logic               hop_hold;
+    logic [2:0]         hop_cycle;
+    logic signed [16:0] hop_codes;
+    logic signed [7:0]  hop_reference;
+    logic signed [7:0]  hop_slope_now;
+    logic signed [16:0] hop_correction;
+    logic               gap_previous;
+    logic               count_seen;
+    logic               count_still;
+    logic [9:0]         count_read;
+    logic               search_read;
+    logic [7:0]         pitch_start;
+    logic [7:0]         codes_per_count;
+    logic [7:0]         acquire_cycles;
+    logic [7:0]         pitch_cycles;
+    logic               measured_down;
+    logic               measured_up;
+    logic [1:0]         planned_log;
+    logic [3:0]         home_end;
     logic               realign;
     logic [1:0]         blank_count;
     logic               valid;
@@ -175,8 +201,6 @@ module sequencer
     logic [6:0]         segment_end;
     logic [2:0]         block_cycle;
     logic [3:0]         blocks_done;
-    logic [9:0]         sum_down;
-    logic [9:0]         sum_up;
     logic signed [26:0] shift;
     logic signed [11:0] measured;
     logic [8:0]         retry_shift;
@@ -189,10 +213,34 @@ module sequencer
         return {codes, 2'b00};
     endfunction
 
-    assign start = enable && (!enable_previous || restart);
+    // a returning reference and a failed calibration with auto_restart run the sequence again,
+    // keeping lost_lock, which only a start from the registers clears
+    assign user_start = enable && (!enable_previous || restart);
+    assign start = user_start || (enable && ((gap_previous && !ref_gap) || (auto_restart && cal_fail)));
+
+    // the count is read once the counter, seen running in the window, is seen stopped; a counter
+    // never seen running had no divided clock
+    assign count_still = count_seen && !count_running;
+    assign count_read = count_seen ? count : 10'd0;
+    assign search_read = state == SEARCH && search_cycle >= 7'd67 && (count_still || search_cycle == 7'd99);
 
     // the divider restarts when the search ends, so acquire starts near zero phase
-    assign realign = enable && !start && !open_loop && state == SEARCH && search_cycle == 7'd67 && search_bit == 3'd0;
+    assign realign = enable && !start && !ref_gap && !open_loop && search_read && search_bit == 3'd0;
+
+    // band pitch and fine codes per search count at N x 50 MHz, geometric means over the final
+    // ring's band tables at tt, ss and ff
+    always_comb
+        case (ratio)
+            5'd8: begin pitch_start = 8'd146; codes_per_count = 8'd101; end
+            5'd9: begin pitch_start = 8'd133; codes_per_count = 8'd94; end
+            5'd10: begin pitch_start = 8'd118; codes_per_count = 8'd87; end
+            5'd11: begin pitch_start = 8'd112; codes_per_count = 8'd81; end
+            5'd12: begin pitch_start = 8'd106; codes_per_count = 8'd77; end
+            5'd13: begin pitch_start = 8'd101; codes_per_count = 8'd71; end
+            5'd14: begin pitch_start = 8'd96; codes_per_count = 8'd69; end
+            5'd15: begin pitch_start = 8'd92; codes_per_count = 8'd65; end
+            default: begin pitch_start = 8'd87; codes_per_count = 8'd61; end
+        endcase
     assign valid = (blank_count == 2'd0);
     assign error = late ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
     assign near = (magnitude <= 6'd8);
@@ -203,10 +251,20 @@ module sequencer
     assign restarting = start || realign || !valid;
     assign acquire = (state == ACQUIRE);
     assign pull_in = pulling && state == TRACK;
-    assign run = (state == ACQUIRE || state == TRACK || (state == PITCH && part == PART_CENTRE))
-                 && !open_loop && valid && !div_lost;
+    assign loop_on = (state == ACQUIRE || state == TRACK || (state == PITCH && part == PART_CENTRE))
+                     && !open_loop && valid && !div_lost;
     assign in_track = (state == TRACK) && !cal_fail;
-    assign tracking = run && in_track;
+    assign tracking = loop_on && in_track;
+    assign run = loop_on && !hop_hold;
+
+    // a hop over a pair not yet measured holds the loop, reads the pitch's error from the phase
+    // slope a cycle later and moves the integrator by it, then runs the ring as far off the other
+    // way for the three cycles it ran wrong, since a bit-4 or bit-5 carry can lie 50 codes off its
+    // neighbours
+    assign hop_hold = hop_check;
+    assign hop_slope_now = error - hop_reference;
+    assign hop_correction = ($signed(hop_slope_now) * $signed({1'b0, gain_used})) >>> 2;
+    assign hop_codes = hop_correction >>> 2;
 
     // one shared divider: slopes of the normalisation and pitch, the drift correction and the gain
     always_comb begin
@@ -257,6 +315,18 @@ module sequencer
     // the second step each way lasts as long as its first step's phase allows, about 16 steps
     assign first_step = segment_down ? first_step_down : first_step_up;
     assign step_size = moved[7] ? -moved : moved;
+
+    // the step's length from the first step's phase, at most two blocks when biased; the home slope
+    // is read over about twice the step's length
+    always_comb begin
+        planned_log = (segment < 3'd2 || short_retry) ? 2'd0
+                      : (first_step <= 8'd2) ? 2'd3
+                      : (first_step <= 8'd6) ? 2'd2
+                      : (first_step <= 8'd14) ? 2'd1 : 2'd0;
+        if (bias != 6'd0 && planned_log > 2'd1)
+            planned_log = 2'd1;
+        home_end = (planned_log == 2'd0) ? 4'd4 : (planned_log == 2'd1) ? 4'd6 : 4'd9;
+    end
 
     // a move clamped at the rail is made up by an offset of the other sign for the four cycles
     // before the step, so the phase step stays small and its reading hardly depends on K
@@ -314,15 +384,24 @@ module sequencer
 
     // a band is kept while it runs at least as fast as the target; the last count sets the fine
     // code, one pitch lower if its band was not kept
-    assign keep = (count >= 10'(SEARCH_WINDOW));
+    assign keep = (count_read >= 10'(SEARCH_WINDOW));
     assign trial = band_found | (6'd1 << search_bit);
-    assign search_fine = 16'sd128 - (($signed({6'd0, count}) - 16'sd64) * 16'(CODES_PER_COUNT))
-                         - (keep ? 16'sd0 : 16'(PITCH_NOMINAL));
+    assign search_fine = 16'sd128 - (($signed({6'd0, count_read}) - 16'sd64) * $signed({8'd0, codes_per_count}))
+                         - (keep ? 16'sd0 : $signed({8'd0, pitch_start}));
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
             enable_previous <= 1'b0;
+            gap_previous <= 1'b0;
+            hop_check <= 1'b0;
+            hop_cycle <= 3'd0;
+            hop_reference <= 8'sd0;
+            count_seen <= 1'b0;
+            acquire_cycles <= 8'd0;
+            pitch_cycles <= 8'd0;
+            measured_down <= 1'b0;
+            measured_up <= 1'b0;
             div_start <= 1'b0;
             cal_fail <= 1'b0;
             blank_count <= 2'd0;
@@ -339,8 +418,8 @@ module sequencer
             segment <= 3'd0;
             centred <= 2'd0;
             retries <= 2'd0;
-            nominal_down <= 9'(PITCH_NOMINAL);
-            nominal_up <= 9'(PITCH_NOMINAL);
+            nominal_down <= 9'd87;
+            nominal_up <= 9'd87;
             segment_move <= 8'd0;
             segment_log <= 2'd0;
             segment_bias <= 6'd0;
@@ -349,8 +428,6 @@ module sequencer
             short_retry <= 1'b0;
             first_step_down <= 8'd0;
             first_step_up <= 8'd0;
-            sum_down <= 10'd0;
-            sum_up <= 10'd0;
             count_enable <= 1'b0;
             frequency_error <= 1'b0;
             frequency_good <= 1'b0;
@@ -382,7 +459,7 @@ module sequencer
             tries <= 5'd0;
             slope_sum <= 20'd0;
             for (int k = 0; k < 8; k++)
-                pitch_table[k] <= 8'(PITCH_NOMINAL);
+                pitch_table[k] <= 8'd87;
             pitch_measured <= 8'd0;
             table_base <= 7'sd28;
             table_set <= 1'b0;
@@ -390,7 +467,7 @@ module sequencer
             hop_timer <= 8'd0;
             hop_down <= 1'b0;
             hop_from <= 8'd0;
-            hop_pitch <= 8'(PITCH_NOMINAL);
+            hop_pitch <= 8'd87;
             hop_steady <= 1'b0;
             hop_slope <= 9'sd0;
             hop_pair <= 7'sd0;
@@ -402,7 +479,14 @@ module sequencer
             snapshots <= 2'd0;
         end else begin
             enable_previous <= enable;
+            gap_previous <= ref_gap;
             div_start <= start || realign;
+
+            // each window's count is known still only after the counter was seen running in it
+            if (count_running)
+                count_seen <= 1'b1;
+            if (state != ACQUIRE)
+                acquire_cycles <= 8'd0;
 
             // the band reaches the ring with the integrator's move, a cycle after the decision
             band <= band_code;
@@ -433,7 +517,7 @@ module sequencer
                 normalised <= 1'b0;
                 gain_used <= gain_preset;
                 for (int k = 0; k < 8; k++)
-                    pitch_table[k] <= 8'(PITCH_NOMINAL);
+                    pitch_table[k] <= pitch_start;
                 pitch_measured <= 8'd0;
                 table_set <= 1'b0;
                 offset <= 8'sd0;
@@ -446,6 +530,7 @@ module sequencer
                 pulling <= 1'b0;
                 armed <= 1'b0;
                 hop_timer <= 7'd0;
+                hop_check <= 1'b0;
                 band_code <= (skip_search || band_override) ? band_preset : 6'd32;
                 load <= 1'b1;
                 // the counter's enable stays low four cycles before a search, so no track count leaks in
@@ -461,6 +546,14 @@ module sequencer
                     pulling <= skip_acquire;
                     load_value <= {fine_preset, fraction};
                 end
+            end else if (ref_gap) begin
+                // a count or a calibration taken across a reference gap is wrong, so the sequence
+                // waits in settle and starts again when the reference returns
+                state <= SETTLE;
+                settle_count <= 5'd0;
+                count_enable <= 1'b0;
+                offset <= 8'sd0;
+                pending <= 1'b0;
             end else if (open_loop) begin
                 load <= 1'b1;
                 load_value <= {fine_preset, fraction};
@@ -476,6 +569,7 @@ module sequencer
                                 search_bit <= 3'd5;
                                 search_cycle <= 7'd0;
                                 count_enable <= 1'b1;
+                                count_seen <= 1'b0;
                             end else begin
                                 state <= skip_acquire ? TRACK : ACQUIRE;
                                 pulling <= skip_acquire;
@@ -490,7 +584,7 @@ module sequencer
                         search_cycle <= search_cycle + 7'd1;
                         if (search_cycle == 7'd63)
                             count_enable <= 1'b0;
-                        if (search_cycle == 7'd67) begin
+                        if (search_read) begin
                             search_cycle <= 7'd0;
                             if (search_bit == 3'd0) begin
                                 band_code <= keep ? trial : band_found;
@@ -505,12 +599,14 @@ module sequencer
                                 band_code <= (keep ? trial : band_found) | (6'd1 << (search_bit - 3'd1));
                                 search_bit <= search_bit - 3'd1;
                                 count_enable <= 1'b1;
+                                count_seen <= 1'b0;
                             end
                         end
                     end
 
                     ACQUIRE: begin
                         acquire_count <= (run && near) ? acquire_count + 4'd1 : 4'd0;
+                        acquire_cycles <= acquire_cycles + 8'd1;
 
                         // a fine code at a rail with the detector saturated the same way walks the band
                         if (run && saturated && ((fine == 8'd255 && late) || (fine == 8'd0 && !late)))
@@ -526,18 +622,27 @@ module sequencer
                                 cal_fail <= 1'b1;
                             else begin
                                 walks <= walks + 2'd1;
+                                acquire_cycles <= 8'd0;
                                 band_code <= late ? band_code - 6'd1 : band_code + 6'd1;
                                 adjust <= 1'b1;
                                 adjust_quarters <= quarters(late ? -$signed({2'b00, pitch_down}) : $signed({2'b00, pitch_up}));
                             end
+                        end else if (acquire_cycles == 8'(ACQUIRE_CYCLES)) begin
+                            cal_fail <= 1'b1;
+                            state <= TRACK;
+                            track_count <= 8'd0;
                         end else if (run && near && acquire_count == 4'd15) begin
                             if (cal_fail)
                                 state <= TRACK;
                             else if (fine < 8'd32 || fine > 8'd223)
                                 state <= RECENTRE;
-                            else if (!skip_norm && !normalised) begin
+                            else if (!normalised) begin
+                                // with skip_norm the preset gain stands and only the pitch is measured
                                 state <= NORMALISE;
-                                part <= PART_PLUS;
+                                if (skip_norm)
+                                    part <= PART_END;
+                                else
+                                    part <= PART_PLUS;
                                 cycle <= 7'd0;
                                 pending <= 1'b0;
                                 pairs <= 4'd0;
@@ -636,14 +741,18 @@ module sequencer
                                 end
                             default: begin
                                 // G = 8 / K = 65536 D / sum, with the sum over 8 pairs
-                                if (quotient < 20'd2 || quotient > 20'd255) begin
+                                if (!skip_norm && (quotient < 20'd2 || quotient > 20'd255)) begin
                                     cal_fail <= 1'b1;
                                     state <= TRACK;
                                     track_count <= 8'd0;
                                 end else begin
-                                    gain_used <= quotient[7:0];
+                                    if (!skip_norm)
+                                        gain_used <= quotient[7:0];
                                     normalised <= 1'b1;
                                     state <= PITCH;
+                                    pitch_cycles <= 8'd0;
+                                    measured_down <= 1'b0;
+                                    measured_up <= 1'b0;
                                     part <= PART_CENTRE;
                                     cycle <= 7'd0;
                                     centred <= 2'd0;
@@ -652,10 +761,8 @@ module sequencer
                                     stepped_down <= (band_code != 6'd0);
                                     stepped_up <= (band_code != 6'd63);
                                     segment <= (band_code != 6'd0) ? 3'd0 : 3'd1;
-                                    nominal_down <= 9'(PITCH_NOMINAL);
-                                    nominal_up <= 9'(PITCH_NOMINAL);
-                                    sum_down <= 10'd0;
-                                    sum_up <= 10'd0;
+                                    nominal_down <= {1'b0, pitch_start};
+                                    nominal_up <= {1'b0, pitch_start};
                                 end
                             end
                         endcase
@@ -665,15 +772,26 @@ module sequencer
                     // slope; the integrator moves by the nominal pitch or to its rail and back
                     PITCH: begin
                         cycle <= cycle + 7'd1;
+                        pitch_cycles <= pitch_cycles + 8'd1;
                         if (pending && cycle == 7'd1) begin
                             pending <= 1'b0;
                             slope_home <= slope;
                         end
                         case (part)
                             // the loop runs until the phase is within two steps for two cycles
+                            // a new step starts only while it can end inside the state's bound; once each
+                            // direction has a reading the state ends at the bound
                             PART_CENTRE: begin
                                 centred <= (run && magnitude <= 6'd4) ? ((centred == 2'd2) ? centred : centred + 2'd1) : 2'd0;
-                                if (centred == 2'd2) begin
+                                if ((measured_down || !stepped_down) && (measured_up || !stepped_up)
+                                    && (pitch_cycles >= 8'(PITCH_CYCLES) || (centred == 2'd2 && pitch_cycles >= 8'(PITCH_LAST_START)))) begin
+                                    part <= PART_END;
+                                    cycle <= 7'd0;
+                                end else if (pitch_cycles >= 8'(PITCH_CYCLES)) begin
+                                    cal_fail <= 1'b1;
+                                    state <= TRACK;
+                                    track_count <= 8'd0;
+                                end else if (centred == 2'd2) begin
                                     part <= PART_HOME;
                                     cycle <= 7'd0;
                                 end else if (cycle == 7'd127) begin
@@ -686,7 +804,7 @@ module sequencer
                             PART_HOME:
                                 if (cycle == 7'd1)
                                     reference <= error;
-                                else if (cycle >= 7'd2 && (moved_some || cycle == 7'd9)) begin
+                                else if (cycle >= 7'd2 && (moved_some || cycle == {3'd0, home_end})) begin
                                     pending <= 1'b1;
                                     pending_cycles <= cycle + 7'd1;
                                     cycle <= 7'd0;
@@ -695,10 +813,7 @@ module sequencer
                                     segment_bias <= bias;
                                     block_cycle <= 3'd0;
                                     blocks_done <= 4'd0;
-                                    segment_log <= (segment < 3'd2 || short_retry) ? 2'd0
-                                                   : (first_step <= 8'd2) ? 2'd3
-                                                   : (first_step <= 8'd6) ? 2'd2
-                                                   : (first_step <= 8'd14) ? 2'd1 : 2'd0;
+                                    segment_log <= planned_log;
                                 end
 
                             // a clamped down step runs the ring fast, so the offset before it runs it slow, and the reverse going up
@@ -764,16 +879,17 @@ module sequencer
                                             else
                                                 first_step_up <= step_size;
                                         end
-                                        // later steps move by the estimate so far, so their phase steps stay small
+                                        // the second step moves by the first's estimate, so its phase step stays
+                                        // small and it may run longer; the last reading each way is kept
                                         if (segment_down) begin
-                                            sum_down <= sum_down + {2'd0, bounded(measured)};
+                                            measured_down <= 1'b1;
                                             nominal_down <= {1'b0, bounded(measured)};
                                         end else begin
-                                            sum_up <= sum_up + {2'd0, bounded(measured)};
+                                            measured_up <= 1'b1;
                                             nominal_up <= {1'b0, bounded(measured)};
                                         end
                                         segment <= segment + ((stepped_down && stepped_up) ? 3'd1 : 3'd2);
-                                        if (segment == 3'd7 || (segment == 3'd6 && !stepped_up))
+                                        if (segment == 3'd3 || (segment == 3'd2 && !stepped_up))
                                             part <= PART_END;
                                     end
                                 end
@@ -782,12 +898,16 @@ module sequencer
                             default: begin
                                 table_base <= $signed({1'b0, band_home}) - 7'sd4;
                                 table_set <= 1'b1;
-                                pitch_measured <= {3'b000, stepped_up, stepped_down, 3'b000};
+                                // the pitch state reads each pitch at its own code, so a pair counts as measured
+                                // only once a hop has crossed it
+                                pitch_measured <= 8'd0;
+                                // a bit-0 step and a carry can differ by twice at ss, so each pair starts from the
+                                // measured pair of its own parity
                                 for (int k = 0; k < 8; k++)
-                                    if (k < 4)
-                                        pitch_table[k] <= stepped_down ? sum_down[9:2] : 8'(PITCH_NOMINAL);
+                                    if (k % 2 == 1)
+                                        pitch_table[k] <= stepped_down ? nominal_down[7:0] : nominal_up[7:0];
                                     else
-                                        pitch_table[k] <= stepped_up ? sum_up[9:2] : 8'(PITCH_NOMINAL);
+                                        pitch_table[k] <= stepped_up ? nominal_up[7:0] : nominal_down[7:0];
                                 state <= TRACK;
                                 track_count <= 8'd0;
                             end
@@ -795,8 +915,12 @@ module sequencer
                     end
 
                     TRACK: begin
+                        // each acquisition has its own walks
                         if (loss) begin
                             state <= ACQUIRE;
+                            hop_check <= 1'b0;
+                            offset <= 8'sd0;
+                            walks <= 2'd0;
                             count_enable <= 1'b0;
                         end
                         acquire_count <= 4'd0;
@@ -820,13 +944,14 @@ module sequencer
                             count_enable <= 1'b0;
                         end else if (!loss) begin
                             window_cycle <= window_cycle + 10'd1;
-                            if (window_cycle == 10'd3)
+                            if (window_cycle == 10'd3) begin
                                 count_enable <= 1'b1;
-                            else if (window_cycle == 10'(TRACK_WINDOW + 3))
+                                count_seen <= 1'b0;
+                            end else if (window_cycle == 10'(TRACK_WINDOW + 3))
                                 count_enable <= 1'b0;
-                            else if (window_cycle == 10'(TRACK_WINDOW + 7)) begin
+                            else if (window_cycle >= 10'(TRACK_WINDOW + 7) && (count_still || window_cycle == 10'(TRACK_WINDOW + 20))) begin
                                 window_cycle <= 10'd0;
-                                if (count >= 10'(TRACK_WINDOW - 1) && count <= 10'(TRACK_WINDOW + 1))
+                                if (count_read >= 10'(TRACK_WINDOW - 1) && count_read <= 10'(TRACK_WINDOW + 1))
                                     frequency_good <= 1'b1;
                                 else
                                     frequency_error <= 1'b1;
@@ -854,18 +979,35 @@ module sequencer
                             table_set <= 1'b1;
                         end
 
-                        // the pitch of the pair just crossed, and its unmeasured neighbour beyond it
+                        // the pitch of the pair just crossed, and the unmeasured pair of its parity beyond it
                         if (hop_timer != 8'd0) begin
                             hop_timer <= hop_timer - 8'd1;
                             if (hop_timer == 8'd1 && hop_steady && pair_held(hop_pair, table_base)) begin
                                 pitch_table[pair_index(hop_pair, table_base)] <= pitch_refined;
                                 pitch_measured[pair_index(hop_pair, table_base)] <= 1'b1;
-                                if (hop_down && pair_held(hop_pair - 7'sd1, table_base)
-                                    && !pitch_measured[pair_index(hop_pair - 7'sd1, table_base)])
-                                    pitch_table[pair_index(hop_pair - 7'sd1, table_base)] <= pitch_refined;
-                                if (!hop_down && pair_held(hop_pair + 7'sd1, table_base)
-                                    && !pitch_measured[pair_index(hop_pair + 7'sd1, table_base)])
-                                    pitch_table[pair_index(hop_pair + 7'sd1, table_base)] <= pitch_refined;
+                                if (hop_down && pair_held(hop_pair - 7'sd2, table_base)
+                                    && !pitch_measured[pair_index(hop_pair - 7'sd2, table_base)])
+                                    pitch_table[pair_index(hop_pair - 7'sd2, table_base)] <= pitch_refined;
+                                if (!hop_down && pair_held(hop_pair + 7'sd2, table_base)
+                                    && !pitch_measured[pair_index(hop_pair + 7'sd2, table_base)])
+                                    pitch_table[pair_index(hop_pair + 7'sd2, table_base)] <= pitch_refined;
+                            end
+                        end
+
+                        // the error a cycle after the hop's reference is the pitch's error times K
+                        if (hop_check) begin
+                            hop_cycle <= hop_cycle + 3'd1;
+                            if (hop_cycle == 3'd1)
+                                hop_reference <= error;
+                            if (hop_cycle == 3'd2) begin
+                                adjust <= 1'b1;
+                                adjust_quarters <= (hop_correction > 17'sd764) ? 12'sd764
+                                                   : (hop_correction < -17'sd764) ? -12'sd764 : 12'(hop_correction);
+                                offset <= (hop_codes > 17'sd63) ? 8'sd63 : (hop_codes < -17'sd63) ? -8'sd63 : 8'(hop_codes);
+                            end
+                            if (hop_cycle == 3'd5) begin
+                                hop_check <= 1'b0;
+                                offset <= 8'sd0;
                             end
                         end
 
@@ -881,6 +1023,9 @@ module sequencer
                                 adjust <= 1'b1;
                                 adjust_quarters <= quarters(-$signed({2'b00, pitch_down}));
                                 hop_down <= 1'b1;
+                                hop_check <= !pair_held($signed({1'b0, band_code}) - 7'sd1, table_base)
+                                             || !pitch_measured[pair_index($signed({1'b0, band_code}) - 7'sd1, table_base)];
+                                hop_cycle <= 3'd0;
                                 hop_pitch <= pitch_down;
                                 hop_from <= integrator_code;
                                 hop_pair <= $signed({1'b0, band_code}) - 7'sd1;
@@ -893,6 +1038,9 @@ module sequencer
                                 adjust <= 1'b1;
                                 adjust_quarters <= quarters($signed({2'b00, pitch_up}));
                                 hop_down <= 1'b0;
+                                hop_check <= !pair_held($signed({1'b0, band_code}), table_base)
+                                             || !pitch_measured[pair_index($signed({1'b0, band_code}), table_base)];
+                                hop_cycle <= 3'd0;
                                 hop_pitch <= pitch_up;
                                 hop_from <= integrator_code;
                                 hop_pair <= $signed({1'b0, band_code});
