@@ -488,6 +488,21 @@ module sequencer
             if (state != ACQUIRE)
                 acquire_cycles <= 8'd0;
 
+            // the pitch state starts from the band it enters in and the nominal pitch at N
+            if (state != PITCH) begin
+                pitch_cycles <= 8'd0;
+                measured_down <= 1'b0;
+                measured_up <= 1'b0;
+                centred <= 2'd0;
+                retries <= 2'd0;
+                band_home <= band_code;
+                stepped_down <= (band_code != 6'd0);
+                stepped_up <= (band_code != 6'd63);
+                segment <= (band_code != 6'd0) ? 3'd0 : 3'd1;
+                nominal_down <= {1'b0, pitch_start};
+                nominal_up <= {1'b0, pitch_start};
+            end
+
             // the band reaches the ring with the integrator's move, a cycle after the decision
             band <= band_code;
             load <= 1'b0;
@@ -636,13 +651,15 @@ module sequencer
                                 state <= TRACK;
                             else if (fine < 8'd32 || fine > 8'd223)
                                 state <= RECENTRE;
-                            else if (!normalised) begin
-                                // with skip_norm the preset gain stands and only the pitch is measured
+                            else if (!normalised && skip_norm) begin
+                                // the preset gain stands, but track never starts on an unmeasured pitch
+                                normalised <= 1'b1;
+                                state <= PITCH;
+                                part <= PART_CENTRE;
+                                cycle <= 7'd0;
+                            end else if (!normalised) begin
                                 state <= NORMALISE;
-                                if (skip_norm)
-                                    part <= PART_END;
-                                else
-                                    part <= PART_PLUS;
+                                part <= PART_PLUS;
                                 cycle <= 7'd0;
                                 pending <= 1'b0;
                                 pairs <= 4'd0;
@@ -741,28 +758,16 @@ module sequencer
                                 end
                             default: begin
                                 // G = 8 / K = 65536 D / sum, with the sum over 8 pairs
-                                if (!skip_norm && (quotient < 20'd2 || quotient > 20'd255)) begin
+                                if (quotient < 20'd2 || quotient > 20'd255) begin
                                     cal_fail <= 1'b1;
                                     state <= TRACK;
                                     track_count <= 8'd0;
                                 end else begin
-                                    if (!skip_norm)
-                                        gain_used <= quotient[7:0];
+                                    gain_used <= quotient[7:0];
                                     normalised <= 1'b1;
                                     state <= PITCH;
-                                    pitch_cycles <= 8'd0;
-                                    measured_down <= 1'b0;
-                                    measured_up <= 1'b0;
                                     part <= PART_CENTRE;
                                     cycle <= 7'd0;
-                                    centred <= 2'd0;
-                                    retries <= 2'd0;
-                                    band_home <= band_code;
-                                    stepped_down <= (band_code != 6'd0);
-                                    stepped_up <= (band_code != 6'd63);
-                                    segment <= (band_code != 6'd0) ? 3'd0 : 3'd1;
-                                    nominal_down <= {1'b0, pitch_start};
-                                    nominal_up <= {1'b0, pitch_start};
                                 end
                             end
                         endcase

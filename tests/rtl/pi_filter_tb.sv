@@ -303,6 +303,13 @@ module pi_filter_tb;
         check_status("flag cleared by bw 12", 3, 0);
         write_register(BW, 8'd15);
         check_register("bw 15 refused", BW, 12);
+        write_register(BW, 8'd3);
+        check_register("bw 3 refused", BW, 12);
+        check_status("bw 3 flagged", 3, 1);
+        write_register(BW, 8'd4);
+        check_register("bw 4 taken", BW, 4);
+        write_register(BW, 8'd0);
+        check_register("bw 0 refused", BW, 4);
         write_register(BW, 8'd8);
         write_register(LOCK_COUNT, 8'd0);
         check_register("lock_count 0 refused", LOCK_COUNT, 16);
@@ -443,7 +450,7 @@ module pi_filter_tb;
         repeat (15) tick();
         check_state("acquire for 15 cycles", ACQUIRE);
         tick();
-        check_state("track after 16 near cycles", TRACK);
+        check_state("pitch state after 16 near cycles, since skip_norm leaves the pitch unmeasured", PITCH);
 
         // open loop holds the preset
         write_register(FINE, 8'd100);
@@ -560,13 +567,13 @@ module pi_filter_tb;
         alternate(4, 15);
         check_state("acquire count restarted by one miss", ACQUIRE);
         alternate(4, 1);
-        check_state("track after sixteen within 3.5 steps", TRACK);
+        check_state("pitch state after sixteen within 3.5 steps", PITCH);
         start_acquire(128);
         alternate(5, 40);
         check_state("acquire held at 4.5 steps", ACQUIRE);
 
         // alpha and rho at every accepted bw against 0.008 G 2^((bw - 8)/4) and 0.064^2/24 G 2^((bw - 8)/2)
-        for (int bw = 0; bw <= 12; bw++) begin
+        for (int bw = 4; bw <= 12; bw++) begin
             measure_gains(bw, 1'b0, alpha_found, rho_found);
             check_near($sformatf("alpha at bw %0d", bw), alpha_found, 1.0, 0.1);
             check_near($sformatf("rho at bw %0d", bw), rho_found, 1.0, 0.1);
