@@ -42,7 +42,7 @@ planted:
 mutants:
 	tools/mutants.sh
 
-REV := 72bbe19
+REV := 2bc4ab0
 logic-against:
 	tools/logic_against.sh $(REV)
 

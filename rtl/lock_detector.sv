@@ -57,8 +57,10 @@ module lock_detector (
             else if (loss && lock)
                 lost_lock <= 1'b1;
 
-            // after a bad count, lock waits for a good one
-            if (restart || frequency_good)
+            // after a bad count, lock waits for a good one, unless the detector saturates, which a
+            // frozen detector never does; a hit that walks the band then relocks without waiting
+            // a whole window
+            if (restart || frequency_good || saturated)
                 frequency_hold <= 1'b0;
             else if (in_track && frequency_error)
                 frequency_hold <= 1'b1;

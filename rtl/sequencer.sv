@@ -95,6 +95,7 @@ module sequencer
     logic [1:0]         planned_log;
     logic [3:0]         home_end;
     logic               realign;
+    logic               walk_realign;
     logic [1:0]         blank_count;
     logic               valid;
     logic signed [7:0]  error;
@@ -225,7 +226,8 @@ module sequencer
     assign search_read = state == SEARCH && search_cycle >= 7'd67 && (count_still || search_cycle == 7'd99);
 
     // the divider restarts when the search ends, so acquire starts near zero phase
-    assign realign = enable && !start && !ref_gap && !open_loop && search_read && search_bit == 3'd0;
+    assign realign = enable && !start && !ref_gap && !open_loop
+                     && ((search_read && search_bit == 3'd0) || walk_realign);
 
     // band pitch and fine codes per search count at N x 50 MHz, geometric means over the final
     // ring's band tables at tt, ss and ff
@@ -394,6 +396,7 @@ module sequencer
             state <= IDLE;
             enable_previous <= 1'b0;
             gap_previous <= 1'b0;
+            walk_realign <= 1'b0;
             hop_check <= 1'b0;
             hop_cycle <= 3'd0;
             hop_reference <= 8'sd0;
@@ -480,6 +483,7 @@ module sequencer
         end else begin
             enable_previous <= enable;
             gap_previous <= ref_gap;
+            walk_realign <= 1'b0;
             div_start <= start || realign;
 
             // each window's count is known still only after the counter was seen running in it
@@ -636,7 +640,9 @@ module sequencer
                             if (walks == 2'(WALKS) || (late && band_code == 6'd0) || (!late && band_code == 6'd63))
                                 cal_fail <= 1'b1;
                             else begin
+                                // the phase run up while the fine code slewed is no error of the new band
                                 walks <= walks + 2'd1;
+                                walk_realign <= 1'b1;
                                 acquire_cycles <= 8'd0;
                                 band_code <= late ? band_code - 6'd1 : band_code + 6'd1;
                                 adjust <= 1'b1;
@@ -920,9 +926,10 @@ module sequencer
                     end
 
                     TRACK: begin
-                        // each acquisition has its own walks
+                        // each acquisition has its own walks and starts from a restarted divider
                         if (loss) begin
                             state <= ACQUIRE;
+                            walk_realign <= 1'b1;
                             hop_check <= 1'b0;
                             offset <= 8'sd0;
                             walks <= 2'd0;

@@ -115,7 +115,7 @@ On a fresh machine, from the repository root:
 | `make loop-reference CORNER=ss` | runs the one run with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen |
 | `make loop-steps` | runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring) |
 | `make mutants`, `make planted` | run the logic's unit tests against copies with each of the nine logic mutants of tests/rtl/mutants applied, the logic bench with each of tests/rtl/bench_mutants (which must make the case the patch names miss), and the unit tests with each planted case of tests/planted (a failing case, and deliberate bugs in the settling oscillator and the count and correction checks), and fail unless each is caught (`make test` runs both within the unit tests) |
-| `make logic-against REV=72bbe19` | runs the current logic bench on the logic of another commit and lists each case's verdict beside the current logic's |
+| `make logic-against REV=2bc4ab0` | runs the current logic bench on the logic of another commit and lists each case's verdict beside the current logic's |
 | `make plots` | redraws the plots in doc/plots, the band table from doc/tables and the lock transient from the latest loop run (`make plots PLOTS=band` draws the band table alone) |
 | `tclsh benches/buffer_check.tcl` | a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench |
 
