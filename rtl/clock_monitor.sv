@@ -15,8 +15,9 @@ module clock_monitor (
     logic [1:0] gray_sync [0:1];
     logic [1:0] gray_previous;
     logic [1:0] stale_count;
-    logic       ref_toggle;
-    logic [2:0] toggle_sync;
+    logic [2:0] ref_gray;
+    logic [2:0] ref_sync [0:1];
+    logic [2:0] ref_previous;
     logic [4:0] quiet_count;
     logic       gap;
     logic [1:0] gap_sync;
@@ -50,26 +51,41 @@ module clock_monitor (
     assign div_lost = (stale_count == 2'd3);
 
     // reference watchdog, counted on div_clk since a stopped reference stops every ref_clk flop.
-    // 16 quiet cycles are about 1.1 us at the slowest trial band and three reference cycles at the
-    // fastest, so a gap within one search window is caught
+    // A toggle sampled near 25 MHz looks still for a microsecond, so the reference count is
+    // three-bit Gray, which only a div_clk of 6.25 MHz could alias. 16 quiet cycles are about
+    // 1.1 us at the slowest trial band and three reference cycles at the fastest, so a gap within
+    // one search window is caught
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n)
-            ref_toggle <= 1'b0;
+            ref_gray <= 3'b000;
         else
-            ref_toggle <= !ref_toggle;
+            case (ref_gray)
+                3'b000: ref_gray <= 3'b001;
+                3'b001: ref_gray <= 3'b011;
+                3'b011: ref_gray <= 3'b010;
+                3'b010: ref_gray <= 3'b110;
+                3'b110: ref_gray <= 3'b111;
+                3'b111: ref_gray <= 3'b101;
+                3'b101: ref_gray <= 3'b100;
+                default: ref_gray <= 3'b000;
+            endcase
 
     // the gap flag holds until the ref_clk side has seen it, so a gap is never missed there
     always_ff @(posedge div_clk or negedge div_reset_n)
         if (!div_reset_n) begin
-            toggle_sync <= 3'b000;
+            ref_sync[0] <= 3'b000;
+            ref_sync[1] <= 3'b000;
+            ref_previous <= 3'b000;
             quiet_count <= 5'd0;
             ref_lost <= 1'b0;
             gap <= 1'b0;
             ack_sync <= 2'b00;
         end else begin
-            toggle_sync <= {toggle_sync[1:0], ref_toggle};
+            ref_sync[0] <= ref_gray;
+            ref_sync[1] <= ref_sync[0];
+            ref_previous <= ref_sync[1];
             ack_sync <= {ack_sync[0], gap_sync[1]};
-            if (toggle_sync[2] != toggle_sync[1]) begin
+            if (ref_sync[1] != ref_previous) begin
                 quiet_count <= 5'd0;
                 ref_lost <= 1'b0;
             end else if (quiet_count == 5'd15)

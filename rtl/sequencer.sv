@@ -926,10 +926,11 @@ module sequencer
                     end
 
                     TRACK: begin
-                        // each acquisition has its own walks and starts from a restarted divider
+                        // each acquisition has its own walks and starts from a restarted divider, except
+                        // after a lost divided clock, which a restart would hide for three cycles
                         if (loss) begin
                             state <= ACQUIRE;
-                            walk_realign <= 1'b1;
+                            walk_realign <= !div_lost;
                             hop_check <= 1'b0;
                             offset <= 8'sd0;
                             walks <= 2'd0;
