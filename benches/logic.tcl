@@ -29,33 +29,26 @@ proc simulate {dir top name args} {
 compile $dir logic_bench [concat $sources [list $root/benches/logic/logic_bench.sv]]
 compile $dir reset_test [concat $sources [list $root/benches/logic/reset_test.sv]]
 
-# the judged run holds the first-cut ring's tables at tt and ss
-set bench_log [simulate $dir logic_bench logic_bench +tables=$root/tests/cases/plant_first_cut_tt.txt \
-    +second=$root/tests/cases/plant_first_cut_ss.txt +second_name=ss]
-set reset_log [simulate $dir reset_test reset_test]
-
-foreach line [split $bench_log "\n"] {
-    if {[string match "miss *" $line]} {
-        puts $line
-    }
-}
-spice::figure checks [logic_log::count $bench_log checks] %d
-spice::figure failures [logic_log::count $bench_log failures] %d
-spice::figure reset_unknowns [logic_log::count $reset_log reset_unknowns] %d
-
-# every case on the final ring's tables, whose misses are listed and not judged yet
-set final_checks 0
-set final_failures 0
+# every case on the final ring's plant table of each corner
+set checks 0
+set failures 0
+set listed_failures 0
 foreach corner {tt ss ff} {
-    set log [simulate $dir logic_bench logic_bench_$corner +tables=$root/tests/cases/plant_$corner.txt +tables_name=$corner]
+    set log [simulate $dir logic_bench logic_bench_$corner +tables=$root/tests/cases/plant_$corner.txt \
+        +tables_name=$corner]
     foreach line [split $log "\n"] {
-        if {[string match "miss *" $line]} {
-            puts "final ring $line"
+        if {[string match "miss *" $line] || [string match "listed miss *" $line]} {
+            puts $line
         }
     }
-    incr final_checks [logic_log::count $log checks]
-    incr final_failures [logic_log::count $log failures]
+    incr checks [logic_log::count $log checks]
+    incr failures [logic_log::count $log failures]
+    incr listed_failures [logic_log::count $log listed_failures]
 }
-spice::figure final_ring_checks $final_checks %d
-spice::figure final_ring_failures $final_failures %d
+set reset_log [simulate $dir reset_test reset_test]
+
+spice::figure checks $checks %d
+spice::figure failures $failures %d
+spice::figure listed_failures $listed_failures %d
+spice::figure reset_unknowns [logic_log::count $reset_log reset_unknowns] %d
 spice::figure cpu_seconds [spice::child_cpu_seconds] %.1f

@@ -2,8 +2,8 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-# the sign-off logic bench in its own folder, with its case log on stdout
+# the sign-off logic bench in its own folder, with the case logs of the three tables on stdout
 out="$1"
 mkdir -p "$out"
 SIGNOFF_DIR="$out" tclsh benches/logic.tcl > "$out/figures.log"
-cat "$out/logic_bench.log"
+cat "$out"/logic_bench_{tt,ss,ff}.log

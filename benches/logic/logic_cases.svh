@@ -1,22 +1,28 @@
-    // locked from reset at N, within the 25 us limit, held for 200 cycles
-    task automatic lock_from_reset(input int ratio);
+    // locked from reset at N, within the 25 us limit, held for 200 cycles; a bw setting of -1
+    // leaves the register at its default
+    task automatic lock_from_reset(input int ratio, input int setting = -1);
         int taken;
         int lost = 0;
         real frequency = 0.0;
+        string label = "";
         reset_all();
+        if (setting >= 0) begin
+            write_register(BW, setting[7:0]);
+            label = $sformatf("bw %0d, N %0d: ", setting, ratio);
+        end
         start_full(ratio);
         wait_lock(1250, taken);
-        check($sformatf("locked within 1250 cycles (took %0d)", taken), taken > 0);
-        check("no cal_fail", !cal_fail());
+        check($sformatf("%slocked within 1250 cycles (took %0d)", label, taken), taken > 0);
+        check({label, "no cal_fail"}, !cal_fail());
         saturated_cycles = 0;
         for (int k = 0; k < 200; k++) begin
             tick();
             lost += !lock;
             frequency += ring_frequency() / 200.0;
         end
-        check($sformatf("lock held 200 cycles (%0d low)", lost), lost == 0);
-        check("no saturation in lock", saturated_cycles == 0);
-        check($sformatf("mean output %0.4f MHz within 0.1%%", frequency / 1e6),
+        check($sformatf("%slock held 200 cycles (%0d low)", label, lost), lost == 0);
+        check({label, "no saturation in lock"}, saturated_cycles == 0);
+        check($sformatf("%smean output %0.4f MHz within 0.1%%", label, frequency / 1e6),
               frequency > ratio * 50e6 * 0.999 && frequency < ratio * 50e6 * 1.001);
     endtask
 
@@ -29,12 +35,13 @@
     // preset entry into track as the transistor loop bench makes it: registers written on
     // reference edges 5 ns apart, ctrl 157 on edge 11, a 200 ps error on edge 15 (cycle 1), and
     // lock judged over the last ten of 41 cycles with |e| <= 1.5 steps
-    task automatic preset_entry(input string corner, input real corner_step, input real lsb_hz,
-                                input int gain, input int fine, input int fraction, input real residual);
+    task automatic preset_entry(input string corner, input int preset_band, input real corner_step,
+                                input real lsb_hz, input int gain, input int fine, input int fraction,
+                                input real residual);
         real ideal;
         real worst = 0.0;
         int  low = 0;
-        lsb_factor = lsb_hz / 800e6 * band_frequency(19, 128.0) / band_slope(19);
+        lsb_factor = lsb_hz / 800e6 * band_frequency(preset_band, 128.0) / band_slope(preset_band);
         step = corner_step;
         drift = 0.0;
         phase = 0.0;
@@ -42,14 +49,14 @@
         div_running = 1'b1;
         divider_restarts = 1'b1;
         ideal = fine + fraction / 256.0 + residual;
-        scale = 800e6 / band_frequency(19, ideal);
+        scale = 800e6 / band_frequency(preset_band, ideal);
 
         ref_half = 2500;
         rst_n = 1'b0;
         tick();
         rst_n = 1'b1;
         tick(2);
-        write_register(BAND, 8'd19);
+        write_register(BAND, preset_band[7:0]);
         write_register(FINE, fine[7:0]);
         write_register(FRACTION, fraction[7:0]);
         write_register(GAIN, gain[7:0]);
@@ -191,9 +198,9 @@
         int last_band;
         int lost = 0;
         reset_all();
-        write_register(BAND, 8'd19);
+        write_register(BAND, home_band[7:0]);
         write_register(FINE, target[7:0]);
-        scale = 800e6 / band_frequency(19, target);
+        scale = 800e6 / band_frequency(home_band, target);
         write_register(NDIV, 8'd16);
         write_register(CTRL, 8'h1d);
         wait_lock(600, taken);
@@ -266,18 +273,237 @@
         end
     endtask
 
-    task automatic run_second_cases();
-        begin_case("lock from reset at 800 MHz");
-        lock_from_reset(16);
-        end_case();
+    // the band one cycle after acquire starts, once the output carries the last decision
+    task automatic acquire_band(output int found);
+        found = -1;
+        for (int k = 0; k < 1000; k++) begin
+            tick();
+            if (state() == ACQUIRE) begin
+                tick();
+                found = band;
+                break;
+            end
+        end
+    endtask
 
-        begin_case("lock from reset at 400 MHz");
-        lock_from_reset(8);
-        end_case();
+    // from reset at N = 16, the reference stopped for 2 us in the middle of one search bit's window
+    task automatic search_gap(input int search_bit, input int expected);
+        int taken = -1;
+        int settled = -1;
+        int found = -1;
+        logic acquiring = 1'b0;
+        int lost = 0;
+        real frequency = 0.0;
+        string label;
+        label = $sformatf("gap in bit %0d", search_bit);
+        reset_all();
+        start_full(16);
 
-        begin_case("27 to 125 C in 20 us and back");
-        temperature_ramp();
-        end_case();
+        // the window of bit b opens 21 + 68 (5 - b) cycles after the write
+        tick(53 + 68 * (5 - search_bit));
+        @(negedge ref_clk);
+        ref_running = 1'b0;
+        #2000000;
+        ref_running = 1'b1;
+
+        for (int k = 0; k < 1250; k++) begin
+            tick();
+            if (acquiring && found < 0)
+                found = band;
+            if (settled < 0 && state() == SETTLE)
+                settled = k + 1;
+            acquiring = state() == ACQUIRE;
+            if (lock) begin
+                taken = k + 1;
+                break;
+            end
+        end
+        check($sformatf("%s: back to settle within 16 cycles of the return (%0d)", label, settled),
+              settled > 0 && settled <= 16);
+        check($sformatf("%s: locked within 1250 cycles of the return (took %0d)", label, taken), taken > 0);
+        check($sformatf("%s: no cal_fail", label), !cal_fail());
+        check($sformatf("%s: search lands in band %0d, expected %0d", label, found, expected),
+              found >= expected - 1 && found <= expected + 1);
+        for (int k = 0; k < 200; k++) begin
+            tick();
+            lost += !lock;
+            frequency += ring_frequency() / 200.0;
+        end
+        check($sformatf("%s: mean output %0.4f MHz within 0.1%% (%0d cycles unlocked)", label, frequency / 1e6, lost),
+              frequency > 800e6 * 0.999 && frequency < 800e6 * 1.001);
+    endtask
+
+    // from lock, the ring sped up by about 1.5 band steps at a time, beyond what the fine code holds
+    task automatic band_walk_hits();
+        int taken;
+        int walked_from;
+        int dropped;
+        real band_step;
+        lock_here(16, taken);
+        check($sformatf("locked (took %0d)", taken), taken > 0);
+        tick(200);
+        for (int hit = 1; hit <= 5; hit++) begin
+            walked_from = band;
+            band_step = band_frequency(band, 128.0) / band_frequency(band + 1, 128.0) - 1.0;
+            scale *= 1.0 + 1.5 * band_step;
+            dropped = 0;
+            while (lock && dropped < 50) begin
+                tick();
+                dropped++;
+            end
+            wait_lock(1250 - dropped, taken);
+            check($sformatf("hit %0d: locked again within 1250 cycles (took %0d)", hit, taken < 0 ? -1 : dropped + taken),
+                  taken > 0);
+            check($sformatf("hit %0d: band walked from %0d (now %0d)", hit, walked_from, band), band > walked_from);
+            check($sformatf("hit %0d: no cal_fail", hit), !cal_fail());
+            tick(200);
+        end
+    endtask
+
+    // a ring at 0.45 of its table until cal_fail, then back at 1.0
+    task automatic out_of_range(input logic [7:0] control, output int failed);
+        reset_all();
+        scale = 0.45;
+        write_register(NDIV, 8'd16);
+        write_register(CTRL, control);
+        failed = -1;
+        for (int k = 0; k < 3000; k++) begin
+            tick();
+            if (cal_fail()) begin
+                failed = k + 1;
+                break;
+            end
+        end
+        scale = 1.0;
+    endtask
+
+    // the search's decisions beside the still counts, with the late edges of one sweep point
+    task automatic probed_search(input int first, input int period);
+        int decided [0:5];
+        int still;
+        int bit_index;
+        logic [5:0] trial;
+        logic [5:0] next_band;
+        string label;
+        string counts = "";
+        string verdict;
+        logic at_threshold;
+        reset_all();
+        probe_first = first;
+        probe_period = period;
+        still_counts.delete();
+        probe_enabled = 1'b0;
+        count_probe = 1'b1;
+        label = $sformatf("second late edge %0d ns after the fall", (first + period) / 1000);
+        start_full(16);
+        band_trials.delete();
+        band_trials.push_back(band);
+        for (int k = 0; k < 1000 && state() != ACQUIRE; k++) begin
+            tick();
+            if (band != band_trials[$])
+                band_trials.push_back(band);
+        end
+        tick(2);
+        if (band != band_trials[$])
+            band_trials.push_back(band);
+        count_probe = 1'b0;
+        tick();
+
+        // a trial's lowest set bit is the bit on trial, and the next band shows whether it was kept
+        foreach (decided[k])
+            decided[k] = -1;
+        for (int k = 0; k < band_trials.size(); k++) begin
+            trial = band_trials[k];
+            bit_index = -1;
+            for (int b = 5; b >= 0; b--)
+                if (trial[b])
+                    bit_index = b;
+            if (bit_index < 0)
+                continue;
+            if (k + 1 < band_trials.size()) begin
+                next_band = band_trials[k + 1];
+                decided[bit_index] = next_band[bit_index];
+            end else if (bit_index == 0)
+                decided[0] = 1;
+        end
+
+        at_threshold = still_counts.size() >= 6;
+        foreach (still_counts[k]) begin
+            counts = {counts, $sformatf(" %0d", still_counts[k])};
+            if (k < 6 && still_counts[k] != 64)
+                at_threshold = 1'b0;
+        end
+        check($sformatf("%s: still counts at the threshold of 64 (%s)", label, counts), at_threshold);
+        for (int b = 5; b >= 0; b--) begin
+            still = (5 - b < still_counts.size()) ? still_counts[5 - b] : -1;
+            if (decided[b] == 1)
+                verdict = "kept";
+            else if (decided[b] == 0)
+                verdict = "dropped";
+            else
+                verdict = "no decision seen";
+            check($sformatf("%s, bit %0d: %s on a still count of %0d", label, b, verdict, still),
+                  decided[b] >= 0 && still >= 0 && decided[b] == (still >= 64));
+        end
+    endtask
+
+    // from lock at N, a drift out until the band hops and back until it hops back
+    task automatic ramp_at(input int ratio, input real rate);
+        int taken;
+        int home;
+        int turned;
+        int low = 0;
+        real direction;
+        real lag_out = 0.0;
+        real lag_back = 0.0;
+        int out_cycles = 0;
+        int back_cycles = 0;
+        string label;
+        label = $sformatf("N %0d", ratio);
+        lock_here(ratio, taken);
+        check($sformatf("%s: locked (took %0d)", label, taken), taken > 0);
+        home = band;
+        saturated_cycles = 0;
+
+        // toward the nearer hop, and 300 cycles on past each hop
+        direction = fine_code() >= 128 ? -1.0 : 1.0;
+        for (int k = 0; k < 60000 && band == home && !lost_lock; k++) begin
+            drift += direction * rate;
+            tick();
+            low += !lock;
+            lag_out += phase;
+            out_cycles++;
+        end
+        turned = band;
+        for (int k = 0; k < 300; k++) begin
+            drift += direction * rate;
+            tick();
+            low += !lock;
+            lag_out += phase;
+            out_cycles++;
+        end
+        check($sformatf("%s: band hopped from %0d (to %0d)", label, home, turned), turned != home);
+
+        for (int k = 0; k < 90000 && band != home && !lost_lock; k++) begin
+            drift -= direction * rate;
+            tick();
+            low += !lock;
+            lag_back += phase;
+            back_cycles++;
+        end
+        check($sformatf("%s: band hopped back to %0d (now %0d)", label, home, band), band == home);
+        for (int k = 0; k < 300; k++) begin
+            drift -= direction * rate;
+            tick();
+            low += !lock;
+            lag_back += phase;
+            back_cycles++;
+        end
+        $display("ramp %s %s: %0d and %0d cycles, mean phase %+0.2f and %+0.2f steps", table_name, label,
+                 out_cycles, back_cycles, lag_out / out_cycles / step, lag_back / back_cycles / step);
+        check($sformatf("%s: lock kept (%0d cycles low)", label, low), low == 0);
+        check($sformatf("%s: no lost_lock", label), !lost_lock);
+        check($sformatf("%s: never saturated (%0d cycles)", label, saturated_cycles), saturated_cycles == 0);
     endtask
 
     task automatic run_cases();
@@ -292,17 +518,21 @@
         real k_true;
         real k_found;
         real residual;
+        int  row;
         logic [7:0] value;
         logic [7:0] status;
         logic [25:0] held;
 
-        // step, LSB, gain and fine preset of the transistor loop bench at each corner
         begin_case("preset entry into track from a 200 ps error");
-        foreach (entry_residuals[index]) begin
-            preset_entry("tt", 30.0e-12, 210.3e3, 46, 126, 54, entry_residuals[index]);
-            preset_entry("ss", 32.73e-12, 196.8e3, 53, 148, 113, entry_residuals[index]);
-            preset_entry("ff", 21.18e-12, 225.0e3, 30, 120, 59, entry_residuals[index]);
-        end
+        row = -1;
+        foreach (entry_corners[index])
+            if (entry_corners[index] == table_name)
+                row = index;
+        if (row < 0)
+            $fatal(1, "logic_bench: no preset entry for table %s", table_name);
+        foreach (entry_residuals[index])
+            preset_entry(table_name, entry_bands[row], entry_steps[row], entry_lsbs[row], entry_gains[row],
+                         entry_fines[row], entry_fractions[row], entry_residuals[index]);
         end_case();
 
         begin_case("lock from reset at 800 MHz");
@@ -446,6 +676,7 @@
         check("no new search", saw_search == 0);
         end_case();
 
+        // the drift may run long enough to cross band 0's whole fine range
         begin_case("railed fine code");
         reset_all();
         scale = 790e6 / band_frequency(0, 128.0);
@@ -453,7 +684,7 @@
         wait_lock(1400, taken);
         check($sformatf("locked in band 0 (took %0d, band %0d)", taken, band), taken > 0 && band == 0);
         lost = 0;
-        for (int k = 0; k < 8000 && !lost_lock; k++) begin
+        for (int k = 0; k < (band_high[0] / band_low[0] - 1.0) / 2e-6 && !lost_lock; k++) begin
             tick();
             drift -= 2e-6;
         end
@@ -547,9 +778,9 @@
             int after;
             target = recentre_codes[index];
             reset_all();
-            write_register(BAND, 8'd19);
+            write_register(BAND, home_band[7:0]);
             write_register(FINE, target[7:0]);
-            scale = 800e6 / band_frequency(19, target);
+            scale = 800e6 / band_frequency(home_band, target);
             write_register(NDIV, 8'd16);
             write_register(CTRL, 8'h1d);
             recentred = 0;
@@ -566,13 +797,13 @@
                     break;
                 end
             end
-            expected_band = target < 32 ? 20 : target > 223 ? 18 : 19;
+            expected_band = target < 32 ? home_band + 1 : target > 223 ? home_band - 1 : home_band;
             check($sformatf("locked with a target of %0d (took %0d)", target, taken), taken > 0);
             check($sformatf("band %0d for a target of %0d, expected %0d", band, target, expected_band),
                   band == expected_band);
             check($sformatf("recentre %s for a target of %0d (%0d cycles)",
-                            expected_band == 19 ? "skipped" : "ran", target, recentred),
-                  (expected_band == 19) == (recentred == 0));
+                            expected_band == home_band ? "skipped" : "ran", target, recentred),
+                  (expected_band == home_band) == (recentred == 0));
             check($sformatf("no saturation after the recentre (%0d cycles)", after), after == 0);
         end
         end_case();
@@ -744,5 +975,160 @@
         check("an equal N clears the flag", !status[3]);
         tick(20);
         check($sformatf("lock and divider undisturbed (%0d cycles)", lost), lost == 0 && lock);
+        end_case();
+        begin_case("reference gap at every search bit");
+        begin
+            int expected;
+            reset_all();
+            start_full(16);
+            acquire_band(expected);
+            for (int search_bit = 5; search_bit >= 0; search_bit--)
+                search_gap(search_bit, expected);
+        end
+        end_case();
+
+        begin_case("five band-walk hits in a row");
+        band_walk_hits();
+        end_case();
+
+        begin_case("auto_restart after cal_fail");
+        begin
+            int failed;
+            out_of_range(8'h03, failed);
+            check($sformatf("cal_fail with the ring at 0.45 (after %0d)", failed), failed > 0);
+            wait_lock(2500, taken);
+            check($sformatf("locked again within 2500 cycles (took %0d)", taken), taken > 0);
+            check("no cal_fail", !cal_fail());
+        end
+        end_case();
+
+        begin_case("cal_fail held without auto_restart");
+        begin
+            int failed;
+            int cleared = 0;
+            out_of_range(8'h01, failed);
+            check($sformatf("cal_fail with the ring at 0.45 (after %0d)", failed), failed > 0);
+            lost = 0;
+            for (int k = 0; k < 3000; k++) begin
+                tick();
+                lost += lock;
+                cleared += !cal_fail();
+            end
+            check($sformatf("cal_fail held 3000 cycles (%0d clear)", cleared), cleared == 0);
+            check($sformatf("lock never claimed (%0d cycles high)", lost), lost == 0);
+        end
+        end_case();
+
+        // with 10 steps rms, |e| <= 4 never holds for 16 cycles
+        begin_case("acquisition bounded under a 10-step jitter");
+        begin
+            int started = -1;
+            int failed = -1;
+            reset_all();
+            jitter = 10.0 * step;
+            start_full(16);
+            for (int k = 0; k < 1000; k++) begin
+                tick();
+                if (state() == ACQUIRE) begin
+                    started = k + 1;
+                    break;
+                end
+            end
+            check($sformatf("acquire reached (after %0d)", started), started > 0);
+            lost = 0;
+            for (int k = 0; k < 2000; k++) begin
+                tick();
+                lost += lock;
+                if (failed < 0 && cal_fail())
+                    failed = k + 1;
+            end
+            check($sformatf("cal_fail within 2000 cycles of acquire's start (after %0d)", failed), failed > 0);
+            check($sformatf("lock never claimed (%0d cycles high)", lost), lost == 0);
+            jitter = 1e-12;
+        end
+        end_case();
+
+        // the logic decides which settings it accepts
+        begin_case("lock from reset at every accepted bw");
+        for (int setting = 0; setting < 16; setting++) begin
+            logic accepted;
+            reset_all();
+            write_register(BW, setting[7:0]);
+            read_register(BW, value);
+            read_register(STATUS, status);
+            accepted = value == setting && !status[3];
+            check($sformatf("bw %0d accepted, or refused with the flag and 8 kept (read %0d, flag %0d)",
+                            setting, value, status[3]),
+                  accepted || (value == 8 && status[3]));
+            if (setting == 8)
+                check("bw 8 accepted", accepted);
+            if (accepted) begin
+                lock_from_reset(16, setting);
+                lock_from_reset(8, setting);
+            end
+        end
+        end_case();
+
+        // the ring pinned at N x 50 MHz counts exactly 64 in every window, and each fall of the
+        // counter's enable is followed by edges as slow as the slowest trial band's (14 to 33 MHz)
+        begin_case("search decisions on a still count with late divided edges");
+        foreach (probe_firsts[index])
+            probed_search(probe_firsts[index], probe_periods[index]);
+        end_case();
+
+        begin_case("lock time over N and ring scale");
+        begin
+            int worst = 0;
+            int worst_ratio = 0;
+            real worst_scale = 0.0;
+            int late_runs = 0;
+            int failed_runs = 0;
+            int long_pitch = 0;
+            int worst_pitch = 0;
+            int pitch_cycles;
+            for (int ratio = 8; ratio <= 16; ratio++)
+                foreach (lock_scales[index]) begin
+                    reset_all();
+                    scale = lock_scales[index];
+                    start_full(ratio);
+                    taken = -1;
+                    pitch_cycles = 0;
+                    for (int k = 0; k < 1500; k++) begin
+                        tick();
+                        pitch_cycles += state() == PITCH;
+                        if (lock) begin
+                            taken = k + 1;
+                            break;
+                        end
+                    end
+                    if (taken < 0)
+                        taken = 1501;
+                    if (taken > worst) begin
+                        worst = taken;
+                        worst_ratio = ratio;
+                        worst_scale = lock_scales[index];
+                    end
+                    late_runs += taken > 1000;
+                    failed_runs += cal_fail();
+                    long_pitch += pitch_cycles > 150;
+                    worst_pitch = pitch_cycles > worst_pitch ? pitch_cycles : worst_pitch;
+                end
+            $display("lock time %s: worst %0d cycles at N %0d, scale %0.2f", table_name, worst, worst_ratio, worst_scale);
+            check($sformatf("every lock within 1000 cycles (%0d of 27 runs later, worst %0d at N %0d, scale %0.2f)",
+                            late_runs, worst, worst_ratio, worst_scale), late_runs == 0);
+            check($sformatf("no cal_fail (%0d runs)", failed_runs), failed_runs == 0);
+            check($sformatf("pitch state within 150 cycles (%0d runs longer, worst %0d)", long_pitch, worst_pitch),
+                  long_pitch == 0);
+        end
+        end_case();
+
+        // The ramp runs at 1e-6 a cycle, the fastest of 1, 2 and 3e-6 whose mean phase over a leg stays
+        // within half the lock window on every table: at most 0.24, 0.09 and 0.43 TDC steps at tt, ss
+        // and ff, against 0.68, 0.43 and 1.33 at 2e-6 and 1.31, 1.25 and 1.70 at 3e-6 (logic of commit
+        // 2bc4ab0). 1e-6 a cycle is 5 %/ms, about 75 K/ms on the tt ring's 0.066 %/K, some four
+        // orders of magnitude faster than a package heats.
+        begin_case("ramp out and back at every N");
+        for (int ratio = 8; ratio <= 16; ratio++)
+            ramp_at(ratio, ramp_rate);
         end_case();
     endtask
