@@ -15,11 +15,11 @@ git archive "$revision" rtl | tar -xf - -C "$copy"
 tools/logic_run.sh "$copy/now" > "$copy/now.log"
 (cd "$copy" && tools/logic_run.sh "$copy/then") > "$copy/then.log"
 
-printf '%-64s %-6s %s\n' "case" "now" "$revision"
-grep -E '^case [a-z]+: .*: (pass|miss)$' "$copy/now.log" | while read -r line; do
+printf '%-64s %-12s %s\n' "case" "now" "$revision"
+grep -E '^case [a-z]+: .*: (pass|miss|listed miss)$' "$copy/now.log" | while read -r line; do
     name=${line#case }
     name=${name%: *}
-    then=$(grep -F "case $name: " "$copy/then.log" | grep -Eo '(pass|miss)$' || echo "absent")
-    printf '%-64s %-6s %s\n' "$name" "${line##*: }" "$then"
+    then=$(grep -F "case $name: " "$copy/then.log" | grep -Eo '(pass|listed miss|miss)$' || echo "absent")
+    printf '%-64s %-12s %s\n' "$name" "${line##*: }" "$then"
 done
 echo "$(grep -c '^FAIL' "$copy/now.log" || true) failed checks now, $(grep -c '^FAIL' "$copy/then.log" || true) at $revision"

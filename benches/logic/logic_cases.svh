@@ -212,7 +212,8 @@
             drift += rate;
             lost += !lock;
         end
-        check($sformatf("band hopped from %0d (now %0d)", last_band, band), band != last_band);
+        check($sformatf("band hopped from %0d to %0d, expected %0d", last_band, band, home_band + (rate > 0.0 ? 1 : -1)),
+              band == home_band + (rate > 0.0 ? 1 : -1));
         for (int k = 0; k < 300; k++) begin
             tick();
             drift += rate;
