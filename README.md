@@ -57,7 +57,7 @@ The ring is the one made ready for layout. Each band bit's two capacitors have t
 
 The top band at ss reaches 1063 MHz, so a drawn stage has about 25 % in frequency to spend before the 800 MHz band is lost (design review AR1). The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
 
-The whole band tables at tt, ss and ff were read by `make vco-table` started at commit cd6ff81 and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The judged run of the logic bench runs every case on these three tables and sums their checks and failures. Cases that hard-coded the first-cut ring's band now use each table's own band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit. A case that analysis shows cannot pass is listed in the bench with its reason, and its failed checks are counted as listed_failures instead of failures. The only one listed is the 27 to 125 °C ramp over 20 µs, whose type-II lag of about 700 ps exceeds the lock window at every corner. The ramps at every N run at 1e-6 a cycle, where the mean phase over a leg stays within 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff. With the logic of commit 2bc4ab0, lock from reset includes a pitch state of 298 to 319 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K").
+The whole band tables at tt, ss and ff were read by `make vco-table` started at commit cd6ff81 and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The judged run of the logic bench runs every case on these three tables and sums their checks and failures. Cases that hard-coded the first-cut ring's band now use each table's own band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit. A case that analysis shows cannot pass is listed in the bench with its reason, and its failed checks are counted as listed_failures instead of failures. The only one listed is the 27 to 125 °C ramp over 20 µs, whose type-II lag of about 700 ps exceeds the lock window at every corner. The ramps at every N run at 1e-6 a cycle, where the mean phase over a leg stays within 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff. With the logic of commit 2bc4ab0, lock from reset includes a pitch state of up to 319 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K").
 
 The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"), then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4. The closed loop counts as locked only if both runs hold lock with the error within ±1.5 TDC steps over their last 10 cycles, and the transistor run also keeps its mean period within 0.1 %, counts exactly 16 edges of phase[0] in every divided cycle and moves the fine code up on its first two words.
 
