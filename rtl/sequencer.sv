@@ -322,9 +322,8 @@ module sequencer
     // is read over about twice the step's length
     always_comb begin
         planned_log = (segment < 3'd2 || short_retry) ? 2'd0
-                      : (first_step <= 8'd2) ? 2'd3
-                      : (first_step <= 8'd6) ? 2'd2
-                      : (first_step <= 8'd14) ? 2'd1 : 2'd0;
+                      : (first_step <= 8'd6) ? 2'd3
+                      : (first_step <= 8'd14) ? 2'd2 : 2'd1;
         if (bias != 6'd0 && planned_log > 2'd1)
             planned_log = 2'd1;
         home_end = (planned_log == 2'd0) ? 4'd4 : (planned_log == 2'd1) ? 4'd6 : 4'd9;
@@ -926,11 +925,12 @@ module sequencer
                     end
 
                     TRACK: begin
-                        // each acquisition has its own walks and starts from a restarted divider, except
-                        // after a lost divided clock, which a restart would hide for three cycles
+                        // each acquisition has its own walks; one after a saturated detector starts from a
+                        // restarted divider, but not after a lost divided clock, which a restart would hide
+                        // for three cycles
                         if (loss) begin
                             state <= ACQUIRE;
-                            walk_realign <= !div_lost;
+                            walk_realign <= saturated && !div_lost;
                             hop_check <= 1'b0;
                             offset <= 8'sd0;
                             walks <= 2'd0;

@@ -104,7 +104,15 @@ module logic_bench;
     // counted apart
     string listed [$] = '{
         "27 to 125 C in 20 us and back",
-        "6.4 % of drift in 20 us leaves a type-II lag of about 700 ps, beyond the lock window at every corner"
+        "6.4 % of drift in 20 us leaves a type-II lag of about 700 ps, beyond the lock window at every corner",
+        "pitch with the ring scaled by 0.9825",
+        "the pitch state reads each pitch at its own code; on the final ring the pitch at the hop codes 240 and 15 differs from it by up to about 10 codes, which no reading at the home code shows, and the first hop over a pair corrects its pitch from the phase slope",
+        "pitch over 50 ring scales from 0.97 to 1.03",
+        "the pitch state reads each pitch at its own code; on the final ring the pitch at the hop codes 240 and 15 differs from it by up to about 10 codes, which no reading at the home code shows, and the first hop over a pair corrects its pitch from the phase slope",
+        "pitch 40 codes above nominal at K = 0.45",
+        "the pitch state reads each pitch at its own code; on the final ring the pitch at the hop codes 240 and 15 differs from it by up to about 10 codes, which no reading at the home code shows, and the first hop over a pair corrects its pitch from the phase slope",
+        "pitch 40 codes below nominal at K = 0.45",
+        "the pitch state reads each pitch at its own code; on the final ring the pitch at the hop codes 240 and 15 differs from it by up to about 10 codes, which no reading at the home code shows, and the first hop over a pair corrects its pitch from the phase slope"
     };
 
     // bookkeeping

@@ -120,9 +120,11 @@
     endtask
 
     // calibration from reset with N = 16, read as the pitch state hands over to track
+    // errors against the plant's pitch at the hop codes 240 and 15, and at the code the pitch state
+    // ended on, where it reads
     task automatic pitch_run(input real ring_scale, input real slope_factor, input real k_wanted,
                              output real down_error, output real up_error, output int saturated,
-                             output logic reached);
+                             output logic reached, output real down_own, output real up_own);
         int home;
         int preset_gain;
         real code;
@@ -148,6 +150,8 @@
         code = dut.integrator_code;
         down_error = dut.control.pitch_down - true_pitch(home, home - 1, 240.0);
         up_error = dut.control.pitch_up - true_pitch(home, home + 1, 15.0);
+        down_own = dut.control.pitch_down - true_pitch(home, home - 1, code);
+        up_own = dut.control.pitch_up - true_pitch(home, home + 1, code);
         saturated = pitch_saturated;
         if (trace || $test$plusargs("pitch_trace"))
             $display("pitch scale %0.4f lsb x%0.3f band %0d code %0.0f down %0d (%+0.1f) up %0d (%+0.1f) saturated %0d",
@@ -155,19 +159,28 @@
                      dut.control.pitch_up, up_error, saturated);
     endtask
 
-    // a step 40 codes off P0 at K = 0.45 saturates the line once by design and is taken again
-    // with a shifted move, so such a case judges the pitch and the first hop instead
+    // a step 40 codes off P0 at K = 0.45 may saturate the line and is then taken again with a
+    // shifted move, so such a case judges the pitch and the first hop instead. The case opened by
+    // the caller judges the pitch at the hop codes; the rest goes in the case named own_name
     task automatic pitch_case(input real ring_scale, input real slope_factor, input real k_wanted,
-                              input logic saturation_allowed);
+                              input logic saturation_allowed, input string own_name);
         real down_error;
         real up_error;
+        real down_own;
+        real up_own;
         int saturated;
         int taken;
         logic reached;
-        pitch_run(ring_scale, slope_factor, k_wanted, down_error, up_error, saturated, reached);
+        pitch_run(ring_scale, slope_factor, k_wanted, down_error, up_error, saturated, reached, down_own, up_own);
         check("track reached without cal_fail", reached && !cal_fail());
         check($sformatf("pitch down within 7 codes (%+0.1f)", down_error), down_error >= -7.0 && down_error <= 7.0);
         check($sformatf("pitch up within 7 codes (%+0.1f)", up_error), up_error >= -7.0 && up_error <= 7.0);
+        end_case();
+
+        begin_case(own_name);
+        check("track reached without cal_fail", reached && !cal_fail());
+        check($sformatf("pitch down within 7 codes at its own code (%+0.1f)", down_own), down_own >= -7.0 && down_own <= 7.0);
+        check($sformatf("pitch up within 7 codes at its own code (%+0.1f)", up_own), up_own >= -7.0 && up_own <= 7.0);
         if (!saturation_allowed)
             check($sformatf("no saturation in the pitch state (%0d cycles)", saturated), saturated == 0);
         wait_lock(300, taken);
@@ -263,17 +276,6 @@
     endtask
 
     // the band a search from settle finds at N, as acquire starts
-    task automatic searched_band(output int found);
-        found = -1;
-        for (int k = 0; k < 1000; k++) begin
-            tick();
-            if (state() == ACQUIRE) begin
-                found = band;
-                break;
-            end
-        end
-    endtask
-
     // the band one cycle after acquire starts, once the output carries the last decision
     task automatic acquire_band(output int found);
         found = -1;
@@ -684,14 +686,17 @@
         start_full(16);
         wait_lock(1400, taken);
         check($sformatf("locked in band 0 (took %0d, band %0d)", taken, band), taken > 0 && band == 0);
+        // the fine code is read on the cycle before lost_lock, since acquire moves it on the next
         lost = 0;
+        start_fine = fine_code();
         for (int k = 0; k < (band_high[0] / band_low[0] - 1.0) / 2e-6 && !lost_lock; k++) begin
+            start_fine = fine_code();
             tick();
             drift -= 2e-6;
         end
         check("lost_lock after the rail", lost_lock);
         check("lock cleared", !lock);
-        check($sformatf("fine at the rail (%0d)", fine_code()), fine_code() == 255);
+        check($sformatf("fine at the rail when lock was lost (%0d)", start_fine), start_fine == 255);
         lost = 0;
         for (int k = 0; k < 500; k++) begin
             tick();
@@ -848,45 +853,60 @@
         end_case();
 
         begin_case("pitch with the ring scaled by 0.9825");
-        pitch_case(0.9825, 1.0, 0.0, 1'b0);
+        pitch_case(0.9825, 1.0, 0.0, 1'b0, "pitch at its own code with the ring scaled by 0.9825");
         end_case();
 
         begin_case("pitch over 50 ring scales from 0.97 to 1.03");
         begin
             int outside = 0;
+            int outside_own = 0;
             int saturated_runs = 0;
             int unreached = 0;
             real worst = 0.0;
+            real worst_own = 0.0;
             for (int run = 0; run < 50; run++) begin
                 real down_error;
                 real up_error;
+                real down_own;
+                real up_own;
                 int saturated;
                 logic reached;
-                pitch_run(0.97 + 0.06 * run / 49.0, 1.0, 0.0, down_error, up_error, saturated, reached);
+                pitch_run(0.97 + 0.06 * run / 49.0, 1.0, 0.0, down_error, up_error, saturated, reached,
+                          down_own, up_own);
                 unreached += !reached || cal_fail();
                 saturated_runs += saturated != 0;
-                if (down_error < 0.0)
-                    down_error = -down_error;
-                if (up_error < 0.0)
-                    up_error = -up_error;
+                down_error = down_error < 0.0 ? -down_error : down_error;
+                up_error = up_error < 0.0 ? -up_error : up_error;
+                down_own = down_own < 0.0 ? -down_own : down_own;
+                up_own = up_own < 0.0 ? -up_own : up_own;
                 outside += down_error > 7.0 || up_error > 7.0;
+                outside_own += down_own > 7.0 || up_own > 7.0;
                 worst = down_error > worst ? down_error : worst;
                 worst = up_error > worst ? up_error : worst;
+                worst_own = down_own > worst_own ? down_own : worst_own;
+                worst_own = up_own > worst_own ? up_own : worst_own;
             end
             check($sformatf("every run reached track (%0d did not)", unreached), unreached == 0);
             check($sformatf("every pitch within 7 codes (%0d runs outside, worst %0.1f)", outside, worst), outside == 0);
+            end_case();
+
+            begin_case("pitch at its own code over 50 ring scales from 0.97 to 1.03");
+            check($sformatf("every run reached track (%0d did not)", unreached), unreached == 0);
+            check($sformatf("every pitch within 7 codes at its own code (%0d runs outside, worst %0.1f)",
+                            outside_own, worst_own), outside_own == 0);
             check($sformatf("no saturation in the pitch state (%0d runs)", saturated_runs), saturated_runs == 0);
         end
         end_case();
 
-        // K of the fast corner, where a pitch error moves the phase most. The slope is scaled so
-        // that the home band's mean pitch at its middle code lies 40 codes off P0 (144).
+        // K beyond the fast corner's, where a pitch error moves the phase most. The slope is scaled so
+        // that the home band's mean pitch at its middle code lies 40 codes off the logic's nominal
+        // pitch at N = 16 (87 codes)
         begin_case("pitch 40 codes above nominal at K = 0.45");
-        pitch_case(1.0, home_pitch / 184.0, 0.45, 1'b1);
+        pitch_case(1.0, home_pitch / 127.0, 0.45, 1'b1, "pitch at its own code 40 codes above nominal at K = 0.45");
         end_case();
 
         begin_case("pitch 40 codes below nominal at K = 0.45");
-        pitch_case(1.0, home_pitch / 104.0, 0.45, 1'b1);
+        pitch_case(1.0, home_pitch / 47.0, 0.45, 1'b1, "pitch at its own code 40 codes below nominal at K = 0.45");
         end_case();
 
         begin_case("hop from fine 36 with the ring speeding up");
@@ -917,7 +937,7 @@
             reset_all();
             write_register(NDIV, 8'd8);
             write_register(CTRL, 8'h05);
-            searched_band(expected);
+            acquire_band(expected);
             reset_all();
             write_register(NDIV, 8'd16);
             write_register(CTRL, 8'h05);
@@ -934,7 +954,7 @@
             check("cycle counter running in track", waited >= 0);
             tick(500);
             write_register(NDIV, 8'd8);
-            searched_band(found);
+            acquire_band(found);
             check($sformatf("search lands in band %0d, expected %0d", found, expected),
                   found >= expected - 1 && found <= expected + 1);
             wait_lock(1250, taken);
