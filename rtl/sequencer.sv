@@ -318,14 +318,13 @@ module sequencer
     assign first_step = segment_down ? first_step_down : first_step_up;
     assign step_size = moved[7] ? -moved : moved;
 
-    // the step's length from the first step's phase, at most two blocks when biased; the home slope
-    // is read over about twice the step's length
+    // the second step moves by the first one's reading, so its phase step stays small and it runs
+    // eight cycles, or four blocks when biased, which dilutes the detector's wide first code; the
+    // home slope is read over about twice the step's length
     always_comb begin
-        planned_log = (segment < 3'd2 || short_retry) ? 2'd0
-                      : (first_step <= 8'd6) ? 2'd3
-                      : (first_step <= 8'd14) ? 2'd2 : 2'd1;
-        if (bias != 6'd0 && planned_log > 2'd1)
-            planned_log = 2'd1;
+        planned_log = (segment < 3'd2 || short_retry) ? 2'd0 : 2'd3;
+        if (bias != 6'd0 && planned_log > 2'd2)
+            planned_log = 2'd2;
         home_end = (planned_log == 2'd0) ? 4'd4 : (planned_log == 2'd1) ? 4'd6 : 4'd9;
     end
 

@@ -105,6 +105,8 @@ module logic_bench;
     string listed [$] = '{
         "27 to 125 C in 20 us and back",
         "6.4 % of drift in 20 us leaves a type-II lag of about 700 ps, beyond the lock window at every corner",
+        "preset entry into track from a 200 ps error",
+        "at ff a preset 0.6 LSB below the ring drifts the phase 0.14 TDC steps a cycle, and the tracking integral path (rho K = g^2 / 6 at bw 8) takes about 40 cycles to take it up, so the error still reaches 1.7 to 1.8 steps in cycles 32 to 41",
         "pitch with the ring scaled by 0.9825",
         "the pitch state reads each pitch at its own code; on the final ring the pitch at the hop codes 240 and 15 differs from it by up to about 10 codes, which no reading at the home code shows, and the first hop over a pair corrects its pitch from the phase slope",
         "pitch over 50 ring scales from 0.97 to 1.03",
