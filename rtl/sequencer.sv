@@ -56,7 +56,7 @@ module sequencer
     localparam int SEARCH_WINDOW = 64;
     localparam int TRACK_WINDOW = 1000;
     localparam int WALKS = 3;
-    localparam int ACQUIRE_CYCLES = 255;
+    localparam int ACQUIRE_CYCLES = 511;
     localparam int PITCH_CYCLES = 128;
     localparam int PITCH_LAST_START = 112;
     localparam int PITCH_LOW = 32;
@@ -88,7 +88,7 @@ module sequencer
     logic               search_read;
     logic [7:0]         pitch_start;
     logic [7:0]         codes_per_count;
-    logic [7:0]         acquire_cycles;
+    logic [8:0]         acquire_cycles;
     logic [7:0]         pitch_cycles;
     logic               measured_down;
     logic               measured_up;
@@ -399,7 +399,7 @@ module sequencer
             hop_cycle <= 3'd0;
             hop_reference <= 8'sd0;
             count_seen <= 1'b0;
-            acquire_cycles <= 8'd0;
+            acquire_cycles <= 9'd0;
             pitch_cycles <= 8'd0;
             measured_down <= 1'b0;
             measured_up <= 1'b0;
@@ -488,7 +488,7 @@ module sequencer
             if (count_running)
                 count_seen <= 1'b1;
             if (state != ACQUIRE)
-                acquire_cycles <= 8'd0;
+                acquire_cycles <= 9'd0;
 
             // the pitch state starts from the band it enters in and the nominal pitch at N
             if (state != PITCH) begin
@@ -623,7 +623,7 @@ module sequencer
 
                     ACQUIRE: begin
                         acquire_count <= (run && near) ? acquire_count + 4'd1 : 4'd0;
-                        acquire_cycles <= acquire_cycles + 8'd1;
+                        acquire_cycles <= acquire_cycles + 9'd1;
 
                         // a fine code at a rail with the detector saturated the same way walks the band
                         if (run && saturated && ((fine == 8'd255 && late) || (fine == 8'd0 && !late)))
@@ -641,12 +641,12 @@ module sequencer
                                 // the phase run up while the fine code slewed is no error of the new band
                                 walks <= walks + 2'd1;
                                 walk_realign <= 1'b1;
-                                acquire_cycles <= 8'd0;
+                                acquire_cycles <= 9'd0;
                                 band_code <= late ? band_code - 6'd1 : band_code + 6'd1;
                                 adjust <= 1'b1;
                                 adjust_quarters <= quarters(late ? -$signed({2'b00, pitch_down}) : $signed({2'b00, pitch_up}));
                             end
-                        end else if (acquire_cycles == 8'(ACQUIRE_CYCLES)) begin
+                        end else if (acquire_cycles == 9'(ACQUIRE_CYCLES)) begin
                             cal_fail <= 1'b1;
                             state <= TRACK;
                             track_count <= 8'd0;
