@@ -121,10 +121,13 @@
 
     // calibration from reset with N = 16, read as the pitch state hands over to track
     // errors against the plant's pitch at the hop codes 240 and 15, and at the code the pitch state
-    // ended on, where it reads
+    // ended on, where it reads. A pitch that would carry the code past a rail from there is no
+    // property of the ring, only of the plant's straight-line tables, so it is marked as beyond the
+    // rail and judged by the first hop instead
     task automatic pitch_run(input real ring_scale, input real slope_factor, input real k_wanted,
                              output real down_error, output real up_error, output int saturated,
-                             output logic reached, output real down_own, output real up_own);
+                             output logic reached, output real down_own, output real up_own,
+                             output logic down_inside, output logic up_inside);
         int home;
         int preset_gain;
         real code;
@@ -152,6 +155,8 @@
         up_error = dut.control.pitch_up - true_pitch(home, home + 1, 15.0);
         down_own = dut.control.pitch_down - true_pitch(home, home - 1, code);
         up_own = dut.control.pitch_up - true_pitch(home, home + 1, code);
+        down_inside = code - true_pitch(home, home - 1, code) >= 0.0;
+        up_inside = code + true_pitch(home, home + 1, code) <= 255.0;
         saturated = pitch_saturated;
         if (trace || $test$plusargs("pitch_trace"))
             $display("pitch scale %0.4f lsb x%0.3f band %0d code %0.0f down %0d (%+0.1f) up %0d (%+0.1f) saturated %0d",
@@ -171,7 +176,10 @@
         int saturated;
         int taken;
         logic reached;
-        pitch_run(ring_scale, slope_factor, k_wanted, down_error, up_error, saturated, reached, down_own, up_own);
+        logic down_inside;
+        logic up_inside;
+        pitch_run(ring_scale, slope_factor, k_wanted, down_error, up_error, saturated, reached, down_own, up_own,
+                  down_inside, up_inside);
         check("track reached without cal_fail", reached && !cal_fail());
         check($sformatf("pitch down within 7 codes (%+0.1f)", down_error), down_error >= -7.0 && down_error <= 7.0);
         check($sformatf("pitch up within 7 codes (%+0.1f)", up_error), up_error >= -7.0 && up_error <= 7.0);
@@ -179,8 +187,14 @@
 
         begin_case(own_name);
         check("track reached without cal_fail", reached && !cal_fail());
-        check($sformatf("pitch down within 7 codes at its own code (%+0.1f)", down_own), down_own >= -7.0 && down_own <= 7.0);
-        check($sformatf("pitch up within 7 codes at its own code (%+0.1f)", up_own), up_own >= -7.0 && up_own <= 7.0);
+        if (down_inside)
+            check($sformatf("pitch down within 7 codes at its own code (%+0.1f)", down_own), down_own >= -7.0 && down_own <= 7.0);
+        else
+            $display("note %s: pitch down beyond the rail from its own code (%+0.1f), judged by the first hop", case_name, down_own);
+        if (up_inside)
+            check($sformatf("pitch up within 7 codes at its own code (%+0.1f)", up_own), up_own >= -7.0 && up_own <= 7.0);
+        else
+            $display("note %s: pitch up beyond the rail from its own code (%+0.1f), judged by the first hop", case_name, up_own);
         if (!saturation_allowed)
             check($sformatf("no saturation in the pitch state (%0d cycles)", saturated), saturated == 0);
         wait_lock(300, taken);
@@ -860,6 +874,8 @@
         begin
             int outside = 0;
             int outside_own = 0;
+            int inside_down = 0;
+            int inside_up = 0;
             int saturated_runs = 0;
             int unreached = 0;
             real worst = 0.0;
@@ -871,14 +887,18 @@
                 real up_own;
                 int saturated;
                 logic reached;
+                logic down_inside;
+                logic up_inside;
                 pitch_run(0.97 + 0.06 * run / 49.0, 1.0, 0.0, down_error, up_error, saturated, reached,
-                          down_own, up_own);
+                          down_own, up_own, down_inside, up_inside);
                 unreached += !reached || cal_fail();
                 saturated_runs += saturated != 0;
                 down_error = down_error < 0.0 ? -down_error : down_error;
                 up_error = up_error < 0.0 ? -up_error : up_error;
-                down_own = down_own < 0.0 ? -down_own : down_own;
-                up_own = up_own < 0.0 ? -up_own : up_own;
+                down_own = down_inside ? (down_own < 0.0 ? -down_own : down_own) : 0.0;
+                up_own = up_inside ? (up_own < 0.0 ? -up_own : up_own) : 0.0;
+                inside_down += down_inside;
+                inside_up += up_inside;
                 outside += down_error > 7.0 || up_error > 7.0;
                 outside_own += down_own > 7.0 || up_own > 7.0;
                 worst = down_error > worst ? down_error : worst;
@@ -892,8 +912,10 @@
 
             begin_case("pitch at its own code over 50 ring scales from 0.97 to 1.03");
             check($sformatf("every run reached track (%0d did not)", unreached), unreached == 0);
-            check($sformatf("every pitch within 7 codes at its own code (%0d runs outside, worst %0.1f)",
+            check($sformatf("every pitch inside the rails within 7 codes at its own code (%0d runs outside, worst %0.1f)",
                             outside_own, worst_own), outside_own == 0);
+            check($sformatf("at least 20 runs each way inside the rails (%0d down, %0d up)", inside_down, inside_up),
+                  inside_down >= 20 && inside_up >= 20);
             check($sformatf("no saturation in the pitch state (%0d runs)", saturated_runs), saturated_runs == 0);
         end
         end_case();
