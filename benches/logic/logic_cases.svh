@@ -465,7 +465,7 @@
     endtask
 
     // from lock at N, a drift out until the band hops and back until it hops back
-    task automatic ramp_at(input int ratio, input real rate);
+    task automatic ramp_at(input int ratio, input real rate, input int hops = 1);
         int taken;
         int home;
         int turned;
@@ -476,15 +476,15 @@
         int out_cycles = 0;
         int back_cycles = 0;
         string label;
-        label = $sformatf("N %0d", ratio);
+        label = $sformatf("N %0d, %0d hop%s", ratio, hops, hops == 1 ? "" : "s");
         lock_here(ratio, taken);
         check($sformatf("%s: locked (took %0d)", label, taken), taken > 0);
         home = band;
         saturated_cycles = 0;
 
-        // toward the nearer hop, and 300 cycles on past each hop
+        // toward the nearer hop, and 300 cycles on past the last hop
         direction = fine_code() >= 128 ? -1.0 : 1.0;
-        for (int k = 0; k < 60000 && band == home && !lost_lock; k++) begin
+        for (int k = 0; k < 60000 * hops && (band - home) * (band - home) < hops * hops && !lost_lock; k++) begin
             drift += direction * rate;
             tick();
             low += !lock;
@@ -499,9 +499,10 @@
             lag_out += phase;
             out_cycles++;
         end
-        check($sformatf("%s: band hopped from %0d (to %0d)", label, home, turned), turned != home);
+        check($sformatf("%s: band hopped from %0d (to %0d)", label, home, turned),
+              (turned - home) * (turned - home) == hops * hops);
 
-        for (int k = 0; k < 90000 && band != home && !lost_lock; k++) begin
+        for (int k = 0; k < 90000 * hops && band != home && !lost_lock; k++) begin
             drift -= direction * rate;
             tick();
             low += !lock;
@@ -1173,5 +1174,13 @@
         begin_case("ramp out and back at every N");
         for (int ratio = 8; ratio <= 16; ratio++)
             ramp_at(ratio, ramp_rate);
+        end_case();
+
+        // two hops each way cross a pair that the pitch state did not read, whose pitch before the
+        // first hop over it is only an estimate (design review LR7)
+        begin_case("ramp over two hops and back at N = 9, 12 and 16");
+        ramp_at(9, ramp_rate, 2);
+        ramp_at(12, ramp_rate, 2);
+        ramp_at(16, ramp_rate, 2);
         end_case();
     endtask
