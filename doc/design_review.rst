@@ -441,3 +441,65 @@ The final ring was read and run in short decks at ss and ff, and its sign-off ba
      - moderate
      - The vco bench steps each supply by 50 mV at the 800 MHz code at tt and prints the ring's frequency and phase[0]'s delay against each.
      - Figures push_* at tt in the table run: the ring moves 86.8 MHz/V with its own supply, -36.2 MHz/V with the buffers' and 56.5 MHz/V with var_bias's, and phase[0]'s delay of 414.8 ps moves -14.4, -244.4 and -0.7 ps/V. The datasheet and the noise budget's supply term take them when those are written.
+
+Findings on the second logic landing
+------------------------------------
+
+The logic was run against cases its bench did not hold (rows LR). The cases named below are those of the logic bench on the three plant tables typed in from the final ring's whole band tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), where every case now runs. Figures named "bench run" come from the logic bench (Icarus) at commit 6378226, and "against 2bc4ab0" from `make logic-against REV=2bc4ab0` at the same commit, which runs the same cases on the logic before these fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - A 2 µs reference gap during the search ended in the wrong band, or in cal_fail, in 8 of 48 runs, because the count stayed enabled through the gap and the watchdog reached only the lock outputs.
+     - serious
+     - The watchdog's gap flag is held in the div_clk domain until ref_clk's side has seen it. While it is set the sequence waits in settle, and it starts again from settle when the flag clears. lost_lock is kept, since only a start from the registers clears it. The watchdog counts 16 quiet divided cycles of a three-bit Gray count of ref_clk, so that a gap within one search window is caught at the slowest trial band (design note "Reference watchdog sampled near half the reference").
+     - Case "reference gap at every search bit" (2 µs in the window of each bit at N = 16): passes on all three tables in the bench run, misses on all three against 2bc4ab0.
+   * - LR2
+     - Three frequency hits relocked using walks 1 to 3, and a fourth ended in cal_fail for good. ctrl's auto_restart bit drove nothing.
+     - serious
+     - Walks are counted per acquisition, from each loss in track. With auto_restart, a cal_fail starts the sequence again from settle. A band walk, or a loss with the detector saturated, restarts the divider, so that acquisition starts from a small phase instead of the one run up while the fine code slewed. A saturated detector clears the wait for a good frequency count, since a frozen detector never saturates.
+     - Cases "five band-walk hits in a row", "auto_restart after cal_fail" and "cal_fail held without auto_restart": pass on all three tables. The first two miss against 2bc4ab0.
+   * - LR3
+     - bw = 12 on an ff plant oscillated for 2,572 cycles without a flag, because acquisition had no bound.
+     - serious
+     - Acquire fails calibration after 511 cycles without a band walk, enough for a search preset a count off to slew at K = 0.45. With every bw accepted, bw 0 to 3 failed to lock at N = 8 at tt and ss and bw 0 at N = 16 at ff, and bw 14 and 15 failed at N = 16 at ff and bw 15 at tt (Icarus, scratch copy of the bench with the register's check removed, not recorded). bw 0 to 3 and 13 to 15 are refused and flagged; bw 13 locked everywhere and is refused for one setting of margin.
+     - Cases "acquisition bounded under a 10-step jitter" and "lock from reset at every accepted bw" (N = 16 and 8, each bw the register takes): pass on all three tables. Both miss against 2bc4ab0.
+   * - LR4
+     - bw = 0 locked from reset in 1,268 to 1,820 cycles and failed calibration at ff with N = 8.
+     - moderate
+     - bw 0 to 3 are refused (LR3).
+     - Case "lock from reset at every accepted bw".
+   * - LR5
+     - The search count was read four reference cycles after its enable fell, while the counter stops two to three divided edges after the fall, up to 90 ns at the slowest trial band.
+     - serious
+     - The counter's running flag is synchronised into ref_clk. The search and the track window read the count only once they have seen it running in the window and then stopped, which at the slowest trial band costs a few cycles a bit. A count never seen running reads zero.
+     - Case "search decisions on a still count with late divided edges" (the last divided edges placed 70 to 98 ns after the enable's fall, with the still count at 64): passes on all three tables, misses against 2bc4ab0.
+   * - LR6
+     - Lock from reset took up to 1,127 of 1,250 cycles, and the pitch state 188 to 432 cycles against 40 planned, because every move at ss was clamped.
+     - moderate
+     - The pitch state takes four steps, down and up in turn. The first each way lasts one cycle from a nominal pitch at N (a table of nine values from the final ring's tables), the second moves by the first one's reading and lasts eight cycles, or four blocks when biased. No step starts after cycle 120, and the state ends at cycle 140 once each way has a reading. The search's codes per count also come from a table at N. Divisions are sequential (below), which lengthens the normalisation by about 35 cycles.
+     - Case "lock time over N and ring scale" (N = 8 to 16, scale 0.98, 1.0 and 1.02): in the bench run every lock within 1,000 cycles and every pitch state within 150 cycles; worst figures in the README. Misses against 2bc4ab0 (pitch state up to 319 cycles).
+   * - LR7
+     - A ramp at N = 9 on the tt table hopped 48 to 45 and lost lock after the first hop back.
+     - serious
+     - Cause: a pair not yet crossed took its neighbour's pitch, while on the final ring a bit-0 step and the carries beside it differ by up to about 2.3 times at ss, and the bit-5 carry at ff lies 40 to 50 codes off every other pair. Each pair now starts from the measured pair of its own parity, and the first hop over a pair holds the loop, reads the pitch's error from the phase slope, corrects the integrator and runs the ring the other way for as long as it ran wrong (design note "Hops over carries on the final ring's tables").
+     - Cases "ramp out and back at every N" (one hop each way) and "ramp over two hops and back at N = 9, 12 and 16": pass on all three tables. The second misses at ss against 2bc4ab0; the first passes there, since its one hop crosses a pair the pitch state read.
+   * - LR8
+     - The plant was an older, smoother ring, with no carries like AR2, no ff table and K = 0.12 at tt.
+     - serious
+     - The bench runs every case on the final ring's three tables. Cases that named band 19 use each table's band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit.
+     - Every case on the three tables: 0 failed checks in the bench run. Cases that analysis shows cannot pass are listed in the bench with their reasons, and their failed checks are counted apart; they stand in signoff/pending.
+   * - LR9
+     - -40 to 125 °C in 20 µs drifts the ring 9.6 %, and the type-II lag of about 700 ps exceeds the lock window at every corner.
+     - moderate
+     - The ramp cases run at 1e-6 a cycle, the fastest of 1, 2 and 3e-6 whose mean phase over a leg stays within half the lock window on every table (at most 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff, against 1.31, 1.25 and 1.70 at 3e-6). That is some four orders of magnitude faster than a package heats. A loss the loop can recover from no longer ends in a lasting cal_fail (LR2).
+     - Ramp cases of LR7. The 20 µs ramp stays as a listed miss.
+
+The sequencer is split into band_search (the search windows and the still count), calibration (normalisation and the pitch state) and track_control (hops, the pitch table, the frequency window), under a sequencer that holds the state and the acquisition. Divisions are sequential: a serial divider of four quotient bits a cycle takes each half's slope in five cycles, and a second one takes the drift correction in three (from the cross products of each half's phase and length, which are known a cycle after the second half ends) and the gain in five. The pitch state reads its home slope over four or sixteen cycles, so it divides by a shift. Timing at 50 MHz is not known until the flow runs.

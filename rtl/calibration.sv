@@ -79,6 +79,7 @@ module calibration (
     logic signed [7:0]  moved_minus;
     logic signed [15:0] cross_sum;
     logic signed [15:0] cross_span;
+    logic               pair_good;
     logic [15:0]        cross_magnitude;
     logic [23:0]        correction_magnitude;
     logic               divider_start;
@@ -190,6 +191,7 @@ module calibration (
     assign cross_sum = plus_now * $signed({1'b0, cycles_minus}) + minus_now * $signed({1'b0, cycles_plus});
     assign cross_span = minus_now * $signed({1'b0, cycles_plus}) - plus_now * $signed({1'b0, cycles_minus});
     assign cross_magnitude = cross_sum[15] ? -cross_sum : cross_sum;
+    assign pair_good = cycles_plus >= 7'd4 && cycles_minus >= 7'd4 && cross_span > 0;
     assign correction_magnitude = {step * cross_magnitude, 2'b00};
 
     always_comb begin
@@ -454,7 +456,7 @@ module calibration (
                             cycle <= 7'd0;
                             wait_step <= 2'd0;
                             tries <= tries + 5'd1;
-                            if (cycles_plus < 7'd4 || cycles_minus < 7'd4 || cross_span <= 0) begin
+                            if (!pair_good) begin
                                 step <= (step > 6'd1) ? step >> 1 : 6'd1;
                                 pairs <= 4'd0;
                                 slope_sum <= 20'd0;
@@ -465,7 +467,7 @@ module calibration (
                                 adjust <= 1'b1;
                                 adjust_quarters <= correction;
                             end
-                            if (cycles_plus >= 7'd4 && cycles_minus >= 7'd4 && cross_span > 0 && pairs == 4'd7)
+                            if (pair_good && pairs == 4'd7)
                                 part <= PART_END;
                             else if (tries == 5'd15) begin
                                 failed <= 1'b1;

@@ -46,9 +46,10 @@ Every analog figure comes from the schematic with junction areas and estimated w
 | TDC edges lost, and words stale, away from the far errors | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
 | TDC fresh sign words | 55 | 55 | 55 | 54 (own row) | tdc |
 | divider miscounts, nine restarts through N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
-| failed checks of the logic bench, of 220 over the first-cut tt and ss plant tables (no corner) | 0 | | | 0, and 220 checks (own row) | logic |
-| lock from reset at 800 and 400 MHz in the logic bench's first-cut plant, reference cycles | 950, 938 | 1039, 995 | | 1250 (25 µs) | logic |
-| failed checks of every logic case on the final ring's plant tables (listed, not judged) | 24 of 202 | 22 of 202 | 25 of 202 | | logic |
+| failed checks of the logic bench, of 473 a plant table typed in from the final ring's band table at the corner | 0 | 0 | 0 | 0, and 1400 checks in all (own row) | logic |
+| lock from reset at 800 and 400 MHz in the logic bench's plant, reference cycles | 720, 801 | 784, 839 | 715, 794 | 1250 (25 µs) | logic |
+| worst lock from reset over N = 8 to 16 and ring scales 0.98 to 1.02, and longest pitch state, reference cycles | 813, 113 | 882, 122 | 802, 119 | 1000 and 150 (own cases) | logic |
+| failed checks of the cases listed as out of reach (not judged, in signoff/pending) | 2 | 5 | 6 | | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
 
 The hop at ss meets one TDC step in the run of `make vco-table` (35.40 ps) and misses it by 0.09 ps in the sign-off run, whose hop deck differs only in its time step; it stands in signoff/pending. At tt the oscillator bench also steps each supply by 50 mV at the 800 MHz code: the ring moves 86.7 MHz/V with its own supply, -36.4 MHz/V with the buffers' and 56.4 MHz/V with var_bias's, and the delay of phase[0] behind the ring, 414.9 ps, moves -16.1, -246.3 and -2.3 ps/V.
@@ -57,7 +58,9 @@ The ring is the one made ready for layout. Each band bit's two capacitors have t
 
 The top band at ss reaches 1063 MHz, so a drawn stage has about 25 % in frequency to spend before the 800 MHz band is lost (design review AR1). The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
 
-The whole band tables at tt, ss and ff were read by `make vco-table` started at commit cd6ff81 and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The judged run of the logic bench runs every case on these three tables and sums their checks and failures. Cases that hard-coded the first-cut ring's band now use each table's own band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit. A case that analysis shows cannot pass is listed in the bench with its reason, and its failed checks are counted as listed_failures instead of failures. The only one listed is the 27 to 125 °C ramp over 20 µs, whose type-II lag of about 700 ps exceeds the lock window at every corner. The ramps at every N run at 1e-6 a cycle, where the mean phase over a leg stays within 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff. With the logic of commit 2bc4ab0, lock from reset includes a pitch state of up to 319 cycles, which reads each band pair eight times (design note "Pitch read to a TDC step, and the clamped step's dependence on K").
+The whole band tables at tt, ss and ff were read by `make vco-table` started at commit cd6ff81 and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The logic bench runs every case on these three tables and sums their checks and failures. Cases that hard-coded the first-cut ring's band use each table's own band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit. A case that analysis shows cannot pass is listed in the bench with its reason, and its failed checks are counted as listed_failures instead of failures; signoff/pending names each (logic_listed_misses). The ramps run at 1e-6 a cycle, where the mean phase over a leg stays within 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff.
+
+The logic's third review (design review rows LR1 to LR9) changed the sequence as follows. A reference gap holds the sequence in settle and starts it again when the reference returns. Walks are counted per acquisition, auto_restart starts the sequence again after cal_fail, and acquire fails calibration after 511 cycles without a walk. bw 0 to 3 and 13 to 15 are refused. The search and the track window read the divided-cycle count only once it is seen to have stopped. The pitch state takes four steps from a nominal pitch at N, within 140 cycles. The first hop over each band pair holds the loop for six cycles and corrects the pitch from the phase slope, since the final ring's carries differ from their neighbours by up to about twice (design note "Hops over carries on the final ring's tables"). The sequencer is split into band_search, calibration and track_control, and its divisions run on two serial dividers of four quotient bits a cycle (design note "Normalisation with serial dividers"); the logic's timing at 50 MHz is known only once the flow runs.
 
 The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"), then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4. The closed loop counts as locked only if both runs hold lock with the error within ±1.5 TDC steps over their last 10 cycles, and the transistor run also keeps its mean period within 0.1 %, counts exactly 16 edges of phase[0] in every divided cycle and moves the fine code up on its first two words.
 
@@ -131,7 +134,7 @@ The project needs ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Veri
 |---|---|
 | analog/ | one subcircuit a file: ring (with delay_stage), var_bias, buffer_bias, buffer_amplifier, phase_buffer, div_buffer, divider, pfd, tdc, ref_buffer, and the top euclase_pll |
 | model/ | the settling run's oscillator and divider in Verilog-A |
-| rtl/ | the logic: TDC capture, loop gain, PI filter, lock detector, clock monitor, divided-clock counter, sequencer, register block |
+| rtl/ | the logic: TDC capture, loop gain, PI filter, lock detector, clock monitor, divided-clock counter, sequencer with its band search, calibration and track control, serial divider, register block |
 | benches/ | Tcl benches (vco, tdc, div, loop, logic), their libraries in benches/lib, the d_cosim harnesses in benches/cosim, the logic bench and reset test in benches/logic, and the behavioural blocks of the loop steps in benches/behav |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | unit tests of the measurement code (tcltest) and of the logic (Icarus), and their inputs in tests/cases |
