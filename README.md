@@ -19,7 +19,7 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 74af426 (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit df263dc (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -77,21 +77,21 @@ The one run of 40 transistor cycles from the same start is `make loop-full`. It 
 
 The transistor run's period deviation includes the correction of the 200 ps start, which the one run's last 20 of 40 cycles leave out.
 
-CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 55.9 minutes of wall time on eight cores, of which the spec runs took 49.2 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores.
+CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 56.0 minutes of wall time on eight cores, of which the spec runs took 41.5 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop: fit | 6.3 | 6.0 | 6.0 | 18.2 | 3 × 8 |
-| loop: settling run | 5.1 | 4.9 | 5.1 | 15.1 | 3 × 10 |
-| loop: transistor run | 34.5 | 33.3 | 41.4 | 109.2 | 3 × 41 to 51 |
-| loop, whole bench | 45.8 | 44.2 | 52.5 | 142.5 | 3 × 60 |
-| vco | 30.1 | 23.9 | 31.8 | 85.8 | 3 × 10 |
-| tdc | 3.5 | 3.4 | 3.6 | 10.5 | 3 × 3 |
-| div | 5.0 | 4.1 | 6.4 | 15.5 | 3 × 4 |
-| logic | 1.2 | | | 1.2 | 1 |
-| all | | | | 255.5 | about 300 with the model, phases, flow and drawn ring |
+| loop: fit | 4.4 | 4.0 | 4.6 | 12.9 | 3 × 8 |
+| loop: settling run | 3.8 | 3.5 | 3.7 | 11.0 | 3 × 10 |
+| loop: transistor run | 30.2 | 29.5 | 35.6 | 95.3 | 3 × 41 to 51 |
+| loop, whole bench | 38.3 | 37.0 | 43.9 | 119.2 | 3 × 60 |
+| vco | 23.9 | 19.0 | 27.3 | 70.2 | 3 × 10 |
+| tdc | 2.4 | 2.5 | 2.5 | 7.3 | 3 × 3 |
+| div | 3.3 | 3.0 | 5.6 | 11.9 | 3 × 4 |
+| logic | 4.4 | | | 4.4 | 1 |
+| all | | | | 213.0 | about 300 with the model, phases, flow and drawn ring |
 
-The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables, about 2.9 CPU minutes against its one. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a quarter of each is the 130 ns preamble of register writes and settling, so the next cut is to start the transistor run from the fit's settled node voltages.
+The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables, 4.4 CPU minutes against its one. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a quarter of each is the 130 ns preamble of register writes and settling, so the next cut is to start the transistor run from the fit's settled node voltages.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
