@@ -105,6 +105,10 @@ proc bench_deck {corner segments edge name max_step vectors options {supplies {}
             append deck "$source $node 0 $vdd\n"
         }
     }
+    # a current into vk, an open circuit wherever it is zero
+    if {[dict exists $supplies ivk]} {
+        append deck "ivk 0 xring.vk pwl([join [dict get $supplies ivk] { }])\n"
+    }
     append deck "xring $ports vdda 0 ring\n"
     append deck "xbias vf0 vf4 vf6 vf10 vf12 vf16 vddbias 0 var_bias\n"
     append deck "xbufbias nbias vddbuffer 0 buffer_bias\n"
@@ -520,15 +524,17 @@ foreach band $hop_pairs {
 }
 set f_fastest [lindex [dict get $table [tcl::mathfunc::min {*}$hop_pairs]] 1]
 set run [run_staircase $corner $segments $edge hops [expr {1.0 / ($steps_per_period * $f_fastest)}] 0 \
-    $fine_options $plates]
+    $fine_options [concat $plates {v(phase0)}]]
 set wall [expr {$wall + [lindex $run 0]}]
-lassign $run - times - difference
+lassign $run - times - difference - others
 set edges [measure::crossings $times $difference 0.0 rise]
+set phase_edges [measure::crossings $times [dict get $others v(phase0)] [expr {$vdd / 2}] rise]
 
 set channel [open $dir/vco_hops.txt w]
 puts $channel "# corner [dict get $corner corner], schematic with wire estimates"
-puts $channel "# from_band from_code to_band to_code hop_ns f_before_mhz f_after_mhz error_ps"
+puts $channel "# from_band from_code to_band to_code hop_ns f_before_mhz f_after_mhz error_ps period_step_ps"
 set hop_worst 0.0
+set period_worst 0.0
 foreach hop $hops {
     lassign $hop band_a code_a band_b code_b start
     set moment [expr {$start + $edge / 2}]
@@ -536,11 +542,18 @@ foreach hop $hops {
     set before [measure::frequency $times $difference 0.0 [expr {$moment - $hop_settle}] $moment]
     set after [measure::frequency $times $difference 0.0 [expr {$moment + $hop_window}] \
         [expr {$moment + $hop_window + $hop_reference}]]
-    puts $channel [format "%2d %3d %2d %3d %7.2f %9.3f %9.3f %7.2f" $band_a $code_a $band_b $code_b \
-        [expr {$moment * 1e9}] [expr {$before / 1e6}] [expr {$after / 1e6}] [expr {$error * 1e12}]]
+    # phase[0]'s periods over the same window, against its mean period in the dwell before
+    set period_step [vco_measure::period_step $phase_edges $moment $hop_settle $hop_window]
+    puts $channel [format "%2d %3d %2d %3d %7.2f %9.3f %9.3f %7.2f %7.2f" $band_a $code_a $band_b $code_b \
+        [expr {$moment * 1e9}] [expr {$before / 1e6}] [expr {$after / 1e6}] [expr {$error * 1e12}] \
+        [expr {$period_step * 1e12}]]
     spice::figure [format hop_%02d_%02d_ps $band_a $band_b] [expr {$error * 1e12}] %.2f
+    spice::figure [format hop_period_%02d_%02d_ps $band_a $band_b] [expr {$period_step * 1e12}] %.2f
     if {abs($error) > abs($hop_worst)} {
         set hop_worst $error
+    }
+    if {abs($period_step) > abs($period_worst)} {
+        set period_worst $period_step
     }
 }
 close $channel
@@ -548,42 +561,73 @@ lassign [plate_extremes $run $segments [lindex $hops 0 4]] low high
 set plate_low [expr {min($plate_low, $low)}]
 set plate_high [expr {max($plate_high, $high)}]
 
-# supply pushing at tt
-# each supply 50 mV up in turn at the 800 MHz code, with the phase[0] buffer's delay
-if {[dict get $corner corner] eq "tt"} {
+# supply pushing
+# vk alone moved by a current from the bench, then each supply 50 mV up in turn, at the 800 MHz
+# code with the phase[0] buffer's delay, at tt and at every corner of the full table
+if {[dict get $corner corner] eq "tt" || $full_table} {
     set push_step 0.05
     set push_settle 10e-9
     set push_window 10e-9
+    # about 38 mV on the first divider, near the move the supply gives, because the ring's
+    # frequency bends upwards with vk. The slope takes the move read in the run.
+    set vk_current 50e-6
+    set vk_least 1e-3
+    # vk creeps for about 5 ns after a step while the plates follow it through their keepers,
+    # so the vk segment and the one after it wait longer. The vk segment comes before the
+    # supplies, because var_bias's supply leaves a slower tail.
+    set vk_settle 20e-9
     set segments {}
     add_segment segments $band800 $code_near 60e-9 $push_window
     set supplies [dict create]
-    foreach source {vring vbuffer vbias} {
-        add_segment segments $band800 $code_near $push_settle $push_window
+    foreach source {ivk vring vbuffer vbias} settle [list $vk_settle $vk_settle $push_settle $push_settle] {
+        add_segment segments $band800 $code_near $settle $push_window
         lassign [lindex $segments end] - - start - end
-        dict set supplies $source [list 0 $vdd $start $vdd [expr {$start + $edge}] [expr {$vdd + $push_step}] \
-            $end [expr {$vdd + $push_step}] [expr {$end + $edge}] $vdd]
+        if {$source eq "ivk"} {
+            set low 0.0
+            set high $vk_current
+        } else {
+            set low $vdd
+            set high [expr {$vdd + $push_step}]
+        }
+        dict set supplies $source [list 0 $low $start $low [expr {$start + $edge}] $high \
+            $end $high [expr {$end + $edge}] $low]
     }
     lassign [dict get $table $band800] - f_high
     set run [run_staircase $corner $segments $edge push [expr {1.0 / ($steps_per_period * $f_high)}] 0 \
-        $fine_options {v(phase0)} $supplies]
+        $fine_options {v(phase0) v(xring.vk)} $supplies]
     set wall [expr {$wall + [lindex $run 0]}]
     lassign $run - times - difference - others
     set ring_edges [measure::crossings $times $difference 0.0 rise]
     set pushed {}
-    foreach segment $segments source {nominal vring vbuffer vbias} {
+    foreach segment $segments source {nominal ivk vring vbuffer vbias} {
         lassign $segment - - - from to
         set level [expr {($source eq "vbuffer" ? $vdd + $push_step : $vdd) / 2}]
         set phase_edges [measure::crossings $times [dict get $others v(phase0)] $level rise]
         lappend pushed $source [list [measure::frequency_even $times $difference 0.0 $from $to] \
-            [vco_measure::edge_delay $ring_edges $phase_edges $from $to]]
+            [vco_measure::edge_delay $ring_edges $phase_edges $from $to] \
+            [vco_measure::window_mean $times [dict get $others v(xring.vk)] $from $to]]
     }
-    lassign [dict get $pushed nominal] f_nominal delay_nominal
+    lassign [dict get $pushed nominal] f_nominal delay_nominal vk_nominal
     spice::figure phase0_delay_ps [expr {$delay_nominal * 1e12}] %.2f
     foreach source {vring vbuffer vbias} name {ring buffer bias} {
         lassign [dict get $pushed $source] frequency delay
         spice::figure push_${name}_mhz_per_v [expr {($frequency - $f_nominal) / $push_step / 1e6}] %.2f
         spice::figure push_${name}_delay_ps_per_v [expr {($delay - $delay_nominal) / $push_step * 1e12}] %.2f
     }
+
+    # ring pushing through vk
+    set readings {}
+    foreach source {nominal vring ivk} {
+        lassign [dict get $pushed $source] frequency - vk
+        lappend readings [list $frequency $vk]
+    }
+    lassign [vco_measure::vk_pushing {*}$readings $push_step $vk_least] vk_slope vk_ratio - vk_through vk_share
+    spice::figure vk_v $vk_nominal %.4f
+    spice::figure vk_move_mv [expr {([lindex $readings 2 1] - $vk_nominal) * 1e3}] %.2f
+    spice::figure vk_mhz_per_v [expr {$vk_slope / 1e6}] %.2f
+    spice::figure vk_supply_ratio $vk_ratio %.4f
+    spice::figure push_ring_vk_mhz_per_v [expr {$vk_through / 1e6}] %.2f
+    spice::figure push_ring_vk_share_pct $vk_share %.1f
 }
 
 # frequency span
@@ -606,6 +650,7 @@ spice::figure band_step_min_band $step_least_band %d
 spice::figure band_step_max_codes $step_greatest %.1f
 spice::figure band_step_max_band $step_greatest_band %d
 spice::figure hop_error_ps [expr {abs($hop_worst) * 1e12}] %.2f
+spice::figure hop_period_step_ps [expr {abs($period_worst) * 1e12}] %.2f
 spice::figure plate_low_v $plate_low %.3f
 spice::figure plate_high_v $plate_high %.3f
 spice::figure plate_beyond_rail_v [expr {max(0.0, -$plate_low, $plate_high - $vdd)}] %.3f

@@ -224,6 +224,76 @@ test edge-delay-3 {no earlier edge, no edge in the window, or a garbled edge fai
         [catch {vco_measure::edge_delay {0 1} {x} 0 1} third] $third
 } -match glob -result {1 *no cause* 1 *no edge in* 1 *not a finite number*}
 
+test period-step-1 {one period stretched by 100 ps after the hop} -body {
+    format %.1f [expr {[vco_measure::period_step [hop_edges {0 100e-12}] 10.5e-9 8e-9 5e-9] * 1e12}]
+} -result {100.0}
+
+test period-step-2 {a short period reads negative, and the period straddling the hop counts} -body {
+    set edges [hop_edges {-100e-12}]
+    list [format %.1f [expr {[vco_measure::period_step $edges 10.5e-9 8e-9 5e-9] * 1e12}]] \
+        [format %.1f [expr {[vco_measure::period_step $edges 10.0e-9 8e-9 5e-9] * 1e12}]]
+} -result {-100.0 -100.0}
+
+test period-step-3 {the larger excursion wins in either order} -body {
+    list [format %.1f [expr {[vco_measure::period_step [hop_edges {80e-12 -120e-12}] 10.5e-9 8e-9 5e-9] * 1e12}]] \
+        [format %.1f [expr {[vco_measure::period_step [hop_edges {-120e-12 80e-12}] 10.5e-9 8e-9 5e-9] * 1e12}]]
+} -result {-120.0 -120.0}
+
+test period-step-4 {whole pairs of periods before the hop, a settled change counts, a late one does not} -body {
+    set alternating {}
+    for {set k 0} {$k <= 10} {incr k} { lappend alternating [expr {$k * 1e-9 + ($k % 2) * 50e-12}] }
+    for {set k 1} {$k <= 10} {incr k} { lappend alternating [expr {10e-9 + $k * 1.02e-9}] }
+    list [format %.1f [expr {[vco_measure::period_step $alternating 10.5e-9 8e-9 5e-9] * 1e12}]] \
+        [format %.1f [expr {abs([vco_measure::period_step [hop_edges {0 0 0 0 0 0 0 300e-12}] 10.5e-9 8e-9 5e-9]) * 1e12}]]
+} -result {20.0 0.0}
+
+test period-step-5 {too few edges before, none after, or garbled or unordered edges fail} -body {
+    list [catch {vco_measure::period_step [hop_edges {}] 10.5e-9 1.2e-9 5e-9} first] $first \
+        [catch {vco_measure::period_step [hop_edges {}] 30.5e-9 8e-9 5e-9} second] $second \
+        [catch {vco_measure::period_step {0 1e-9 2e-9 x 4e-9} 3.5e-9 4e-9 1e-9} third] $third \
+        [catch {vco_measure::period_step {0 2e-9 1e-9 3e-9} 2.5e-9 3e-9 1e-9} fourth] $fourth
+} -match glob -result {1 *edges in the span before* 1 *no period ends* 1 *not a finite number* 1 *out of order*}
+
+test window-mean-1 {a ramp averages to its middle, cut inside samples} -body {
+    format %.4f [vco_measure::window_mean {0 1 2 3 4} {0 1 2 3 4} 0.5 3.0]
+} -result {1.7500}
+
+test window-mean-2 {a step is weighted by time, not by sample count} -body {
+    format %.5f [vco_measure::window_mean {0 1 1.1 1.2 1.3 4} {0.6 0.6 0.7 0.7 0.7 0.7} 0 4]
+} -result {0.67375}
+
+test window-mean-3 {a window ending a rounding past the last sample reads the samples} -body {
+    format %.4f [vco_measure::window_mean {0 1 2} {0 1 2} 1 [expr {2 + 1e-12}]]
+} -result {1.5000}
+
+test window-mean-4 {a window beyond the samples, an empty window, or a garbled value fails} -body {
+    list [catch {vco_measure::window_mean {0 1 2} {1 1 1} 1 3} first] $first \
+        [catch {vco_measure::window_mean {0 1 2} {1 1 1} 1 1} second] $second \
+        [catch {vco_measure::window_mean {0 1 2} {1 nan 1} 0 2} third] $third \
+        [catch {vco_measure::window_mean {0 1 2} {1 1} 0 2} fourth] $fourth
+} -match glob -result {1 *do not cover* 1 *empty* 1 *not a finite number* 1 *times against*}
+
+# 800 MHz at vk 0.66 V; 50 mV on the supply moves vk 18.35 mV and the ring 4.335 MHz;
+# vk alone moved 70 mV moves the ring 7.35 MHz
+test vk-pushing-1 {slope on vk, vk per supply volt, and the share through vk} -body {
+    lassign [vco_measure::vk_pushing {800e6 0.66} {804.335e6 0.67835} {807.35e6 0.73} 0.05 1e-3] \
+        slope ratio total through share
+    list [format %.1f [expr {$slope / 1e6}]] [format %.3f $ratio] [format %.2f [expr {$total / 1e6}]] \
+        [format %.3f [expr {$through / 1e6}]] [format %.1f $share]
+} -result {105.0 0.367 86.70 38.535 44.4}
+
+test vk-pushing-2 {a negative slope on vk reads negative, as does a move down} -body {
+    lassign [vco_measure::vk_pushing {800e6 0.66} {804.335e6 0.67835} {807.35e6 0.59} 0.05 1e-3] slope - - - share
+    list [format %.1f [expr {$slope / 1e6}]] [format %.1f $share]
+} -result {-105.0 -44.4}
+
+test vk-pushing-3 {a move too small to read, a garbled or missing reading, or no step fails} -body {
+    list [catch {vco_measure::vk_pushing {800e6 0.66} {804e6 0.678} {800.1e6 0.6605} 0.05 1e-3} first] $first \
+        [catch {vco_measure::vk_pushing {800e6 0.66} {804e6 nan} {807e6 0.73} 0.05 1e-3} second] $second \
+        [catch {vco_measure::vk_pushing {800e6 0.66} {804e6} {807e6 0.73} 0.05 1e-3} third] $third \
+        [catch {vco_measure::vk_pushing {800e6 0.66} {804e6 0.678} {807e6 0.73} 0 1e-3} fourth] $fourth
+} -match glob -result {1 *vk moved 0.5 mV* 1 *supply vk*not a finite number* 1 *not {frequency vk}* 1 *not positive*}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

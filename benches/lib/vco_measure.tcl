@@ -247,3 +247,107 @@ proc vco_measure::edge_delay {causes effects from to} {
     }
     return [expr {$total / $count}]
 }
+
+# largest single period against the period before a hop
+# the periods ending after the hop up to window later, against the mean of whole pairs of
+# periods ending at or before the hop in the span before it, so that the ring's
+# period-to-period alternation cancels, positive for a long period
+proc vco_measure::period_step {edges hop before window} {
+    set settled {}
+    set after {}
+    set previous -Inf
+    foreach edge $edges {
+        set edge [measure::number $edge "period_step: edge"]
+        if {$edge <= $previous} {
+            error "period_step: edges out of order at $edge"
+        }
+        if {$edge >= $hop - $before && $edge <= $hop} {
+            lappend settled $edge
+        } elseif {$edge > $hop && $edge <= $hop + $window && $previous > -Inf} {
+            lappend after [expr {$edge - $previous}]
+        }
+        set previous $edge
+    }
+    if {[llength $settled] % 2 == 0} {
+        set settled [lrange $settled 1 end]
+    }
+    if {[llength $settled] < 3} {
+        error "period_step: [llength $settled] edges in the span before the hop at $hop, need at least 3"
+    }
+    if {![llength $after]} {
+        error "period_step: no period ends in the window after the hop at $hop"
+    }
+    set period [expr {([lindex $settled end] - [lindex $settled 0]) / ([llength $settled] - 1)}]
+    set worst 0.0
+    foreach length $after {
+        if {abs($length - $period) > abs($worst)} {
+            set worst [expr {$length - $period}]
+        }
+    }
+    return $worst
+}
+
+# time mean of a sampled signal in a window
+proc vco_measure::window_mean {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "window_mean: [llength $times] times against [llength $values] values"
+    }
+    if {$from >= $to} {
+        error "window_mean: window \[$from, $to\] is empty"
+    }
+    set area 0.0
+    set previous {}
+    foreach time $times value $values {
+        set time [measure::number $time "window_mean: time"]
+        set value [measure::number $value "window_mean: value at $time"]
+        if {$previous ne {}} {
+            lassign $previous time_a value_a
+            set low [expr {max($time_a, $from)}]
+            set high [expr {min($time, $to)}]
+            if {$high > $low} {
+                set slope [expr {($value - $value_a) / ($time - $time_a)}]
+                set area [expr {$area + ($high - $low)
+                    * ($value_a + $slope * (($low + $high) / 2 - $time_a))}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    # a window may end a rounding past the last sample, where the simulator stopped
+    set slack [expr {1e-6 * ($to - $from)}]
+    if {[llength $times] < 2 || [lindex $times 0] > $from + $slack || [lindex $times end] < $to - $slack} {
+        error "window_mean: samples do not cover \[$from, $to\]"
+    }
+    return [expr {$area / (min($to, [lindex $times end]) - max($from, [lindex $times 0]))}]
+}
+
+# pushing through vk
+# readings of {frequency vk} at rest, with the ring's supply stepped up, and with vk alone
+# moved from outside give df/dvk, dvk/dvdda, df/dvdda, the part of df/dvdda through vk,
+# and that part in percent
+proc vco_measure::vk_pushing {nominal supply moved step least} {
+    foreach name {nominal supply moved} {
+        set reading [set $name]
+        if {[llength $reading] != 2} {
+            error "vk_pushing: $name reading \"$reading\" is not {frequency vk}"
+        }
+        lassign $reading frequency vk
+        set ${name}_f [measure::number $frequency "vk_pushing: $name frequency"]
+        set ${name}_vk [measure::number $vk "vk_pushing: $name vk"]
+    }
+    set step [measure::number $step "vk_pushing: supply step"]
+    if {$step <= 0} {
+        error "vk_pushing: supply step $step is not positive"
+    }
+    set move [expr {$moved_vk - $nominal_vk}]
+    if {abs($move) < $least} {
+        error "vk_pushing: vk moved [format %.3g [expr {$move * 1e3}]] mV, less than [format %.3g [expr {$least * 1e3}]] mV to read a slope from"
+    }
+    set vk_slope [expr {($moved_f - $nominal_f) / $move}]
+    set ratio [expr {($supply_vk - $nominal_vk) / $step}]
+    set total [expr {($supply_f - $nominal_f) / $step}]
+    if {$total == 0} {
+        error "vk_pushing: the supply step left the frequency unchanged"
+    }
+    set through [expr {$vk_slope * $ratio}]
+    return [list $vk_slope $ratio $total $through [expr {100.0 * $through / $total}]]
+}
