@@ -26,7 +26,7 @@ Schematic with wire estimates, tt.
 | ring | run | vk | vk move | ring against vk | vk against vdda | ring against vdda | through vk |
 |---|---|---|---|---|---|---|---|
 | divider of commit 22c2bac | scratch copy of the bench's push deck, final segment order | 0.681 V | 38.2 mV | 109.3 MHz/V | 0.385 | 87.2 MHz/V | 42.1 MHz/V (48.3 %) |
-| follower reference, uncommitted (note "Ring: a bottom plate level that does not follow the supply") | `signoff sim` of the bench, 2026-12-25 | 0.643 V | 49.8 mV | 84.8 MHz/V | 0.081 | 80.0 MHz/V | 6.9 MHz/V (8.6 %) |
+| follower reference of its first form, not kept (note "Ring: a bottom plate level that does not follow the supply, not kept") | `signoff sim` of the bench, 2026-12-25 | 0.643 V | 49.8 mV | 84.8 MHz/V | 0.081 | 80.0 MHz/V | 6.9 MHz/V (8.6 %) |
 
 50 µA into the follower's vk moves it 49.8 mV, about 1.0 kΩ, where that ring's note gives 0.66 kΩ from a current drawn out of vk, so the follower is stiffer one way than the other.
 

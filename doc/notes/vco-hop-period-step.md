@@ -4,7 +4,7 @@ The hop case's summed time error leaves out what a single period does across a h
 
 Runs at tt, schematic with wire estimates, in ps.
 
-| hop | divider of commit 22c2bac | follower reference, uncommitted |
+| hop | divider of commit 22c2bac | follower reference of its first form, not kept |
 |---|---|---|
 | 30 to 31 | -3.46 | -3.61 |
 | 31 to 30 | 5.33 | 5.21 |
