@@ -189,7 +189,7 @@ module sequencer
                                            || (step_enable && state == SETTLE && settle_count == 5'd19 && !searching));
     assign begin_pitch = step_enable && state == ACQUIRE && !walk_up && !walk_down
                          && acquire_cycles != 9'(ACQUIRE_CYCLES) && run && near && acquire_count == 4'd15
-                         && !cal_fail && fine >= 8'd32 && fine <= 8'd223 && !normalised && skip_norm && !skip_acquire;
+                         && !cal_fail && fine >= 8'd32 && fine <= 8'd223 && !normalised && skip_norm;
     assign begin_normalise = step_enable && state == ACQUIRE && !walk_up && !walk_down
                              && acquire_cycles != 9'(ACQUIRE_CYCLES) && run && near && acquire_count == 4'd15
                              && !cal_fail && fine >= 8'd32 && fine <= 8'd223 && !normalised && !skip_norm;
@@ -423,10 +423,9 @@ module sequencer
                                 state <= TRACK;
                             else if (fine < 8'd32 || fine > 8'd223)
                                 state <= RECENTRE;
-                            else if (!normalised && !(skip_norm && skip_acquire)) begin
+                            else if (!normalised) begin
                                 // with skip_norm the preset gain stands, but track never starts on an
-                                // unmeasured pitch; skip_acquire, the direct entry into track, goes back
-                                // to track after a loss as it entered, and its hops are all checked
+                                // unmeasured pitch
                                 normalised <= 1'b1;
                                 state <= skip_norm ? PITCH : NORMALISE;
                             end else
