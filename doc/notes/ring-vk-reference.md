@@ -74,7 +74,7 @@ At ss and -40 °C the switches have little overdrive left, and a vk above the di
 
 ## Oscillator bench
 
-`signoff sim signoff/euclase.toml vco` on the final circuit, schematic with wire estimates, runs in /work/runs/vk/final_tt and final_ss. The README's figures are those of the sign-off run on the divider.
+`signoff sim signoff/euclase.toml vco` at tt and ss on the last circuit tried, schematic with wire estimates, with that circuit in analog/ring.sp and the oscillator bench as committed in 6da4f08 (2026-12-25). The divider's figures are those of the README's sign-off run of commit df263dc.
 
 | row | tt | ss | divider, tt and ss | limit |
 |---|---|---|---|---|
