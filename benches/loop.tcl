@@ -33,14 +33,6 @@ dict set corner fit_top [loop::fit_top $root]
 set ring [loop::fit_ring $corner $includes]
 set step [loop::tdc_step $corner $includes]
 lassign [loop::gain_register [dict get $ring lsb_relative] $step] k gain
-
-# node voltages at the preset, which start the transistor run of the two-run form; the one
-# run of 40 cycles keeps its start from the logic's reset
-if {$form eq "two_run"} {
-    set preset [loop::preset_state $corner $includes $root $ring]
-    dict set ring start_state [dict get $preset state]
-    dict set ring start_codes [list [dict get $preset band] [dict get $preset fine]]
-}
 set fit_seconds [spice::child_cpu_seconds]
 spice::figure band [dict get $ring band] %d
 spice::figure fine_preset [dict get $ring exact] %.2f
@@ -48,10 +40,6 @@ spice::figure lsb_khz [expr {[dict get $ring lsb_hz] / 1e3}]
 spice::figure bend_hz [dict get $ring bend]
 spice::figure divider_delay_ps [expr {[dict get $ring divider_delay] * 1e12}]
 spice::figure fit_cpu_seconds $fit_seconds %.0f
-if {$form eq "two_run"} {
-    spice::figure preset_mhz [expr {[dict get $preset frequency] / 1e6}] %.4f
-    spice::figure preset_cpu_seconds [dict get $preset cpu_seconds] %.0f
-}
 
 # closed loop
 set logic [loop::logic_ports]
@@ -65,16 +53,5 @@ if {$form eq "one_run"} {
 } else {
     set result [loop::run_two $corner $includes $root $logic $ring $step $gain]
     spice::figure power_mw [expr {[dict get $result transistor power] * 1e3}]
-
-    # the transistor run's start
-    set start [dict get $result start]
-    spice::figure transistor_compare_ns [expr {[dict get $start compare_time] * 1e9}] %.1f
-    spice::figure transistor_handover_ns [expr {[dict get $start handover] * 1e9}] %.3f
-    spice::figure transistor_start_deviation_mv [expr {[dict get $start deviation] * 1e3}] %.2f
-    spice::figure transistor_start_band [dict get $start band] %d
-    spice::figure transistor_start_fine [dict get $start fine] %d
-    spice::figure transistor_start_integrator [dict get $start integrator] %.6f
-    spice::figure transistor_start_mhz [expr {[dict get $start frequency] / 1e6}] %.3f
-    spice::figure transistor_first_error_ps [expr {[lindex [dict get $result transistor errors] 0] * 1e12}] %.2f
 }
 spice::figure cpu_seconds [spice::child_cpu_seconds] %.0f

@@ -671,200 +671,6 @@ test form-unknown {an unknown form fails} -body {
     loop::use_form three_run
 } -returnCodes error -match glob -result {*neither one_run nor two_run*}
 
-# start from the preset's node voltages
-proc write_text {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-test read-state {wrnodev lines give each node its volts, in lower case} -body {
-    set path [write_text state.ic "* Intermediate Transient Solution\n* Recorded at simulation time: 1.38e-07\n.ic v(vdda) = 1.8\n.ic v(xring.vk) = 0.681385\n.ic v(XBIAS.tap) = -2.5e-05\n"]
-    loop::read_state $path
-} -result {vdda 1.8 xring.vk 0.681385 xbias.tap -2.5e-5}
-
-test read-state-garbled {a line that is no single-node .ic, a text value or a repeated node fails} -body {
-    list [catch {loop::read_state [write_text bad1.ic ".ic v(a) = 1 v(b) = 2\n"]} first] $first \
-        [catch {loop::read_state [write_text bad2.ic ".ic v(a) = high\n"]} second] $second \
-        [catch {loop::read_state [write_text bad3.ic ".ic v(a) = 1\n.ic v(A) = 1\n"]} third] $third
-} -match glob -result {1 {*line 1 is not the .ic of one node*} 1 {*"high" is not a finite number} 1 {*node a twice}}
-
-test read-state-missing {a missing or empty state fails} -body {
-    list [catch {loop::read_state $scratch/none.ic} first] $first \
-        [catch {loop::read_state [write_text empty.ic "* Circuit: ring\n"]} second] $second
-} -match glob -result {1 {read_state: no file*} 1 {*holds no node}}
-
-set netlist {
-.subckt inner a b vss
-Xm1 a g mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-cmid mid vss 1f $ wire
-rg g b 1k
-.ends inner
-.subckt outer in out vdd vss
-xone in
-+ out vss inner
-xtwo out n2 vss inner
-c2 n2 0 2f
-.ends outer
-.subckt inner x y vss
-c9 x hidden 1f
-.ends inner
-}
-
-test subcircuits-first {ports without parameters, continuations joined, the first of two definitions kept} -body {
-    set subcircuits [loop::subcircuits $netlist]
-    list [lsort [dict keys $subcircuits]] [lindex [dict get $subcircuits inner] 0] \
-        [lindex [dict get $subcircuits outer] 1 0] [llength [lindex [dict get $subcircuits inner] 1]]
-} -result {{inner outer} {a b vss} {xone in out vss inner} 3}
-
-test subcircuits-unclosed {a subcircuit without .ends fails} -body {
-    loop::subcircuits ".subckt a x\nr1 x 0 1k\n"
-} -returnCodes error -match glob -result {*has no .ends}
-
-test element-nodes {nodes of an instance, a two-terminal element and a transistor} -body {
-    list [loop::element_nodes "xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"] \
-        [loop::element_nodes "cw a b 30f"] [loop::element_nodes "m1 d g s b nmos w=1"]
-} -result {{{d g s b} sky130_fd_pr__nfet_01v8} {{a b} {}} {{d g s b} {}}}
-
-test element-nodes-unknown {an element of no known kind fails} -body {
-    loop::element_nodes "q1 c b e npn"
-} -returnCodes error -match glob -result {*no rule*}
-
-test inner-nodes {nets inside a body under their instance paths, ports and ground left out, kit devices not opened} -body {
-    set subcircuits [loop::subcircuits $netlist]
-    lassign [dict get $subcircuits outer] ports lines
-    loop::inner_nodes $subcircuits $lines $ports top.
-} -result {top.n2 top.xone.g top.xone.mid top.xtwo.g top.xtwo.mid}
-
-test inner-nodes-top {the whole top's nets, among them the ring nodes, and none of its ports} -body {
-    set text "[spice::read_file [file join $here .. analog euclase_pll.sp]]\n"
-    foreach block {ring var_bias buffer_bias phase_buffer buffer_amplifier div_buffer divider} {
-        append text [spice::read_file [file join $here .. analog $block.sp]] "\n"
-    }
-    set subcircuits [loop::subcircuits $text]
-    set ports [lindex [dict get $subcircuits euclase_pll] 0]
-    set lines [loop::netlist_lines [loop::fit_top [file join $here ..]]]
-    set inner [loop::inner_nodes $subcircuits $lines $ports ""]
-    set heads [loop::body_heads $lines $ports]
-    list [expr {"s1p" in $inner}] [expr {"vf0" in $inner}] [llength [lsearch -all -inline $inner xring.x1.*]] \
-        [llength [lmap port $ports {expr {$port in $inner ? $port : [continue]}}]] \
-        [expr {"xring" in $heads && "nbias" in $heads && "xpfd" ni $heads && "phase0" ni $heads}]
-} -match glob -result {1 1 [1-9]* 0 1}
-
-test map-state {ports to the nodes they bind, the top's nodes under its path, the loads as they are, the rest dropped} -body {
-    set state [dict create phase0 1.7 vss 0 s1p 1.2 xring.vk 0.68 load0_0 0.01 band0_s 1.8]
-    loop::map_state $state {phase0 vss} {phase0 0} {s1p xring} xpll. {load0_0}
-} -result {phase0 1.7 0 0 xpll.s1p 1.2 xpll.xring.vk 0.68 load0_0 0.01}
-
-test map-state-bad {ports and bindings of unequal length, or two nodes meeting, fail} -body {
-    list [catch {loop::map_state {a 1} {a b} {a} {} x. {}} first] $first \
-        [catch {loop::map_state {a 1 b 2} {a} {x.b} {b} x. {}} second] $second
-} -match glob -result {1 {*2 ports against 1 bindings} 1 {*meet at x.b}}
-
-test driven-nodes {nodes of the deck's voltage sources, ground among them, none from the control section} -body {
-    loop::driven_nodes "title\nvdda vdda 0 1.8\nvlate ref_src ref_a pulse(0 1.8 1n)\nrsource ref_src ref_in 50\n.control\nvfake a b\n.endc\n"
-} -result {0 ref_a ref_src vdda}
-
-test ic-lines {one .ic a node, those a source holds left out} -body {
-    loop::ic_lines {vdda 1.8 xpll.s1p 1.2 xpll.vf0 0.3} {0 vdda}
-} -result ".ic v(xpll.s1p)=1.2\n.ic v(xpll.vf0)=0.3"
-
-test ic-lines-none {a state that sources hold entirely fails} -body {
-    loop::ic_lines {vdda 1.8} {vdda}
-} -returnCodes error -match glob -result {*no node left*}
-
-test check-start {the largest difference, whichever node holds it} -body {
-    list [format %.4f [loop::check_start {a 1.0 b 0.5} {a 1.003 b 0.492} 0.01]] \
-        [format %.4f [loop::check_start {a 1.0 b 0.5} {a 1.008 b 0.497} 0.01]]
-} -result {0.0080 0.0080}
-
-test check-start-far {a node away from its state, or missing from the deck, fails} -body {
-    list [catch {loop::check_start {a 1.0 b 0.5} {a 1.0 b 0.52} 0.01} first] $first \
-        [catch {loop::check_start {a 1.0 b 0.5} {a 1.0} 0.01} second] $second
-} -match glob -result {1 {*1 nodes start away*b 0.5000 V against 0.5200 V} 1 {*node b of the start is not in the deck}}
-
-test handover-time {the harness's handover line in seconds} -body {
-    set path [write_text handover.log "Circuit: euclase\nloop_harness: logic holds the presets from 20000 ps\nNo. of Data Rows : 5\n"]
-    format %.1f [expr {[loop::handover_time $path] * 1e9}]
-} -result 20.0
-
-test handover-time-bad {no handover, two of them or a garbled time fail} -body {
-    set none [write_text handover0.log "Circuit: euclase\n"]
-    set two [write_text handover2.log "loop_harness: logic holds the presets from 20000 ps\nloop_harness: logic holds the presets from 30000 ps\n"]
-    set garbled [write_text handover3.log "loop_harness: logic holds the presets from 2e4 ps\n"]
-    list [catch {loop::handover_time $none} first] $first [catch {loop::handover_time $two} second] $second \
-        [catch {loop::handover_time $garbled} third] $third
-} -match glob -result {1 {*0 handovers*} 1 {*2 handovers*} 1 {*"2e4" ps*not a time}}
-
-test band-at {six lines, least significant first, read at a time} -body {
-    set columns [list {0 1e-9 2e-9} {1.8 1.8 0} {1.8 1.8 0} {0 0 1.8} {0 0 0} {1.8 1.8 0} {0 0 1.8}]
-    list [loop::band_at $columns 1.8 0.5e-9] [loop::band_at $columns 1.8 2e-9]
-} -result {19 36}
-
-test band-at-columns {a band file without six lines fails} -body {
-    loop::band_at [list {0 1e-9} {0 0} {0 0}] 1.8 0.5e-9
-} -returnCodes error -match glob -result {*3 columns*}
-
-test integrator-at {the sample within 1 ns of the edge} -body {
-    loop::integrator_at {50e-9 134.5 134 52.6e-9 134.84 134 72.6e-9 135.1 135} 52.5e-9
-} -result {134.84 134}
-
-test integrator-at-none {no sample near the edge fails} -body {
-    loop::integrator_at {50e-9 134.5 134} 52.5e-9
-} -returnCodes error -match glob -result {*no integrator sample*}
-
-test started-schedule {the two-run form's started run takes edges 0 to 12 at 2.5 ns, then 20 ns} -setup {
-    loop::use_form two_run
-} -body {
-    set schedule [loop::started_schedule]
-    lmap edge {0 11 12 13 14} {format %.1f [expr {[loop::edge_time $edge $schedule] * 1e9}]}
-} -cleanup {
-    loop::use_form one_run
-} -result {2.5 30.0 32.5 52.5 72.5}
-
-test schedule-unknown {an unknown schedule setting fails} -body {
-    loop::schedule {first_edge 1e-9 early_perod 2e-9}
-} -returnCodes error -match glob -result {*no setting "early_perod"}
-
-test check-restart-started {div_start's fall on its own early edge passes and one edge early fails} -setup {
-    loop::use_form two_run
-} -body {
-    set schedule [loop::started_schedule]
-    set good [write_text restart1.log "tref = 5.26e-08\ntdiv = 5.24e-08\ntstart = 3.26e-08\n"]
-    set early [write_text restart2.log "tref = 5.26e-08\ntdiv = 5.24e-08\ntstart = 3.01e-08\n"]
-    list [format %.1f [expr {[loop::check_restart {} $good $schedule] * 1e12}]] \
-        [catch {loop::check_restart {} $early $schedule} message] $message
-} -cleanup {
-    loop::use_form one_run
-} -match glob -result {-200.0 1 {div_start fell at 3.01e-08 s*}}
-
-test closed-deck-started {a started deck holds the .ic lines, no kick and no uic, and reads its first point} -body {
-    set logic [dict create inputs "ref_clk" outputs "lock" vvp /tmp/run/loop_harness plusargs {}]
-    set corner [dict create vdd 1.8 run_dir /tmp/run max_step 6.25p]
-    lassign [loop::closed_deck $corner {} "xpll top" xpll. $logic [dict create start ".ic v(xpll.s1p)=1.25" \
-        start_state /tmp/run/start.state]] deck
-    list [regexp {\.ic v\(xpll\.s1p\)=1\.25} $deck] [regexp {s1n\)=} $deck] [regexp -line {^tran .* uic$} $deck] \
-        [regexp "stop when time = 1e-14\nstop when time = \\S+\ntran \[^\n\]*\nwrnodev /tmp/run/start.state\nresume\n" $deck]
-} -result {1 0 0 1}
-
-test closed-deck-uic {a deck started from the logic's reset kicks the ring and starts with uic} -body {
-    set logic [dict create inputs "ref_clk" outputs "lock" vvp /tmp/run/loop_harness plusargs {}]
-    set corner [dict create vdd 1.8 run_dir /tmp/run max_step 6.25p]
-    lassign [loop::closed_deck $corner {} "xpll top" xpll. $logic] deck
-    list [regexp {s1n\)=} $deck] [regexp -line {^tran .* uic$} $deck] [regexp {wrnodev} $deck]
-} -result {1 1 0}
-
-test driven-fine {the fraction byte rounds the preset half up, and the code stops at 255} -body {
-    list [loop::driven_fine 134 216] [loop::driven_fine 167 61] [loop::driven_fine 134 128] [loop::driven_fine 134 127] \
-        [loop::driven_fine 255 200]
-} -result {135 167 135 134 255}
-
-test driven-fine-bad {a code or fraction outside a byte fails} -body {
-    list [catch {loop::driven_fine 256 0}] [catch {loop::driven_fine 134 -1}] [catch {loop::driven_fine 134 x}]
-} -result {1 1 1}
-
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

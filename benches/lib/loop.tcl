@@ -40,14 +40,6 @@ namespace eval loop {
     # state code of track in the logic's status register
     variable track_state 6
     variable settling_cycles 40
-
-    # the transistor run starts from the ring's node voltages at the preset, read 20 ns after
-    # the fit's last fine change, and takes every edge up to div_start's fall 2.5 ns apart;
-    # its first point is read at 0.01 ps, when no node has moved 10 mV
-    variable preset_settle 20e-9
-    variable started_period 2.5e-9
-    variable start_check_time 1e-14
-    variable start_tolerance 0.01
 }
 
 # one run of 40 cycles on transistors, or the settling run beside 20 transistor cycles
@@ -77,38 +69,16 @@ proc loop::use_form {form} {
     }
 }
 
-# reference schedule: first edge, last early edge and early spacing, over the bench's own
-proc loop::schedule {{overrides {}}} {
+# time of a reference edge
+proc loop::edge_time {edge} {
     variable first_edge
+    variable reference_period
     variable early_edges
     variable early_period
-    foreach key [dict keys $overrides] {
-        if {$key ni {first_edge early_edges early_period}} {
-            error "schedule: no setting \"$key\""
-        }
+    if {$edge <= $early_edges} {
+        return [expr {$first_edge + $edge * $early_period}]
     }
-    return [dict merge [dict create first_edge $first_edge early_edges $early_edges early_period $early_period] $overrides]
-}
-
-# a run started settled takes every edge up to div_start's fall early
-proc loop::started_schedule {} {
-    variable natural_edge
-    variable started_period
-    return [schedule [dict create first_edge $started_period early_edges [expr {$natural_edge - 1}] \
-        early_period $started_period]]
-}
-
-# time of a reference edge
-proc loop::edge_time {edge {schedule {}}} {
-    variable reference_period
-    set schedule [schedule $schedule]
-    set first [dict get $schedule first_edge]
-    set early [dict get $schedule early_edges]
-    set period [dict get $schedule early_period]
-    if {$edge <= $early} {
-        return [expr {$first + $edge * $period}]
-    }
-    return [expr {$first + $early * $period + ($edge - $early) * $reference_period}]
+    return [expr {$first_edge + $early_edges * $early_period + ($edge - $early_edges) * $reference_period}]
 }
 
 proc loop::bits {value width} {
@@ -179,7 +149,7 @@ proc loop::phase_loads {vdd} {
 }
 
 # ring fit deck
-proc loop::ring_deck {corner includes top ring_prefix band fine stop {vectors {v(phase0)}} {switches {}} {state {}} {start {}}} {
+proc loop::ring_deck {corner includes top ring_prefix band fine stop {vectors {v(phase0)}} {switches {}}} {
     set vdd [dict get $corner vdd]
     set deck "ring fit band $band fine $fine\n"
     foreach path $includes {
@@ -193,21 +163,12 @@ proc loop::ring_deck {corner includes top ring_prefix band fine stop {vectors {v
     append deck "vstart div_start 0 0\nvref ref_src 0 0\nrsource ref_src ref_in 50\ncpad ref_in 0 500f\n"
     append deck $top "\n"
     append deck [phase_loads $vdd] "\n"
-    if {$start eq {}} {
-        append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
-    } else {
-        append deck $start "\n"
-    }
+    append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap rshunt=1e12 klu\n"
     append deck "save $vectors\n"
-    # a deck started from a state takes its operating point with those nodes held, because
-    # under uic every transistor would start from zero charge and throw its nodes off
-    append deck "tran 2p $stop 0 [dict get $corner max_step][expr {$start eq {} ? { uic} : {}}]\n"
+    append deck "tran 2p $stop 0 [dict get $corner max_step] uic\n"
     append deck "wrdata [dict get $corner run_dir]/ring_b${band}_f[join $fine _].data $vectors\n"
-    if {$state ne {}} {
-        append deck "wrnodev $state\n"
-    }
     append deck ".endc\n.end\n"
     return $deck
 }
@@ -233,363 +194,6 @@ proc loop::fit_deck_top {corner} {
     return [list [dict get $corner top] [dict get $corner ring_prefix]]
 }
 
-# node voltages that wrnodev wrote, node to volts
-proc loop::read_state {path} {
-    if {![file isfile $path]} {
-        error "read_state: no file $path"
-    }
-    set state [dict create]
-    set row 0
-    foreach line [split [spice::read_file $path] "\n"] {
-        incr row
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {![regexp {^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$} $line -> node value]} {
-            error "read_state: $path line $row is not the .ic of one node: \"$line\""
-        }
-        set node [string tolower $node]
-        if {[dict exists $state $node]} {
-            error "read_state: $path gives node $node twice"
-        }
-        dict set state $node [measure::number $value "read_state: $path line $row"]
-    }
-    if {[dict size $state] == 0} {
-        error "read_state: $path holds no node"
-    }
-    return $state
-}
-
-# netlist lines with continuations joined, comments dropped, in lower case as ngspice reads them
-proc loop::netlist_lines {text} {
-    set lines {}
-    foreach line [split [string tolower $text] "\n"] {
-        set line [string trim [lindex [split $line "\$"] 0]]
-        if {$line eq {} || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "netlist_lines: continuation \"$line\" with no line before it"
-            }
-            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# subcircuit name to its ports and element lines
-proc loop::subcircuits {text} {
-    set subcircuits [dict create]
-    set name {}
-    foreach line [netlist_lines $text] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            .subckt {
-                if {$name ne {}} {
-                    error "subcircuits: .subckt $name has no .ends before [lindex $words 1]"
-                }
-                set name [lindex $words 1]
-                set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
-                set body {}
-            }
-            .ends {
-                if {$name eq {}} {
-                    error "subcircuits: .ends outside a subcircuit"
-                }
-                # ngspice keeps the first of two definitions
-                if {![dict exists $subcircuits $name]} {
-                    dict set subcircuits $name [list $ports $body]
-                }
-                set name {}
-            }
-            default {
-                if {$name ne {} && [string index $line 0] ne "."} {
-                    lappend body $line
-                }
-            }
-        }
-    }
-    if {$name ne {}} {
-        error "subcircuits: .subckt $name has no .ends"
-    }
-    return $subcircuits
-}
-
-# nodes of one element line, and the subcircuit an instance places
-proc loop::element_nodes {line} {
-    set words [regexp -all -inline {\S+} $line]
-    switch -- [string index [lindex $words 0] 0] {
-        x {
-            set positional [lsearch -all -inline -not [lrange $words 1 end] *=*]
-            if {[llength $positional] < 2} {
-                error "element_nodes: instance without nodes and subcircuit: \"$line\""
-            }
-            return [list [lrange $positional 0 end-1] [lindex $positional end]]
-        }
-        c - r - l - v - i - d {
-            return [list [lrange $words 1 2] {}]
-        }
-        m {
-            return [list [lrange $words 1 4] {}]
-        }
-        default {
-            error "element_nodes: no rule for the nodes of \"$line\""
-        }
-    }
-}
-
-# nodes that the simulator names inside a body: its nets other than the ports, and those of
-# every subcircuit the netlist defines, under the instance path
-proc loop::inner_nodes {subcircuits lines ports prefix} {
-    set nodes {}
-    foreach line $lines {
-        lassign [element_nodes $line] connections child
-        foreach node $connections {
-            if {$node ni $ports && $node ne "0"} {
-                lappend nodes $prefix$node
-            }
-        }
-        if {$child ne {} && [dict exists $subcircuits $child]} {
-            lassign [dict get $subcircuits $child] child_ports child_lines
-            lappend nodes {*}[inner_nodes $subcircuits $child_lines $child_ports \
-                $prefix[lindex $line 0].]
-        }
-    }
-    return [lsort -unique $nodes]
-}
-
-# first names of the nodes inside a body: its instances and its nets other than the ports
-proc loop::body_heads {lines ports} {
-    set heads {}
-    foreach line $lines {
-        lappend heads [lindex $line 0]
-        foreach node [lindex [element_nodes $line] 0] {
-            if {$node ni $ports && $node ne "0"} {
-                lappend heads $node
-            }
-        }
-    }
-    return [lsort -unique $heads]
-}
-
-# nodes held by voltage sources at deck level
-proc loop::driven_nodes {deck} {
-    set nodes {0}
-    foreach line [netlist_lines $deck] {
-        if {$line eq ".control"} {
-            break
-        }
-        if {[string index $line 0] eq "v"} {
-            lappend nodes {*}[lindex [element_nodes $line] 0]
-        }
-    }
-    return [lsort -unique $nodes]
-}
-
-# a state on another deck's names: a port of the top to the node its instance binds, a node
-# inside the top under the instance path, a node of the loads as it is; any other dropped
-proc loop::map_state {state ports bindings inside prefix outside} {
-    if {[llength $ports] != [llength $bindings]} {
-        error "map_state: [llength $ports] ports against [llength $bindings] bindings"
-    }
-    set mapped [dict create]
-    dict for {node value} $state {
-        set head [lindex [split $node .] 0]
-        set port [lsearch -exact $ports $node]
-        if {$port >= 0} {
-            set target [lindex $bindings $port]
-        } elseif {$head in $inside} {
-            set target $prefix$node
-        } elseif {$head in $outside} {
-            set target $node
-        } else {
-            continue
-        }
-        if {[dict exists $mapped $target]} {
-            error "map_state: nodes of the state meet at $target"
-        }
-        dict set mapped $target $value
-    }
-    return $mapped
-}
-
-# .ic lines of a state, leaving out the nodes a source holds
-proc loop::ic_lines {state driven} {
-    set lines {}
-    dict for {node value} $state {
-        if {$node ni $driven} {
-            lappend lines ".ic v($node)=$value"
-        }
-    }
-    if {[llength $lines] == 0} {
-        error "ic_lines: no node left to start"
-    }
-    return [join $lines "\n"]
-}
-
-# every node of the expected state found in the deck's first point, within a tolerance in
-# volts; the largest difference
-proc loop::check_start {expected started tolerance} {
-    set worst 0.0
-    set far {}
-    dict for {node value} $expected {
-        if {![dict exists $started $node]} {
-            error "check_start: node $node of the start is not in the deck"
-        }
-        set difference [expr {abs([dict get $started $node] - $value)}]
-        if {$difference > $worst} {
-            set worst $difference
-        }
-        if {$difference > $tolerance} {
-            lappend far "$node [format %.4f $value] V against [format %.4f [dict get $started $node]] V"
-        }
-    }
-    if {[llength $far]} {
-        error "check_start: [llength $far] nodes start away from their state: [join [lrange $far 0 9] {, }]"
-    }
-    return $worst
-}
-
-# the fit deck's top and the nodes inside it
-proc loop::fit_nodes {corner root} {
-    set subcircuits [subcircuits "[spice::read_file [dict get $corner netlist]]\n[spice::read_file $root/analog/euclase_pll.sp]"]
-    if {![dict exists $subcircuits euclase_pll]} {
-        error "fit_nodes: no euclase_pll subcircuit"
-    }
-    set ports [lindex [dict get $subcircuits euclase_pll] 0]
-    set lines [netlist_lines [dict get $corner fit_top]]
-    return [dict create subcircuits $subcircuits ports $ports lines $lines \
-        inner [inner_nodes $subcircuits $lines $ports ""] heads [body_heads $lines $ports]]
-}
-
-# the ring at the preset's band and whole fine code from the last fit deck's node voltages,
-# so that the transistor run starts on settled bias, plates and keepers at its own codes
-proc loop::preset_state {corner includes root ring} {
-    variable fit_window
-    variable preset_settle
-    set dir [dict get $corner run_dir]
-    set vdd [dict get $corner vdd]
-    set band [dict get $ring band]
-    set fine [driven_fine [dict get $ring fine] [dict get $ring fraction]]
-    set name ring_preset_b${band}_f$fine
-    set stop [expr {$preset_settle + $fit_window}]
-
-    # the last fit deck holds every node inside the top
-    set fit [read_state [dict get $ring state]]
-    set nodes [fit_nodes $corner $root]
-    set missing {}
-    foreach node [dict get $nodes inner] {
-        if {![dict exists $fit $node]} {
-            lappend missing $node
-        }
-    }
-    if {[llength $missing]} {
-        error "preset_state: the fit's state has no node [join [lrange $missing 0 9] {, }] ([llength $missing] missing)"
-    }
-
-    # code lines at the preset's levels, every other node as the fit left it
-    foreach line [split [code_sources $band [list $fine] $vdd] "\n"] {
-        if {[regexp {^v\S+ (\S+)_s 0 (\S+)$} $line -> node level]} {
-            dict set fit $node $level
-        }
-    }
-    lassign [fit_deck_top $corner] top prefix
-    set driven [driven_nodes [ring_deck $corner $includes $top $prefix $band $fine $stop]]
-    set deck [ring_deck $corner $includes $top $prefix $band $fine $stop {v(phase0)} {} \
-        $dir/$name.state [ic_lines $fit $driven]]
-    spice::write_file $dir/$name.cir $deck
-    set cpu [spice::run_together [list [list $dir/$name.cir $dir/$name.log]]]
-    lassign [measure::read_columns $dir/ring_b${band}_f$fine.data 2] times values
-    set frequency [measure::frequency $times $values [expr {$vdd / 2.0}] $preset_settle $stop]
-    return [dict create state $dir/$name.state band $band fine $fine frequency $frequency cpu_seconds [lindex $cpu 0]]
-}
-
-# fine code the logic drives for a preset, the fraction byte rounded half up
-proc loop::driven_fine {fine fraction} {
-    foreach value [list $fine $fraction] {
-        if {![string is integer -strict $value] || $value < 0 || $value > 255} {
-            error "driven_fine: \"$value\" is not a byte"
-        }
-    }
-    return [expr {min(255, $fine + ($fraction >= 128))}]
-}
-
-# .ic lines of the transistor deck from the preset's state, and the state they set; the
-# logic's outputs are left out, since its bridges start them from zero and reach their
-# levels one 50 ps edge later
-proc loop::transistor_start {corner root state deck outputs} {
-    set nodes [fit_nodes $corner $root]
-    set bindings [lrange [regexp -all -inline {\S+} [dict get $corner top]] 1 end-1]
-    set loads [body_heads [netlist_lines [phase_loads [dict get $corner vdd]]] {}]
-    set mapped [map_state [read_state $state] [dict get $nodes ports] $bindings \
-        [dict get $nodes heads] [dict get $corner ring_prefix] $loads]
-    set driven [concat [driven_nodes $deck] $outputs]
-    set expected [dict create]
-    dict for {node value} $mapped {
-        if {$node ni $driven} {
-            dict set expected $node $value
-        }
-    }
-    return [list [ic_lines $mapped $driven] $expected]
-}
-
-# time the harness handed the ring codes to the logic
-proc loop::handover_time {log} {
-    set text [spice::read_file $log]
-    set found [regexp -all -inline -line {^loop_harness: logic holds the presets from (\S+) ps$} $text]
-    if {[llength $found] != 2} {
-        error "handover_time: [expr {[llength $found] / 2}] handovers in $log, expected one"
-    }
-    set picoseconds [lindex $found 1]
-    if {![string is wide -strict $picoseconds] || $picoseconds < 0} {
-        error "handover_time: \"$picoseconds\" ps in $log is not a time"
-    }
-    return [expr {$picoseconds * 1e-12}]
-}
-
-# band driven at a time, from its six lines, least significant first
-proc loop::band_at {columns vdd time} {
-    if {[llength $columns] != 7} {
-        error "band_at: [llength $columns] columns, need time and 6 band lines"
-    }
-    set band 0
-    foreach column [lrange $columns 1 6] weight {1 2 4 8 16 32} {
-        if {[measure::sample_at [lindex $columns 0] $column $time] > $vdd / 2.0} {
-            incr band $weight
-        }
-    }
-    return $band
-}
-
-# integrator logged at the reference rise nearest a time, within 1 ns
-proc loop::integrator_at {samples time} {
-    foreach {sample integrator fine} $samples {
-        if {abs($sample - $time) < 1e-9} {
-            return [list $integrator $fine]
-        }
-    }
-    error "integrator_at: no integrator sample within 1 ns of $time"
-}
-
-# the start of a run: codes on the ring 1 ns before the comparison edge, the integrator
-# logged at that edge, and phase0's frequency over the 10 ns before
-proc loop::start_figures {corner compare_time name} {
-    set dir [dict get $corner run_dir]
-    set vdd [dict get $corner vdd]
-    set before [expr {$compare_time - 1e-9}]
-    lassign [integrator_at [read_integrator $dir/${name}_integrator.txt] $compare_time] integrator logged_fine
-    lassign [measure::read_columns $dir/${name}_clocks.data 7] times ref div phase
-    return [dict create compare_time $compare_time \
-        band [band_at [measure::read_columns $dir/${name}_band.data 7] $vdd $before] \
-        fine [fine_code_at [measure::read_columns $dir/${name}_codes.data 24] $vdd $before] \
-        integrator $integrator logged_fine $logged_fine \
-        frequency [measure::frequency $times $phase [expr {$vdd / 2.0}] [expr {$before - 10e-9}] $before]]
-}
-
 # three codes of one band in one deck: the first read after the bias and keepers settle,
 # each later one 20 ns after its switch, which a fine change of 80 codes needs
 proc loop::ring_staircase {corner includes band codes} {
@@ -606,8 +210,7 @@ proc loop::ring_staircase {corner includes band codes} {
     }
     set stop [lindex $windows end 1]
     set name ring_b${band}_f[join $codes _]
-    spice::write_file $dir/$name.cir [ring_deck $corner $includes $top $prefix $band $codes $stop {v(phase0) v(div_clk)} \
-        $switches $dir/$name.state]
+    spice::write_file $dir/$name.cir [ring_deck $corner $includes $top $prefix $band $codes $stop {v(phase0) v(div_clk)} $switches]
     set cpu [spice::run_together [list [list $dir/$name.cir $dir/$name.log]]]
 
     set middle [expr {[dict get $corner vdd] / 2.0}]
@@ -615,7 +218,7 @@ proc loop::ring_staircase {corner includes band codes} {
     set frequencies [lmap window $windows {measure::frequency $times $phase $middle {*}$window}]
     set delay [divider_delay [measure::crossings $times $phase $middle rise] \
         [measure::crossings $times $divided $middle rise] 40e-9 $stop]
-    return [list $frequencies $delay [lindex $cpu 0] $dir/$name.state]
+    return [list $frequencies $delay [lindex $cpu 0]]
 }
 
 # divided edge after the phase0 edge before it, mean over a window
@@ -682,7 +285,7 @@ proc loop::fit_ring {corner includes} {
     set cpu 0.0
 
     for {set walk 0} {$walk < 3} {incr walk} {
-        lassign [ring_staircase $corner $includes $band [list $low $high $middle]] readings delay seconds state
+        lassign [ring_staircase $corner $includes $band [list $low $high $middle]] readings delay seconds
         lassign $readings f_low f_high f_middle
         set cpu [expr {$cpu + $seconds}]
         set slope [expr {($f_high - $f_low) / double($high - $low)}]
@@ -715,7 +318,7 @@ proc loop::fit_ring {corner includes} {
     lassign [fine_fraction $exact] whole fraction
     return [dict create band $band fine $whole fraction $fraction exact $exact lsb_hz $local \
         lsb_relative [expr {$local / $target_hz}] measured $middle f_measured $f_middle \
-        slope_measured $at_middle bend $bend divider_delay $delay cpu_seconds $cpu state $state]
+        slope_measured $at_middle bend $bend divider_delay $delay cpu_seconds $cpu]
 }
 
 # code where f_low + slope (c - low) + bend (c - low)(c - high) meets the target
@@ -815,18 +418,17 @@ proc loop::pulse_points {start vdd {period {}}} {
         [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0]
 }
 
-proc loop::reference_sources {vdd {schedule {}}} {
+proc loop::reference_sources {vdd} {
     variable reference_period
     variable natural_edge
-    set schedule [schedule $schedule]
-    set early_edges [dict get $schedule early_edges]
-    set early_period [dict get $schedule early_period]
+    variable early_edges
+    variable early_period
 
     # early reference edges
     set points [list 0 0]
     for {set edge 0} {$edge <= $natural_edge} {incr edge} {
         set width [expr {$edge < $early_edges ? $early_period : $reference_period}]
-        lappend points {*}[pulse_points [edge_time $edge $schedule] $vdd $width]
+        lappend points {*}[pulse_points [edge_time $edge] $vdd $width]
     }
     set lines [list "vearly ref_a 0 pwl([join $points " "])"]
     lappend lines "vlate ref_src ref_a pulse(0 $vdd 1 300p 300p [expr {$reference_period / 2 - 300e-12}] $reference_period)"
@@ -918,8 +520,7 @@ proc loop::fit_top {root} {
 
 # closed loop deck
 # options: name of the run's files, cycles, ring (0 for the settling run, which has no ring
-# node to start and no phase0), max_step, the reference schedule, the .ic lines that start
-# the ring, and a file for the node voltages of the first point after start_check_time
+# node to start and no phase0), max_step
 proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
     variable first_edge
     variable reference_period
@@ -927,37 +528,29 @@ proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
     variable run_cycles
     variable initial_error
 
-    variable start_check_time
-    set options [dict merge [dict create name loop cycles $run_cycles ring 1 max_step [dict get $corner max_step] \
-        schedule {} start {} start_state {}] $options]
+    set options [dict merge [dict create name loop cycles $run_cycles ring 1 max_step [dict get $corner max_step]] $options]
     set name [dict get $options name]
     set ring [dict get $options ring]
-    set schedule [dict get $options schedule]
     set vdd [dict get $corner vdd]
     set dir [dict get $corner run_dir]
     set compare_edge $natural_edge
-    set compare_time [edge_time $compare_edge $schedule]
+    set compare_time [edge_time $compare_edge]
     set stop_time [expr {$compare_time + 3e-9}]
-    set end_time [expr {[edge_time [expr {$compare_edge + [dict get $options cycles]}] $schedule] + 2e-9}]
+    set end_time [expr {[edge_time [expr {$compare_edge + [dict get $options cycles]}]] + 2e-9}]
 
     set deck "euclase closed loop\n"
     foreach path $includes {
         append deck ".include $path\n"
     }
     append deck "vdda vdda 0 $vdd\nvddd vddd 0 $vdd\n"
-    append deck [reference_sources $vdd $schedule] "\n"
+    append deck [reference_sources $vdd] "\n"
     append deck $top "\n"
     if {$ring} {
         append deck [phase_loads $vdd] "\n"
     }
     append deck [logic_bridges $logic $vdd] "\n"
-    if {$ring && [dict get $options start] ne {}} {
-        append deck [dict get $options start] "\n"
-    }
-    if {$ring && [dict get $options start] eq {}} {
-        append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
-    }
     if {$ring} {
+        append deck ".ic v(${ring_prefix}s1p)=[expr {$vdd - 0.2}] v(${ring_prefix}s1n)=[expr {$vdd - 0.6}]\n"
         set clocks "v(ref_clk) v(div_clk) v(phase0) v(lock) v(lost_lock) v(div_start)"
     } else {
         set clocks "v(ref_clk) v(div_clk) v(lock) v(lost_lock) v(div_start)"
@@ -965,19 +558,11 @@ proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
 
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap rshunt=1e12 klu\n"
-    append deck "save $clocks [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] [vectors band 0 5] i(vdda) i(vddd)\n"
-    if {[dict get $options start_state] ne {}} {
-        append deck "stop when time = $start_check_time\n"
-    }
+    append deck "save $clocks [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
-    # uic, because the ss operating point falls back to a pseudo-transient of many minutes;
-    # a started deck holds the ring's nodes in its operating point, which leaves little to solve
+    # uic, because the ss operating point falls back to a pseudo-transient of many minutes
     # 1 ns past the last window, so that no window ends on the last sample's rounding
-    set uic [expr {[dict get $options start] eq {} ? { uic} : {}}]
-    append deck "tran 2p [expr {$end_time + 1e-9}] 0 [dict get $options max_step]$uic\n"
-    if {[dict get $options start_state] ne {}} {
-        append deck "wrnodev [dict get $options start_state]\nresume\n"
-    }
+    append deck "tran 2p [expr {$end_time + 1e-9}] 0 [dict get $options max_step] uic\n"
 
     # place the later reference edges
     set count [expr {$compare_edge + 1}]
@@ -991,7 +576,6 @@ proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
     append deck "resume\n"
     append deck "wrdata $dir/${name}_clocks.data $clocks\n"
     append deck "wrdata $dir/${name}_codes.data [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3]\n"
-    append deck "wrdata $dir/${name}_band.data [vectors band 0 5]\n"
     append deck "wrdata $dir/${name}_supply.data i(vdda) i(vddd)\n"
     append deck "rusage totaltime\n"
     append deck ".endc\n.end\n"
@@ -1380,14 +964,14 @@ proc loop::write_cycles {path samples tracked errors compare_time} {
 }
 
 # restart placement check
-proc loop::check_restart {corner log {schedule {}}} {
+proc loop::check_restart {corner log} {
+    variable first_edge
     variable reference_period
     variable natural_edge
     variable initial_error
-    set schedule [schedule $schedule]
-    set expected [edge_time [expr {$natural_edge - 1}] $schedule]
+    set expected [edge_time [expr {$natural_edge - 1}]]
     set fall [spice::measured $log tstart]
-    if {abs($fall - $expected) > min(2e-9, 0.4 * [dict get $schedule early_period])} {
+    if {abs($fall - $expected) > 2e-9} {
         error "div_start fell at $fall s, expected near $expected s"
     }
     set natural [expr {[spice::measured $log tdiv] - [spice::measured $log tref]}]
@@ -1567,29 +1151,15 @@ proc loop::run_two {corner includes root logic ring step gain} {
     set compare [edge_time [set loop::natural_edge]]
     set top "[settling_top]\n[settling_model $corner $ring $compare]"
     lassign [closed_deck $corner $includes $top "" $settling_logic \
-        [dict create name settling cycles $settling_cycles ring 0 max_step 50p]] deck settling_compare settling_end
+        [dict create name settling cycles $settling_cycles ring 0 max_step 50p]] deck compare_time settling_end
     spice::write_file $dir/settling.cir $deck
 
-    # transistor run, from the preset's node voltages with its codes held on the ring until
-    # the logic drives them, or from the logic's reset where the ring has no such state
+    # transistor run
     set transistor_logic $logic
-    set plusargs [concat [dict get $logic plusargs] [list integrator_log $dir/transistor_integrator.txt]]
-    set schedule {}
-    set options [dict create name transistor]
-    if {[dict exists $ring start_state]} {
-        lappend plusargs hold_presets 1
-        set schedule [started_schedule]
-        dict set options schedule $schedule
-        lassign [closed_deck $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $logic $options] bare
-        lassign [transistor_start $corner $root [dict get $ring start_state] $bare [dict get $logic outputs]] \
-            start expected
-        dict set options start $start
-        dict set options start_state $dir/transistor_start.state
-    }
-    dict set transistor_logic plusargs $plusargs
+    dict set transistor_logic plusargs [concat [dict get $logic plusargs] [list integrator_log $dir/transistor_integrator.txt]]
     dict set transistor_logic integrator_log $dir/transistor_integrator.txt
     lassign [closed_deck $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $transistor_logic \
-        $options] deck transistor_compare transistor_end
+        [dict create name transistor]] deck compare_time transistor_end
     spice::write_file $dir/transistor.cir $deck
 
     lassign [spice::run_together [list [list $dir/settling.cir $dir/settling.log $init] \
@@ -1597,27 +1167,14 @@ proc loop::run_two {corner includes root logic ring step gain} {
 
     # settling figures
     set settling_natural [check_restart $corner $dir/settling.log]
-    set settling [evaluate_settling $corner $settling_compare $settling_end $step]
+    set settling [evaluate_settling $corner $compare_time $settling_end $step]
     write_cycles $dir/settling_cycles.txt [read_integrator $dir/settling_integrator.txt] \
-        [dict get $settling tracked] [dict get $settling errors] $settling_compare
+        [dict get $settling tracked] [dict get $settling errors] $compare_time
 
     # transistor figures
-    set transistor_natural [check_restart $corner $dir/transistor.log $schedule]
-    set start [start_figures $corner $transistor_compare transistor]
-    if {[dict exists $options start_state]} {
-        dict set start deviation [check_start $expected [read_state [dict get $options start_state]] \
-            [set loop::start_tolerance]]
-        dict set start handover [handover_time $dir/transistor.log]
-        set fall [edge_time [expr {[set loop::natural_edge] - 1}] $schedule]
-        if {[dict get $start handover] >= $fall} {
-            error "the logic drove the preset codes only at [dict get $start handover] s, after div_start's fall at $fall s"
-        }
-        if {[list [dict get $start band] [dict get $start fine]] ne [dict get $ring start_codes]} {
-            error "the ring ran at band [dict get $start band] and fine code [dict get $start fine] at the comparison edge, where its start holds [dict get $ring start_codes]"
-        }
-    }
-    set transistor [evaluate $corner $transistor_compare $transistor_end $step transistor]
-    set checks [transistor_checks $corner $transistor $transistor_compare $transistor_end transistor $transistor_logic]
+    set transistor_natural [check_restart $corner $dir/transistor.log]
+    set transistor [evaluate $corner $compare_time $transistor_end $step transistor]
+    set checks [transistor_checks $corner $transistor $compare_time $transistor_end transistor $transistor_logic]
     set transistor_locked [expr {[dict get $transistor locked] && [dict get $checks count_errors] == 0
         && [dict get $checks correction_right]}]
 
@@ -1646,5 +1203,5 @@ proc loop::run_two {corner includes root logic ring step gain} {
     spice::figure period_pp_ps [expr {[dict get $transistor period_pp] * 1e12}]
     spice::figure gain_register $gain %d
     spice::figure tdc_step_ps [expr {$step * 1e12}]
-    return [dict create settling $settling transistor $transistor checks $checks start $start]
+    return [dict create settling $settling transistor $transistor checks $checks]
 }
