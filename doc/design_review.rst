@@ -503,3 +503,63 @@ The logic was run against cases its bench did not hold (rows LR). The cases name
      - Ramp cases of LR7. The 20 µs ramp stays as a listed miss.
 
 The sequencer is split into band_search (the search windows and the still count), calibration (normalisation and the pitch state) and track_control (hops, the pitch table, the frequency window), under a sequencer that holds the state and the acquisition. Divisions are sequential: a serial divider of four quotient bits a cycle takes each half's slope in five cycles, and a second one takes the drift correction in three (from the cross products of each half's phase and length, which are known a cycle after the second half ends) and the gain in five. The pitch state reads its home slope over four or sixteen cycles, so it divides by a shift. Timing at 50 MHz is not known until the flow runs.
+
+Findings on the two-run loop and the ring made ready for layout
+----------------------------------------------------------------
+
+The two-run loop and the ring made ready for layout were reviewed against waveforms as a designer reads them, and the changed plan again (rows PR). Row names restart in this section. The logic's findings of the same review (LT1, LF1 to LF4, PR1 to PR3) are covered by the logic's next change and the model, and stand in signoff/pending until then. Figures named "sign-off run" come from the `signoff run` of commit e66c1f5 on a clean clone, and "table run" from `make vco-table` started at commit 84a27c1, recorded in doc/tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LP1
+     - In the settling deck at every corner the state went to track at 75 ns, back to acquire at 216 ns and to track again at 536 ns, so its lock was a second acquisition. The behavioural oscillator held div_clk still until 10 ns before its first edge, so the divided clock's reset synchroniser took the first two divided edges, the Gray count read still for three reference cycles and div_lost fired. The logic had been changed (a skip_acquire sequence went back to track after a loss) to let the bench pass.
+     - serious
+     - The oscillator runs its divided clock from the deck's start at the frequency of its codes, holds it low while div_start is high and restarts it on div_start's fall, as the transistor divider does (design note "Settling run: a lost divided clock in track"). The logic change is taken out, since no case needs it. A settling run that leaves track after the comparison edge or raises lost_lock is not locked.
+     - Settling run of the loop bench: in track from the comparison edge to the end with no exit and no lost_lock at tt, ss and ff, lock at cycle 8.98, 8.99 and 9.98, worst error 11.2, 20.4 and 6.02 ps over the last 10 of 40 cycles. Oscillator cases runs-from-start, restart-held-low, restart-in-low-part and restart-again in tests/oscillator.test. A scratch settling deck with the oscillator and logic of commit 22c2bac leaves track once at tt. Logic bench without the change: 1419 checks, 0 failures.
+   * - LP2
+     - The transistor run corrects the 200 ps start by the proportional path in about 7 cycles, and its last 12 cycles are a straight phase ramp at the fit's residual; the lock test passed because the run ended partway down the ramp. The mean-period check cannot fail while the count and error checks pass.
+     - moderate
+     - The README and the figures say what the 20 cycles show: exactly 16 phase[0] edges in every divided cycle, the sign of the correction and the proportional correction of the start. Settling is shown by the settling run and, later, the model. The mean period is printed and no longer decides lock.
+     - README (results table and the two-run paragraph). tests/loop.test case frequency-off (a period 0.2 % off is printed and decides nothing).
+   * - LP3
+     - At tt the period deviation of 4.43 ps is the spread of the periods while the 200 ps start is corrected; over the last 12 cycles it is 0.07 ps. The run is noiseless and the ring is not extracted.
+     - moderate
+     - The README names period_pp a noiseless bound on the loop's deterministic modulation from that start. The row is judged again on the extracted ring, and the noise budget gives the random part.
+     - period_deviation row (met on the schematic, 4.43, 3.97 and 3.65 ps at tt, ss and ff in the sign-off run). The extracted ring and the noise budget stand in signoff/pending (ring_layout, noise_budget).
+   * - AN1
+     - At tt at the 800 MHz code, 50 mV on vk alone moved the ring 105 MHz/V, about 46 % of its supply pushing, through a divider at 0.37 of vdda drawing 0.55 mA.
+     - serious
+     - Not fixed. A reference off the supply (a resistor-fed lvt threshold driven by a complementary follower, 53 µA, settling in about 50 ns) was built in two forms and not kept: the hop across a carry follows vk's level steeply, and the first form (6.9 MHz/V through vk at tt) read a 155.5 ps hop at ss, the last (22.4 MHz/V) 37.3 ps at tt (design note "Ring: a bottom plate level that does not follow the supply, not kept"). The vco bench now prints the ring's frequency against vk and the share of its supply pushing that comes through vk.
+     - vco bench figures vk_mhz_per_v, vk_supply_ratio, push_ring_vk_mhz_per_v and push_ring_vk_share_pct at tt: 109.3 MHz/V, 0.385 V/V, 42.1 MHz/V and 48.3 % in the sign-off run. signoff/pending vk_pushing.
+   * - AN2
+     - At ss across bit 5's and bit 4's carries the period straddling the switch moved by 87 to 137 ps, while the summed error stayed near one step. No figure bounded what the lanes see.
+     - moderate
+     - The hop case prints the largest change of a single period of phase[0] across each hop against the mean period before it (design note "Oscillator bench: the largest period of a hop"), kept for the datasheet.
+     - vco bench figure hop_period_step_ps: 93.9, 146.1 and 64.2 ps at tt, ss and ff in the sign-off run. The datasheet stands in signoff/pending.
+   * - AN3
+     - At ss the top band runs 1050, 1035 and 1021 MHz with 0, 5 and 10 fF added a node, so 800 MHz holds up to about 109 fF a node, leaving 5 to 15 % after a drawn node's estimated 40 to 100 fF.
+     - moderate
+     - None before drawing. The first extracted stage is checked at ss before the tiles are wired.
+     - The drawn ring (signoff/pending ring_layout).
+   * - AN4
+     - 90 mV on the buffers' supply moved phase[0]'s delay by -584 ps/V at ss against -244 at tt.
+     - moderate
+     - The pushing case runs at tt, ss and ff in the full-table run, and its figures are recorded with the band tables. The noise budget takes a supply term from them for a stated supply noise.
+     - doc/tables/supply_pushing.txt from the table run: the buffers' supply moves phase[0]'s delay by -246.7, -326.3 and -164.8 ps/V at tt, ss and ff, and the ring by -35.9, -43.1 and -28.8 MHz/V. The noise budget stands in signoff/pending.
+   * - PR4
+     - A vk filtered below the loop's bandwidth has a time constant of at least 1 µs, while the uic decks read the ring after 62 to 115 ns and the settle state waits 0.4 µs, so vk would be about 0.6 V low.
+     - moderate
+     - No filter below the bandwidth. vk stays the divider, whose pole is near 290 MHz; the reference that was tried settled within 1 mV in 39 to 52 ns from a zero start.
+     - The loop fit and the vco bench read the ring after vk has settled (every row of the vco bench met at tt, ss and ff in the sign-off run, except vco_hop_slow, pending as before).
+   * - PR5
+     - The slower machine took 1.44 to 1.71 times the CPU of a bench, so a loop job at the plan's ceiling of 59 minutes would take 85 to 100 there, past the loop bench's 90-minute time-out.
+     - moderate
+     - Not fixed yet. A start of the transistor run from the preset's settled node voltages, with the register writes on edges 2.5 ns apart, met the comparison edge at 52.5 ns in place of 115 ns at tt with the same codes, integrator and first error, but its operating point did not converge directly at ss and ff and was taken out (design note "Loop bench: transistor run started from the preset's node voltages, not kept").
+     - The loop job's CPU in the sign-off run: 40.9, 40.3 and 47.6 CPU minutes at tt, ss and ff, the transistor run 31.8, 31.6 and 38.9, so ff is over the 45 minutes a job may take. signoff/pending loop_preamble_cut and ci_bench_budget.

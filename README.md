@@ -19,26 +19,28 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit df263dc (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit e66c1f5 (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | closed loop on transistors locks, both runs of the two-run form | yes | yes | yes | 1 | loop |
-| settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 25.05, 13.9 ps | 25.05, 8.33 ps | 25.05, 6.32 ps | 1.5 TDC steps | loop |
-| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles | 8.96, 13.0 ps | 8.97, 13.1 ps | 9.96, 4.08 ps | 1.5 TDC steps | loop |
-| transistor run: mean period error over the last 10 cycles | 0.0079 % | 0.0069 % | 0.0023 % | 0.1 % | loop |
+| settling run: exits from track and rises of lost_lock after the comparison edge | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop |
+| settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 8.98, 11.2 ps | 8.99, 20.4 ps | 9.98, 6.02 ps | 1.5 TDC steps | loop |
 | transistor run: divided cycles without exactly 16 edges of phase[0], of 20 | 0 | 0 | 0 | 0 | loop |
-| transistor run: fine code after the first and second words, against the preset, from a late start | +11, +10 | +10, +10 | +11, +11 | both up | loop |
-| transistor run: period deviation over its 20 cycles (noiseless run, not random jitter) | 4.43 ps | 3.97 ps | 3.65 ps | 30 ps | loop |
+| transistor run: fine code after the first and second words against the preset, the sign and proportional correction of the 200 ps start | +11, +10 | +10, +10 | +11, +11 | both up | loop |
+| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles, where the phase ramps at the fit's residual | 8.96, 13.0 ps | 8.97, 13.1 ps | 9.96, 4.08 ps | 1.5 TDC steps | loop |
+| transistor run: period deviation over its 20 cycles, a noiseless bound on the loop's deterministic modulation from the 200 ps start (not random jitter) | 4.43 ps | 3.97 ps | 3.65 ps | 30 ps | loop |
 | transistor run: supply power at 800 MHz, phases loaded, logic not included | 20.9 mW | 17.1 mW | 25.6 mW | 32 mW at tt | loop |
 | lowest and highest band | 297.1 to 1292 MHz | 233.0 to 1063 MHz | 380.7 to 1575 MHz | below 400, above 800 MHz; 1.0 GHz at ss (own row) | vco |
 | least and greatest step between adjacent bands, 400 to 800 MHz, fine codes | 74.6, 148.5 | 58.6, 177.2 | 76.1, 142.4 | 40, 191 (own rows) | vco |
 | least overlap of adjacent bands, 400 to 800 MHz | 43.69 % | 34.13 % | 45.75 % | 25 % | vco |
 | worst summed time error over 40 ns after a band hop with the fine code moved by the pitch | 20.2 ps | 35.99 ps | 11.1 ps | one TDC step: 27.6, 35.9, 20.6 ps (own rows) | vco |
+| largest change of one period of phase[0] across a band hop, against the mean period before it | 93.9 ps | 146.1 ps | 64.2 ps | | vco |
 | band capacitor bottom plates, least and greatest, band 0 and every hop | 0.131, 1.168 V | 0.255, 1.029 V | 0.122, 1.216 V | within 0.2 V of the rails (own row) | vco |
 | largest fine step | 301.4 kHz | 382.5 kHz | 253.7 kHz | 500 kHz | vco |
 | fine code monotonic | yes | yes | yes | yes | vco |
 | ring power at the 800 MHz code | 8.45 mW | 6.51 mW | 10.7 mW | | vco |
+| ring's supply pushing at the 800 MHz code, and the part of it through vk | 87.2, 42.1 MHz/V | 61.8, 83.1 MHz/V | 91.3, 16.7 MHz/V | through vk halved (signoff/pending vk_pushing) | vco (ss and ff: table run) |
 | varactor taps vf0 and vf16 | 0.534, 0.789 V | 0.576, 0.844 V | 0.528, 0.787 V | | vco |
 | TDC step, and range over which the decoded error stays within one step | 27.6 ps, ±671 ps | 35.9 ps, ±862 ps | 20.7 ps, ±491 ps | range 280 ps | tdc |
 | TDC wrong signs, errors of 2 ps to 19 ns in both signs | 0 of 55 | 0 of 55 | 0 of 55 | 0 | tdc |
@@ -52,19 +54,27 @@ Every analog figure comes from the schematic with junction areas and estimated w
 | failed checks of the cases listed as out of reach (not judged, in signoff/pending) | 2 | 5 | 6 | | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
 
-The hop at ss meets one TDC step in the run of `make vco-table` (35.40 ps) and misses it by 0.09 ps in the sign-off run, whose hop deck differs only in its time step; it stands in signoff/pending. At tt the oscillator bench also steps each supply by 50 mV at the 800 MHz code: the ring moves 86.7 MHz/V with its own supply, -36.4 MHz/V with the buffers' and 56.4 MHz/V with var_bias's, and the delay of phase[0] behind the ring, 414.9 ps, moves -16.1, -246.3 and -2.3 ps/V.
+The hop at ss meets one TDC step in the run of `make vco-table` (35.40 ps) and misses it by 0.09 ps in the sign-off run, whose hop deck differs only in its time step; it stands in signoff/pending. Across bit 5's and bit 4's carries one period of phase[0] moves by up to 94, 146 and 64 ps at tt, ss and ff while the summed error stays within a TDC step (design note "Oscillator bench: the largest period of a hop"); the figure is kept for the datasheet.
+
+The oscillator bench steps each supply by 50 mV at the 800 MHz code at tt, and `make vco-table` does so at every corner and records the figures in doc/tables/supply_pushing.txt (run of commit 84a27c1). The ring moves 87.6, 61.8 and 91.3 MHz/V with its own supply at tt, ss and ff, -35.9, -43.1 and -28.8 MHz/V with the buffers' and 57.0, 57.1 and 51.0 MHz/V with var_bias's, and the delay of phase[0] behind the ring (414.7, 526.0 and 320.1 ps) moves -246.7, -326.3 and -164.8 ps/V with the buffers' supply. The bench also pushes 50 µA into vk, the band plates' level: the ring moves 109.8 MHz/V with vk and vk 0.385 V/V with the supply at tt, so 42.3 MHz/V (48 %) of the ring's pushing comes through vk. A reference for vk that does not follow the supply was built and not kept, because the hops across carries follow vk's level and no form of it met the hop rows at both tt and ss (design note "Ring: a bottom plate level that does not follow the supply, not kept"). The share through vk stands in signoff/pending.
 
 The ring is the one made ready for layout. Each band bit's two capacitors have their bottom plates kept at vk (0.37 of vdda) by res_xhigh_po keepers and joined by one nfet when the bit is set, so a bit switches no charge into the common mode and no plate leaves the rails. The plate switches join at once and release late, and the fine drivers return their control charge to the varactor taps, so a band hop across a carry costs at most one TDC step (design notes "Ring: band capacitors on shared bottom plates", "Ring: phase of a band hop"). The fine units are four-finger kit instances, bits 1 and 0 sit on the middle taps of var_bias, which is referenced to kit resistors (design notes "Ring: fine array built from one finger size", "Ring: varactor fingers as one instance with m", "Varactor bias: a resistor-referenced current into the ladder"). The phase and divider buffers share one bias, and their input pair is 17/0.6, about 47 fF on each ring node where the former pair took 69 fF (design notes "Buffers: one bias line and a larger input pair", "Buffers: lighter input pair"). The detector's sense-amp flops are the lean ones (design note "Cross-coupled holding latch held stalled comparators"). The loop fit reads the preset after var_bias and the plates have settled; read earlier, it left the ss loop 45 ps late (design note "Loop bench: ring fit read before the varactor bias settles").
 
 The top band at ss reaches 1063 MHz, so a drawn stage has about 25 % in frequency to spend before the 800 MHz band is lost (design review AR1). The oscillator bench reads each code after the varactor rails have settled from the previous change (design note "Oscillator bench: readings taken during the varactor rails' recovery"). The detector is blind for 1.3 to 2.3 ns after a pair of edges, so the errors of ±19 ns lose four edges, which the tdc bench counts and leaves out (design note "Edges absorbed after the far errors"). Rows of the project's own configuration require that no edge is lost and no word is stale away from those far errors, and that at least 54 sign words are fresh.
 
-The whole band tables at tt, ss and ff were read by `make vco-table` started at commit cd6ff81 and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The logic bench runs every case on these three tables and sums their checks and failures. Cases that hard-coded the first-cut ring's band use each table's own band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit. A case that analysis shows cannot pass is listed in the bench with its reason, and its failed checks are counted as listed_failures instead of failures; signoff/pending names each (logic_listed_misses). The ramps run at 1e-6 a cycle, where the mean phase over a leg stays within 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff.
+The whole band tables at tt, ss and ff were read by `make vco-table` started at commit 84a27c1 (the same tables as the run of commit cd6ff81, the ring being unchanged) and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The logic bench runs every case on these three tables and sums their checks and failures. Cases that hard-coded the first-cut ring's band use each table's own band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit. A case that analysis shows cannot pass is listed in the bench with its reason, and its failed checks are counted as listed_failures instead of failures; signoff/pending names each (logic_listed_misses). The ramps run at 1e-6 a cycle, where the mean phase over a leg stays within 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff.
 
 The logic's third review (design review rows LR1 to LR9) changed the sequence as follows. A reference gap holds the sequence in settle and starts it again when the reference returns. Walks are counted per acquisition, auto_restart starts the sequence again after cal_fail, and acquire fails calibration after 511 cycles without a walk. bw 0 to 3 and 13 to 15 are refused. The search and the track window read the divided-cycle count only once it is seen to have stopped. The pitch state takes four steps from a nominal pitch at N, within 140 cycles. The first hop over each band pair holds the loop for six cycles and corrects the pitch from the phase slope, since the final ring's carries differ from their neighbours by up to about twice (design note "Hops over carries on the final ring's tables"). The sequencer is split into band_search, calibration and track_control, and its divisions run on two serial dividers of four quotient bits a cycle (design note "Normalisation with serial dividers"); the logic's timing at 50 MHz is known only once the flow runs.
 
-The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"), then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4. The closed loop counts as locked only if both runs hold lock with the error within ±1.5 TDC steps over their last 10 cycles, and the transistor run also keeps its mean period within 0.1 %, counts exactly 16 edges of phase[0] in every divided cycle and moves the fine code up on its first two words.
+The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck") and reads the ring once more at the preset's band and fine code, started from the staircase's node voltages. It then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4, and the closed loop counts as locked only if both pass their tests.
 
-The one run of 40 transistor cycles from the same start is `make loop-full`. It was run once at tt on commit c3e2bb0, before the ring and buffers were made ready for layout, so the table compares it with the two runs of the sign-off run of commit 14e4f9f on the same circuits.
+The settling run shows the settling. It passes if it holds lock with the error within ±1.5 TDC steps over its last 10 cycles and stays in track, with lost_lock low, from the comparison edge to its end. Its oscillator runs the divided clock from the deck's start, holds it low while div_start is high and restarts it on div_start's fall, as the transistor divider does, so the divided clock's reset synchroniser is released long before the first counted edge (design note "Settling run: a lost divided clock in track").
+
+The transistor run shows what 20 cycles of the whole deck can show: exactly 16 edges of phase[0] in every divided cycle, the fine code moved the right way on the first two words, and the proportional correction of the 200 ps start. The integral path moves the integrator by less than a tenth of a code in 20 cycles, so after the correction its last cycles ramp at the fit's residual. Its lock output and its error over the last 10 cycles are judged too, but a held lock says little there, because no loss condition fires within 20 cycles short of saturation or a rail. The mean period over its last 10 cycles is printed and decides nothing, since the count and error checks already bound it within about 0.05 %. Its period deviation, the peak-to-peak period of phase[0] over the 20 cycles, is a noiseless bound on the loop's deterministic modulation from the 200 ps start, not random jitter, which the noise budget will give.
+
+A start of the transistor run from the preset's settled node voltages, with the register writes on edges 2.5 ns apart, was built and taken out again (design note "Loop bench: transistor run started from the preset's node voltages, not kept"). At tt it met the comparison edge at 52.5 ns in place of 115 ns with the same codes, integrator and first error, and its transistor run took 1866 CPU seconds against 1985 with the old start (two `signoff sim` runs at tt on the files of commit 22c2bac), but at ss and ff the operating point with the held nodes did not converge directly, and the gmin and source stepping that followed took minutes and failed the run.
+
+The one run of 40 transistor cycles from the same preset and error is `make loop-full`, which keeps the start from the logic's reset with register writes on edges 5 ns apart. It was run once at tt on commit c3e2bb0, before the ring and buffers were made ready for layout, so the table compares it with the two runs of the sign-off run of commit 14e4f9f on the same circuits.
 
 | figure at tt | one run (`make loop-full`) | two runs (sign-off run) |
 |---|---|---|
@@ -77,25 +87,25 @@ The one run of 40 transistor cycles from the same start is `make loop-full`. It 
 
 The transistor run's period deviation includes the correction of the 200 ps start, which the one run's last 20 of 40 cycles leave out.
 
-CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 56.0 minutes of wall time on eight cores, of which the spec runs took 41.5 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores.
+CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 59.2 minutes of wall time on eight cores, of which the spec runs took 45.0 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores. The sign-off run of commit df263dc, with the old settling oscillator, took 4.4, 3.8 and 30.2 CPU minutes for the fit, the settling run and the transistor run at tt, 4.0, 3.5 and 29.5 at ss, and 4.6, 3.7 and 35.6 at ff.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop: fit | 4.4 | 4.0 | 4.6 | 12.9 | 3 × 8 |
-| loop: settling run | 3.8 | 3.5 | 3.7 | 11.0 | 3 × 10 |
-| loop: transistor run | 30.2 | 29.5 | 35.6 | 95.3 | 3 × 41 to 51 |
-| loop, whole bench | 38.3 | 37.0 | 43.9 | 119.2 | 3 × 60 |
-| vco | 23.9 | 19.0 | 27.3 | 70.2 | 3 × 10 |
-| tdc | 2.4 | 2.5 | 2.5 | 7.3 | 3 × 3 |
-| div | 3.3 | 3.0 | 5.6 | 11.9 | 3 × 4 |
-| logic | 4.4 | | | 4.4 | 1 |
-| all | | | | 213.0 | about 300 with the model, phases, flow and drawn ring |
+| loop: fit | 4.8 | 4.6 | 4.5 | 13.9 | 3 × 5 |
+| loop: settling run | 4.2 | 4.1 | 4.2 | 12.6 | 3 × 5 |
+| loop: transistor run | 31.8 | 31.6 | 38.9 | 102.3 | 3 × 35 |
+| loop, whole bench | 40.9 | 40.3 | 47.6 | 128.8 | 3 × 45 |
+| vco | 27.0 | 20.5 | 28.8 | 76.2 | 3 × 10 |
+| tdc | 2.5 | 2.5 | 2.8 | 7.8 | 3 × 3 |
+| div | 4.2 | 3.5 | 5.9 | 13.6 | 3 × 4 |
+| logic | 4.4 | | | 4.4 | 5 |
+| all | | | | 230.8 | about 280 with the model, phases, flow and drawn ring |
 
-The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables, 4.4 CPU minutes against its one. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a quarter of each is the 130 ns preamble of register writes and settling, so the next cut is to start the transistor run from the fit's settled node voltages.
+The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, the step of vk about a quarter of a minute at tt, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables in 4.4 CPU minutes. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a fifth of each is the 115 ns preamble of reset, register writes and settling. A start from the preset's settled node voltages was tried and taken out (above), so the preamble stands in signoff/pending (loop_preamble_cut). The settling run now runs its divided clock from the deck's start, which costs about half a minute more a corner.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
-The band table below is drawn by `make plots` from the tables recorded in doc/tables (the run of `make vco-table` started at commit cd6ff81). The lock transient is still the one-run loop at tt of the sign-off run of commit 22f9ca8, on an earlier ring.
+The band table below is drawn by `make plots` from the tables recorded in doc/tables (the run of `make vco-table` started at commit cd6ff81, whose tables the run of commit 84a27c1 read again unchanged). The lock transient is still the one-run loop at tt of the sign-off run of commit 22f9ca8, on an earlier ring.
 
 Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing and the flow are not in the design yet, and stand in signoff/pending.
 
