@@ -22,6 +22,7 @@ if {[info exists ::env(LOOP_REFERENCE)]} {
         error "LOOP_REFERENCE is \"$::env(LOOP_REFERENCE)\", expected 1 or unset"
     }
     set loop::early_period $loop::reference_early_period
+    set loop::held_period $loop::reference_early_period
 }
 
 # ring and detector fits

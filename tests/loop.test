@@ -671,6 +671,152 @@ test form-unknown {an unknown form fails} -body {
     loop::use_form three_run
 } -returnCodes error -match glob -result {*neither one_run nor two_run*}
 
+proc write_text {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# the transistor run's start with the preset's codes held
+test handover-time {the harness's handover line in seconds} -body {
+    set path [write_text handover.log "Circuit: euclase\nloop_harness: logic holds the presets from 37704 ps\nNo. of Data Rows : 5\n"]
+    format %.3f [expr {[loop::handover_time $path] * 1e9}]
+} -result 37.704
+
+test handover-time-bad {no handover, two of them, a garbled time or a missing log fail} -body {
+    set none [write_text handover0.log "Circuit: euclase\n"]
+    set two [write_text handover2.log "loop_harness: logic holds the presets from 20000 ps\nloop_harness: logic holds the presets from 30000 ps\n"]
+    set garbled [write_text handover3.log "loop_harness: logic holds the presets from 2e4 ps\n"]
+    list [catch {loop::handover_time $none} first] $first [catch {loop::handover_time $two} second] $second \
+        [catch {loop::handover_time $garbled} third] $third [catch {loop::handover_time $::scratch/none.log}]
+} -match glob -result {1 {*0 handovers*} 1 {*2 handovers*} 1 {*"2e4" ps*not a time} 1}
+
+test band-at {six lines, least significant first, read at a time} -body {
+    set columns [list {0 1e-9 2e-9} {1.8 1.8 0} {1.8 1.8 0} {0 0 1.8} {0 0 0} {1.8 1.8 0} {0 0 1.8}]
+    list [loop::band_at $columns 1.8 0.5e-9] [loop::band_at $columns 1.8 2e-9]
+} -result {19 36}
+
+test band-at-columns {a band file without six lines fails} -body {
+    loop::band_at [list {0 1e-9} {0 0} {0 0}] 1.8 0.5e-9
+} -returnCodes error -match glob -result {*3 columns*}
+
+test integrator-at {the sample within 1 ns of the edge} -body {
+    loop::integrator_at {50e-9 134.5 134 70.6e-9 134.84 134 90.6e-9 135.1 135} 70e-9
+} -result {134.84 134}
+
+test integrator-at-none {no sample near the edge fails} -body {
+    loop::integrator_at {50e-9 134.5 134} 70e-9
+} -returnCodes error -match glob -result {*no integrator sample*}
+
+test driven-fine {the fraction byte rounds the preset half up, and the code stops at 255} -body {
+    list [loop::driven_fine 134 216] [loop::driven_fine 167 61] [loop::driven_fine 134 128] [loop::driven_fine 134 127] \
+        [loop::driven_fine 255 200]
+} -result {135 167 135 134 255}
+
+test driven-fine-bad {a code or fraction outside a byte fails} -body {
+    list [catch {loop::driven_fine 256 0}] [catch {loop::driven_fine 134 -1}] [catch {loop::driven_fine 134 x}]
+} -result {1 1 1}
+
+test held-schedule {the held run stays in reset 20 ns, takes edges 0 to 12 at 2.5 ns, then 20 ns} -setup {
+    loop::use_form two_run
+} -body {
+    set schedule [loop::held_schedule]
+    lmap edge {0 11 12 13 14} {format %.1f [expr {[loop::edge_time $edge $schedule] * 1e9}]}
+} -cleanup {
+    loop::use_form one_run
+} -result {20.0 47.5 50.0 70.0 90.0}
+
+test schedule-own {without a schedule the bench's own: the two-run form's comparison at 115 ns} -setup {
+    loop::use_form two_run
+} -body {
+    format %.1f [expr {[loop::edge_time 13] * 1e9}]
+} -cleanup {
+    loop::use_form one_run
+} -result 115.0
+
+test schedule-unknown {an unknown schedule setting fails} -body {
+    loop::schedule {first_edge 1e-9 early_perod 2e-9}
+} -returnCodes error -match glob -result {*no setting "early_perod"}
+
+test check-restart-held {div_start's fall on its own early edge passes and one edge early fails} -setup {
+    loop::use_form two_run
+} -body {
+    set schedule [loop::held_schedule]
+    set good [write_text restart1.log "tref = 7.01e-08\ntdiv = 6.99e-08\ntstart = 5.01e-08\n"]
+    set early [write_text restart2.log "tref = 7.01e-08\ntdiv = 6.99e-08\ntstart = 4.76e-08\n"]
+    list [format %.1f [expr {[loop::check_restart {} $good $schedule] * 1e12}]] \
+        [catch {loop::check_restart {} $early $schedule} message] $message
+} -cleanup {
+    loop::use_form one_run
+} -match glob -result {-200.0 1 {div_start fell at 4.76e-08 s*}}
+
+test closed-deck-held {a held deck takes the held edges, saves the band lines and still starts with uic} -setup {
+    loop::use_form two_run
+} -body {
+    set logic [dict create inputs "ref_clk" outputs "lock" vvp /tmp/run/loop_harness plusargs {}]
+    set corner [dict create vdd 1.8 run_dir /tmp/run max_step 6.25p]
+    lassign [loop::closed_deck $corner {} "xpll top" xpll. $logic [dict create schedule [loop::held_schedule]]] \
+        deck compare_time end_time
+    list [format %.1f [expr {$compare_time * 1e9}]] [format %.1f [expr {$end_time * 1e9}]] \
+        [regexp -line {^tran .* uic$} $deck] [regexp {wrdata /tmp/run/loop_band.data v\(band0\)} $deck] \
+        [regexp {pwl\(0 0 1\.985e-8 0 2\.015\d*e-8 1\.8 } $deck]
+} -cleanup {
+    loop::use_form one_run
+} -result {70.0 472.0 1 1 1}
+
+# a ring whose frequency settles from a start offset with a 10 ns time constant
+proc settling_ring {f_final offset tau stop vdd} {
+    set rises {}
+    set time 1e-9
+    while {$time < $stop} {
+        lappend rises $time
+        set time [expr {$time + 1.0 / ($f_final * (1 + $offset * exp(-$time / $tau)))}]
+    }
+    set points [pulses $rises 0.5e-9 $vdd]
+    return [list [lmap {t v} $points {set t}] [lmap {t v} $points {set v}]]
+}
+
+test settle-drift-known {a steady 800 MHz ring drifts by nothing, a falling one by its change over a period} -body {
+    lassign [settling_ring 800e6 0 10e-9 80e-9 1.8] times values
+    set steady [loop::settle_drift $times $values 1.8 70e-9 8e-9]
+    # 1 % at 0 ns, falling with 10 ns: the windows' middles at 58 and 66 ns lie 0.0030 % and
+    # 0.0014 % above 800 MHz, so their difference moves the phase about 0.33 ps in 20 ns
+    lassign [settling_ring 800e6 0.01 10e-9 80e-9 1.8] times values
+    set falling [loop::settle_drift $times $values 1.8 70e-9 8e-9]
+    list [format %.3f [expr {[dict get $steady later] / 1e6}]] [format %.3f [expr {[dict get $steady drift] * 1e12}]] \
+        [expr {[dict get $falling earlier] > [dict get $falling later]}] \
+        [format %.2f [expr {[dict get $falling drift] * 1e12}]]
+} -result {800.000 0.000 1 0.33}
+
+test settle-drift-sign {a rising ring drifts by as much as a falling one} -body {
+    lassign [settling_ring 800e6 0.01 10e-9 80e-9 1.8] times values
+    set falling [dict get [loop::settle_drift $times $values 1.8 70e-9 8e-9] drift]
+    lassign [settling_ring 800e6 -0.01 10e-9 80e-9 1.8] times values
+    set rising [loop::settle_drift $times $values 1.8 70e-9 8e-9]
+    list [expr {[dict get $rising earlier] < [dict get $rising later]}] \
+        [expr {abs([dict get $rising drift] / $falling - 1) < 0.05}]
+} -result {1 1}
+
+test settle-drift-garbled {too few edges in a window or a text sample fail} -body {
+    lassign [settling_ring 800e6 0 10e-9 80e-9 1.8] times values
+    list [catch {loop::settle_drift $times $values 1.8 70e-9 1e-9}] \
+        [catch {loop::settle_drift [lreplace $times 100 100 x] $values 1.8 70e-9 8e-9}]
+} -result {1 1}
+
+test held-start-settled {a start at the preset's codes with a drift under a tenth of a step passes} -body {
+    loop::check_held_start {band 19 fine 135 earlier 800.01e6 later 800.0e6 drift 0.25e-12} 37.7e-9 50e-9 19 135 25e-12
+} -result {}
+
+test held-start-bad {a late handover, other codes or a ring still settling fail} -body {
+    set start {band 19 fine 135 earlier 800.01e6 later 800.0e6 drift 0.25e-12}
+    list [catch {loop::check_held_start $start 50.5e-9 50e-9 19 135 25e-12} first] $first \
+        [catch {loop::check_held_start $start 37.7e-9 50e-9 19 134 25e-12} second] $second \
+        [catch {loop::check_held_start [dict replace $start drift 2.6e-12] 37.7e-9 50e-9 19 135 25e-12} third] $third \
+        [catch {loop::check_held_start [dict replace $start drift 2.4e-12] 37.7e-9 50e-9 19 135 25e-12}]
+} -match glob -result {1 {*after div_start's fall*} 1 {*band 19 and fine code 135*holds band 19 and fine code 134} 1 {*still settling*2.60 ps*2.50 ps} 0}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 ::tcltest::cleanupTests
 exit $failed

@@ -30,8 +30,34 @@ module loop_harness
     logic [2:0]  addresses [0:7];
 
     assign {ref_clk, div_clk, tdc_sign, tdc_q} = in_vec;
+
+    // a transistor run that is not to wait for the ring's settling after the register writes
+    // holds the preset's codes on the ring from its start until the logic's own outputs first
+    // equal them, so the ring never sees the reset codes. The fine code is the preset with
+    // its fraction rounded half up, as the logic drives it
+    logic        holding = 1'b0;
+    logic [24:0] preset_codes;
+
+    initial
+        if (given("hold_presets")) begin
+            logic [7:0]  band_preset;
+            logic [16:0] rounded;
+            logic [7:0]  fine_driven;
+            band_preset = setting("band");
+            rounded = {1'b0, setting("fine"), optional_setting("fraction")} + 17'd128;
+            fine_driven = rounded[16] ? 8'd255 : rounded[15:8];
+            preset_codes = {band_preset[5:0], 15'((16'd1 << fine_driven[7:4]) - 16'd1), fine_driven[3:0]};
+            holding = 1'b1;
+        end
+
+    always @(band or fine_therm or fine_bin or holding)
+        if (holding && {band, fine_therm, fine_bin} == preset_codes) begin
+            holding = 1'b0;
+            $display("loop_harness: logic holds the presets from %0d ps", $time);
+        end
+
     // ivlng carries at most 32 bits a port, so the outputs are split in two
-    assign out_vec = {band, fine_therm, fine_bin};
+    assign out_vec = holding ? preset_codes : {band, fine_therm, fine_bin};
     assign status_vec = {div_n, div_start, lock, lost_lock, state};
 
     euclase_logic dut (.*);

@@ -40,6 +40,18 @@ namespace eval loop {
     # state code of track in the logic's status register
     variable track_state 6
     variable settling_cycles 40
+
+    # the two-run form's transistor run holds the preset's codes on the ring from its start,
+    # so the ring settles while the logic is reset and written: the logic stays in reset for
+    # 20 ns and then takes every edge up to div_start's fall 2.5 ns apart
+    variable held_first_edge 20e-9
+    variable held_period 2.5e-9
+
+    # the ring counts as settled at the comparison edge when phase0's frequency over the
+    # 8 ns before it and over the 8 ns before those differ by less than moves the phase a
+    # tenth of a detector step in a reference period
+    variable settle_window 8e-9
+    variable settle_share 0.1
 }
 
 # one run of 40 cycles on transistors, or the settling run beside 20 transistor cycles
@@ -69,16 +81,39 @@ proc loop::use_form {form} {
     }
 }
 
-# time of a reference edge
-proc loop::edge_time {edge} {
+# reference schedule: first edge, last early edge and early spacing, over the bench's own
+proc loop::schedule {{overrides {}}} {
     variable first_edge
-    variable reference_period
     variable early_edges
     variable early_period
-    if {$edge <= $early_edges} {
-        return [expr {$first_edge + $edge * $early_period}]
+    foreach key [dict keys $overrides] {
+        if {$key ni {first_edge early_edges early_period}} {
+            error "schedule: no setting \"$key\""
+        }
     }
-    return [expr {$first_edge + $early_edges * $early_period + ($edge - $early_edges) * $reference_period}]
+    return [dict merge [dict create first_edge $first_edge early_edges $early_edges early_period $early_period] $overrides]
+}
+
+# a run with the codes held takes every edge up to div_start's fall early
+proc loop::held_schedule {} {
+    variable natural_edge
+    variable held_first_edge
+    variable held_period
+    return [schedule [dict create first_edge $held_first_edge early_edges [expr {$natural_edge - 1}] \
+        early_period $held_period]]
+}
+
+# time of a reference edge
+proc loop::edge_time {edge {schedule {}}} {
+    variable reference_period
+    set schedule [schedule $schedule]
+    set first [dict get $schedule first_edge]
+    set early [dict get $schedule early_edges]
+    set period [dict get $schedule early_period]
+    if {$edge <= $early} {
+        return [expr {$first + $edge * $period}]
+    }
+    return [expr {$first + $early * $period + ($edge - $early) * $reference_period}]
 }
 
 proc loop::bits {value width} {
@@ -418,17 +453,18 @@ proc loop::pulse_points {start vdd {period {}}} {
         [expr {$fall - 150e-12}] $vdd [expr {$fall + 150e-12}] 0]
 }
 
-proc loop::reference_sources {vdd} {
+proc loop::reference_sources {vdd {schedule {}}} {
     variable reference_period
     variable natural_edge
-    variable early_edges
-    variable early_period
+    set schedule [schedule $schedule]
+    set early_edges [dict get $schedule early_edges]
+    set early_period [dict get $schedule early_period]
 
     # early reference edges
     set points [list 0 0]
     for {set edge 0} {$edge <= $natural_edge} {incr edge} {
         set width [expr {$edge < $early_edges ? $early_period : $reference_period}]
-        lappend points {*}[pulse_points [edge_time $edge] $vdd $width]
+        lappend points {*}[pulse_points [edge_time $edge $schedule] $vdd $width]
     }
     set lines [list "vearly ref_a 0 pwl([join $points " "])"]
     lappend lines "vlate ref_src ref_a pulse(0 $vdd 1 300p 300p [expr {$reference_period / 2 - 300e-12}] $reference_period)"
@@ -520,7 +556,7 @@ proc loop::fit_top {root} {
 
 # closed loop deck
 # options: name of the run's files, cycles, ring (0 for the settling run, which has no ring
-# node to start and no phase0), max_step
+# node to start and no phase0), max_step, the reference schedule
 proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
     variable first_edge
     variable reference_period
@@ -528,22 +564,24 @@ proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
     variable run_cycles
     variable initial_error
 
-    set options [dict merge [dict create name loop cycles $run_cycles ring 1 max_step [dict get $corner max_step]] $options]
+    set options [dict merge [dict create name loop cycles $run_cycles ring 1 max_step [dict get $corner max_step] \
+        schedule {}] $options]
+    set schedule [dict get $options schedule]
     set name [dict get $options name]
     set ring [dict get $options ring]
     set vdd [dict get $corner vdd]
     set dir [dict get $corner run_dir]
     set compare_edge $natural_edge
-    set compare_time [edge_time $compare_edge]
+    set compare_time [edge_time $compare_edge $schedule]
     set stop_time [expr {$compare_time + 3e-9}]
-    set end_time [expr {[edge_time [expr {$compare_edge + [dict get $options cycles]}]] + 2e-9}]
+    set end_time [expr {[edge_time [expr {$compare_edge + [dict get $options cycles]}] $schedule] + 2e-9}]
 
     set deck "euclase closed loop\n"
     foreach path $includes {
         append deck ".include $path\n"
     }
     append deck "vdda vdda 0 $vdd\nvddd vddd 0 $vdd\n"
-    append deck [reference_sources $vdd] "\n"
+    append deck [reference_sources $vdd $schedule] "\n"
     append deck $top "\n"
     if {$ring} {
         append deck [phase_loads $vdd] "\n"
@@ -558,7 +596,7 @@ proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
 
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
     append deck "option method=trap rshunt=1e12 klu\n"
-    append deck "save $clocks [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] i(vdda) i(vddd)\n"
+    append deck "save $clocks [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3] [vectors band 0 5] i(vdda) i(vddd)\n"
     append deck "stop when time = $stop_time\n"
     # uic, because the ss operating point falls back to a pseudo-transient of many minutes
     # 1 ns past the last window, so that no window ends on the last sample's rounding
@@ -577,6 +615,7 @@ proc loop::closed_deck {corner includes top ring_prefix logic {options {}}} {
     append deck "wrdata $dir/${name}_clocks.data $clocks\n"
     append deck "wrdata $dir/${name}_codes.data [vectors ft 0 14] [vectors fb 0 3] [vectors state 0 3]\n"
     append deck "wrdata $dir/${name}_supply.data i(vdda) i(vddd)\n"
+    append deck "wrdata $dir/${name}_band.data [vectors band 0 5]\n"
     append deck "rusage totaltime\n"
     append deck ".endc\n.end\n"
     return [list $deck $compare_time $end_time]
@@ -743,7 +782,6 @@ proc loop::write_errors {path tracked errors compare_time} {
 # settling run figures: lock held and the error over the last ten cycles, and the run in
 # track with no loss from the comparison to its end
 proc loop::evaluate_settling {corner compare_time end_time step} {
-    variable track_state
     set dir [dict get $corner run_dir]
     set vdd [dict get $corner vdd]
     set middle [expr {$vdd / 2.0}]
@@ -964,14 +1002,13 @@ proc loop::write_cycles {path samples tracked errors compare_time} {
 }
 
 # restart placement check
-proc loop::check_restart {corner log} {
-    variable first_edge
-    variable reference_period
+# div_start falls on the edge before the comparison, within 2 ns or 0.4 of the early spacing
+proc loop::check_restart {corner log {schedule {}}} {
     variable natural_edge
-    variable initial_error
-    set expected [edge_time [expr {$natural_edge - 1}]]
+    set schedule [schedule $schedule]
+    set expected [edge_time [expr {$natural_edge - 1}] $schedule]
     set fall [spice::measured $log tstart]
-    if {abs($fall - $expected) > 2e-9} {
+    if {abs($fall - $expected) > min(2e-9, 0.4 * [dict get $schedule early_period])} {
         error "div_start fell at $fall s, expected near $expected s"
     }
     set natural [expr {[spice::measured $log tdiv] - [spice::measured $log tref]}]
@@ -979,6 +1016,99 @@ proc loop::check_restart {corner log} {
         error "first divided edge after the restart is [expr {$natural * 1e9}] ns from its reference edge"
     }
     return $natural
+}
+
+# fine code the logic drives for a preset, the fraction byte rounded half up
+proc loop::driven_fine {fine fraction} {
+    foreach value [list $fine $fraction] {
+        if {![string is integer -strict $value] || $value < 0 || $value > 255} {
+            error "driven_fine: \"$value\" is not a byte"
+        }
+    }
+    return [expr {min(255, $fine + ($fraction >= 128))}]
+}
+
+# time the harness handed the ring codes to the logic
+proc loop::handover_time {log} {
+    set text [spice::read_file $log]
+    set found [regexp -all -inline -line {^loop_harness: logic holds the presets from (\S+) ps$} $text]
+    if {[llength $found] != 2} {
+        error "handover_time: [expr {[llength $found] / 2}] handovers in $log, expected one"
+    }
+    set picoseconds [lindex $found 1]
+    if {![string is wide -strict $picoseconds] || $picoseconds < 0} {
+        error "handover_time: \"$picoseconds\" ps in $log is not a time"
+    }
+    return [expr {$picoseconds * 1e-12}]
+}
+
+# band driven at a time, from its six lines, least significant first
+proc loop::band_at {columns vdd time} {
+    if {[llength $columns] != 7} {
+        error "band_at: [llength $columns] columns, need time and 6 band lines"
+    }
+    set band 0
+    foreach column [lrange $columns 1 6] weight {1 2 4 8 16 32} {
+        if {[measure::sample_at [lindex $columns 0] $column $time] > $vdd / 2.0} {
+            incr band $weight
+        }
+    }
+    return $band
+}
+
+# integrator and fine code logged at the reference rise within 1 ns of a time
+proc loop::integrator_at {samples time} {
+    foreach {sample integrator fine} $samples {
+        if {abs($sample - $time) < 1e-9} {
+            return [list $integrator $fine]
+        }
+    }
+    error "integrator_at: no integrator sample within 1 ns of $time"
+}
+
+# phase0's frequency over the window before a time and over the window before that, and
+# the phase their difference moves in a reference period
+proc loop::settle_drift {times phase vdd time window} {
+    variable reference_period
+    set level [expr {$vdd / 2.0}]
+    set earlier [measure::frequency_even $times $phase $level [expr {$time - 2 * $window}] [expr {$time - $window}]]
+    set later [measure::frequency_even $times $phase $level [expr {$time - $window}] $time]
+    return [dict create earlier $earlier later $later \
+        drift [expr {abs($later - $earlier) / $later * $reference_period}]]
+}
+
+# the start of a run: codes on the ring 1 ns before the comparison edge, the integrator
+# logged at that edge, and phase0's settling before it
+proc loop::start_figures {corner compare_time name} {
+    variable settle_window
+    set dir [dict get $corner run_dir]
+    set vdd [dict get $corner vdd]
+    set before [expr {$compare_time - 1e-9}]
+    lassign [integrator_at [read_integrator $dir/${name}_integrator.txt] $compare_time] integrator logged_fine
+    lassign [measure::read_columns $dir/${name}_clocks.data 7] times ref div phase
+    return [dict merge [dict create compare_time $compare_time \
+        band [band_at [measure::read_columns $dir/${name}_band.data 7] $vdd $before] \
+        fine [fine_code_at [measure::read_columns $dir/${name}_codes.data 24] $vdd $before] \
+        integrator $integrator logged_fine $logged_fine] \
+        [settle_drift $times $phase $vdd $compare_time $settle_window]]
+}
+
+# the held start's checks: the logic takes the codes over before div_start falls, the ring
+# runs at the preset's codes at the comparison edge, and phase0 has settled
+proc loop::check_held_start {start handover fall band fine step} {
+    variable settle_share
+    if {$handover >= $fall} {
+        error "the logic drove the preset codes only at $handover s, after div_start's fall at $fall s"
+    }
+    if {[list [dict get $start band] [dict get $start fine]] ne [list $band $fine]} {
+        error "the ring ran at band [dict get $start band] and fine code [dict get $start fine] before the comparison edge, where the preset holds band $band and fine code $fine"
+    }
+    set limit [expr {$settle_share * $step}]
+    if {[dict get $start drift] > $limit} {
+        error [format "phase0 was still settling at the comparison edge: %.4f MHz and then %.4f MHz, %.2f ps a reference period against %.2f ps" \
+            [expr {[dict get $start earlier] / 1e6}] [expr {[dict get $start later] / 1e6}] \
+            [expr {[dict get $start drift] * 1e12}] [expr {$limit * 1e12}]]
+    }
 }
 
 # detector step from a staircase
@@ -1154,12 +1284,14 @@ proc loop::run_two {corner includes root logic ring step gain} {
         [dict create name settling cycles $settling_cycles ring 0 max_step 50p]] deck compare_time settling_end
     spice::write_file $dir/settling.cir $deck
 
-    # transistor run
+    # transistor run, with the preset's codes held on the ring from its start
+    set schedule [held_schedule]
     set transistor_logic $logic
-    dict set transistor_logic plusargs [concat [dict get $logic plusargs] [list integrator_log $dir/transistor_integrator.txt]]
+    dict set transistor_logic plusargs [concat [dict get $logic plusargs] \
+        [list integrator_log $dir/transistor_integrator.txt hold_presets 1]]
     dict set transistor_logic integrator_log $dir/transistor_integrator.txt
     lassign [closed_deck $corner $includes [dict get $corner top] [dict get $corner ring_prefix] $transistor_logic \
-        [dict create name transistor]] deck compare_time transistor_end
+        [dict create name transistor schedule $schedule]] deck transistor_compare transistor_end
     spice::write_file $dir/transistor.cir $deck
 
     lassign [spice::run_together [list [list $dir/settling.cir $dir/settling.log $init] \
@@ -1172,9 +1304,13 @@ proc loop::run_two {corner includes root logic ring step gain} {
         [dict get $settling tracked] [dict get $settling errors] $compare_time
 
     # transistor figures
-    set transistor_natural [check_restart $corner $dir/transistor.log]
-    set transistor [evaluate $corner $compare_time $transistor_end $step transistor]
-    set checks [transistor_checks $corner $transistor $compare_time $transistor_end transistor $transistor_logic]
+    set transistor_natural [check_restart $corner $dir/transistor.log $schedule]
+    set start [start_figures $corner $transistor_compare transistor]
+    dict set start handover [handover_time $dir/transistor.log]
+    check_held_start $start [dict get $start handover] [edge_time [expr {[set loop::natural_edge] - 1}] $schedule] \
+        [dict get $ring band] [driven_fine [dict get $ring fine] [dict get $ring fraction]] $step
+    set transistor [evaluate $corner $transistor_compare $transistor_end $step transistor]
+    set checks [transistor_checks $corner $transistor $transistor_compare $transistor_end transistor $transistor_logic]
     set transistor_locked [expr {[dict get $transistor locked] && [dict get $checks count_errors] == 0
         && [dict get $checks correction_right]}]
 
@@ -1200,8 +1336,16 @@ proc loop::run_two {corner includes root logic ring step gain} {
     spice::figure transistor_second_move $second_move %d
     spice::figure transistor_restart_error_ps [expr {$transistor_natural * 1e12}]
     spice::figure transistor_cpu_seconds $transistor_cpu %.0f
+    spice::figure transistor_compare_ns [expr {$transistor_compare * 1e9}] %.1f
+    spice::figure transistor_handover_ns [expr {[dict get $start handover] * 1e9}] %.3f
+    spice::figure transistor_start_band [dict get $start band] %d
+    spice::figure transistor_start_fine [dict get $start fine] %d
+    spice::figure transistor_start_integrator [dict get $start integrator] %.6f
+    spice::figure transistor_start_mhz [expr {[dict get $start later] / 1e6}] %.4f
+    spice::figure transistor_start_drift_ps [expr {[dict get $start drift] * 1e12}] %.3f
+    spice::figure transistor_first_error_ps [expr {[lindex [dict get $transistor errors] 0] * 1e12}] %.2f
     spice::figure period_pp_ps [expr {[dict get $transistor period_pp] * 1e12}]
     spice::figure gain_register $gain %d
     spice::figure tdc_step_ps [expr {$step * 1e12}]
-    return [dict create settling $settling transistor $transistor checks $checks]
+    return [dict create settling $settling transistor $transistor checks $checks start $start]
 }

@@ -66,13 +66,13 @@ The whole band tables at tt, ss and ff were read by `make vco-table` started at 
 
 The logic's third review (design review rows LR1 to LR9) changed the sequence as follows. A reference gap holds the sequence in settle and starts it again when the reference returns. Walks are counted per acquisition, auto_restart starts the sequence again after cal_fail, and acquire fails calibration after 511 cycles without a walk. bw 0 to 3 and 13 to 15 are refused. The search and the track window read the divided-cycle count only once it is seen to have stopped. The pitch state takes four steps from a nominal pitch at N, within 140 cycles. The first hop over each band pair holds the loop for six cycles and corrects the pitch from the phase slope, since the final ring's carries differ from their neighbours by up to about twice (design note "Hops over carries on the final ring's tables"). The sequencer is split into band_search, calibration and track_control, and its divisions run on two serial dividers of four quotient bits a cycle (design note "Normalisation with serial dividers"); the logic's timing at 50 MHz is known only once the flow runs.
 
-The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck") and reads the ring once more at the preset's band and fine code, started from the staircase's node voltages. It then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4, and the closed loop counts as locked only if both pass their tests.
+The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"). It then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4, and the closed loop counts as locked only if both pass their tests. The transistor run holds the preset's codes on the ring from its first point, so it meets its comparison edge at 70 ns, while the settling run, whose oscillator needs no settling, keeps the bench's own schedule and meets it at 115 ns.
 
 The settling run shows the settling. It passes if it holds lock with the error within ±1.5 TDC steps over its last 10 cycles and stays in track, with lost_lock low, from the comparison edge to its end. Its oscillator runs the divided clock from the deck's start, holds it low while div_start is high and restarts it on div_start's fall, as the transistor divider does, so the divided clock's reset synchroniser is released long before the first counted edge (design note "Settling run: a lost divided clock in track").
 
 The transistor run shows what 20 cycles of the whole deck can show: exactly 16 edges of phase[0] in every divided cycle, the fine code moved the right way on the first two words, and the proportional correction of the 200 ps start. The integral path moves the integrator by less than a tenth of a code in 20 cycles, so after the correction its last cycles ramp at the fit's residual. Its lock output and its error over the last 10 cycles are judged too, but a held lock says little there, because no loss condition fires within 20 cycles short of saturation or a rail. The mean period over its last 10 cycles is printed and decides nothing, since the count and error checks already bound it within about 0.05 %. Its period deviation, the peak-to-peak period of phase[0] over the 20 cycles, is a noiseless bound on the loop's deterministic modulation from the 200 ps start, not random jitter, which the noise budget will give.
 
-A start of the transistor run from the preset's settled node voltages, with the register writes on edges 2.5 ns apart, was built and taken out again (design note "Loop bench: transistor run started from the preset's node voltages, not kept"). At tt it met the comparison edge at 52.5 ns in place of 115 ns with the same codes, integrator and first error, and its transistor run took 1866 CPU seconds against 1985 with the old start (two `signoff sim` runs at tt on the files of commit 22c2bac), but at ss and ff the operating point with the held nodes did not converge directly, and the gmin and source stepping that followed took minutes and failed the run.
+The transistor run's start was cut from 115 ns to 70 ns (design note "Loop bench: transistor run with the preset's codes held from its start"). The harness drives the preset's band and fine code on the ring's lines from time zero until the logic's own outputs equal them, and the logic stays in reset for 20 ns and then takes its register writes on edges 2.5 ns apart, so the ring settles while the logic is written. The run fails unless the logic takes the codes over before div_start falls, the ring runs at the preset's codes before the comparison edge, and phase0's frequency over the 8 ns before that edge differs from the 8 ns before those by less than moves the phase a tenth of a TDC step in a reference period. Against the sign-off run of commit e66c1f5, `signoff sim` runs at tt, ss and ff gave the same codes and integrator at the comparison edge, lock cycles within 0.04 cycles, period deviations within 0.02 ps and 8.6 to 8.7 % fewer time points. A first attempt, a start from the preset's settled node voltages, did not converge at ss and ff and was taken out (design note "Loop bench: transistor run started from the preset's node voltages, not kept").
 
 The one run of 40 transistor cycles from the same preset and error is `make loop-full`, which keeps the start from the logic's reset with register writes on edges 5 ns apart. It was run once at tt on commit c3e2bb0, before the ring and buffers were made ready for layout, so the table compares it with the two runs of the sign-off run of commit 14e4f9f on the same circuits.
 

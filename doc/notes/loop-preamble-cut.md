@@ -1,6 +1,6 @@
 # Loop bench: transistor run started from the preset's node voltages, not kept
 
-This start was built to cut the transistor run's preamble of 115 ns, and taken out again after the sign-off run of commit bbb9c13: at ss and ff the transistor deck's operating point, taken with the start's nodes held, did not converge directly. ngspice printed "doAnalyses: Too many iterations without convergence" and went on through dynamic gmin stepping (failed at both), true gmin stepping (completed at ss, failed at ff) and source stepping (ff). The bench rightly takes that message as a failed run, so lock_corners and period_deviation gave no value at ss and ff, and at ff the operating point alone took more than 7 CPU minutes in a rerun of its deck. Likely cause: in the operating point the logic's outputs stand at zero (d_cosim's outputs are zero there), so the ring's code lines contradict the held nodes of the code inverters, and the detector's sense-amp and flip-flop latches have no start of their own. The transistor run therefore starts from the logic's reset again. A start that also holds the code lines and the detector's latches, or a uic start that keeps the device charges, would be the next attempt. The rest of this note is the record of the attempt as built, with its run at tt.
+This start was built to cut the transistor run's preamble of 115 ns, and taken out again after the sign-off run of commit bbb9c13: at ss and ff the transistor deck's operating point, taken with the start's nodes held, did not converge directly. ngspice printed "doAnalyses: Too many iterations without convergence" and went on through dynamic gmin stepping (failed at both), true gmin stepping (completed at ss, failed at ff) and source stepping (ff). The bench rightly takes that message as a failed run, so lock_corners and period_deviation gave no value at ss and ff, and at ff the operating point alone took more than 7 CPU minutes in a rerun of its deck. Likely cause: in the operating point the logic's outputs stand at zero (d_cosim's outputs are zero there), so the ring's code lines contradict the held nodes of the code inverters, and the detector's sense-amp and flip-flop latches have no start of their own. The transistor run therefore started from the logic's reset again. The second attempt, which holds the preset's codes on the ring from a start under uic and is kept, is design note "Loop bench: transistor run with the preset's codes held from its start"; its hand runs found that the held code lines did not make this operating point converge, and that a uic start from the state fails on the transistors' internal nodes. The rest of this note is the record of the attempt as built, with its run at tt.
 
 ## Start
 
