@@ -561,5 +561,5 @@ The two-run loop and the ring made ready for layout were reviewed against wavefo
    * - PR5
      - The slower machine took 1.44 to 1.71 times the CPU of a bench, so a loop job at the plan's ceiling of 59 minutes would take 85 to 100 there, past the loop bench's 90-minute time-out.
      - moderate
-     - Not fixed yet. A start of the transistor run from the preset's settled node voltages, with the register writes on edges 2.5 ns apart, met the comparison edge at 52.5 ns in place of 115 ns at tt with the same codes, integrator and first error, but its operating point did not converge directly at ss and ff and was taken out (design note "Loop bench: transistor run started from the preset's node voltages, not kept").
-     - The loop job's CPU in the sign-off run: 40.9, 40.3 and 47.6 CPU minutes at tt, ss and ff, the transistor run 31.8, 31.6 and 38.9, so ff is over the 45 minutes a job may take. signoff/pending loop_preamble_cut and ci_bench_budget.
+     - The transistor run holds the preset's band and fine code on the ring from its first point, so the ring settles while the logic is reset and written; the logic stays in reset for 20 ns and takes its writes on edges 2.5 ns apart, and the comparison edge comes at 70 ns in place of 115 ns (design note "Loop bench: transistor run with the preset's codes held from its start"). The run fails unless the logic takes the codes over before div_start falls, the ring runs at the preset's codes before the comparison edge and phase0's frequency has settled within a tenth of a TDC step's phase a reference period. A start from the preset's node voltages, which the plan names, was built first and did not converge at ss and ff (design note "Loop bench: transistor run started from the preset's node voltages, not kept"); a uic start from those voltages failed on the transistors' internal nodes.
+     - Sign-off run of commit a7a3bdb: the same band, fine code and integrator at the comparison edge as the 115 ns start of commit e66c1f5 at tt, ss and ff, lock cycles within 0.04 cycles, period deviation within 0.02 ps, 8.6 to 8.7 % fewer time points; loop job 38.5, 37.2 and 42.9 CPU minutes at tt, ss and ff against 40.9, 40.3 and 47.6, under 45 at every corner. tests/loop.test cases handover-time, band-at, integrator-at, driven-fine, held-schedule, schedule-own, check-restart-held, closed-deck-held, settle-drift-known, settle-drift-sign, settle-drift-garbled, held-start-settled and held-start-bad, with their garbled-input cases.

@@ -19,7 +19,7 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit e66c1f5 (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit a7a3bdb (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -28,8 +28,8 @@ Every analog figure comes from the schematic with junction areas and estimated w
 | settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 8.98, 11.2 ps | 8.99, 20.4 ps | 9.98, 6.02 ps | 1.5 TDC steps | loop |
 | transistor run: divided cycles without exactly 16 edges of phase[0], of 20 | 0 | 0 | 0 | 0 | loop |
 | transistor run: fine code after the first and second words against the preset, the sign and proportional correction of the 200 ps start | +11, +10 | +10, +10 | +11, +11 | both up | loop |
-| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles, where the phase ramps at the fit's residual | 8.96, 13.0 ps | 8.97, 13.1 ps | 9.96, 4.08 ps | 1.5 TDC steps | loop |
-| transistor run: period deviation over its 20 cycles, a noiseless bound on the loop's deterministic modulation from the 200 ps start (not random jitter) | 4.43 ps | 3.97 ps | 3.65 ps | 30 ps | loop |
+| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles, where the phase ramps at the fit's residual | 9.00, 12.7 ps | 9.01, 12.9 ps | 9.96, 4.69 ps | 1.5 TDC steps | loop |
+| transistor run: period deviation over its 20 cycles, a noiseless bound on the loop's deterministic modulation from the 200 ps start (not random jitter) | 4.41 ps | 3.95 ps | 3.64 ps | 30 ps | loop |
 | transistor run: supply power at 800 MHz, phases loaded, logic not included | 20.9 mW | 17.1 mW | 25.6 mW | 32 mW at tt | loop |
 | lowest and highest band | 297.1 to 1292 MHz | 233.0 to 1063 MHz | 380.7 to 1575 MHz | below 400, above 800 MHz; 1.0 GHz at ss (own row) | vco |
 | least and greatest step between adjacent bands, 400 to 800 MHz, fine codes | 74.6, 148.5 | 58.6, 177.2 | 76.1, 142.4 | 40, 191 (own rows) | vco |
@@ -72,7 +72,7 @@ The settling run shows the settling. It passes if it holds lock with the error w
 
 The transistor run shows what 20 cycles of the whole deck can show: exactly 16 edges of phase[0] in every divided cycle, the fine code moved the right way on the first two words, and the proportional correction of the 200 ps start. The integral path moves the integrator by less than a tenth of a code in 20 cycles, so after the correction its last cycles ramp at the fit's residual. Its lock output and its error over the last 10 cycles are judged too, but a held lock says little there, because no loss condition fires within 20 cycles short of saturation or a rail. The mean period over its last 10 cycles is printed and decides nothing, since the count and error checks already bound it within about 0.05 %. Its period deviation, the peak-to-peak period of phase[0] over the 20 cycles, is a noiseless bound on the loop's deterministic modulation from the 200 ps start, not random jitter, which the noise budget will give.
 
-The transistor run's start was cut from 115 ns to 70 ns (design note "Loop bench: transistor run with the preset's codes held from its start"). The harness drives the preset's band and fine code on the ring's lines from time zero until the logic's own outputs equal them, and the logic stays in reset for 20 ns and then takes its register writes on edges 2.5 ns apart, so the ring settles while the logic is written. The run fails unless the logic takes the codes over before div_start falls, the ring runs at the preset's codes before the comparison edge, and phase0's frequency over the 8 ns before that edge differs from the 8 ns before those by less than moves the phase a tenth of a TDC step in a reference period. Against the sign-off run of commit e66c1f5, `signoff sim` runs at tt, ss and ff gave the same codes and integrator at the comparison edge, lock cycles within 0.04 cycles, period deviations within 0.02 ps and 8.6 to 8.7 % fewer time points. A first attempt, a start from the preset's settled node voltages, did not converge at ss and ff and was taken out (design note "Loop bench: transistor run started from the preset's node voltages, not kept").
+The transistor run's start was cut from 115 ns to 70 ns (design note "Loop bench: transistor run with the preset's codes held from its start"). The harness drives the preset's band and fine code on the ring's lines from time zero until the logic's own outputs equal them, and the logic stays in reset for 20 ns and then takes its register writes on edges 2.5 ns apart, so the ring settles while the logic is written. The run fails unless the logic takes the codes over before div_start falls, the ring runs at the preset's codes before the comparison edge, and phase0's frequency over the 8 ns before that edge differs from the 8 ns before those by less than moves the phase a tenth of a TDC step in a reference period. Against the sign-off run of commit e66c1f5, `signoff sim` runs at tt, ss and ff gave the same codes and integrator at the comparison edge, lock cycles within 0.04 cycles, period deviations within 0.02 ps and 8.6 to 8.7 % fewer time points. The loop job then took 38.5, 37.2 and 42.9 CPU minutes at tt, ss and ff in the sign-off run, against 40.9, 40.3 and 47.6 before (table below). A first attempt, a start from the preset's settled node voltages, did not converge at ss and ff and was taken out (design note "Loop bench: transistor run started from the preset's node voltages, not kept").
 
 The one run of 40 transistor cycles from the same preset and error is `make loop-full`, which keeps the start from the logic's reset with register writes on edges 5 ns apart. It was run once at tt on commit c3e2bb0, before the ring and buffers were made ready for layout, so the table compares it with the two runs of the sign-off run of commit 14e4f9f on the same circuits.
 
@@ -87,21 +87,23 @@ The one run of 40 transistor cycles from the same preset and error is `make loop
 
 The transistor run's period deviation includes the correction of the 200 ps start, which the one run's last 20 of 40 cycles leave out.
 
-CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 59.2 minutes of wall time on eight cores, of which the spec runs took 45.0 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores. The sign-off run of commit df263dc, with the old settling oscillator, took 4.4, 3.8 and 30.2 CPU minutes for the fit, the settling run and the transistor run at tt, 4.0, 3.5 and 29.5 at ss, and 4.6, 3.7 and 35.6 at ff.
+CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 54.3 minutes of wall time on eight cores, of which the spec runs took 40.6 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores. The sign-off run of commit df263dc, with the old settling oscillator, took 4.4, 3.8 and 30.2 CPU minutes for the fit, the settling run and the transistor run at tt, 4.0, 3.5 and 29.5 at ss, and 4.6, 3.7 and 35.6 at ff.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop: fit | 4.8 | 4.6 | 4.5 | 13.9 | 3 × 5 |
-| loop: settling run | 4.2 | 4.1 | 4.2 | 12.6 | 3 × 5 |
-| loop: transistor run | 31.8 | 31.6 | 38.9 | 102.3 | 3 × 35 |
-| loop, whole bench | 40.9 | 40.3 | 47.6 | 128.8 | 3 × 45 |
-| vco | 27.0 | 20.5 | 28.8 | 76.2 | 3 × 10 |
-| tdc | 2.5 | 2.5 | 2.8 | 7.8 | 3 × 3 |
-| div | 4.2 | 3.5 | 5.9 | 13.6 | 3 × 4 |
-| logic | 4.4 | | | 4.4 | 5 |
-| all | | | | 230.8 | about 280 with the model, phases, flow and drawn ring |
+| loop: fit | 4.7 | 4.4 | 5.2 | 14.3 | 3 × 5 |
+| loop: settling run | 4.1 | 4.0 | 4.1 | 12.1 | 3 × 5 |
+| loop: transistor run | 29.8 | 28.8 | 33.6 | 92.2 | 3 × 35 |
+| loop, whole bench | 38.5 | 37.2 | 42.9 | 118.6 | 3 × 45 |
+| loop: transistor run with the 115 ns start, sign-off run of commit e66c1f5 | 31.8 | 31.6 | 38.9 | 102.3 | |
+| loop, whole bench with the 115 ns start, sign-off run of commit e66c1f5 | 40.9 | 40.3 | 47.6 | 128.8 | |
+| vco | 25.9 | 20.4 | 28.2 | 74.5 | 3 × 10 |
+| tdc | 2.2 | 2.3 | 2.9 | 7.4 | 3 × 3 |
+| div | 4.0 | 3.6 | 5.8 | 13.4 | 3 × 4 |
+| logic | 4.8 | | | 4.8 | 5 |
+| all | | | | 218.7 | about 280 with the model, phases, flow and drawn ring |
 
-The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, the step of vk about a quarter of a minute at tt, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables in 4.4 CPU minutes. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench, and a fifth of each is the 115 ns preamble of reset, register writes and settling. A start from the preset's settled node voltages was tried and taken out (above), so the preamble stands in signoff/pending (loop_preamble_cut). The settling run now runs its divided clock from the deck's start, which costs about half a minute more a corner.
+The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, the step of vk about a quarter of a minute at tt, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables in 4.8 CPU minutes. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench. Their start now meets the comparison edge at 70 ns in place of 115 ns (above), which cut their time points by 8.6 to 8.7 % and brought the loop job at ff from 47.6 CPU minutes in the sign-off run of commit e66c1f5 to 42.9, under the 45 that a job may take; the transistor run took 31.8, 31.6 and 38.9 CPU minutes at tt, ss and ff there and 29.8, 28.8 and 33.6 here. The settling run now runs its divided clock from the deck's start, which costs about half a minute more a corner.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 

@@ -41,3 +41,5 @@ Before: the transistor runs of the sign-off run of commit e66c1f5. After: `signo
 At ss the ring is still settling at the comparison edge: 27 ppm above the old start, falling with a time constant of about 8 ns, which moves the phase by about 0.2 ps after the comparison, under a hundredth of the 36 ps step. The lock cycles moved by at most 0.04 cycles, the worst errors by at most 0.61 ps and the period deviations by at most 0.02 ps.
 
 The time points fell by 8.7, 8.7 and 8.6 % at tt, ss and ff, as the 45 ns cut from the 517 ns run predicts. The CPU fell by 16 to 20 %, but the after runs shared the eight cores with five other simulations and the sign-off run with up to ten, so the CPU of a run moves with the load where the point count does not; the sign-off run gives the figure that counts, in the README's CPU table.
+
+The sign-off run of commit a7a3bdb, which carries this change, gave the same figures as the after runs to the last digit. There the transistor run took 29.8, 28.8 and 33.6 CPU minutes at tt, ss and ff and the loop job 38.5, 37.2 and 42.9, against 31.8, 31.6 and 38.9 and 40.9, 40.3 and 47.6 in the sign-off run of commit e66c1f5, so every loop job is now under the 45 CPU minutes that a job may take.
