@@ -986,15 +986,7 @@ proc loop::write_cycles {path samples tracked errors compare_time} {
     variable reference_period
     set lines [list "# cycle error_ps integrator fine"]
     foreach edge $tracked error $errors {
-        set found {}
-        foreach {time integrator fine} $samples {
-            if {abs($time - $edge) < 1e-9} {
-                set found [list $integrator $fine]
-            }
-        }
-        if {$found eq {}} {
-            error "write_cycles: no integrator sample within 1 ns of the reference edge at $edge"
-        }
+        set found [integrator_at $samples $edge]
         lappend lines [format "%.2f %.2f %.4f %d" [expr {($edge - $compare_time) / $reference_period}] \
             [expr {$error * 1e12}] {*}$found]
     }
