@@ -5,7 +5,7 @@ BUILD := build
 CORNER := tt
 RTL := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all deps build rtl synth unit planted mutants logic-against signoff test loop loop-full loop-reference loop-steps vco vco-table tdc tdc-full div plots pending clean
+.PHONY: all deps build rtl synth unit planted mutants logic-against signoff test loop loop-full loop-reference loop-steps vco vco-table tdc tdc-full div flow plots pending clean
 
 all: build
 
@@ -70,6 +70,10 @@ loop-steps: deps build
 
 vco tdc div: deps
 	signoff sim $(CONFIG) $@ --corner tt
+
+# the logic through the stock flow, once
+flow: deps
+	signoff sim $(CONFIG) flow
 
 # sim judges every row at every corner it is given, so the rows of one corner miss at
 # the others; the recording step checks that each corner's bench ran to its end

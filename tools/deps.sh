@@ -13,7 +13,8 @@ if ((${#missing[@]})); then
 fi
 
 # tools of the machine image, which no registry serves
-for tool in ngspice iverilog vvp yosys openvaf signoff; do
+for tool in ngspice iverilog vvp yosys openvaf openroad klayout signoff; do
     command -v "$tool" >/dev/null || { echo "deps: $tool is not installed; the project needs it" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "deps: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "deps: FLOW_HOME does not hold the stock OpenROAD flow" >&2; exit 1; }
