@@ -563,3 +563,22 @@ The two-run loop and the ring made ready for layout were reviewed against wavefo
      - moderate
      - The transistor run holds the preset's band and fine code on the ring from its first point, so the ring settles while the logic is reset and written; the logic stays in reset for 20 ns and takes its writes on edges 2.5 ns apart, and the comparison edge comes at 70 ns in place of 115 ns (design note "Loop bench: transistor run with the preset's codes held from its start"). The run fails unless the logic takes the codes over before div_start falls, the ring runs at the preset's codes before the comparison edge and phase0's frequency has settled within a tenth of a TDC step's phase a reference period. A start from the preset's node voltages, which the plan names, was built first and did not converge at ss and ff (design note "Loop bench: transistor run started from the preset's node voltages, not kept"); a uic start from those voltages failed on the transistors' internal nodes.
      - Sign-off run of commit a7a3bdb: the same band, fine code and integrator at the comparison edge as the 115 ns start of commit e66c1f5 at tt, ss and ff, lock cycles within 0.04 cycles, period deviation within 0.02 ps, 8.6 to 8.7 % fewer time points; loop job 38.5, 37.2 and 42.9 CPU minutes at tt, ss and ff against 40.9, 40.3 and 47.6, under 45 at every corner. tests/loop.test cases handover-time, band-at, integrator-at, driven-fine, held-schedule, schedule-own, check-restart-held, closed-deck-held, settle-drift-known, settle-drift-sign, settle-drift-garbled, held-start-settled and held-start-bad, with their garbled-input cases.
+Findings on the logic's timing and its fourth review
+----------------------------------------------------
+
+The logic synthesised to the kit's cells and timed at its slow corner, and the logic run against held-out cases (rows LT1, LF1 to LF4, PR1 and PR2 of the same review). Rows are added here as they are built; LT1, LF1 to LF3, PR1 and PR2 stand open in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LF4
+     - lock stayed high for one cycle after an accepted ndiv write: on the write's edge div_n was already 8 and lock still 1.
+     - minor
+     - The lock detector clears lock, its window and its loss counts on the edge that takes an accepted ndiv write (the register block's ndiv_changed), as it does when tracking ends.
+     - Logic bench case "lock cleared on the edge that takes a new N": on the RTL of commit 428180b it missed on all three tables (lock still 1 on the write's edge), with the fix it passes on all three; logic bench 1431 checks, 0 failures. The RTL mutants are all still caught.

@@ -217,6 +217,7 @@ module euclase_logic (
         .clock(ref_clk),
         .reset_n(reset_n),
         .restart(user_start),
+        .new_ratio(ndiv_changed),
         .tracking(tracking),
         .in_track(in_track),
         .clock_lost(div_lost || ref_gap),

@@ -4,6 +4,7 @@ module lock_detector (
     input  logic              clock,
     input  logic              reset_n,
     input  logic              restart,
+    input  logic              new_ratio,
     input  logic              tracking,
     input  logic              in_track,
     input  logic              clock_lost,
@@ -65,7 +66,8 @@ module lock_detector (
             else if (in_track && frequency_error)
                 frequency_hold <= 1'b1;
 
-            if (!tracking || loss) begin
+            // an accepted ndiv write clears lock on the edge that takes the new N
+            if (!tracking || loss || new_ratio) begin
                 window_count <= 6'd0;
                 saturated_count <= 2'd0;
                 rail_count <= 4'd0;

@@ -593,6 +593,18 @@
         check("800 MHz", ring_frequency() > 798e6 && ring_frequency() < 802e6);
         end_case();
 
+        // LF4: the edge that takes an accepted ndiv write also clears lock, so no cycle shows
+        // lock beside the new N
+        begin_case("lock cleared on the edge that takes a new N");
+        lock_here(16, taken);
+        check("locked at 16", taken > 0);
+        write_register(NDIV, 8'd8);
+        check("N taken on the write's edge", dut.div_n == 5'd8);
+        check("lock cleared on the same edge", !lock);
+        wait_lock(1400, taken);
+        check($sformatf("locked at 8 (took %0d)", taken), taken > 0);
+        end_case();
+
         begin_case("N 16 to 8 during search");
         reset_all();
         start_full(16);
