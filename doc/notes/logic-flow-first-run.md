@@ -26,7 +26,9 @@ The first attempt repaired every failing endpoint. Its post-CTS repair was still
 | detailed route | 1,795 |
 | fill, merge and report | 36 |
 
-That is three times the 15 CPU minutes the flow bench may take. Detailed routing ran many iterations from about 4,000 violations. Global routing's time was almost all its incremental repair of a design 18.5 ns short. Both should shrink once the logic closes at 50 MHz. If they do not, the placement density and utilisation are the next levers.
+That is three times the 15 CPU minutes the flow bench may take. Detailed routing ran many iterations from about 4,000 violations. Global routing's time was almost all its incremental repair of a design 18.5 ns short. Both should shrink once the logic closes at 50 MHz.
+
+A second run on the same logic, with CORE_UTILIZATION 30 and PLACE_DENSITY 0.45 in place of 40 and 0.55 and nothing else sharing the machine for most of it, took 48.2 CPU minutes. Detailed routing took 1,750 s and global routing 496 s. It gave -17.99 ns of setup slack at the slow corner, +0.75 ns at the fast, hold +0.332 and +0.142 ns, and 0 route violations. A looser floorplan is therefore not the lever for the routing time, and config.mk keeps 40 and 0.55.
 
 ## State
 
