@@ -14,10 +14,11 @@ foreach tool {make yosys openroad} {
     }
 }
 
-# the flow's own steps in one make run, one thread
+# the flow's own steps in one make run on two threads, since routing alone takes about half
+# an hour on one and the flow would then end CI's run
 set start [clock milliseconds]
 set status [catch {exec make -C $flow_home DESIGN_CONFIG=$root/flow/config.mk PROJECT=$root \
-    WORK_HOME=$dir NUM_CORES=1 PDK_ROOT=$pdk_root >& $dir/flow.log} message]
+    WORK_HOME=$dir NUM_CORES=2 PDK_ROOT=$pdk_root >& $dir/flow.log} message]
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 if {$status} {
     error "the stock flow failed: $message; see $dir/flow.log"

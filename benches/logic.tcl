@@ -29,11 +29,24 @@ proc simulate {dir top name args} {
 compile $dir logic_bench [concat $sources [list $root/benches/logic/logic_bench.sv]]
 compile $dir reset_test [concat $sources [list $root/benches/logic/reset_test.sv]]
 
-# every case on the final ring's plant table of each corner
+# every case on the final ring's plant table of each corner; LOGIC_TABLES may name fewer for a
+# tool that reads one table's verdicts, and the sign-off run never sets it
+set tables {tt ss ff}
+if {[info exists ::env(LOGIC_TABLES)]} {
+    set tables $::env(LOGIC_TABLES)
+    if {[llength $tables] == 0} {
+        error "LOGIC_TABLES is empty"
+    }
+    foreach corner $tables {
+        if {$corner ni {tt ss ff}} {
+            error "LOGIC_TABLES names \"$corner\", not one of tt, ss and ff"
+        }
+    }
+}
 set checks 0
 set failures 0
 set listed_failures 0
-foreach corner {tt ss ff} {
+foreach corner $tables {
     set log [simulate $dir logic_bench logic_bench_$corner +tables=$root/tests/cases/plant_$corner.txt \
         +tables_name=$corner]
     foreach line [split $log "\n"] {

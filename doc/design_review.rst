@@ -566,7 +566,7 @@ The two-run loop and the ring made ready for layout were reviewed against wavefo
 Findings on the logic's timing and its fourth review
 ----------------------------------------------------
 
-The logic synthesised to the kit's cells and timed at its slow corner, and the logic run against held-out cases (rows LT1, LF1 to LF4, PR1 and PR2 of the same review). Rows are added here as they are built; LT1, LF1 to LF3, PR1 and PR2 stand open in signoff/pending until then.
+The logic synthesised to the kit's cells and timed at its slow corner, and the logic run against held-out cases (rows LT1, LF1 to LF4, PR1 and PR2 of the same review). The record of the changes and the failures met on the way is in design notes "Logic: the detector word registered for every reader" and "Logic: paths closed at 50 MHz".
 
 .. list-table::
    :header-rows: 1
@@ -582,3 +582,33 @@ The logic synthesised to the kit's cells and timed at its slow corner, and the l
      - minor
      - The lock detector clears lock, its window and its loss counts on the edge that takes an accepted ndiv write (the register block's ndiv_changed), as it does when tracking ends.
      - Logic bench case "lock cleared on the edge that takes a new N": on the RTL of commit 428180b it missed on all three tables (lock still 1 on the write's edge), with the fix it passes on all three; logic bench 1431 checks, 0 failures. The RTL mutants are all still caught.
+   * - LT1
+     - the logic did not meet 50 MHz at the slow corner: the filter's half-cycle path took 32.9 ns at ss, calibration's 32.6 ns and the serial divider's 29.5 ns (48.0 ns in the stock flow's synthesis), and the gain's path through loop_gain's products into the filter 45.5 ns.
+     - serious
+     - The TDC word is registered once on a rising edge for every reader, so no reader keeps a half-cycle path, and the gains are set for three cycles of delay (g = 0.11 a cycle at bw 8, ρK = g²/6, bw 12 to 15 refused with 0 to 3). loop_gain registers α, ρ and their blends with α·2^7 + ρ, so the gain's products are off the filter's cycle. The filter forms its integrator and fine sums as carry-save sums with one carry chain each, the dividers take two radix-4 steps a cycle (four quotient bits, as before), and calibration and track control take every product that does not involve the new word beforehand; a pitch reading is written a cycle after its step ends.
+     - The flow bench's rows logic_routed, logic_setup, logic_hold and logic_derate (slow and fast corners, 5 % derate). Before the flow, the stock synthesis timed without wires at ss gave -20.14 ns on the registered word alone and +1.21 ns on the final logic (div_clk's cycle counter; ref_clk +2.11 ns), with 16,407 cells and 164,735 µm².
+   * - LF1
+     - a reference phase jump of ±550 ps during normalisation ended in a lasting cal_fail in 22 of 108 runs at tt, 6 at ss and 27 at ff.
+     - serious
+     - A saturated word from a pair's first end read on, or a word that moves more than 16 half steps from the cycle before (twice the fastest half's move), makes the pair a bad pair: it applies no correction, the phase is brought in, and the pair is taken again, while the pairs already summed stand. A pair brought in starts back toward zero, since the phase runs on past it for three cycles.
+     - Logic bench cases "phase jump of 550 ps through normalisation" (every 6 cycles, both signs, N = 8 and 16) and "... through the pitch state" (every 8 cycles): on the RTL of commit 2e63352 the first missed on all three tables (cal_fail in 15 of 114, 8 of 128 and 28 of 106 runs); with the fix both pass on all three (no cal_fail, every run locked within 1250 cycles of the jump).
+   * - LF2
+     - cal_fail in track turned off every loss check.
+     - moderate
+     - The loss checks run in track whatever cal_fail says, and cal_fail only stops the lock detector from claiming lock.
+     - Logic bench case "cal_fail in track keeps the loss checks": it missed on all three tables on the RTL of commit 2e63352 and passes with the fix; the unit test's check "four saturated words after cal_fail return to acquire" caught the first form of the fix, which still cleared the counts under cal_fail.
+   * - LF3
+     - a loss before a hop was checked left the hop's timer running, and the hop later wrote its pair's pitch from the old integrator (78 to 80 codes at tt).
+     - moderate
+     - A loss clears the hop's timer with its check, and no pitch is written on the cycle of a loss.
+     - Logic bench case "loss before a hop is checked writes no pitch": it missed on all three tables on the RTL of commit 2e63352 (entries rewritten and the pair marked measured) and passes with the fix.
+   * - PR1
+     - with three cycles of delay the transistor run's lock would rise near cycle 12, after its judged window began.
+     - serious
+     - The two-run form's transistor run takes 24 cycles after its comparison edge in place of 20, and it fails unless lock rises at least a cycle before its last 10 (the figure transistor_lock_margin_cycles).
+     - `signoff sim` loop runs at tt, ss and ff on the logic with the word registered: lock rose at 12.00, 11.01 and 12.96 cycles, margins of 2.00, 2.99 and 1.04 cycles, all locked.
+   * - PR2
+     - registered for every reader, every fixed window in calibration and track control was a cycle off: K read 18 to 29 % low, a one-cycle pitch segment read the nominal move and both of the hop check's reads came before the hop.
+     - serious
+     - Every window moved by one cycle: normalisation's reference and end reads, the pitch state's home and step references and its segment end, the hop check's reads and its run the other way (four cycles). The loop bench's first two correction moves are read one edge later.
+     - Logic bench cases "first pitch readings 40 codes above/below nominal" (with and without K = 0.45) and "first hop over bit 5's carry going down/up", with the existing "normalisation at K = ..." cases. With the pitch windows put back a cycle early every first reading came out at the nominal move and all four reading cases missed by 12 to 90 codes; with the windows moved they pass on every table, though over 12 noise draws at ss the up reading at K = 0.45 lay more than 10 codes off in 2. The carry hops keep lock and refine the pitch within 10 codes, and saturate the detector for one cycle at ss and ff (listed, with the reason).

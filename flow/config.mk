@@ -12,18 +12,16 @@ export SDC_FILE = $(PROJECT)/flow/constraint.sdc
 export SWAP_ARITH_OPERATORS = 1
 export OPENROAD_HIERARCHICAL = 1
 
-# repaired at the kit's slow and fast corners; synthesis maps at the slow one
+# repaired at the kit's slow and fast corners; synthesis maps with the platform's typical
+# library, because the platform's config sets LIB_FILES after this file is read
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.55
 
-# repair works on the worst path and the worst 5 % of failing endpoints, without the last
-# gasp, so that a run fits CI's share of 15 CPU minutes
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1
+# setup repair keeps the flow's defaults, since the worst 5 % without the last gasp left
+# endpoints failing after clock tree repair on a netlist that full repair closed

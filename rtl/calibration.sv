@@ -10,8 +10,10 @@ module calibration (
     input  logic                begin_pitch,
     input  logic [7:0]          gain_preset,
     input  logic [7:0]          pitch_start,
+    input  logic [7:0]          codes_per_count,
     input  logic [5:0]          band_code,
     input  logic signed [7:0]   error,
+    input  logic signed [7:0]   error_negated,
     input  logic [5:0]          magnitude,
     input  logic                late,
     input  logic                saturated,
@@ -56,6 +58,7 @@ module calibration (
     logic signed [7:0]  reference;
     logic signed [7:0]  moved;
     logic               moved_far;
+    logic [7:0]         moved_size;
 
     // a half's slope waits for the slope divider while the one before it is still in there
     logic               pending;
@@ -77,22 +80,40 @@ module calibration (
     // the correction and the gain have their own divider, which the slopes never hold up
     logic signed [7:0]  moved_plus;
     logic signed [7:0]  moved_minus;
-    logic signed [15:0] cross_sum;
+    logic [6:0]         live_cycles;
+    logic [12:0]        step_cycles;
+    logic signed [15:0] other_product;
+    logic signed [15:0] other_product_held;
+    logic signed [15:0] reference_product_held;
+    logic signed [15:0] sum_held;
+    logic signed [7:0]  span_weight_negated;
+    logic signed [15:0] span_base;
+    logic signed [13:0] scaled_weight;
+    logic signed [13:0] scaled_weight_negated;
+    logic signed [21:0] scaled_base;
+    logic signed [21:0] scaled_base_negated;
+    logic signed [21:0] scaled_sum;
+    logic signed [21:0] scaled_sum_negated;
     logic signed [15:0] cross_span;
+    logic               cross_negative;
+    logic               span_positive;
     logic               pair_good;
     logic [15:0]        cross_magnitude;
     logic [23:0]        correction_magnitude;
     logic               divider_start;
     logic               divider_short;
-    logic               second_now;
-    logic signed [7:0]  plus_now;
-    logic signed [7:0]  minus_now;
     logic [19:0]        divider_dividend;
     logic [15:0]        divider_divisor;
     logic               divider_busy;
     logic               divider_done;
     logic [19:0]        quotient;
     logic [1:0]         wait_step;
+    logic               end_saturated;
+    logic               pair_spoilt;
+    logic signed [7:0]  error_previous;
+    logic signed [8:0]  error_change;
+    logic               jumped;
+    logic               step_seen;
     logic               sum_pending;
 
     logic [5:0]         step;
@@ -107,6 +128,9 @@ module calibration (
     logic [19:0]        slope_sum;
     logic [7:0]         headroom;
     logic [5:0]         step_first;
+    logic [5:0]         gain_limit;
+    logic [17:0]        step_product;
+    logic [7:0]         step_limit;
     logic signed [17:0] slope_span;
     logic signed [11:0] correction;
 
@@ -129,7 +153,9 @@ module calibration (
     logic               short_retry;
     logic [7:0]         first_step_down;
     logic [7:0]         first_step_up;
-    logic [7:0]         shortfall;
+    logic [6:0]         shortfall_quarters;
+    logic [8:0]         room_deficit;
+    logic               clamped;
     logic [5:0]         bias;
     logic [5:0]         segment_bias;
     logic               biased;
@@ -139,9 +165,93 @@ module calibration (
     logic [2:0]         block_cycle;
     logic [3:0]         blocks_done;
     logic [7:0]         step_size;
+    logic [13:0]        span_gain;
+    logic signed [26:0] home_product;
     logic signed [26:0] shift;
+    logic signed [26:0] shift_held;
+    logic signed [18:0] reference_scaled;
+    logic               reading_pending;
+    logic               reading_down;
     logic signed [11:0] measured;
     logic [8:0]         retry_shift;
+
+    // nine rows to one sum, modulo 2^27, through four full-adder levels and one carry chain
+    function automatic logic [26:0] sum_rows(input logic [8:0][26:0] rows);
+        logic [26:0] sums [0:6];
+        logic [26:0] carries [0:6];
+        for (int k = 0; k < 3; k++) begin
+            sums[k] = rows[3 * k] ^ rows[3 * k + 1] ^ rows[3 * k + 2];
+            carries[k] = ((rows[3 * k] & rows[3 * k + 1]) | (rows[3 * k] & rows[3 * k + 2])
+                          | (rows[3 * k + 1] & rows[3 * k + 2])) << 1;
+        end
+        sums[3] = sums[0] ^ carries[0] ^ sums[1];
+        carries[3] = ((sums[0] & carries[0]) | (sums[0] & sums[1]) | (carries[0] & sums[1])) << 1;
+        sums[4] = carries[1] ^ sums[2] ^ carries[2];
+        carries[4] = ((carries[1] & sums[2]) | (carries[1] & carries[2]) | (sums[2] & carries[2])) << 1;
+        sums[5] = sums[3] ^ carries[3] ^ sums[4];
+        carries[5] = ((sums[3] & carries[3]) | (sums[3] & sums[4]) | (carries[3] & sums[4])) << 1;
+        sums[6] = sums[5] ^ carries[5] ^ carries[4];
+        carries[6] = ((sums[5] & carries[5]) | (sums[5] & carries[4]) | (carries[5] & carries[4])) << 1;
+        return sums[6] + carries[6];
+    endfunction
+
+    // an addend plus a multiplicand times the error. The error is odd and within 64 of zero,
+    // {s, s, x, 1}, so the product is the multiplicand, five rows shifted by x and a row of -64 s
+    function automatic logic [26:0] times_error(input logic [26:0] addend, input logic [26:0] multiplicand,
+                                                input logic signed [7:0] factor);
+        logic [8:0][26:0] rows;
+        rows[0] = addend;
+        rows[1] = {26'd0, factor[7]};
+        rows[2] = multiplicand;
+        for (int j = 0; j < 5; j++)
+            rows[3 + j] = factor[1 + j] ? multiplicand << (1 + j) : 27'd0;
+        rows[8] = factor[7] ? ~(multiplicand << 6) : 27'd0;
+        return sum_rows(rows);
+    endfunction
+
+    // 256 times the gain times the error, plus an addend and less a subtrahend, with the error's rows
+    // as in times_error; the carry-ins of the complements go in bits the shifted rows leave free
+    function automatic logic [26:0] error_times_gain(input logic [26:0] addend, input logic [26:0] subtrahend,
+                                                     input logic [7:0] gain, input logic signed [7:0] factor);
+        logic [8:0][26:0] rows;
+        logic [26:0]      multiplicand;
+        multiplicand = {11'd0, gain, 8'd0};
+        rows[0] = addend;
+        rows[1] = ~subtrahend;
+        rows[2] = multiplicand | 27'd1;
+        for (int j = 0; j < 5; j++)
+            rows[3 + j] = factor[1 + j] ? multiplicand << (1 + j) : 27'd0;
+        rows[3][0] = factor[7];
+        rows[8] = factor[7] ? ~(multiplicand << 6) : 27'd0;
+        return sum_rows(rows);
+    endfunction
+
+    function automatic logic [7:0] far_size(input logic [6:0] n);
+        if (n <= 7'd5)
+            return 8'd12;
+        else if (n == 7'd6)
+            return 8'd14;
+        else if (n == 7'd7)
+            return 8'd15;
+        else if (n == 7'd8)
+            return 8'd16;
+        else if (n == 7'd9)
+            return 8'd17;
+        else if (n <= 7'd11)
+            return 8'd18;
+        else if (n <= 7'd13)
+            return 8'd19;
+        else if (n <= 7'd17)
+            return 8'd20;
+        else if (n <= 7'd23)
+            return 8'd21;
+        else if (n <= 7'd35)
+            return 8'd22;
+        else if (n <= 7'd71)
+            return 8'd23;
+        else
+            return 8'd24;
+    endfunction
 
     function automatic logic signed [11:0] quarters(input logic signed [9:0] codes);
         return {codes, 2'b00};
@@ -153,7 +263,11 @@ module calibration (
 
     assign loop_running = pitching && part == PART_CENTRE;
     assign moved = error - reference;
-    assign moved_far = (moved >= 8'sd24) || (moved <= -8'sd24);
+    // a half ends once half its move shows and the move read three cycles on, when its end first
+    // shows, will reach 12 codes at the rate so far: |moved| (n + 1) >= 24 (n - 2) at cycle n,
+    // which is |moved| >= ceil(24 (n - 2) / (n + 1)), at least 12
+    assign moved_size = moved[7] ? -moved : moved;
+    assign moved_far = moved_size >= far_size(cycle);
 
     serial_divider slope_divider (
         .clock(clock),
@@ -185,53 +299,83 @@ module calibration (
     // D (m+ c- + m- c+) / (m- c+ - m+ c-), which are known a cycle after the second half ends; it
     // is at most 800 quarter codes, so a short division of three cycles holds it. The lowered half
     // gives s-, whichever of the two it was
-    assign second_now = part == PART_GAP && cycle == 7'd1;
-    assign plus_now = (second_now && !finished_lowered) ? moved : moved_plus;
-    assign minus_now = (second_now && finished_lowered) ? moved : moved_minus;
-    assign cross_sum = plus_now * $signed({1'b0, cycles_minus}) + minus_now * $signed({1'b0, cycles_plus});
-    assign cross_span = minus_now * $signed({1'b0, cycles_plus}) - plus_now * $signed({1'b0, cycles_minus});
-    assign cross_magnitude = cross_sum[15] ? -cross_sum : cross_sum;
-    assign pair_good = cycles_plus >= 7'd4 && cycles_minus >= 7'd4 && cross_span > 0;
-    assign correction_magnitude = {step * cross_magnitude, 2'b00};
+    //
+    // the second half's move is error - reference only on the cycle the division starts, so every
+    // term without the error is taken beforehand, over the gap's first two cycles, and that cycle
+    // is left one product by the error for each operand
+    assign live_cycles = finished_lowered ? cycles_plus : cycles_minus;
+    assign other_product = finished_lowered ? moved_plus * $signed({1'b0, cycles_minus})
+                                            : moved_minus * $signed({1'b0, cycles_plus});
+    assign step_cycles = step * live_cycles;
+    assign sum_held = other_product_held - reference_product_held;
+
+    // the products by the error are taken as products of negated operands, on the negated error's
+    // own flops
+    assign scaled_sum = 22'(times_error({5'd0, scaled_base}, 27'(scaled_weight_negated), error_negated));
+    assign scaled_sum_negated = 22'(times_error({5'd0, scaled_base_negated}, 27'(scaled_weight), error_negated));
+    assign cross_span = 16'(times_error({11'd0, span_base}, 27'(span_weight_negated), error_negated));
+
+    // the product keeps the low 16 bits of step times the magnitude, as its self-determined width
+    // always has
+    assign cross_magnitude = scaled_sum[21] ? scaled_sum_negated[15:0] : scaled_sum[15:0];
+    assign correction_magnitude = {6'd0, cross_magnitude, 2'b00};
+    assign pair_good = cycles_plus >= 7'd4 && cycles_minus >= 7'd4 && span_positive;
+
+    // a pair whose words saturated the detector or jumped by more than twice the fastest half's
+    // move a cycle met a phase step, not a drift, so it is taken again with no correction
+    assign error_change = 9'(error) - 9'(error_previous);
+    assign jumped = (error_change > 9'sd16) || (error_change < -9'sd16);
+    assign pair_spoilt = end_saturated || step_seen;
 
     always_comb begin
         divider_start = 1'b0;
-        divider_short = 1'b1;
-        divider_dividend = (correction_magnitude[23:20] != 4'd0) ? 20'hfffff : correction_magnitude[19:0];
-        divider_divisor = cross_span;
-        if (normalising && step_enable && part == PART_GAP && wait_step == 2'd0 && cycle == 7'd1)
+        if (normalising && step_enable && part == PART_GAP && wait_step == 2'd0 && cycle == 7'd2)
             divider_start = 1'b1;
-        else if (normalising && part == PART_END && wait_step == 2'd0 && !job_waiting && !slope_running && !sum_pending) begin
+        else if (normalising && part == PART_END && wait_step == 2'd0 && !job_waiting && !slope_running && !sum_pending)
             divider_start = 1'b1;
+
+        // the operands follow the part alone, so the start's own terms stay off their path
+        if (part == PART_END) begin
             divider_short = 1'b0;
             divider_dividend = {1'b0, step, 13'd0};
             divider_divisor = slope_sum[18:3];
+        end else begin
+            divider_short = 1'b1;
+            divider_dividend = (correction_magnitude[23:20] != 4'd0) ? 20'hfffff : correction_magnitude[19:0];
+            divider_divisor = cross_span;
         end
     end
 
-    assign headroom = (integrator_code < 8'd128) ? integrator_code : 8'd255 - integrator_code;
+    assign headroom = {1'b0, integrator_code[6:0] ^ {7{integrator_code[7]}}};
+
+    // 3 G / 8 codes moves the detector 3 codes a cycle at N = 16, and K falls with the band's
+    // relative LSB at lower N, so D grows with the search's codes a count (61 at N = 16); the
+    // limit is registered, since its operands hold still through a run
+    assign step_product = 18'(gain_preset) * 18'd3 * 18'(codes_per_count);
+    assign gain_limit = step_limit[5:0];
     always_comb begin
-        step_first = 6'd63;
-        if ({2'b00, step_first} > headroom)
-            step_first = headroom[5:0];
-        if ({2'b00, step_first} > ({2'b00, gain_preset[7:2]} + {3'b000, gain_preset[7:3]}))
-            step_first = gain_preset[7:2] + {1'b0, gain_preset[7:3]};
+        step_first = (headroom > {2'b00, gain_limit}) ? gain_limit : headroom[5:0];
         if (step_first == 6'd0)
             step_first = 6'd1;
     end
 
     // drift over one pair moves the held integrator by the correction, in quarter codes
     assign slope_span = slope_minus - slope_plus;
-    assign correction = (quotient > 20'd800) ? (cross_sum[15] ? -12'sd800 : 12'sd800)
-                        : (cross_sum[15] ? -$signed({2'b00, quotient[9:0]}) : $signed({2'b00, quotient[9:0]}));
+    assign correction = (quotient > 20'd800) ? (cross_negative ? -12'sd800 : 12'sd800)
+                        : (cross_negative ? -$signed({2'b00, quotient[9:0]}) : $signed({2'b00, quotient[9:0]}));
 
     // a segment's pitch from its move and its phase step over 2^n cycles against the home slope,
     // (s - s0) / 2K codes with s in Q8 half steps a cycle and K = 8 / G
-    assign shift = ($signed({moved, 8'd0}) - slope_home * $signed({1'b0, span})) * $signed({1'b0, gain_used});
-    assign measured = segment_down ? $signed({4'd0, segment_move}) + $signed({4'd0, segment_bias, 2'b00})
-                                     - 12'(shift >>> (12 + segment_log))
+    //
+    // the home slope's share is formed while the step runs, since the slope lands on its third
+    // cycle and the step ends on its fifth at the earliest, and the reference's share as the
+    // reference is taken; the reading is registered on the step's last cycle and written to the
+    // pitch on the next, before any reader can use it
+    assign shift = $signed(error_times_gain({reference_scaled[18:0], 8'd0}, home_product, gain_used, error));
+    assign measured = reading_down ? $signed({4'd0, segment_move}) + $signed({4'd0, segment_bias, 2'b00})
+                                     - 12'(shift_held >>> (12 + segment_log))
                                    : $signed({4'd0, segment_move}) + $signed({4'd0, segment_bias, 2'b00})
-                                     + 12'(shift >>> (12 + segment_log));
+                                     + 12'(shift_held >>> (12 + segment_log));
     assign step_size = moved[7] ? -moved : moved;
 
     // the second step moves by the first one's reading, so its phase step stays small and it runs
@@ -245,20 +389,26 @@ module calibration (
     end
 
     // a move clamped at the rail is made up by an offset of the other sign for the four cycles
-    // before the step, so the phase step stays small and its reading hardly depends on K
-    assign shortfall = (nominal > {1'b0, move}) ? nominal[7:0] - move : 8'd0;
-    assign bias = ((shortfall + 8'd3) >> 2 > {2'b00, room}) ? room[5:0] : 6'((shortfall + 8'd3) >> 2);
+    // before the step, so the phase step stays small and its reading hardly depends on K. One
+    // subtraction gives both the clamp and the shortfall, and the bias is the shortfall in quarters
+    // rounded up, which reads zero at 64 as the sum's eight bits always have
+    assign shortfall_quarters = {1'b0, room_deficit[7:2]} + {6'd0, |room_deficit[1:0]};
+    assign bias = !clamped ? 6'd0
+                  : ({3'd0, shortfall_quarters} > {2'b00, room}) ? room[5:0] : shortfall_quarters[5:0];
+
     // a biased step repeats as 2^n blocks of four offset cycles and one step cycle
     assign biased = (segment_bias != 6'd0);
     assign blocks = 4'(1 << segment_log);
     assign span = biased ? {blocks, 2'b00} + {2'b00, blocks} : {2'b00, blocks};
-    assign segment_end = {1'b0, span} + 7'd2;
+    assign segment_end = {1'b0, span} + 7'd3;
 
     // a step moves the integrator by its direction's nominal pitch or as far as the rail allows
     assign segment_down = !segment[0];
     assign nominal = segment_down ? nominal_down : nominal_up;
     assign room = segment_down ? integrator_code : 8'd255 - integrator_code;
-    assign move = ({1'b0, room} < nominal) ? room : nominal[7:0];
+    assign room_deficit = {1'b0, nominal[7:0]} - {1'b0, room};
+    assign clamped = nominal[8] || (!room_deficit[8] && room_deficit[7:0] != 8'd0);
+    assign move = clamped ? room : nominal[7:0];
 
     // a step that saturates is taken again with its move shifted by 13 TDC steps of phase
     assign retry_shift = ({1'b0, gain_used} * 9'd13) >> 3 > 9'd64 ? 9'd64 : ({1'b0, gain_used} * 9'd13) >> 3;
@@ -286,7 +436,26 @@ module calibration (
             running_minus <= 1'b0;
             moved_plus <= 8'sd0;
             moved_minus <= 8'sd0;
+            other_product_held <= 16'sd0;
+            reference_product_held <= 16'sd0;
+            span_weight_negated <= 8'sd0;
+            span_base <= 16'sd0;
+            scaled_weight <= 14'sd0;
+            scaled_weight_negated <= 14'sd0;
+            scaled_base <= 22'sd0;
+            scaled_base_negated <= 22'sd0;
+            cross_negative <= 1'b0;
+            span_positive <= 1'b0;
+            span_gain <= 14'd0;
+            home_product <= 27'sd0;
+            shift_held <= 27'sd0;
+            reference_scaled <= 19'sd0;
+            reading_pending <= 1'b0;
+            reading_down <= 1'b0;
             wait_step <= 2'd0;
+            end_saturated <= 1'b0;
+            error_previous <= 8'sd0;
+            step_seen <= 1'b0;
             sum_pending <= 1'b0;
             step <= 6'd1;
             slope_plus <= 17'sd0;
@@ -326,13 +495,40 @@ module calibration (
             short_retry <= 1'b0;
             first_step_down <= 8'd0;
             first_step_up <= 8'd0;
+            step_limit <= 8'd19;
         end else begin
             adjust <= 1'b0;
             adjust_quarters <= 12'sd0;
             band_write <= 1'b0;
             to_pitch <= 1'b0;
+            error_previous <= error;
+            step_limit <= (step_product[17:9] > 9'd63) ? 8'd63 : step_product[16:9];
             finished <= 1'b0;
             failed <= 1'b0;
+
+            // operands of the correction, the products on the gap's first cycle and their sums and
+            // scaling on its second, so they are settled by its third
+            other_product_held <= other_product;
+            reference_product_held <= reference * $signed({1'b0, live_cycles});
+            span_weight_negated <= finished_lowered ? -$signed({1'b0, live_cycles}) : $signed({1'b0, live_cycles});
+            span_base <= finished_lowered ? -reference_product_held - other_product_held
+                                          : other_product_held + reference_product_held;
+            scaled_weight <= $signed({1'b0, step_cycles});
+            scaled_weight_negated <= -$signed({1'b0, step_cycles});
+            scaled_base <= sum_held * $signed({1'b0, step});
+            scaled_base_negated <= -(sum_held * $signed({1'b0, step}));
+
+            // the correction's sign and the span's, on every cycle the division could start; the last
+            // such cycle is the start, so the start's own terms stay off their path
+            if (part == PART_GAP && wait_step == 2'd0 && cycle == 7'd2) begin
+                cross_negative <= scaled_sum[21];
+                span_positive <= cross_span > 16'sd0;
+            end
+
+            // the pitch reading's home share, and the reading itself
+            span_gain <= span * gain_used;
+            home_product <= slope_home * $signed({1'b0, span_gain});
+            shift_held <= shift;
 
             // a finished slope lands where its job said, and a waiting one starts on the same edge
             if (slope_done && slope_running) begin
@@ -372,6 +568,14 @@ module calibration (
                 nominal_up <= {1'b0, pitch_start};
             end
 
+            if (reading_pending) begin
+                reading_pending <= 1'b0;
+                if (reading_down)
+                    nominal_down <= {1'b0, bounded(measured)};
+                else
+                    nominal_up <= {1'b0, bounded(measured)};
+            end
+
             if (start)
                 gain_used <= gain_preset;
 
@@ -402,7 +606,11 @@ module calibration (
             end else if (normalising && step_enable) begin
                 // +D and -D after the held integrator, each half until the detector has moved 12 codes
                 cycle <= cycle + 7'd1;
-                if (pending && cycle == 7'd1) begin
+                if (part == PART_PLUS && cycle == 7'd2)
+                    step_seen <= 1'b0;
+                else if (jumped && (part == PART_PLUS || part == PART_MINUS || (part == PART_GAP && wait_step == 2'd0)))
+                    step_seen <= 1'b1;
+                if (pending && cycle == 7'd2) begin
                     pending <= 1'b0;
                     job_waiting <= 1'b1;
                     job_dividend <= {5'd0, (moved[7] ? -moved : moved), 8'd0};
@@ -415,10 +623,25 @@ module calibration (
                         moved_plus <= moved;
                 end
                 case (part)
+                    // a saturated word from the first half's end read on is a bad pair, so the
+                    // phase is brought in and the pair taken again; the pairs already summed stand
                     PART_PLUS, PART_MINUS:
-                        if (cycle == 7'd0)
+                        if (cycle <= 7'd1)
                             ;
-                        else if (cycle == 7'd1)
+                        else if (saturated) begin
+                            cycle <= 7'd0;
+                            tries <= tries + 5'd1;
+                            if (tries == 5'd15) begin
+                                failed <= 1'b1;
+                                normalising <= 1'b0;
+                                offset <= 8'sd0;
+                            end else begin
+                                part <= PART_GAP;
+                                wait_step <= 2'd3;
+                                lowered <= error[7];
+                                offset <= error[7] ? -$signed({2'b00, step}) : $signed({2'b00, step});
+                            end
+                        end else if (cycle == 7'd2)
                             reference <= error;
                         else if (moved_far) begin
                             pending <= 1'b1;
@@ -448,6 +671,7 @@ module calibration (
                     // second half's slope goes through the slope divider for the sum
                     PART_GAP:
                         if (wait_step == 2'd0) begin
+                            end_saturated <= (cycle == 7'd0) ? saturated : end_saturated || saturated;
                             if (divider_start)
                                 wait_step <= 2'd1;
                         end else if (divider_done) begin
@@ -456,7 +680,9 @@ module calibration (
                             cycle <= 7'd0;
                             wait_step <= 2'd0;
                             tries <= tries + 5'd1;
-                            if (!pair_good) begin
+                            if (pair_spoilt)
+                                ;
+                            else if (!pair_good) begin
                                 step <= (step > 6'd1) ? step >> 1 : 6'd1;
                                 pairs <= 4'd0;
                                 slope_sum <= 20'd0;
@@ -467,7 +693,7 @@ module calibration (
                                 adjust <= 1'b1;
                                 adjust_quarters <= correction;
                             end
-                            if (pair_good && pairs == 4'd7)
+                            if (pair_good && !pair_spoilt && pairs == 4'd7)
                                 part <= PART_END;
                             else if (tries == 5'd15) begin
                                 failed <= 1'b1;
@@ -486,6 +712,12 @@ module calibration (
                             wait_step <= 2'd0;
                             cycle <= 7'd0;
                             part <= PART_PLUS;
+                            // the phase runs on past zero for the word's three cycles of delay, so a
+                            // pair brought in starts back toward it
+                            if (error <= 8'sd8 && error >= -8'sd8) begin
+                                lowered <= !lowered;
+                                offset <= lowered ? $signed({2'b00, step}) : -$signed({2'b00, step});
+                            end
                         end
 
                     // G = 8 / K = 65536 D / sum, with the sum over 8 pairs
@@ -512,7 +744,7 @@ module calibration (
                 // slope; the integrator moves by the nominal pitch or to its rail and back
                 cycle <= cycle + 7'd1;
                 pitch_cycles <= pitch_cycles + 8'd1;
-                if (pending && cycle == 7'd1) begin
+                if (pending && cycle == 7'd2) begin
                     pending <= 1'b0;
                     slope_home <= (pending_cycles == 7'd4) ? 17'($signed(moved) * 64) : 17'($signed(moved) * 16);
                 end
@@ -536,7 +768,7 @@ module calibration (
                     end
 
                     PART_HOME:
-                        if (cycle == 7'd1)
+                        if (cycle == 7'd2)
                             reference <= error;
                         else if (cycle == {3'd0, home_end}) begin
                             pending <= 1'b1;
@@ -590,8 +822,11 @@ module calibration (
                                                                          : -$signed({2'b00, segment_move}));
                             end
                         end
-                        if (cycle == 7'd2)
+                        // the reference is also kept times the gain and negated for the reading
+                        if (cycle == 7'd3) begin
                             reference <= error;
+                            reference_scaled <= -(error * $signed({1'b0, gain_used}));
+                        end
                         if (cycle == segment_end) begin
                             cycle <= 7'd0;
                             centred <= 2'd0;
@@ -617,13 +852,12 @@ module calibration (
                                     else
                                         first_step_up <= step_size;
                                 end
-                                if (segment_down) begin
+                                reading_pending <= 1'b1;
+                                reading_down <= segment_down;
+                                if (segment_down)
                                     measured_down <= 1'b1;
-                                    nominal_down <= {1'b0, bounded(measured)};
-                                end else begin
+                                else
                                     measured_up <= 1'b1;
-                                    nominal_up <= {1'b0, bounded(measured)};
-                                end
                                 segment <= segment + ((stepped_down && stepped_up) ? 3'd1 : 3'd2);
                                 if (segment == 3'd3 || (segment == 3'd2 && !stepped_up))
                                     part <= PART_END;

@@ -33,8 +33,16 @@ module euclase_logic (
     logic [7:0]        fraction;
     logic [7:0]        gain_preset;
     logic [7:0]        gain_used;
+    logic signed [7:0] error;
+    logic signed [7:0] error_negated;
+    logic signed [7:0] filter_error;
+    logic signed [7:0] filter_error_negated;
+    logic signed [14:0] alpha_negated;
     logic [13:0]       alpha;
     logic [16:0]       rho;
+    logic [21:0]       blend;
+    logic [22:0]       blend_acquire;
+    logic [23:0]       blend_slew;
     logic [7:0]        fine;
     logic [7:0]        integrator_code;
     logic [3:0]        state;
@@ -44,6 +52,7 @@ module euclase_logic (
     logic              restarting;
     logic              run;
     logic              acquire;
+    logic              steady;
     logic              pull_in;
     logic              tracking;
     logic              in_track;
@@ -85,7 +94,11 @@ module euclase_logic (
         .late(late),
         .taps(taps),
         .magnitude(magnitude),
-        .saturated(saturated)
+        .saturated(saturated),
+        .error(error),
+        .error_negated(error_negated),
+        .filter_error(filter_error),
+        .filter_error_negated(filter_error_negated)
     );
 
     register_block registers (
@@ -133,6 +146,8 @@ module euclase_logic (
         .fraction(fraction),
         .gain_preset(gain_preset),
         .late(late),
+        .error(error),
+        .error_negated(error_negated),
         .magnitude(magnitude),
         .saturated(saturated),
         .fine(fine),
@@ -149,6 +164,7 @@ module euclase_logic (
         .restarting(restarting),
         .run(run),
         .acquire(acquire),
+        .steady(steady),
         .pull_in(pull_in),
         .tracking(tracking),
         .in_track(in_track),
@@ -186,27 +202,39 @@ module euclase_logic (
     );
 
     loop_gain gains (
+        .clock(ref_clk),
+        .reset_n(reset_n),
         .bandwidth(bandwidth),
         .gain(gain_used),
         .alpha(alpha),
-        .rho(rho)
+        .alpha_negated(alpha_negated),
+        .rho(rho),
+        .blend(blend),
+        .blend_acquire(blend_acquire),
+        .blend_slew(blend_slew)
     );
+
 
     pi_filter filter (
         .clock(ref_clk),
         .reset_n(reset_n),
         .run(run),
         .acquire(acquire),
+        .steady(steady),
+        .saturated(saturated),
         .pull_in(pull_in),
         .load(load),
         .load_value(load_value),
         .adjust(adjust),
         .adjust_quarters(adjust_quarters),
         .offset(offset),
-        .late(late),
-        .magnitude(magnitude),
-        .alpha(alpha),
+        .error(filter_error),
+        .error_negated(filter_error_negated),
+        .alpha_negated(alpha_negated),
         .rho(rho),
+        .blend(blend),
+        .blend_acquire(blend_acquire),
+        .blend_slew(blend_slew),
         .fine(fine),
         .integrator_code(integrator_code),
         .fine_therm(fine_therm),
@@ -220,6 +248,7 @@ module euclase_logic (
         .new_ratio(ndiv_changed),
         .tracking(tracking),
         .in_track(in_track),
+        .cal_fail(cal_fail),
         .clock_lost(div_lost || ref_gap),
         .frequency_error(frequency_error),
         .frequency_good(frequency_good),

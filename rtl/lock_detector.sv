@@ -7,6 +7,7 @@ module lock_detector (
     input  logic              new_ratio,
     input  logic              tracking,
     input  logic              in_track,
+    input  logic              cal_fail,
     input  logic              clock_lost,
     input  logic              frequency_error,
     input  logic              frequency_good,
@@ -76,7 +77,10 @@ module lock_detector (
                 window_count <= window_next;
                 saturated_count <= saturated ? saturated_count + 2'd1 : 2'd0;
                 rail_count <= at_rail ? rail_count + 4'd1 : 4'd0;
-                if (window_next >= lock_count && !frequency_hold)
+                // a failed calibration never claims lock, but its loss checks still run
+                if (cal_fail)
+                    lock <= 1'b0;
+                else if (window_next >= lock_count && !frequency_hold)
                     lock <= 1'b1;
             end
         end

@@ -33,7 +33,7 @@ module register_block
     logic write_error;
 
     assign ndiv_valid = reg_wdata >= 8'd8 && reg_wdata <= 8'd16;
-    assign bandwidth_valid = reg_wdata >= 8'd4 && reg_wdata <= 8'd12;
+    assign bandwidth_valid = reg_wdata >= 8'd4 && reg_wdata <= 8'd11;
     assign lock_count_valid = reg_wdata != 8'd0 && reg_wdata <= 8'd63;
 
     // a new accepted N restarts the sequence, so the loop never walks to a far target

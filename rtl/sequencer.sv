@@ -22,6 +22,8 @@ module sequencer
     input  logic [7:0]          fraction,
     input  logic [7:0]          gain_preset,
     input  logic                late,
+    input  logic signed [7:0]   error,
+    input  logic signed [7:0]   error_negated,
     input  logic [5:0]          magnitude,
     input  logic                saturated,
     input  logic [7:0]          fine,
@@ -38,6 +40,7 @@ module sequencer
     output logic                restarting,
     output logic                run,
     output logic                acquire,
+    output logic                steady,
     output logic                pull_in,
     output logic                tracking,
     output logic                in_track,
@@ -59,6 +62,8 @@ module sequencer
     logic               enable_previous;
     logic               gap_previous;
     logic               step_enable;
+    logic               acquiring;
+    logic               tracking_state;
     logic               abort;
     logic               searching;
     logic               search_active;
@@ -70,9 +75,8 @@ module sequencer
     logic               loop_on;
     logic               realign;
     logic               walk_realign;
-    logic [1:0]         blank_count;
+    logic [2:0]         blank_count;
     logic               valid;
-    logic signed [7:0]  error;
     logic               near;
     logic [7:0]         pitch_start;
     logic [7:0]         codes_per_count;
@@ -151,8 +155,7 @@ module sequencer
             default: begin pitch_start = 8'd87; codes_per_count = 8'd61; end
         endcase
 
-    assign valid = (blank_count == 2'd0);
-    assign error = late ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
+    assign valid = (blank_count == 3'd0);
     assign near = (magnitude <= 6'd8);
 
     // the divider restarts when the search ends, so acquire starts near zero phase
@@ -162,8 +165,11 @@ module sequencer
     assign loop_on = (state == ACQUIRE || state == TRACK || (state == PITCH && calibration_loop))
                      && !open_loop && valid && !div_lost;
     assign run = loop_on && !hop_hold;
-    assign acquire = (state == ACQUIRE);
-    assign in_track = (state == TRACK) && !cal_fail;
+    // acquire and track are registered beside the state, since the filter's gains fan them out
+    // widely; steady is acquire's complement on flops of its own, which share that load
+    assign acquire = acquiring;
+    // the loss checks run in track whatever cal_fail says, and only lock waits on it
+    assign in_track = tracking_state;
     assign tracking = loop_on && in_track;
 
     // a sub-block's band reaches band_code on the cycle after its decision, as a register would
@@ -180,7 +186,7 @@ module sequencer
     assign count_enable = search_count_enable || track_count_enable;
 
     assign search_active = (state == SEARCH);
-    assign track_active = (state == TRACK);
+    assign track_active = tracking_state;
 
     // transitions the sub-blocks start on, taken on the same edge as the state
     assign searching = !(skip_search || band_override);
@@ -227,8 +233,10 @@ module sequencer
         .begin_pitch(begin_pitch),
         .gain_preset(gain_preset),
         .pitch_start(pitch_start),
+        .codes_per_count(codes_per_count),
         .band_code(band_code),
         .error(error),
+        .error_negated(error_negated),
         .magnitude(magnitude),
         .late(late),
         .saturated(saturated),
@@ -296,12 +304,15 @@ module sequencer
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             state <= IDLE;
+            acquiring <= 1'b0;
+            steady <= 1'b1;
+            tracking_state <= 1'b0;
             enable_previous <= 1'b0;
             gap_previous <= 1'b0;
             walk_realign <= 1'b0;
             div_start <= 1'b0;
             cal_fail <= 1'b0;
-            blank_count <= 2'd0;
+            blank_count <= 3'd0;
             band_held <= 6'd32;
             band <= 6'd32;
             own_load <= 1'b0;
@@ -329,15 +340,18 @@ module sequencer
             band_held <= band_code;
             band <= band_code;
 
-            // the results of the restart edge and the two after it are stale or unanswered
+            // the words of the restart edge and the three after it are stale or unanswered
             if (start || realign)
-                blank_count <= 2'd3;
-            else if (blank_count != 2'd0)
-                blank_count <= blank_count - 2'd1;
+                blank_count <= 3'd4;
+            else if (blank_count != 3'd0)
+                blank_count <= blank_count - 3'd1;
 
             // idle follows the presets, so the ring runs at them before the loop starts
             if (!enable) begin
                 state <= IDLE;
+                acquiring <= 1'b0;
+                steady <= 1'b1;
+                tracking_state <= 1'b0;
                 band_held <= band_preset;
                 own_load <= 1'b1;
                 own_load_value <= {fine_preset, fraction};
@@ -353,19 +367,31 @@ module sequencer
                 // the counter's enable stays low four cycles before a search, so no track count leaks in
                 if (!skip_settle) begin
                     state <= SETTLE;
+                    acquiring <= 1'b0;
+                    steady <= 1'b1;
+                    tracking_state <= 1'b0;
                     own_load_value <= {8'd128, 8'd0};
                 end else if (searching) begin
                     state <= SETTLE;
+                    acquiring <= 1'b0;
+                    steady <= 1'b1;
+                    tracking_state <= 1'b0;
                     settle_count <= 5'd16;
                     own_load_value <= {8'd128, 8'd0};
                 end else begin
                     state <= skip_acquire ? TRACK : ACQUIRE;
+                    acquiring <= !skip_acquire;
+                    steady <= skip_acquire;
+                    tracking_state <= skip_acquire;
                     own_load_value <= {fine_preset, fraction};
                 end
             end else if (ref_gap) begin
                 // a count or a calibration taken across a reference gap is wrong, so the sequence
                 // waits in settle and starts again when the reference returns
                 state <= SETTLE;
+                acquiring <= 1'b0;
+                steady <= 1'b1;
+                tracking_state <= 1'b0;
                 settle_count <= 5'd0;
             end else if (open_loop) begin
                 own_load <= 1'b1;
@@ -375,10 +401,16 @@ module sequencer
                     SETTLE: begin
                         settle_count <= settle_count + 5'd1;
                         if (settle_count == 5'd19) begin
-                            if (searching)
+                            if (searching) begin
                                 state <= SEARCH;
-                            else begin
+                                acquiring <= 1'b0;
+                                steady <= 1'b1;
+                                tracking_state <= 1'b0;
+                            end else begin
                                 state <= skip_acquire ? TRACK : ACQUIRE;
+                                acquiring <= !skip_acquire;
+                                steady <= skip_acquire;
+                                tracking_state <= skip_acquire;
                                 own_load <= 1'b1;
                                 own_load_value <= {fine_preset, fraction};
                             end
@@ -388,6 +420,9 @@ module sequencer
                     SEARCH:
                         if (search_done) begin
                             state <= ACQUIRE;
+                            acquiring <= 1'b1;
+                            steady <= 1'b0;
+                            tracking_state <= 1'b0;
                             acquire_count <= 4'd0;
                             walk_count <= 4'd0;
                         end
@@ -418,18 +453,34 @@ module sequencer
                         end else if (acquire_cycles == 9'(ACQUIRE_CYCLES)) begin
                             cal_fail <= 1'b1;
                             state <= TRACK;
+                            acquiring <= 1'b0;
+                            steady <= 1'b1;
+                            tracking_state <= 1'b1;
                         end else if (run && near && acquire_count == 4'd15) begin
-                            if (cal_fail)
+                            if (cal_fail) begin
                                 state <= TRACK;
-                            else if (fine < 8'd32 || fine > 8'd223)
+                                acquiring <= 1'b0;
+                                steady <= 1'b1;
+                                tracking_state <= 1'b1;
+                            end else if (fine < 8'd32 || fine > 8'd223) begin
                                 state <= RECENTRE;
-                            else if (!normalised) begin
+                                acquiring <= 1'b0;
+                                steady <= 1'b1;
+                                tracking_state <= 1'b0;
+                            end else if (!normalised) begin
                                 // with skip_norm the preset gain stands, but track never starts on an
                                 // unmeasured pitch
                                 normalised <= 1'b1;
                                 state <= skip_norm ? PITCH : NORMALISE;
-                            end else
+                                acquiring <= 1'b0;
+                                steady <= 1'b1;
+                                tracking_state <= 1'b0;
+                            end else begin
                                 state <= TRACK;
+                                acquiring <= 1'b0;
+                                steady <= 1'b1;
+                                tracking_state <= 1'b1;
+                            end
                         end
                     end
 
@@ -437,6 +488,9 @@ module sequencer
                     RECENTRE: begin
                         acquire_count <= 4'd0;
                         state <= ACQUIRE;
+                        acquiring <= 1'b1;
+                        steady <= 1'b0;
+                        tracking_state <= 1'b0;
                         if (walks == 2'(WALKS) || (fine > 8'd223 && band_code == 6'd0) || (fine < 8'd32 && band_code == 6'd63))
                             cal_fail <= 1'b1;
                         else begin
@@ -452,15 +506,29 @@ module sequencer
                         if (calibration_failed) begin
                             cal_fail <= 1'b1;
                             state <= TRACK;
-                        end else if (calibration_to_pitch)
+                            acquiring <= 1'b0;
+                            steady <= 1'b1;
+                            tracking_state <= 1'b1;
+                        end else if (calibration_to_pitch) begin
                             state <= PITCH;
+                            acquiring <= 1'b0;
+                            steady <= 1'b1;
+                            tracking_state <= 1'b0;
+                        end
 
                     PITCH:
                         if (calibration_failed) begin
                             cal_fail <= 1'b1;
                             state <= TRACK;
-                        end else if (calibration_finished)
+                            acquiring <= 1'b0;
+                            steady <= 1'b1;
+                            tracking_state <= 1'b1;
+                        end else if (calibration_finished) begin
                             state <= TRACK;
+                            acquiring <= 1'b0;
+                            steady <= 1'b1;
+                            tracking_state <= 1'b1;
+                        end
 
                     // each acquisition has its own walks; one after a saturated detector starts from a
                     // restarted divider, but not after a lost divided clock, which a restart would hide
@@ -472,6 +540,9 @@ module sequencer
                             cal_fail <= 1'b1;
                         if (loss) begin
                             state <= ACQUIRE;
+                            acquiring <= 1'b1;
+                            steady <= 1'b0;
+                            tracking_state <= 1'b0;
                             walk_realign <= saturated && !div_lost;
                             walks <= 2'd0;
                         end

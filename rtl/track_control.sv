@@ -69,8 +69,8 @@ module track_control (
     logic               armed;
     logic [7:0]         hop_timer;
     logic               hop_down;
-    logic [7:0]         hop_from;
-    logic signed [8:0]  hop_slope;
+    logic signed [10:0] hop_anchor;
+    logic signed [11:0] hop_step_anchor;
     logic signed [6:0]  hop_pair;
     logic               hop_steady;
     logic [7:0]         hop_pitch;
@@ -79,10 +79,14 @@ module track_control (
     logic [7:0]         pitch_refined;
     logic               hop_check;
     logic [2:0]         hop_cycle;
-    logic signed [7:0]  hop_reference;
-    logic signed [7:0]  hop_slope_now;
+    logic [16:0]        hop_reference_negated;
+    logic signed [16:0] hop_slope_scaled;
     logic signed [16:0] hop_correction;
     logic signed [16:0] hop_codes;
+    logic               correction_high;
+    logic               correction_low;
+    logic               codes_high;
+    logic               codes_low;
 
     function automatic logic signed [11:0] quarters(input logic signed [9:0] codes);
         return {codes, 2'b00};
@@ -97,6 +101,36 @@ module track_control (
 
     function automatic logic pair_held(input logic signed [6:0] pair, input logic signed [6:0] base);
         return (pair - base >= 0) && (pair - base <= 7'sd7);
+    endfunction
+
+    // an addend plus the gain times the error, modulo 2^17, as one carry-save sum. The error is odd
+    // and within 64 of zero, {s, s, x, 1}, so the product is the gain, five rows shifted by x and a
+    // row of -64 s
+    function automatic logic [16:0] gain_times_error(input logic [16:0] addend, input logic [7:0] gain,
+                                                     input logic signed [7:0] factor);
+        logic [16:0] rows [0:8];
+        logic [16:0] sums [0:6];
+        logic [16:0] carries [0:6];
+        rows[0] = addend;
+        rows[1] = {16'd0, factor[7]};
+        rows[2] = {9'd0, gain};
+        for (int j = 0; j < 5; j++)
+            rows[3 + j] = factor[1 + j] ? {9'd0, gain} << (1 + j) : 17'd0;
+        rows[8] = factor[7] ? ~({9'd0, gain} << 6) : 17'd0;
+        for (int k = 0; k < 3; k++) begin
+            sums[k] = rows[3 * k] ^ rows[3 * k + 1] ^ rows[3 * k + 2];
+            carries[k] = ((rows[3 * k] & rows[3 * k + 1]) | (rows[3 * k] & rows[3 * k + 2])
+                          | (rows[3 * k + 1] & rows[3 * k + 2])) << 1;
+        end
+        sums[3] = sums[0] ^ carries[0] ^ sums[1];
+        carries[3] = ((sums[0] & carries[0]) | (sums[0] & sums[1]) | (carries[0] & sums[1])) << 1;
+        sums[4] = carries[1] ^ sums[2] ^ carries[2];
+        carries[4] = ((carries[1] & sums[2]) | (carries[1] & carries[2]) | (sums[2] & carries[2])) << 1;
+        sums[5] = sums[3] ^ carries[3] ^ sums[4];
+        carries[5] = ((sums[3] & carries[3]) | (sums[3] & sums[4]) | (carries[3] & sums[4])) << 1;
+        sums[6] = sums[5] ^ carries[5] ^ carries[4];
+        carries[6] = ((sums[5] & carries[5]) | (sums[5] & carries[4]) | (carries[5] & carries[4])) << 1;
+        return sums[6] + carries[6];
     endfunction
 
     function automatic logic [7:0] bounded(input logic signed [11:0] value);
@@ -114,11 +148,14 @@ module track_control (
     assign count_read = count_seen ? count : 10'd0;
 
     // a hop's pitch from the integrator 128 cycles on, less the drift it carried before the hop
-    assign refined = hop_down ? $signed({3'd0, hop_from}) - $signed({3'd0, integrator_code}) + hop_slope
-                              : $signed({3'd0, integrator_code}) - $signed({3'd0, hop_from}) - hop_slope;
+    // the integrator and drift at the hop, with the pitch used, are summed at the hop, so each
+    // reading is one subtraction from the integrator
+    assign refined = hop_down ? hop_anchor - $signed({3'd0, integrator_code})
+                              : $signed({3'd0, integrator_code}) - hop_anchor;
     // a refinement moves the pitch used by 8 codes at most, since the loop is still settling from
     // the hop's own phase transient when it is read
-    assign refined_step = 12'(refined) - $signed({4'd0, hop_pitch});
+    assign refined_step = hop_down ? hop_step_anchor - $signed({4'd0, integrator_code})
+                                   : $signed({4'd0, integrator_code}) - hop_step_anchor;
     assign pitch_refined = bounded((refined_step > 12'sd8) ? $signed({4'd0, hop_pitch}) + 12'sd8
                                    : (refined_step < -12'sd8) ? $signed({4'd0, hop_pitch}) - 12'sd8
                                    : 12'(refined));
@@ -131,12 +168,19 @@ module track_control (
 
     // a hop over a pair not yet measured holds the loop, reads the pitch's error from the phase
     // slope a cycle later and moves the integrator by it, then runs the ring as far off the other
-    // way for the three cycles it ran wrong, since a bit-4 or bit-5 carry can lie 50 codes off its
+    // way for the four cycles it ran wrong, since a bit-4 or bit-5 carry can lie 50 codes off its
     // neighbours
     assign hop_hold = hop_check;
-    assign hop_slope_now = error - hop_reference;
-    assign hop_correction = ($signed(hop_slope_now) * $signed({1'b0, gain_used})) >>> 2;
+    assign hop_slope_scaled = $signed(gain_times_error(hop_reference_negated, gain_used, error));
+    assign hop_correction = hop_slope_scaled >>> 2;
     assign hop_codes = hop_correction >>> 2;
+
+    // the clamps at 764 quarter codes and 63 codes, as bit tests, since the correction is read on
+    // the cycle its product is formed
+    assign correction_high = !hop_correction[16] && (|hop_correction[15:10] || hop_correction[9:0] > 10'd764);
+    assign correction_low = hop_correction[16] && !(&hop_correction[15:10] && hop_correction[9:0] >= 10'd260);
+    assign codes_high = !hop_codes[16] && |hop_codes[15:6];
+    assign codes_low = hop_codes[16] && !(&hop_codes[15:6] && |hop_codes[5:0]);
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -157,14 +201,14 @@ module track_control (
             armed <= 1'b0;
             hop_timer <= 8'd0;
             hop_down <= 1'b0;
-            hop_from <= 8'd0;
-            hop_slope <= 9'sd0;
+            hop_anchor <= 11'sd0;
+            hop_step_anchor <= 12'sd0;
             hop_pair <= 7'sd0;
             hop_steady <= 1'b0;
             hop_pitch <= 8'd87;
             hop_check <= 1'b0;
             hop_cycle <= 3'd0;
-            hop_reference <= 8'sd0;
+            hop_reference_negated <= 17'd0;
             band_write <= 1'b0;
             band_value <= 6'd32;
             adjust <= 1'b0;
@@ -184,6 +228,10 @@ module track_control (
                 count_seen <= 1'b1;
             if (!active)
                 track_count <= 8'd0;
+
+            // read 128 cycles after the hop, so it is formed on the cycles after it
+            hop_step_anchor <= hop_down ? 12'(hop_anchor) - $signed({4'd0, hop_pitch})
+                                        : 12'(hop_anchor) + $signed({4'd0, hop_pitch});
 
             // a start reloads the table from the nominal pitch; a calibration loads its own readings
             if (start) begin
@@ -218,8 +266,10 @@ module track_control (
             end else if (preset_entry)
                 pulling <= 1'b1;
             else if (active && step_enable) begin
+                // a loss drops the hop, so its pair is checked on its next hop
                 if (loss) begin
                     hop_check <= 1'b0;
+                    hop_timer <= 8'd0;
                     offset <= 8'sd0;
                     count_enable <= 1'b0;
                 end
@@ -276,7 +326,7 @@ module track_control (
                 end
 
                 // the pitch of the pair just crossed, and the unmeasured pair of its parity beyond it
-                if (hop_timer != 8'd0) begin
+                if (hop_timer != 8'd0 && !loss) begin
                     hop_timer <= hop_timer - 8'd1;
                     if (hop_timer == 8'd1 && hop_steady && pair_held(hop_pair, table_base)) begin
                         pitch_table[pair_index(hop_pair, table_base)] <= pitch_refined;
@@ -293,15 +343,21 @@ module track_control (
                 // the error a cycle after the hop's reference is the pitch's error times K
                 if (hop_check) begin
                     hop_cycle <= hop_cycle + 3'd1;
-                    if (hop_cycle == 3'd1)
-                        hop_reference <= error;
-                    if (hop_cycle == 3'd2) begin
+                    // the reference is kept times the gain and negated, so the slope's product is one
+                    // carry-save sum
+                    if (hop_cycle == 3'd2)
+                        hop_reference_negated <= -(error * $signed({1'b0, gain_used}));
+                    if (hop_cycle == 3'd3) begin
                         adjust <= 1'b1;
-                        adjust_quarters <= (hop_correction > 17'sd764) ? 12'sd764
-                                           : (hop_correction < -17'sd764) ? -12'sd764 : 12'(hop_correction);
-                        offset <= (hop_codes > 17'sd63) ? 8'sd63 : (hop_codes < -17'sd63) ? -8'sd63 : 8'(hop_codes);
+                        adjust_quarters <= correction_high ? 12'sd764 : correction_low ? -12'sd764 : 12'(hop_correction);
+                        offset <= codes_high ? 8'sd63 : codes_low ? -8'sd63 : 8'(hop_codes);
                     end
-                    if (hop_cycle == 3'd5) begin
+                    // the refinement is bounded about the pitch the check leaves, not the one the
+                    // hop took; the correction is read back from its register
+                    if (hop_cycle == 3'd4)
+                        hop_pitch <= bounded(hop_down ? $signed({4'd0, hop_pitch}) - (adjust_quarters >>> 2)
+                                                      : $signed({4'd0, hop_pitch}) + (adjust_quarters >>> 2));
+                    if (hop_cycle == 3'd7) begin
                         hop_check <= 1'b0;
                         offset <= 8'sd0;
                     end
@@ -324,9 +380,9 @@ module track_control (
                                      || !pitch_measured[pair_index($signed({1'b0, band_code}) - 7'sd1, table_base)];
                         hop_cycle <= 3'd0;
                         hop_pitch <= pitch_down;
-                        hop_from <= integrator_code;
+                        hop_anchor <= $signed({3'd0, integrator_code}) + slope_before;
+
                         hop_pair <= $signed({1'b0, band_code}) - 7'sd1;
-                        hop_slope <= slope_before;
                         hop_steady <= slope_steady;
                         hop_timer <= 8'd128;
                     end else if (fine < 8'd16 && band_code != 6'd63) begin
@@ -340,9 +396,9 @@ module track_control (
                                      || !pitch_measured[pair_index($signed({1'b0, band_code}), table_base)];
                         hop_cycle <= 3'd0;
                         hop_pitch <= pitch_up;
-                        hop_from <= integrator_code;
+                        hop_anchor <= $signed({3'd0, integrator_code}) + slope_before;
+
                         hop_pair <= $signed({1'b0, band_code});
-                        hop_slope <= slope_before;
                         hop_steady <= slope_steady;
                         hop_timer <= 8'd128;
                     end

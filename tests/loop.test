@@ -562,9 +562,9 @@ test counts-garbled {a text edge, a text count or no divided edge fail} -body {
         [catch {loop::divided_counts {1e-9} {} 0 10} third] $third
 } -match glob -result {1 {*"x" is not a finite number} 1 {*"16.5" is not a whole number} 1 {*0 divided edges*}}
 
-# fine code lines: the code before 100 ns, after 120.5 ns and after 140.5 ns
+# fine code lines: the code before 140.5 ns, after 140.5 ns and after 160.5 ns
 proc code_columns {codes} {
-    set times {0 120.4e-9 120.6e-9 140.4e-9 140.6e-9 200e-9}
+    set times {0 140.4e-9 140.6e-9 160.4e-9 160.6e-9 200e-9}
     set columns [list $times]
     set held [list [lindex $codes 0] [lindex $codes 0] [lindex $codes 1] [lindex $codes 1] [lindex $codes 2] [lindex $codes 2]]
     for {set unit 0} {$unit < 15} {incr unit} {
@@ -579,11 +579,11 @@ proc code_columns {codes} {
     return $columns
 }
 
-set code_edges {100e-9 118e-9 138e-9 158e-9}
+set code_edges {100e-9 118e-9 138e-9 158e-9 178e-9}
 
 test fine-code-levels {thermometer units and binary bits read as one code} -body {
     set columns [code_columns {167 5 240}]
-    list [loop::fine_code_at $columns 1.8 50e-9] [loop::fine_code_at $columns 1.8 130e-9] [loop::fine_code_at $columns 1.8 150e-9]
+    list [loop::fine_code_at $columns 1.8 50e-9] [loop::fine_code_at $columns 1.8 150e-9] [loop::fine_code_at $columns 1.8 170e-9]
 } -result {167 5 240}
 
 test correction-late {a late first edge raising the code is right} -body {
@@ -606,9 +606,9 @@ test correction-second-word {a second word that undoes the first is wrong, in bo
 
 test correction-garbled {a zero first error, too few edges or a text move fail} -body {
     list [catch {loop::correction_moves [code_columns {100 106 108}] 1.8 101e-9 $code_edges {0}} first] $first \
-        [catch {loop::correction_moves [code_columns {100 106 108}] 1.8 101e-9 {100e-9 117.5e-9} {200e-12}} second] $second \
+        [catch {loop::correction_moves [code_columns {100 106 108}] 1.8 101e-9 {100e-9 117.5e-9 138e-9} {200e-12}} second] $second \
         [catch {loop::correction_right {6 x} 200e-12} third] $third
-} -match glob -result {1 {*first error is zero*} 1 {*need three tracked edges*} 1 {*"x" is not a finite number}}
+} -match glob -result {1 {*first error is zero*} 1 {*need four tracked edges*} 1 {*"x" is not a finite number}}
 
 # integrator log
 file mkdir $scratch
@@ -665,7 +665,27 @@ test form-two-run {the two-run form writes lock_count and so meets one edge late
         [loop::presets {band 14 fine 167 fraction 61} 45]
 } -cleanup {
     loop::use_form one_run
-} -result {13 10 20 {band 14 fine 167 fraction 61 gain 45 lock_count 4 ndiv 16 ctrl 157}}
+} -result {13 10 24 {band 14 fine 167 fraction 61 gain 45 lock_count 4 ndiv 16 ctrl 157}}
+
+test lock-margin {the margin runs from lock's rise to the judged cycles: 24 - 10 - 12.5} -setup {
+    loop::use_form two_run
+} -body {
+    list [loop::lock_margin 12.5] [loop::lock_margin 13.5] [loop::lock_margin 14.25]
+} -cleanup {
+    loop::use_form one_run
+} -result {1.5 0.5 -0.25}
+
+test lock-margin-none {no lock gives a negative margin} -setup {
+    loop::use_form two_run
+} -body {
+    loop::lock_margin -1
+} -cleanup {
+    loop::use_form one_run
+} -result -1.0
+
+test lock-margin-garbled {a garbled lock cycle fails} -body {
+    loop::lock_margin twelve
+} -returnCodes error -match glob -result {*lock_margin*}
 
 test form-unknown {an unknown form fails} -body {
     loop::use_form three_run
@@ -764,7 +784,7 @@ test closed-deck-held {a held deck takes the held edges, saves the band lines an
         [regexp {pwl\(0 0 1\.985e-8 0 2\.015\d*e-8 1\.8 } $deck]
 } -cleanup {
     loop::use_form one_run
-} -result {70.0 472.0 1 1 1}
+} -result {70.0 552.0 1 1 1}
 
 # a ring whose frequency settles from a start offset with a 10 ns time constant
 proc settling_ring {f_final offset tau stop vdd} {

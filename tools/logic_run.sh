@@ -6,4 +6,6 @@ cd "$(dirname "$0")/.."
 out="$1"
 mkdir -p "$out"
 SIGNOFF_DIR="$out" tclsh benches/logic.tcl > "$out/figures.log"
-cat "$out"/logic_bench_{tt,ss,ff}.log
+for corner in ${LOGIC_TABLES:-tt ss ff}; do
+    cat "$out/logic_bench_$corner.log"
+done

@@ -39,7 +39,7 @@ mutant() {
             tail -5 "$log" >&2
             status=1
         fi
-    elif ! (cd "$copy" && tools/logic_run.sh "$copy/build/bench") > "$log" 2>&1; then
+    elif ! (cd "$copy" && LOGIC_TABLES=tt tools/logic_run.sh "$copy/build/bench") > "$log" 2>&1; then
         echo "mutants: $patch did not finish the logic bench" >&2
         tail -5 "$log" >&2
         status=1

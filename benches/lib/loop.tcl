@@ -52,9 +52,15 @@ namespace eval loop {
     # tenth of a detector step in a reference period
     variable settle_window 8e-9
     variable settle_share 0.1
+
+    # lock is judged over a run's last 10 cycles, and must rise a cycle before them
+    variable judged_cycles 10
+    variable lock_spare 1.0
 }
 
-# one run of 40 cycles on transistors, or the settling run beside 20 transistor cycles
+# one run of 40 cycles on transistors, or the settling run beside 24 transistor cycles, so that
+# lock, which rises near cycle 12 with three cycles of loop delay, comes a cycle before the
+# last 10
 # lock_count is written in the two-run form, one register more, so every edge after the
 # writes comes one reference edge later
 proc loop::use_form {form} {
@@ -70,7 +76,7 @@ proc loop::use_form {form} {
             set lock_count {}
         }
         two_run {
-            set run_cycles 20
+            set run_cycles 24
             set natural_edge 13
             set early_edges 10
             set lock_count 4
@@ -675,15 +681,17 @@ proc loop::tracked_edges {ref_edges compare_time end_time} {
 
 # lock held to the end
 proc loop::lock_held {times lock vdd end_time} {
-    lassign [last_cycles $end_time 10] from to
+    variable judged_cycles
+    lassign [last_cycles $end_time $judged_cycles] from to
     return [high_throughout $times $lock [expr {0.8 * $vdd}] $from $to]
 }
 
 proc loop::worst_error {edges errors end_time} {
+    variable judged_cycles
     if {[llength $edges] != [llength $errors]} {
         error "worst_error: [llength $edges] edges against [llength $errors] errors"
     }
-    lassign [last_cycles $end_time 10] from
+    lassign [last_cycles $end_time $judged_cycles] from
     set counted 0
     set worst 0.0
     foreach edge $edges error $errors {
@@ -704,8 +712,9 @@ proc loop::worst_error {edges errors end_time} {
 
 # settled frequency and period error
 proc loop::settled_frequency {times phase vdd end_time} {
+    variable judged_cycles
     variable target_hz
-    lassign [last_cycles $end_time 10] from to
+    lassign [last_cycles $end_time $judged_cycles] from to
     set frequency [measure::frequency $times $phase [expr {$vdd / 2.0}] $from $to]
     return [list $frequency [expr {abs(1.0 / $frequency - 1.0 / $target_hz) * $target_hz}]]
 }
@@ -715,6 +724,17 @@ proc loop::settled_frequency {times phase vdd end_time} {
 # hold the mean period within about 0.05 %, so such a test could not fail on its own
 proc loop::is_locked {lock_held worst_error step} {
     return [expr {$lock_held && $worst_error <= 1.5 * $step}]
+}
+
+# cycles between lock's rise and the start of the judged cycles, negative without lock
+proc loop::lock_margin {lock_cycle} {
+    variable run_cycles
+    variable judged_cycles
+    set lock_cycle [measure::number $lock_cycle "lock_margin: lock cycle"]
+    if {$lock_cycle < 0} {
+        return -1.0
+    }
+    return [expr {$run_cycles - $judged_cycles - $lock_cycle}]
 }
 
 # lock cycle, -1 if none
@@ -934,16 +954,17 @@ proc loop::fine_code_at {columns vdd time} {
 # with the first error's sign (a late divided edge must raise the code)
 # a word is captured on the fall after its edge and drives the code from the next rise
 proc loop::correction_moves {columns vdd compare_time tracked errors} {
-    if {[llength $tracked] < 3 || [llength $errors] < 1} {
-        error "correction_moves: need three tracked edges and the first error"
+    if {[llength $tracked] < 4 || [llength $errors] < 1} {
+        error "correction_moves: need four tracked edges and the first error"
     }
     set first [measure::number [lindex $errors 0] "correction_moves: first error"]
     if {$first == 0} {
         error "correction_moves: the first error is zero, so no direction is right"
     }
     set preset [fine_code_at $columns $vdd [expr {$compare_time - 1e-9}]]
+    # the first error reaches the fine code two edges on, with three cycles of loop delay
     set moves {}
-    foreach edge [lrange $tracked 1 2] {
+    foreach edge [lrange $tracked 2 3] {
         lappend moves [expr {[fine_code_at $columns $vdd [expr {$edge + 3e-9}]] - $preset}]
     }
     return $moves
@@ -1303,8 +1324,9 @@ proc loop::run_two {corner includes root logic ring step gain} {
         [dict get $ring band] [driven_fine [dict get $ring fine] [dict get $ring fraction]] $step
     set transistor [evaluate $corner $transistor_compare $transistor_end $step transistor]
     set checks [transistor_checks $corner $transistor $transistor_compare $transistor_end transistor $transistor_logic]
+    set margin [lock_margin [dict get $transistor lock_cycle]]
     set transistor_locked [expr {[dict get $transistor locked] && [dict get $checks count_errors] == 0
-        && [dict get $checks correction_right]}]
+        && [dict get $checks correction_right] && $margin >= [set loop::lock_spare]}]
 
     set locked [expr {[dict get $settling locked] && $transistor_locked}]
     spice::figure locked $locked %d
@@ -1319,6 +1341,7 @@ proc loop::run_two {corner includes root logic ring step gain} {
     spice::figure transistor_locked $transistor_locked %d
     spice::figure transistor_lock_held [dict get $transistor lock_held] %d
     spice::figure transistor_lock_cycle [dict get $transistor lock_cycle]
+    spice::figure transistor_lock_margin_cycles $margin %.2f
     spice::figure transistor_final_error_ps [expr {[dict get $transistor worst_error] * 1e12}]
     spice::figure transistor_period_error_pct [expr {[dict get $transistor period_error] * 100}]
     spice::figure transistor_count_errors [dict get $checks count_errors] %d

@@ -524,6 +524,184 @@
         check($sformatf("%s: never saturated (%0d cycles)", label, saturated_cycles), saturated_cycles == 0);
     endtask
 
+    // from reset at N, the reference's phase moved by jump a number of cycles into a calibration
+    // state; the run ends at lock, at cal_fail or 1250 cycles after the jump, and is not taken when
+    // the state has ended by then
+    task automatic jump_in_state(input int ratio, input logic [3:0] jumped, input int delay, input real jump,
+                                 output logic reached, output logic failed, output logic locked);
+        reached = 1'b0;
+        failed = 1'b0;
+        locked = 1'b0;
+        reset_all();
+        start_full(ratio);
+        for (int k = 0; k < 1500 && state() != jumped && !lock && !cal_fail(); k++)
+            tick();
+        if (state() != jumped)
+            return;
+        tick(delay);
+        if (state() != jumped)
+            return;
+        reached = 1'b1;
+        phase += jump;
+        for (int k = 0; k < 1250 && !lock && !cal_fail(); k++)
+            tick();
+        failed = cal_fail();
+        locked = lock;
+    endtask
+
+    // jumps of +-550 ps every spacing cycles from first to the state's end, at N = 16 and 8
+    task automatic jump_sweep(input logic [3:0] jumped, input int first, input int spacing,
+                              output int runs, output int failed_runs, output int unlocked_runs);
+        logic reached;
+        logic failed;
+        logic locked;
+        runs = 0;
+        failed_runs = 0;
+        unlocked_runs = 0;
+        for (int ratio = 16; ratio >= 8; ratio -= 8)
+            for (int sign = 1; sign >= -1; sign -= 2)
+                for (int delay = first; delay < 400; delay += spacing) begin
+                    jump_in_state(ratio, jumped, delay, sign * 550e-12, reached, failed, locked);
+                    if (!reached)
+                        break;
+                    runs++;
+                    failed_runs += failed;
+                    unlocked_runs += !locked;
+                    if (trace || $test$plusargs("jump_trace"))
+                        $display("jump %s N %0d %+0d ps at %0d: cal_fail %0d lock %0d", table_name, ratio,
+                                 sign * 550, delay, failed, locked);
+                end
+    endtask
+
+    // the pitch state's first reading of each direction against the plant's pitch at the code it
+    // was read at; K below 0 keeps the table's step
+    task automatic first_readings(input real slope_factor, input real k_wanted);
+        int preset_gain;
+        int home = -1;
+        int down_code = -1;
+        int up_code = -1;
+        int down_read = -1;
+        int up_read = -1;
+        int down_log = -1;
+        int up_log = -1;
+        real down_error = 0.0;
+        real up_error = 0.0;
+        logic reached = 1'b0;
+        logic down_marked = 1'b0;
+        logic up_marked = 1'b0;
+        reset_all();
+        lsb_factor = slope_factor;
+        if (k_wanted > 0.0) begin
+            step = home_lsb() * REFERENCE / k_wanted;
+            preset_gain = $rtoi(8.0 / k_wanted + 0.5);
+            write_register(GAIN, preset_gain[7:0]);
+        end
+        start_full(16);
+        for (int k = 0; k < 1500 && !cal_fail() && state() != TRACK && (down_read < 0 || up_read < 0); k++) begin
+            tick();
+            // a reading is written a cycle after its direction is marked measured
+            if (down_read < 0 && down_marked) begin
+                down_read = dut.control.calibrate.nominal_down;
+                down_error = down_read - true_pitch(home, home - 1, down_code);
+            end
+            if (up_read < 0 && up_marked) begin
+                up_read = dut.control.calibrate.nominal_up;
+                up_error = up_read - true_pitch(home, home + 1, up_code);
+            end
+            if (state() != PITCH)
+                continue;
+            reached = 1'b1;
+            home = dut.control.calibrate.band_home;
+            if (!down_marked && dut.control.calibrate.measured_down) begin
+                down_marked = 1'b1;
+                down_code = dut.integrator_code;
+                down_log = dut.control.calibrate.segment_log;
+            end
+            if (!up_marked && dut.control.calibrate.measured_up) begin
+                up_marked = 1'b1;
+                up_code = dut.integrator_code;
+                up_log = dut.control.calibrate.segment_log;
+            end
+        end
+        check($sformatf("pitch state reached (cal_fail %0d, state %0d)", cal_fail(), state()), reached);
+        check($sformatf("down read over a one-cycle segment (2^%0d cycles)", down_log), down_read >= 0 && down_log == 0);
+        check($sformatf("first reading down %0d within 10 codes of the plant's at code %0d (%+0.1f)",
+                        down_read, down_code, down_error),
+              down_read >= 0 && down_error >= -10.0 && down_error <= 10.0);
+        check($sformatf("up read over a one-cycle segment (2^%0d cycles)", up_log), up_read >= 0 && up_log == 0);
+        check($sformatf("first reading up %0d within 10 codes of the plant's at code %0d (%+0.1f)",
+                        up_read, up_code, up_error),
+              up_read >= 0 && up_error >= -10.0 && up_error <= 10.0);
+    endtask
+
+    // the first hop over the pair across bit 5's carry (bands 31 and 32), from lock at code 128 of
+    // band 33 or 30 with the ring ramped over two hops
+    task automatic carry_hop(input logic downward);
+        int carry = 31;
+        int start;
+        int ratio = 8;
+        int taken;
+        int last_band;
+        int hops = 0;
+        int lost = 0;
+        int index;
+        int from = -1;
+        logic checked = 1'b0;
+        int code_before = 0;
+        int code_now = 0;
+        real rate;
+        real plant_pitch = 0.0;
+        real error;
+        string label;
+        start = downward ? carry + 2 : carry - 1;
+        rate = downward ? -3e-6 : 3e-6;
+        for (int n = 9; n <= 16; n++)
+            if ((n * 50e6 - band_frequency(start, 128.0)) ** 2 < (ratio * 50e6 - band_frequency(start, 128.0)) ** 2)
+                ratio = n;
+        label = $sformatf("from band %0d at N %0d", start, ratio);
+        reset_all();
+        scale = ratio * 50e6 / band_frequency(start, 128.0);
+        start_full(ratio);
+        wait_lock(1250, taken);
+        check($sformatf("%s: locked in band %0d (took %0d)", label, band, taken), taken > 0 && band == start);
+        last_band = band;
+        saturated_cycles = 0;
+        // the hop decides on the edge before the band moves, from the integrator of the cycle before
+        for (int k = 0; k < 40000 && hops < 2 && !lost_lock; k++) begin
+            code_before = code_now;
+            code_now = dut.integrator_code;
+            drift += rate;
+            tick();
+            lost += !lock;
+            if (band != last_band) begin
+                hops++;
+                last_band = band;
+                if (hops == 2) begin
+                    checked = dut.control.track.hop_check;
+                    from = code_before;
+                    plant_pitch = downward ? true_pitch(carry + 1, carry, from) : true_pitch(carry, carry + 1, from);
+                end
+            end
+        end
+        check($sformatf("%s: two hops to band %0d (%0d, now %0d)", label, downward ? carry : carry + 1, hops, band),
+              hops == 2 && band == (downward ? carry : carry + 1));
+        check($sformatf("%s: hop over the carry checked as unmeasured", label), checked);
+        for (int k = 0; k < 300; k++) begin
+            drift += rate;
+            tick();
+            lost += !lock;
+        end
+        index = carry - dut.control.track.table_base;
+        error = (index >= 0 && index <= 7) ? dut.control.track.pitch_table[index] - plant_pitch : 1e3;
+        check($sformatf("%s: lock kept through the hops (%0d cycles low)", label, lost), lost == 0 && !lost_lock);
+        check($sformatf("%s: never saturated (%0d cycles)", label, saturated_cycles), saturated_cycles == 0);
+        check($sformatf("%s: carry pair measured by the hop", label),
+              index >= 0 && index <= 7 && dut.control.track.pitch_measured[index]);
+        check($sformatf("%s: refined pitch %0d within 10 codes of the plant's %0.1f at code %0d (%+0.1f)", label,
+                        (index >= 0 && index <= 7) ? dut.control.track.pitch_table[index] : -1, plant_pitch, from, error),
+              error >= -10.0 && error <= 10.0);
+    endtask
+
     task automatic run_cases();
         int taken;
         int changes;
@@ -704,6 +882,34 @@
         end
         check($sformatf("locked again (took %0d)", taken), taken > 0);
         check("no new search", saw_search == 0);
+        end_case();
+
+        // LF1: a phase jump from reset through normalisation and through the pitch state, each run
+        // stopped at lock or cal_fail
+        begin_case("phase jump of 550 ps through normalisation");
+        begin
+            int runs;
+            int failed_runs;
+            int unlocked_runs;
+            jump_sweep(NORMALISE, 2, 6, runs, failed_runs, unlocked_runs);
+            check($sformatf("jumps taken in normalisation (%0d runs)", runs), runs >= 44);
+            check($sformatf("no cal_fail (%0d of %0d runs)", failed_runs, runs), failed_runs == 0);
+            check($sformatf("every run locked within 1250 cycles of the jump (%0d of %0d did not)", unlocked_runs, runs),
+                  unlocked_runs == 0);
+        end
+        end_case();
+
+        begin_case("phase jump of 550 ps through the pitch state");
+        begin
+            int runs;
+            int failed_runs;
+            int unlocked_runs;
+            jump_sweep(PITCH, 1, 8, runs, failed_runs, unlocked_runs);
+            check($sformatf("jumps taken in the pitch state (%0d runs)", runs), runs >= 12);
+            check($sformatf("no cal_fail (%0d of %0d runs)", failed_runs, runs), failed_runs == 0);
+            check($sformatf("every run locked within 1250 cycles of the jump (%0d of %0d did not)", unlocked_runs, runs),
+                  unlocked_runs == 0);
+        end
         end_case();
 
         // the drift may run long enough to cross band 0's whole fine range
@@ -944,6 +1150,24 @@
         pitch_case(1.0, home_pitch / 47.0, 0.45, 1'b1, "pitch at its own code 40 codes below nominal at K = 0.45");
         end_case();
 
+        // PR2: the pitch state's first segments last one cycle, so their readings show a window a
+        // cycle off. The slope is scaled as in the cases above
+        begin_case("first pitch readings 40 codes above nominal");
+        first_readings(home_pitch / 127.0, -1.0);
+        end_case();
+
+        begin_case("first pitch readings 40 codes below nominal");
+        first_readings(home_pitch / 47.0, -1.0);
+        end_case();
+
+        begin_case("first pitch readings 40 codes above nominal at K = 0.45");
+        first_readings(home_pitch / 127.0, 0.45);
+        end_case();
+
+        begin_case("first pitch readings 40 codes below nominal at K = 0.45");
+        first_readings(home_pitch / 47.0, 0.45);
+        end_case();
+
         begin_case("hop from fine 36 with the ring speeding up");
         hop_from_preset(36, 3e-6);
         end_case();
@@ -958,6 +1182,66 @@
 
         begin_case("hop from fine 220 with the ring slowing down");
         hop_from_preset(220, -3e-6);
+        end_case();
+
+        // LF3: a loss while a hop over an unmeasured pair is timed, then a new acquisition; the
+        // hop's pitch must not land in the table
+        begin_case("loss before a hop is checked writes no pitch");
+        begin
+            int last_band;
+            int pair;
+            int index;
+            int entry;
+            int remaining;
+            int left = -1;
+            logic checked;
+            logic was_measured;
+            lock_here(16, taken);
+            check($sformatf("locked (took %0d)", taken), taken > 0);
+            last_band = band;
+            for (int k = 0; k < 20000 && band == last_band && !lost_lock; k++) begin
+                tick();
+                drift -= 3e-6;
+            end
+            pair = band;
+            index = pair - dut.control.track.table_base;
+            checked = dut.control.track.hop_check;
+            check($sformatf("band hopped from %0d to %0d", last_band, band), band == last_band - 1);
+            check($sformatf("pair %0d held in the table (entry %0d)", pair, index), index >= 0 && index <= 7);
+            if (index < 0 || index > 7)
+                index = 0;
+            entry = dut.control.track.pitch_table[index];
+            was_measured = dut.control.track.pitch_measured[index];
+            check("hop checked over an unmeasured pair", checked && !was_measured);
+            tick(40);
+            remaining = dut.control.track.hop_timer;
+            check($sformatf("hop still timed 40 cycles on (%0d cycles left)", remaining), remaining > 0);
+            frozen_taps = 24;
+            frozen_late = 1'b1;
+            frozen = 1'b1;
+            for (int k = 0; k < 10 && left < 0; k++) begin
+                tick();
+                if (state() == ACQUIRE)
+                    left = k + 1;
+            end
+            frozen = 1'b0;
+            check($sformatf("saturation takes track to acquire (after %0d)", left), left > 0);
+            wait_lock(1250, taken);
+            check($sformatf("locked again (took %0d)", taken), taken > 0);
+            tick(300);
+            check($sformatf("pitch of pair %0d not written (%0d, was %0d)", pair, dut.control.track.pitch_table[index], entry),
+                  dut.control.track.pitch_table[index] == entry);
+            check($sformatf("pair %0d still unmeasured", pair), !dut.control.track.pitch_measured[index]);
+        end
+        end_case();
+
+        // bit 5's carry lies 12 to 60 codes from the pairs of its parity beside it on every table
+        begin_case("first hop over bit 5's carry going down");
+        carry_hop(1'b1);
+        end_case();
+
+        begin_case("first hop over bit 5's carry going up");
+        carry_hop(1'b0);
         end_case();
 
         begin_case("27 to 125 C in 20 us and back");
@@ -1072,6 +1356,49 @@
             end
             check($sformatf("cal_fail held 3000 cycles (%0d clear)", cleared), cleared == 0);
             check($sformatf("lock never claimed (%0d cycles high)", lost), lost == 0);
+        end
+        end_case();
+
+        // LF2: K out of range ends normalisation in track with cal_fail, where a saturated detector
+        // must still count as a loss
+        begin_case("cal_fail in track keeps the loss checks");
+        begin
+            int entered = -1;
+            int left = -1;
+            int claimed = 0;
+            reset_all();
+            step = home_lsb() * REFERENCE / 0.02;
+            write_register(GAIN, 8'd255);
+            start_full(16);
+            for (int k = 0; k < 2500 && entered < 0; k++) begin
+                tick();
+                claimed += lock && cal_fail();
+                if (state() == TRACK && cal_fail())
+                    entered = k + 1;
+            end
+            check($sformatf("track with cal_fail (after %0d)", entered), entered > 0);
+            for (int k = 0; k < 50; k++) begin
+                tick();
+                claimed += lock && cal_fail();
+            end
+            check("still in track", state() == TRACK);
+            frozen_taps = 24;
+            frozen_late = 1'b1;
+            frozen = 1'b1;
+            for (int k = 0; k < 10 && left < 0; k++) begin
+                tick();
+                claimed += lock && cal_fail();
+                if (state() == ACQUIRE)
+                    left = k + 1;
+            end
+            frozen = 1'b0;
+            check($sformatf("saturation takes track to acquire within 10 cycles (after %0d)", left), left > 0);
+            for (int k = 0; k < 500; k++) begin
+                tick();
+                claimed += lock && cal_fail();
+            end
+            check("cal_fail held", cal_fail());
+            check($sformatf("lock never claimed with cal_fail (%0d cycles high)", claimed), claimed == 0);
         end
         end_case();
 

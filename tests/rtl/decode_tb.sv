@@ -12,6 +12,10 @@ module decode_tb;
     logic [4:0]  taps;
     logic [5:0]  magnitude;
     logic        saturated;
+    logic signed [7:0] error;
+    logic signed [7:0] error_negated;
+    logic signed [7:0] filter_error;
+    logic signed [7:0] filter_error_negated;
 
     int passed = 0;
     int failed = 0;
@@ -29,13 +33,14 @@ module decode_tb;
         end
     endtask
 
-    // the code is presented after the rising edge and captured on the falling one
+    // the code is presented after the rising edge, captured on the falling one and read out on
+    // the next rising one
     task automatic capture(input logic sign, input logic [23:0] code);
         @(posedge ref_clk);
         #1000;
         tdc_sign = sign;
         tdc_q = code;
-        @(posedge ref_clk);
+        repeat (2) @(posedge ref_clk);
         #1000;
     endtask
 
@@ -52,6 +57,11 @@ module decode_tb;
                       count == 0 ? 1 : 2 * count - 1);
                 check($sformatf("late %0d sign %0d", count, sign), late, sign);
                 check($sformatf("saturated %0d sign %0d", count, sign), saturated, count == 24);
+                check($sformatf("error %0d sign %0d", count, sign), error,
+                      (sign ? 1 : -1) * (count == 0 ? 1 : 2 * count - 1));
+                check($sformatf("negated error %0d sign %0d", count, sign), error_negated, -error);
+                check($sformatf("filter error %0d sign %0d", count, sign), filter_error, error);
+                check($sformatf("negated filter error %0d sign %0d", count, sign), filter_error_negated, -error);
             end
 
         // the boundaries the filter, lock window and acquire exit use, in half steps
@@ -79,17 +89,24 @@ module decode_tb;
         capture(1'b1, 24'b0101);
         check("bubble at the first tap", magnitude, 3);
 
-        // the word is taken on the falling edge, not the rising one
+        // the word is taken on the falling edge and handed to its readers on the next rising one
         @(posedge ref_clk);
         #1000;
         tdc_q = 24'h000fff;
         @(negedge ref_clk);
         #1;
-        check("captured on the falling edge", taps, 12);
+        check("not read out on the falling edge", taps, 2);
         tdc_q = 24'h000003;
         @(posedge ref_clk);
         #1;
-        check("held through the rising edge", taps, 12);
+        check("read out on the next rising edge", taps, 12);
+        tdc_q = 24'h00003f;
+        @(negedge ref_clk);
+        #1;
+        check("held through the falling edge", taps, 12);
+        @(posedge ref_clk);
+        #1;
+        check("the falling edge's word on the rising one", taps, 6);
 
         // reset reads no taps
         reset_n = 1'b0;

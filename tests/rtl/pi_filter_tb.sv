@@ -40,6 +40,8 @@ module pi_filter_tb;
     real ratio;
     real ideal;
     real ideal_integral;
+    real ideal_taken;
+    real ideal_next;
     int unknown_cycles = 0;
     logic watching = 1'b0;
     logic outputs_unknown;
@@ -116,21 +118,23 @@ module pi_filter_tb;
         check(name, reg_rdata[7:4], expected);
     endtask
 
-    // thermometer from the TDC, captured on the next falling edge
+    // thermometer from the TDC, captured on the next falling edge and registered on the rising edge
+    // after it, so the filter takes it on the second tick and the first tick still shows the word before
     task automatic set_error(input logic late, input int taps);
         tdc_sign = late;
         tdc_q = (24'd1 << taps) - 24'd1;
     endtask
 
-    // preset entry into track; three TDC results are discarded after the divider restart. A preset
-    // beside a rail starts in the end band on that side, where the hop armed on entry cannot move it
+    // preset entry into track; the words of the divider restart edge and the three after it are
+    // discarded, so the first word taken is the one set before the entry. A preset beside a rail
+    // starts in the end band on that side, where the hop armed on entry cannot move it
     task automatic start_preset(input int preset);
         write_register(BAND, preset >= 224 ? 8'd0 : preset < 32 ? 8'd63 : 8'd32);
         write_register(FINE, preset[7:0]);
         write_register(CTRL, 8'h00);
         write_register(CTRL, START_TRACK);
         pulses = 0;
-        for (int k = 0; k < 4; k++) begin
+        for (int k = 0; k < 5; k++) begin
             tick();
             pulses += div_start;
             check_fine("fine held after start", preset);
@@ -146,11 +150,11 @@ module pi_filter_tb;
         logic [23:0] word;
         sign = tdc_sign;
         word = tdc_q;
-        start_preset(preset);
         set_error(sign, 1);
-        tick();
+        start_preset(preset);
         tdc_sign = sign;
         tdc_q = word;
+        tick();
     endtask
 
     // TDC word for a phase error in steps: the first code holds from zero to one step
@@ -180,7 +184,7 @@ module pi_filter_tb;
         write_register(FINE, preset[7:0]);
         write_register(CTRL, 8'h00);
         write_register(CTRL, START_ACQUIRE);
-        repeat (4) tick();
+        repeat (5) tick();
         check_state("state acquire", ACQUIRE);
     endtask
 
@@ -204,8 +208,8 @@ module pi_filter_tb;
         real alpha_unit;
         real rho_unit;
 
-        alpha_unit = 0.008 * (2.0 ** ((bw - 8) / 4.0)) * (acquiring ? 2.0 : 1.0);
-        rho_unit = 0.064 * 0.064 / 24.0 * (2.0 ** ((bw - 8) / 2.0)) * (acquiring ? 4.0 : 1.0);
+        alpha_unit = 0.006875 * (2.0 ** ((bw - 8) / 4.0)) * (acquiring ? 2.0 : 1.0);
+        rho_unit = 0.055 * 0.055 / 48.0 * (2.0 ** ((bw - 8) / 2.0)) * (acquiring ? 4.0 : 1.0);
         gain_value = $rtoi(40.0 / (45.0 * alpha_unit));
         if (gain_value > 255)
             gain_value = 255;
@@ -222,9 +226,10 @@ module pi_filter_tb;
             start_track(60);
         tick();
         first = fine_code();
-        repeat (cycles - 1) tick();
-        last = fine_code();
+        repeat (cycles - 2) tick();
         set_error(1'b0, taps_used);
+        tick();
+        last = fine_code();
         tick();
         turned = fine_code();
 
@@ -298,13 +303,21 @@ module pi_filter_tb;
         write_register(BW, 8'd13);
         check_register("bw 13 refused", BW, 8);
         check_status("bw 13 flagged", 3, 1);
+        write_register(BW, 8'd11);
+        check_register("bw 11 taken", BW, 11);
+        check_status("flag cleared by bw 11", 3, 0);
+        // the gains follow bw a cycle later: (379 x 53 + 8) / 2^4 in Q3.11 and (187 x 53 + 2) / 2^2 in Q0.18
+        check("alpha a cycle after bw", dut.alpha, 745);
+        tick();
+        check("alpha at bw 11", dut.alpha, 1255);
+        check("rho at bw 11", dut.rho, 2478);
         write_register(BW, 8'd12);
-        check_register("bw 12 taken", BW, 12);
-        check_status("flag cleared by bw 12", 3, 0);
+        check_register("bw 12 refused", BW, 11);
+        check_status("bw 12 flagged", 3, 1);
         write_register(BW, 8'd15);
-        check_register("bw 15 refused", BW, 12);
+        check_register("bw 15 refused", BW, 11);
         write_register(BW, 8'd3);
-        check_register("bw 3 refused", BW, 12);
+        check_register("bw 3 refused", BW, 11);
         check_status("bw 3 flagged", 3, 1);
         write_register(BW, 8'd4);
         check_register("bw 4 taken", BW, 4);
@@ -330,60 +343,69 @@ module pi_filter_tb;
         check_fine("a fine write clears the fraction", 46);
         write_register(BAND, 8'd32);
 
-        // three taps, e = +5 half steps: alpha 434/1024 and rho 593/65536 at gain 0x35, bw 8
+        // three taps, e = +5 half steps: alpha 745/2048 and rho 875/262144 at gain 0x35, bw 8
         write_register(LOCK_COUNT, 8'd4);
         set_error(1'b1, 3);
         start_track(128);
-        // 128 + 2965 n / 2^16 + 2170 / 2^10 rounds to 130 until n = 9
-        run_cycles("step +5", 8, 130);
+        // 128 + 4375 n / 2^18 + 3725 / 2^11 rounds to 130 until n = 41
+        run_cycles("step +5", 40, 130);
         tdc_q = 24'b1011;
+        run_cycles("step +5", 1, 131);
         run_cycles("step +5 with a bubble", 1, 131);
 
-        // sign: e = -5 lowers the code
+        // sign: e = -5 lowers the code, 128 + 42 x 4375 / 2^18 - 3725 / 2^11 = 126.88
         set_error(1'b0, 3);
-        run_cycles("step -5", 1, 126);
+        run_cycles("step +5 with a bubble", 1, 131);
+        run_cycles("step -5", 1, 127);
         check("no lock outside the window", lock, 0);
 
         // lock after four cycles with |e| = 1
         set_error(1'b1, 0);
+        run_cycles("step -5", 1, 127);
         run_cycles("lock approach", 3, 129);
         check("no lock before count", lock, 0);
         run_cycles("lock approach", 1, 129);
         check("lock after count", lock, 1);
 
-        // saturation: e = +47 four times loses lock and returns to acquire
+        // saturation: e = +47 four times loses lock and returns to acquire, 128.70 + 41125 n / 2^18
+        // + 35015 / 2^11 = 145.96 to 146.43
         set_error(1'b1, 24);
-        run_cycles("saturated 1", 2, 149);
-        run_cycles("saturated 3", 1, 150);
+        run_cycles("lock approach", 1, 129);
+        run_cycles("saturated 1", 2, 146);
+        run_cycles("saturated 3", 1, 146);
         check("lock held while saturating", lock, 1);
-        run_cycles("saturated 4", 1, 150);
+        run_cycles("saturated 4", 1, 146);
         check("lock cleared on saturation", lock, 0);
         check("lost_lock on saturation", lost_lock, 1);
         check_state("acquire after saturation", ACQUIRE);
-        // acquisition gains 868/1024 and 2372/65536
-        run_cycles("acquire gains", 1, 172);
+        // acquisition gains 745/1024 and 875/65536, the integral doubled again on a saturated word:
+        // 129.33 + 329000 / 2^18 + 70030 / 2^11 = 164.78, where 4 rho alone would give 164.15
+        run_cycles("acquire gains", 1, 165);
 
-        // a preset entry pulls in at twice alpha with the integrator held: 128 + 4340 / 2^10 = 132.24,
-        // where integrating would reach 133 on the sixth cycle and tracking gains would give 130
+        // a preset entry pulls in at twice alpha with the integrator held: 128 + 7450 / 2^11 = 131.64,
+        // where tracking gains would give 130; integrating would add only 4375 / 2^18 a cycle, which
+        // the integrator check sees
         set_error(1'b1, 3);
         start_preset(128);
         run_cycles("pull-in at e = +5", 8, 132);
         check("integrator held in the pull-in", dut.filter.integrator, 128 << 18);
 
-        // the first cycle within the window still pulls in: 128 + 868 / 2^10 = 128.85
+        // the first cycle within the window still pulls in: 128 + 1490 / 2^11 = 128.73
         set_error(1'b1, 1);
+        run_cycles("pull-in at e = +5", 1, 132);
         run_cycles("last pull-in cycle", 1, 129);
         check("integrator held in the last pull-in cycle", dut.filter.integrator, 128 << 18);
 
-        // then tracking from the preset: 128 + 593 / 2^16 + 434 / 2^10 = 128.43
+        // then tracking from the preset: 128 + 875 / 2^18 + 745 / 2^11 = 128.37
         run_cycles("track after the pull-in", 1, 128);
-        check("integrator runs after the pull-in", dut.filter.integrator, (128 << 18) + 2372);
+        check("integrator runs after the pull-in", dut.filter.integrator, (128 << 18) + 875);
 
-        // no second pull-in: 128.009 + 2965 n / 2^16 + 2170 / 2^10 rounds to 130 until n = 9
+        // no second pull-in: 128.007 + 4375 n / 2^18 + 3725 / 2^11 rounds to 130 until n = 41
         set_error(1'b1, 3);
+        run_cycles("track after the pull-in", 1, 128);
         run_cycles("no second pull-in", 8, 130);
 
-        // the pull-in ends after 16 cycles outside the window: 128 + 2965 / 2^16 + 2170 / 2^10 = 130.16
+        // the pull-in ends after 16 cycles outside the window: 128 + 4375 / 2^18 + 3725 / 2^11 = 129.84
         set_error(1'b1, 3);
         start_preset(128);
         run_cycles("pull-in for 16 cycles", 16, 132);
@@ -396,32 +418,35 @@ module pi_filter_tb;
         write_register(FINE, 8'd128);
         div_running = 1'b1;
         write_register(CTRL, START_TRACK);
-        for (int k = 0; k < 6; k++) begin
+        for (int k = 0; k < 7; k++) begin
             tick();
             check_state("track kept after a lost divided clock", TRACK);
         end
         check("no lost_lock after a lost divided clock", lost_lock, 0);
         run_cycles("pull-in after a lost divided clock", 2, 132);
 
-        // clamp at 255 and integrator held at the rail
+        // clamp at 255 and integrator held at the rail, which it reaches on the seventh cycle from a
+        // preset of 254; with the pull-in's code, fifteen codes at the rail stay short of a rail loss
         set_error(1'b1, 23);
-        start_track(252);
+        start_track(254);
         check("lost_lock cleared by start", lost_lock, 0);
-        run_cycles("clamp 255", 14, 255);
+        run_cycles("clamp 255", 13, 255);
         check("fine_bin at 255", fine_bin, 15);
         set_error(1'b0, 23);
-        // 255 - 26685 / 2^16 - 19530 / 2^10 = 235.52, a wound-up integrator gives 238
-        run_cycles("leaving 255", 1, 236);
-        check("fine_bin at 236", fine_bin, 12);
+        run_cycles("clamp 255", 1, 255);
+        // 255 - 39375 / 2^18 - 33525 / 2^11 = 238.48, a wound-up integrator gives 240
+        run_cycles("leaving 255", 1, 238);
+        check("fine_bin at 238", fine_bin, 14);
 
         // clamp at 0
         set_error(1'b0, 23);
-        start_track(3);
-        run_cycles("clamp 0", 14, 0);
+        start_track(1);
+        run_cycles("clamp 0", 13, 0);
         set_error(1'b1, 23);
-        // 26685 / 2^16 + 19530 / 2^10 = 19.48, a wound-up integrator gives 17
-        run_cycles("leaving 0", 1, 19);
-        check("fine_bin at 19", fine_bin, 3);
+        run_cycles("clamp 0", 1, 0);
+        // 39375 / 2^18 + 33525 / 2^11 = 16.52, a wound-up integrator gives 15
+        run_cycles("leaving 0", 1, 17);
+        check("fine_bin at 17", fine_bin, 1);
 
         // rail for sixteen cycles after lock
         set_error(1'b1, 0);
@@ -429,6 +454,7 @@ module pi_filter_tb;
         run_cycles("near the rail", 4, 253);
         check("lock near the rail", lock, 1);
         set_error(1'b1, 23);
+        run_cycles("near the rail", 1, 253);
         run_cycles("at the rail", 16, 255);
         check("lock kept for 15 rail cycles", lock, 1);
         run_cycles("at the rail", 1, 255);
@@ -462,8 +488,8 @@ module pi_filter_tb;
 
         // a new N while locked restarts the divider and the sequence; an equal or refused N does not
         write_register(LOCK_COUNT, 8'd4);
-        start_track(128);
         set_error(1'b1, 0);
+        start_track(128);
         repeat (6) tick();
         check("locked before new N", lock, 1);
         write_register(NDIV, 8'd12);
@@ -500,6 +526,9 @@ module pi_filter_tb;
         check_status("cal_fail after 256 cycles without lock", 2, 1);
         alternate(1, 10);
         check("no lock after cal_fail", lock, 0);
+        // the loss checks still run: four saturated words in a row return to acquire
+        alternate(24, 5);
+        check_state("saturation after cal_fail returns to acquire", ACQUIRE);
 
         // a preset entry into track takes the fraction: 100.75 shows 101, 100.25 shows 100
         write_register(FINE, 8'd100);
@@ -520,8 +549,9 @@ module pi_filter_tb;
 
         // lock window edge: two taps (1.5 steps) lock, three (2.5 steps) never do
         write_register(LOCK_COUNT, 8'd4);
+        set_error(1'b1, 3);
         start_preset(128);
-        alternate(2, 3);
+        alternate(2, 4);
         check("no lock before count at 1.5 steps", lock, 0);
         alternate(2, 1);
         check("lock at 1.5 steps", lock, 1);
@@ -533,7 +563,7 @@ module pi_filter_tb;
         start_preset(128);
         alternate(1, 3);
         alternate(3, 1);
-        alternate(1, 3);
+        alternate(1, 4);
         check("lock count restarted by one miss", lock, 0);
         alternate(1, 1);
         check("lock after four in a row", lock, 1);
@@ -543,18 +573,20 @@ module pi_filter_tb;
         alternate(24, 3);
         alternate(10, 1);
         alternate(24, 3);
-        check_state("three saturated, one not, three saturated", TRACK);
         alternate(10, 1);
-        alternate(24, 4);
+        check_state("three saturated, one not, three saturated", TRACK);
+        alternate(24, 5);
         check_state("four saturated in a row", ACQUIRE);
 
-        // a rail must last sixteen cycles in a row; the detector sees each code a cycle after it is driven
+        // a rail must last sixteen cycles in a row; the detector sees each code a cycle after it is
+        // driven, and the words for the one code off the rail are set a cycle ahead
         set_error(1'b1, 23);
         start_track(252);
-        run_cycles("rail", 15, 255);
+        run_cycles("rail", 14, 255);
         set_error(1'b0, 23);
-        tick();
+        run_cycles("rail", 1, 255);
         set_error(1'b1, 23);
+        tick();
         run_cycles("rail again", 16, 255);
         check_state("fifteen at the rail, one off, fifteen at the rail", TRACK);
         run_cycles("rail again", 1, 255);
@@ -564,7 +596,7 @@ module pi_filter_tb;
         start_acquire(128);
         alternate(4, 15);
         alternate(5, 1);
-        alternate(4, 15);
+        alternate(4, 16);
         check_state("acquire count restarted by one miss", ACQUIRE);
         alternate(4, 1);
         check_state("pitch state after sixteen within 3.5 steps", PITCH);
@@ -572,8 +604,8 @@ module pi_filter_tb;
         alternate(5, 40);
         check_state("acquire held at 4.5 steps", ACQUIRE);
 
-        // alpha and rho at every accepted bw against 0.008 G 2^((bw - 8)/4) and 0.064^2/24 G 2^((bw - 8)/2)
-        for (int bw = 4; bw <= 12; bw++) begin
+        // alpha and rho at every accepted bw against 0.006875 G 2^((bw - 8)/4) and 0.055^2/48 G 2^((bw - 8)/2)
+        for (int bw = 4; bw <= 11; bw++) begin
             measure_gains(bw, 1'b0, alpha_found, rho_found);
             check_near($sformatf("alpha at bw %0d", bw), alpha_found, 1.0, 0.1);
             check_near($sformatf("rho at bw %0d", bw), rho_found, 1.0, 0.1);
@@ -586,9 +618,11 @@ module pi_filter_tb;
         // phase decay against a plant of K = 0.125 codes a cycle per LSB with gain 8 / K
         write_register(GAIN, 8'd64);
         write_register(LOCK_COUNT, 8'd16);
-        // the ideal loop moves the phase by g e and the integral of (g^2 / 6) e, with g = 0.128
+        // the ideal loop moves the phase by g e and the integral of (g^2 / 12) e, with g = 0.11, and e
+        // lags the phase by a cycle, since each word reaches the filter on the second tick
         phase = 20.0;
         ideal = 20.0;
+        ideal_taken = 20.0;
         ideal_integral = 0.0;
         set_phase(phase);
         start_track(128);
@@ -597,12 +631,14 @@ module pi_filter_tb;
             tick();
             phase -= 0.125 * (fine_code() - 128);
             set_phase(phase);
-            ideal_integral += 0.128 * 0.128 / 6.0 * ideal;
-            ideal -= 0.128 * ideal + ideal_integral;
+            ideal_integral += 0.11 * 0.11 / 12.0 * ideal_taken;
+            ideal_next = ideal - 0.11 * ideal_taken - ideal_integral;
+            ideal_taken = ideal;
+            ideal = ideal_next;
         end
         ratio = (phase / phase_start) ** 0.1;
         check_near("phase decay a cycle", ratio, (ideal / phase_start) ** 0.1, 0.01);
-        check_near("decay near 1 - 0.128 before the integral", ratio, 1.0 - 0.128, 0.04);
+        check_near("decay near 1 - 0.11 before the integral", ratio, 1.0 - 0.11, 0.04);
         write_register(GAIN, 8'h35);
 
         check("outputs never unknown", unknown_cycles, 0);

@@ -64,13 +64,15 @@ The top band at ss reaches 1063 MHz, so a drawn stage has about 25 % in frequenc
 
 The whole band tables at tt, ss and ff were read by `make vco-table` started at commit 84a27c1 (the same tables as the run of commit cd6ff81, the ring being unchanged) and are recorded in doc/tables. tools/plant_tables.tcl types them, with the TDC step and offset of each corner, into the logic bench's plant tables (tests/cases/plant_tt.txt, plant_ss.txt and plant_ff.txt), in which each band runs linearly between its own fine ends, carries included. The logic bench runs every case on these three tables and sums their checks and failures. Cases that hard-coded the first-cut ring's band use each table's own band nearest 800 MHz, and the preset entry runs each table's own corner with the transistor loop bench's fit. A case that analysis shows cannot pass is listed in the bench with its reason, and its failed checks are counted as listed_failures instead of failures; signoff/pending names each (logic_listed_misses). The ramps run at 1e-6 a cycle, where the mean phase over a leg stays within 0.24, 0.09 and 0.43 TDC steps at tt, ss and ff.
 
-The logic's third review (design review rows LR1 to LR9) changed the sequence as follows. A reference gap holds the sequence in settle and starts it again when the reference returns. Walks are counted per acquisition, auto_restart starts the sequence again after cal_fail, and acquire fails calibration after 511 cycles without a walk. bw 0 to 3 and 13 to 15 are refused. The search and the track window read the divided-cycle count only once it is seen to have stopped. The pitch state takes four steps from a nominal pitch at N, within 140 cycles. The first hop over each band pair holds the loop for six cycles and corrects the pitch from the phase slope, since the final ring's carries differ from their neighbours by up to about twice (design note "Hops over carries on the final ring's tables"). The sequencer is split into band_search, calibration and track_control, and its divisions run on two serial dividers of four quotient bits a cycle (design note "Normalisation with serial dividers"); the logic's timing at 50 MHz is known only once the flow runs.
+The logic's third review (design review rows LR1 to LR9) changed the sequence as follows. A reference gap holds the sequence in settle and starts it again when the reference returns. Walks are counted per acquisition, auto_restart starts the sequence again after cal_fail, and acquire fails calibration after 511 cycles without a walk. bw 0 to 3 and 13 to 15 are refused. The search and the track window read the divided-cycle count only once it is seen to have stopped. The pitch state takes four steps from a nominal pitch at N, within 140 cycles. The first hop over each band pair holds the loop for six cycles and corrects the pitch from the phase slope, since the final ring's carries differ from their neighbours by up to about twice (design note "Hops over carries on the final ring's tables"). The sequencer is split into band_search, calibration and track_control, and its divisions run on two serial dividers of four quotient bits a cycle (design note "Normalisation with serial dividers").
 
-The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"). It then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 20 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4, and the closed loop counts as locked only if both pass their tests. The transistor run holds the preset's codes on the ring from its first point, so it meets its comparison edge at 70 ns, while the settling run, whose oscillator needs no settling, keeps the bench's own schedule and meets it at 115 ns.
+The logic's fourth review (design review rows LT1, LF1 to LF4, PR1 and PR2) closed it at 50 MHz. The TDC word, captured on ref_clk's falling edge, is registered again on the next rising edge for every reader, so no path has half a cycle and the loop has three cycles of delay. The gains are set for it (g = 0.11 a cycle at bw 8 with ρK = g²/6), and bw 12 to 15 are refused beside 0 to 3. Every fixed window of calibration and track control moved by a cycle with it. A saturated word in acquire doubles ρ again, the normalisation's step grows at lower N and each half ends on the move it will show three cycles on, which keep lock from reset within 1000 cycles. A pair met by a saturated word or a phase jump is taken again without a correction, the loss checks run in track whatever cal_fail says, a loss drops a hop that was not checked yet, and an accepted ndiv write clears lock on its own edge. The filter, the dividers and calibration's and track control's arithmetic were restructured so that every path meets 50 MHz at the slow corner with the 5 % derate, at about a third more area (design notes "Logic: the detector word registered for every reader", "Logic: paths closed at 50 MHz"). The stock OpenROAD flow places and routes the logic for sky130hd in the flow bench and reads its setup and hold slack at the slow and fast corners (design notes "Logic: first run of the stock flow", "Logic: cost of the stock flow").
+
+The loop bench runs the specification's two-run form (design note "Loop bench in two runs"). It fits the 800 MHz preset in one staircase deck (design note "Loop fit: three readings in one deck"). It then runs side by side a settling run of 40 reference cycles, with the oscillator and divider in Verilog-A (model/oscillator.va, built by OpenVAF) and the reference buffer, PFD and TDC on transistors, and a transistor run of the whole deck for 24 cycles. Both start from the fit's band, fine code, fraction and gain with a 200 ps phase error and lock_count written to 4, and the closed loop counts as locked only if both pass their tests. The transistor run holds the preset's codes on the ring from its first point, so it meets its comparison edge at 70 ns, while the settling run, whose oscillator needs no settling, keeps the bench's own schedule and meets it at 115 ns.
 
 The settling run shows the settling. It passes if it holds lock with the error within ±1.5 TDC steps over its last 10 cycles and stays in track, with lost_lock low, from the comparison edge to its end. Its oscillator runs the divided clock from the deck's start, holds it low while div_start is high and restarts it on div_start's fall, as the transistor divider does, so the divided clock's reset synchroniser is released long before the first counted edge (design note "Settling run: a lost divided clock in track").
 
-The transistor run shows what 20 cycles of the whole deck can show: exactly 16 edges of phase[0] in every divided cycle, the fine code moved the right way on the first two words, and the proportional correction of the 200 ps start. The integral path moves the integrator by less than a tenth of a code in 20 cycles, so after the correction its last cycles ramp at the fit's residual. Its lock output and its error over the last 10 cycles are judged too, but a held lock says little there, because no loss condition fires within 20 cycles short of saturation or a rail. The mean period over its last 10 cycles is printed and decides nothing, since the count and error checks already bound it within about 0.05 %. Its period deviation, the peak-to-peak period of phase[0] over the 20 cycles, is a noiseless bound on the loop's deterministic modulation from the 200 ps start, not random jitter, which the noise budget will give.
+The transistor run shows what 24 cycles of the whole deck can show: exactly 16 edges of phase[0] in every divided cycle, the fine code moved the right way on the first two words, and the proportional correction of the 200 ps start. The integral path moves the integrator by less than a tenth of a code in 24 cycles, so after the correction its last cycles ramp at the fit's residual. Its lock output and its error over the last 10 cycles are judged too, but a held lock says little there, because no loss condition fires within 24 cycles short of saturation or a rail. With three cycles of loop delay lock rises near cycle 12, so the run takes 24 cycles in place of 20 and fails unless lock rises at least a cycle before its last 10 (design review PR1). The mean period over its last 10 cycles is printed and decides nothing, since the count and error checks already bound it within about 0.05 %. Its period deviation, the peak-to-peak period of phase[0] over the last 20 cycles, is a noiseless bound on the loop's deterministic modulation from the 200 ps start, not random jitter, which the noise budget will give.
 
 The transistor run's start was cut from 115 ns to 70 ns (design note "Loop bench: transistor run with the preset's codes held from its start"). The harness drives the preset's band and fine code on the ring's lines from time zero until the logic's own outputs equal them, and the logic stays in reset for 20 ns and then takes its register writes on edges 2.5 ns apart, so the ring settles while the logic is written. The run fails unless the logic takes the codes over before div_start falls, the ring runs at the preset's codes before the comparison edge, and phase0's frequency over the 8 ns before that edge differs from the 8 ns before those by less than moves the phase a tenth of a TDC step in a reference period. Against the sign-off run of commit e66c1f5, `signoff sim` runs at tt, ss and ff gave the same codes and integrator at the comparison edge, lock cycles within 0.04 cycles, period deviations within 0.02 ps and 8.6 to 8.7 % fewer time points. The loop job then took 38.5, 37.2 and 42.9 CPU minutes at tt, ss and ff in the sign-off run, against 40.9, 40.3 and 47.6 before (table below). A first attempt, a start from the preset's settled node voltages, did not converge at ss and ff and was taken out (design note "Loop bench: transistor run started from the preset's node voltages, not kept").
 
@@ -109,7 +111,7 @@ With the analog blocks moved to transistors one at a time (`make loop-steps`, ru
 
 The band table below is drawn by `make plots` from the tables recorded in doc/tables (the run of `make vco-table` started at commit cd6ff81, whose tables the run of commit 84a27c1 read again unchanged). The lock transient is still the one-run loop at tt of the sign-off run of commit 22f9ca8, on an earlier ring.
 
-Model rows (bandwidth, peaking, lock time, jitter, model agreement), the phase spacing and the flow are not in the design yet, and stand in signoff/pending.
+Model rows (bandwidth, peaking, lock time, jitter, model agreement) and the phase spacing are not in the design yet, and stand in signoff/pending.
 
 ![band table](doc/plots/band_table.png)
 
@@ -129,7 +131,7 @@ On a fresh machine, from the repository root:
 | `make tdc-full CORNER=ss` | runs the detector's full 10 ps staircase at one corner |
 | `make loop-reference CORNER=ss` | runs the one run with the early reference edges 20 ns apart, the setting against which the loop bench's own was chosen |
 | `make loop-steps` | runs the closed loop with blocks moved to transistors one at a time (behavioural, detector, divider, ring) |
-| `make mutants`, `make planted` | run the logic's unit tests against copies with each of the nine logic mutants of tests/rtl/mutants applied, the logic bench with each of tests/rtl/bench_mutants (which must make the case the patch names miss), and the unit tests with each planted case of tests/planted (a failing case, and deliberate bugs in the settling oscillator and the count and correction checks), and fail unless each is caught (`make test` runs both within the unit tests) |
+| `make mutants`, `make planted` | run the logic's unit tests against copies with each of the nine logic mutants of tests/rtl/mutants applied, the logic bench on the tt table with each of tests/rtl/bench_mutants (which must make the case the patch names miss there), and the unit tests with each planted case of tests/planted (a failing case, and deliberate bugs in the settling oscillator and the count and correction checks), and fail unless each is caught (`make test` runs both within the unit tests) |
 | `make logic-against REV=2bc4ab0` | runs the current logic bench on the logic of another commit and lists each case's verdict beside the current logic's |
 | `make plots` | redraws the plots in doc/plots, the band table from doc/tables and the lock transient from the latest loop run (`make plots PLOTS=band` draws the band table alone) |
 | `tclsh benches/buffer_check.tcl` | a design bench of the phase and divider buffers driven by an ideal three-phase sine set, run by hand with the same SIGNOFF_* variables as a sign-off command bench |
