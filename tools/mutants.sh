@@ -43,7 +43,8 @@ mutant() {
         echo "mutants: $patch did not finish the logic bench" >&2
         tail -5 "$log" >&2
         status=1
-    elif grep -qxF "case tt: $case_name: miss" "$log"; then
+    elif grep -qxF -e "case tt: $case_name: miss" -e "case tt: $case_name: listed miss" "$log"; then
+        # a case listed for another table's miss still passes on tt without the mutant
         echo "mutants: caught $patch ($case_name)"
     else
         echo "mutants: MISSED $patch ($case_name passed)" >&2
