@@ -586,7 +586,7 @@ The logic synthesised to the kit's cells and timed at its slow corner, and the l
      - the logic did not meet 50 MHz at the slow corner: the filter's half-cycle path took 32.9 ns at ss, calibration's 32.6 ns and the serial divider's 29.5 ns (48.0 ns in the stock flow's synthesis), and the gain's path through loop_gain's products into the filter 45.5 ns.
      - serious
      - The TDC word is registered once on a rising edge for every reader, so no reader keeps a half-cycle path, and the gains are set for three cycles of delay (g = 0.11 a cycle at bw 8, ρK = g²/6, bw 12 to 15 refused with 0 to 3). loop_gain registers α, ρ and their blends with α·2^7 + ρ, so the gain's products are off the filter's cycle. The filter forms its integrator and fine sums as carry-save sums with one carry chain each, the dividers take two radix-4 steps a cycle (four quotient bits, as before), and calibration and track control take every product that does not involve the new word beforehand; a pitch reading is written a cycle after its step ends.
-     - The flow bench's rows logic_routed, logic_setup, logic_hold and logic_derate (slow and fast corners, 5 % derate). Before the flow, the stock synthesis timed without wires at ss gave -20.14 ns on the registered word alone and +1.21 ns on the final logic (div_clk's cycle counter; ref_clk +2.11 ns), with 16,407 cells and 164,735 µm².
+     - The flow bench's rows logic_routed, logic_setup, logic_hold and logic_derate, met in the sign-off run of commit 3bcfa3e: 0 route violations, setup +0.975 ns at the slow corner and +3.806 ns at the fast, hold +0.209 and +0.105 ns, derate 5 %. Before the flow, the stock synthesis timed without wires at ss gave -20.14 ns on the registered word alone and +1.21 ns on the final logic (div_clk's cycle counter; ref_clk +2.11 ns), with 16,407 cells and 164,735 µm².
    * - LF1
      - a reference phase jump of ±550 ps during normalisation ended in a lasting cal_fail in 22 of 108 runs at tt, 6 at ss and 27 at ff.
      - serious
@@ -606,7 +606,7 @@ The logic synthesised to the kit's cells and timed at its slow corner, and the l
      - with three cycles of delay the transistor run's lock would rise near cycle 12, after its judged window began.
      - serious
      - The two-run form's transistor run takes 24 cycles after its comparison edge in place of 20, and it fails unless lock rises at least a cycle before its last 10 (the figure transistor_lock_margin_cycles).
-     - `signoff sim` loop runs at tt, ss and ff on the logic with the word registered: lock rose at 12.00, 11.01 and 12.96 cycles, margins of 2.00, 2.99 and 1.04 cycles, all locked.
+     - The sign-off run of commit 3bcfa3e at tt, ss and ff: lock rose at 12.00, 11.01 and 12.96 cycles, margins of 2.00, 2.99 and 1.04 cycles, all locked.
    * - PR2
      - registered for every reader, every fixed window in calibration and track control was a cycle off: K read 18 to 29 % low, a one-cycle pitch segment read the nominal move and both of the hop check's reads came before the hop.
      - serious

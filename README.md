@@ -19,17 +19,17 @@ euclase-clock is the receive clock generator of a four-lane SerDes on SKY130. It
 
 ## Results
 
-Every analog figure comes from the schematic with junction areas and estimated wire loads, and the logic figures from Icarus runs of the logic against the logic bench's event-driven plant. Nothing is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit a7a3bdb (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 25 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
+Every analog figure comes from the schematic with junction areas and estimated wire loads, the logic figures from Icarus runs of the logic against the logic bench's event-driven plant, and the flow's from the stock OpenROAD flow's placed and routed logic with its extracted wires. No analog block is extracted yet, and the loop model does not exist yet. Each figure names the bench that made it in the `signoff run` of commit 3bcfa3e (the `make test` run on a clean clone with an empty HOME, on an eight-core machine, ending SIGNOFF OPEN with 29 of 38 spec items passed), at the corner given (tt 1.8 V 27 °C, ss 1.71 V 125 °C, ff 1.89 V -40 °C). A row that is not met stands in signoff/pending.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | closed loop on transistors locks, both runs of the two-run form | yes | yes | yes | 1 | loop |
 | settling run: exits from track and rises of lost_lock after the comparison edge | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop |
-| settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 8.98, 11.2 ps | 8.99, 20.4 ps | 9.98, 6.02 ps | 1.5 TDC steps | loop |
-| transistor run: divided cycles without exactly 16 edges of phase[0], of 20 | 0 | 0 | 0 | 0 | loop |
-| transistor run: fine code after the first and second words against the preset, the sign and proportional correction of the 200 ps start | +11, +10 | +10, +10 | +11, +11 | both up | loop |
-| transistor run: lock asserted, and worst phase error over the last 10 of 20 cycles, where the phase ramps at the fit's residual | 9.00, 12.7 ps | 9.01, 12.9 ps | 9.96, 4.69 ps | 1.5 TDC steps | loop |
-| transistor run: period deviation over its 20 cycles, a noiseless bound on the loop's deterministic modulation from the 200 ps start (not random jitter) | 4.41 ps | 3.95 ps | 3.64 ps | 30 ps | loop |
+| settling run: lock asserted, cycles after the 200 ps start, and worst phase error over the last 10 of 40 cycles | 10.98, 15.3 ps | 11.99, 3.74 ps | 12.98, 23.0 ps | 1.5 TDC steps | loop |
+| transistor run: divided cycles without exactly 16 edges of phase[0], of 24 | 0 | 0 | 0 | 0 | loop |
+| transistor run: fine code after the first and second words against the preset, the sign and proportional correction of the 200 ps start | +10, +8 | +8, +8 | +9, +9 | both up | loop |
+| transistor run: lock asserted, cycles before the last 10 of 24 to spare, and worst phase error over those 10, where the phase ramps at the fit's residual | 12.00, 2.00, 25.8 ps | 11.01, 2.99, 15.8 ps | 12.96, 1.04, 18.2 ps | 1.5 TDC steps, and a cycle to spare | loop |
+| transistor run: period deviation over its last 20 cycles, a noiseless bound on the loop's deterministic modulation from the 200 ps start (not random jitter) | 2.94 ps | 3.06 ps | 3.18 ps | 30 ps | loop |
 | transistor run: supply power at 800 MHz, phases loaded, logic not included | 20.9 mW | 17.1 mW | 25.6 mW | 32 mW at tt | loop |
 | lowest and highest band | 297.1 to 1292 MHz | 233.0 to 1063 MHz | 380.7 to 1575 MHz | below 400, above 800 MHz; 1.0 GHz at ss (own row) | vco |
 | least and greatest step between adjacent bands, 400 to 800 MHz, fine codes | 74.6, 148.5 | 58.6, 177.2 | 76.1, 142.4 | 40, 191 (own rows) | vco |
@@ -48,11 +48,13 @@ Every analog figure comes from the schematic with junction areas and estimated w
 | TDC edges lost, and words stale, away from the far errors | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | tdc |
 | TDC fresh sign words | 55 | 55 | 55 | 54 (own row) | tdc |
 | divider miscounts, nine restarts through N = 8 to 16, fed by the ring's top band | 0 | 0 | 0 | 0 | div |
-| failed checks of the logic bench, of 473 a plant table typed in from the final ring's band table at the corner | 0 | 0 | 0 | 0, and 1400 checks in all (own row) | logic |
-| lock from reset at 800 and 400 MHz in the logic bench's plant, reference cycles | 720, 801 | 784, 839 | 715, 794 | 1250 (25 µs) | logic |
-| worst lock from reset over N = 8 to 16 and ring scales 0.98 to 1.02, and longest pitch state, reference cycles | 813, 113 | 882, 122 | 802, 119 | 1000 and 150 (own cases) | logic |
-| failed checks of the cases listed as out of reach (not judged, in signoff/pending) | 2 | 5 | 6 | | logic |
+| failed checks of the logic bench, of 521 a plant table typed in from the final ring's band table at the corner | 0 | 0 | 0 | 0, and 1400 checks in all (own row) | logic |
+| lock from reset at 800 and 400 MHz in the logic bench's plant, reference cycles | 745, 812 | 806, 837 | 767, 860 | 1250 (25 µs) | logic |
+| worst lock from reset over N = 8 to 16 and ring scales 0.98 to 1.02, and longest pitch state, reference cycles | 871, 126 | 913, 138 | 872, 146 | 1000 and 150 (own cases) | logic |
+| failed checks of the cases listed as out of reach (not judged, in signoff/pending) | 16 | 17 | 17 | | logic |
 | outputs unknown after reset in the Icarus reset test (no corner) | 0 | | | 0 | logic |
+| logic placed and routed by the stock flow: route violations, and setup and hold slack at the slow and fast corners with a 5 % derate (no corner of its own) | 0; setup +0.975 ns slow, +3.806 ns fast; hold +0.209 ns slow, +0.105 ns fast | | | 0; 0 ns; 0 ns; 5 % (own rows) | flow |
+| logic's cells and area after the flow's synthesis | 16,407 cells, 164,735 µm² | | | | flow |
 
 The hop at ss meets one TDC step in the run of `make vco-table` (35.40 ps) and misses it by 0.09 ps in the sign-off run, whose hop deck differs only in its time step; it stands in signoff/pending. Across bit 5's and bit 4's carries one period of phase[0] moves by up to 94, 146 and 64 ps at tt, ss and ff while the summed error stays within a TDC step (design note "Oscillator bench: the largest period of a hop"); the figure is kept for the datasheet.
 
@@ -89,23 +91,24 @@ The one run of 40 transistor cycles from the same preset and error is `make loop
 
 The transistor run's period deviation includes the correction of the 200 ps start, which the one run's last 20 of 40 cycles leave out.
 
-CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 54.3 minutes of wall time on eight cores, of which the spec runs took 40.6 minutes, and the loop bench's two runs side by side put up to eleven simulations on the eight cores. The sign-off run of commit df263dc, with the old settling oscillator, took 4.4, 3.8 and 30.2 CPU minutes for the fit, the settling run and the transistor run at tt, 4.0, 3.5 and 29.5 at ss, and 4.6, 3.7 and 35.6 at ff.
+CPU minutes of each bench in the sign-off run (user and system time of its simulator runs, printed as cpu_seconds), against the shares of the plan. The machine ran nothing else. The whole `.ci/run` took 81.3 minutes of wall time on eight cores, of which the spec runs took 58.7 (the flow alone 44.3) and the faults 13.1, and the loop bench's two runs side by side put up to eleven simulations on the eight cores. The sign-off run of commit df263dc, with the old settling oscillator, took 4.4, 3.8 and 30.2 CPU minutes for the fit, the settling run and the transistor run at tt, 4.0, 3.5 and 29.5 at ss, and 4.6, 3.7 and 35.6 at ff.
 
 | bench | tt | ss | ff | sum | share |
 |---|---|---|---|---|---|
-| loop: fit | 4.7 | 4.4 | 5.2 | 14.3 | 3 × 5 |
-| loop: settling run | 4.1 | 4.0 | 4.1 | 12.1 | 3 × 5 |
-| loop: transistor run | 29.8 | 28.8 | 33.6 | 92.2 | 3 × 35 |
-| loop, whole bench | 38.5 | 37.2 | 42.9 | 118.6 | 3 × 45 |
-| loop: transistor run with the 115 ns start, sign-off run of commit e66c1f5 | 31.8 | 31.6 | 38.9 | 102.3 | |
-| loop, whole bench with the 115 ns start, sign-off run of commit e66c1f5 | 40.9 | 40.3 | 47.6 | 128.8 | |
-| vco | 25.9 | 20.4 | 28.2 | 74.5 | 3 × 10 |
-| tdc | 2.2 | 2.3 | 2.9 | 7.4 | 3 × 3 |
-| div | 4.0 | 3.6 | 5.8 | 13.4 | 3 × 4 |
-| logic | 4.8 | | | 4.8 | 5 |
-| all | | | | 218.7 | about 280 with the model, phases, flow and drawn ring |
+| loop: fit | 5.0 | 4.5 | 5.5 | 15.1 | 3 × 5 |
+| loop: settling run | 4.4 | 4.1 | 4.1 | 12.7 | 3 × 5 |
+| loop: transistor run of 24 cycles | 34.0 | 32.5 | 41.9 | 108.4 | 3 × 35 |
+| loop, whole bench | 43.5 | 41.2 | 51.6 | 136.2 | 3 × 45 |
+| loop: transistor run of 20 cycles, sign-off run of commit a7a3bdb | 29.8 | 28.8 | 33.6 | 92.2 | |
+| loop, whole bench with 20 transistor cycles, sign-off run of commit a7a3bdb | 38.5 | 37.2 | 42.9 | 118.6 | |
+| vco | 26.1 | 20.2 | 29.1 | 75.4 | 3 × 10 |
+| tdc | 2.8 | 2.7 | 3.0 | 8.4 | 3 × 3 |
+| div | 4.0 | 3.5 | 5.8 | 13.2 | 3 × 4 |
+| logic | 12.9 | | | 12.9 | 5 |
+| flow, two threads | 76.9 | | | 76.9 | 15 |
+| all | | | | 323.0 | about 280 with the model, phases and drawn ring |
 
-The vco bench is over its share, and signoff/pending says so (ci_bench_budget). Its hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, the step of vk about a quarter of a minute at tt, and its fine staircases are still about half of its time points. A third cut was tried and not kept (design note "Oscillator bench: third cut"). The logic bench runs every case on the three final tables in 4.8 CPU minutes. A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there. The transistor runs take three quarters of the loop bench. Their start now meets the comparison edge at 70 ns in place of 115 ns (above), which cut their time points by 8.6 to 8.7 % and brought the loop job at ff from 47.6 CPU minutes in the sign-off run of commit e66c1f5 to 42.9, under the 45 that a job may take; the transistor run took 31.8, 31.6 and 38.9 CPU minutes at tt, ss and ff there and 29.8, 28.8 and 33.6 here. The settling run now runs its divided clock from the deck's start, which costs about half a minute more a corner.
+The vco, logic and flow benches are over their shares, and the loop job at ff over the 45 minutes a job may take; signoff/pending says so (ci_bench_budget). The vco bench's hop case and supply steps added about 8 minutes at tt and 6 at ss and ff, and its fine staircases are still about half of its time points; a third cut was tried and not kept (design note "Oscillator bench: third cut"). The transistor run now takes 24 cycles in place of 20, so that lock rises a cycle before its judged 10 with three cycles of loop delay, which cost 4.2, 3.7 and 8.3 CPU minutes at tt, ss and ff against the sign-off run of commit a7a3bdb. The logic bench runs every case on the three final tables in 12.9 CPU minutes against 4.8 before: it has 144 more checks, and the logic's carry-save arithmetic runs 2.4 times slower in Icarus (design note "Logic: paths closed at 50 MHz"). The flow spends most of its time in routing and its two pin accesses, and it runs on two threads so that it does not end CI's run (design note "Logic: cost of the stock flow"). A two-core machine holds about 220 CPU minutes in CI's 120, so the whole run does not fit there.
 
 With the analog blocks moved to transistors one at a time (`make loop-steps`, run at tt on commit e25033d), the behavioural loop locked at cycle 21.94, the loop with the detector on transistors at 20.94, with detector and divider at 20.96, and with the ring as well at 22, with worst errors of 21.4, 25.8, 8.2 and 8.2 ps over the last ten cycles. The last step is the loop bench's own deck.
 
